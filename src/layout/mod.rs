@@ -1,0 +1,8 @@
+pub mod cell;
+pub mod gds;
+pub mod lef;
+pub mod place;
+pub mod route;
+pub mod sym;
+
+pub use cell::{build_cell, Drawing, Shape};

@@ -1,0 +1,299 @@
+use std::cmp::Reverse;
+use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
+
+use crate::geom::{union_area, Nm, Rect};
+use crate::rules::Rules;
+
+use super::cell::Shape;
+use super::place::Terminal;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Layer {
+    M1,
+    M2,
+}
+
+pub type Node = (Layer, usize, usize);
+
+/// What the router adds for one net: wires on the two metals and the vias between them.
+#[derive(Debug, Default, Clone)]
+pub struct Wiring {
+    pub m1_edges: BTreeSet<(Node, Node)>,
+    pub m2_edges: BTreeSet<(Node, Node)>,
+    pub vias: BTreeSet<(usize, usize)>,
+}
+
+pub struct Router<'a> {
+    rules: &'a Rules,
+    columns: usize,
+    /// Fixed Metal1 of every net: straps, poly contacts, pins and rails.
+    fixed: Vec<(Rect, String)>,
+    owner: BTreeMap<Node, String>,
+    pub wiring: BTreeMap<String, Wiring>,
+}
+
+const COST_M1: u32 = 10;
+const COST_M2: u32 = 14;
+const COST_VIA: u32 = 30;
+
+impl<'a> Router<'a> {
+    pub fn new(rules: &'a Rules, sites: usize, shapes: &[Shape]) -> Self {
+        let fixed = shapes
+            .iter()
+            .filter(|s| s.layer == "Metal1")
+            .filter_map(|s| s.net.clone().map(|net| (s.rect, net)))
+            .collect();
+        Router { rules, columns: 2 * sites - 1, fixed, owner: BTreeMap::new(), wiring: BTreeMap::new() }
+    }
+
+    fn x(&self, m: usize) -> Nm {
+        self.rules.column_x(m)
+    }
+
+    fn y(&self, j: usize) -> Nm {
+        self.rules.track_y(j)
+    }
+
+    fn landing(&self, m: usize, j: usize) -> Rect {
+        let (w, h) = self.rules.m1_landing();
+        Rect::centred(self.x(m), self.y(j), w, h)
+    }
+
+    fn m1_band(&self, a: Node, b: Node) -> Rect {
+        let half = self.rules.m1_wire / 2;
+        let (x0, x1) = (self.x(a.1.min(b.1)), self.x(a.1.max(b.1)));
+        let (y0, y1) = (self.y(a.2.min(b.2)), self.y(a.2.max(b.2)));
+        Rect::new(x0 - half, y0 - half, x1 + half, y1 + half)
+    }
+
+    /// Clear of every fixed Metal1 shape of another net; the rails, being wide, keep M1.e.
+    fn clear_of_fixed(&self, net: &str, rect: &Rect) -> bool {
+        let wide = 300;
+        self.fixed.iter().filter(|(_, other)| other != net).all(|(shape, _)| {
+            let space = if shape.width().min(shape.height()) > wide || rect.width().min(rect.height()) > wide {
+                self.rules.m1_wide_space
+            } else {
+                self.rules.m1_space
+            };
+            !shape.within_square(rect, space)
+        })
+    }
+
+    fn free_for(&self, net: &str, node: Node) -> bool {
+        self.owner.get(&node).map_or(true, |owner| owner == net)
+    }
+
+    fn node_usable(&self, net: &str, node: Node) -> bool {
+        let (layer, m, j) = node;
+        if !self.free_for(net, node) {
+            return false;
+        }
+        match layer {
+            Layer::M1 => self.clear_of_fixed(net, &self.landing(m, j)),
+            // a Metal2 end one track from another net's end breaks M2.b
+            Layer::M2 => [j.wrapping_sub(1), j + 1]
+                .into_iter()
+                .all(|k| self.free_for(net, (Layer::M2, m, k))),
+        }
+    }
+
+    fn neighbours(&self, node: Node) -> Vec<(Node, u32)> {
+        let (layer, m, j) = node;
+        let tracks = self.rules.m1_count;
+        let mut next = Vec::new();
+        if j > 1 {
+            next.push(((layer, m, j - 1), if layer == Layer::M1 { COST_M1 } else { COST_M2 }));
+        }
+        if j < tracks {
+            next.push(((layer, m, j + 1), if layer == Layer::M1 { COST_M1 } else { COST_M2 }));
+        }
+        if layer == Layer::M1 {
+            if m > 1 {
+                next.push(((layer, m - 1, j), COST_M1));
+            }
+            if m < self.columns {
+                next.push(((layer, m + 1, j), COST_M1));
+            }
+            next.push(((Layer::M2, m, j), COST_VIA));
+        } else {
+            next.push(((Layer::M1, m, j), COST_VIA));
+        }
+        next
+    }
+
+    fn step_usable(&self, net: &str, from: Node, to: Node) -> bool {
+        if !self.node_usable(net, to) {
+            return false;
+        }
+        match (from.0, to.0) {
+            (Layer::M1, Layer::M1) => self.clear_of_fixed(net, &self.m1_band(from, to)),
+            (Layer::M1, Layer::M2) => self.node_usable(net, (Layer::M1, from.1, from.2)),
+            (Layer::M2, Layer::M1) => true,
+            (Layer::M2, Layer::M2) => true,
+        }
+    }
+
+    /// Claims the terminals' points; returns the nets that claim one point twice.
+    pub fn claim(&mut self, terminals: &[Terminal]) -> Result<(), String> {
+        for terminal in terminals {
+            for &(m, j) in &terminal.points {
+                let node = (Layer::M1, m, j);
+                match self.owner.get(&node) {
+                    Some(other) if other != &terminal.net => {
+                        return Err(format!(
+                            "nets '{}' and '{}' both hold the track crossing ({:.2}, {:.2})",
+                            other,
+                            terminal.net,
+                            self.x(m) as f64 / 1000.0,
+                            self.y(j) as f64 / 1000.0
+                        ))
+                    }
+                    _ => {
+                        self.owner.insert(node, terminal.net.clone());
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// Joins every terminal of one net, growing a tree from the first by the cheapest path.
+    pub fn route_net(&mut self, net: &str, terminals: &[&Terminal]) -> Result<(), String> {
+        let mut tree: BTreeSet<Node> =
+            terminals[0].points.iter().map(|&(m, j)| (Layer::M1, m, j)).collect();
+        let mut pending: Vec<&Terminal> = terminals[1..].to_vec();
+        self.wiring.entry(net.to_string()).or_default();
+        while !pending.is_empty() {
+            let targets: BTreeMap<Node, usize> = pending
+                .iter()
+                .enumerate()
+                .flat_map(|(index, t)| t.points.iter().map(move |&(m, j)| ((Layer::M1, m, j), index)))
+                .collect();
+            if let Some(index) = tree.iter().find_map(|n| targets.get(n)) {
+                let done = pending.remove(*index);
+                tree.extend(done.points.iter().map(|&(m, j)| (Layer::M1, m, j)));
+                continue;
+            }
+            let path = self.search(net, &tree, &targets).ok_or_else(|| {
+                format!("cannot route net '{net}': no free path to its terminal at {:?}", pending[0].points)
+            })?;
+            let reached = *path.last().expect("a path has an end");
+            for pair in path.windows(2) {
+                let (a, b) = (pair[0].min(pair[1]), pair[0].max(pair[1]));
+                let wiring = self.wiring.get_mut(net).expect("entry made above");
+                match (a.0, b.0) {
+                    (Layer::M1, Layer::M1) => {
+                        wiring.m1_edges.insert((a, b));
+                    }
+                    (Layer::M2, Layer::M2) => {
+                        wiring.m2_edges.insert((a, b));
+                    }
+                    _ => {
+                        wiring.vias.insert((a.1, a.2));
+                    }
+                }
+            }
+            for node in &path {
+                self.owner.insert(*node, net.to_string());
+                tree.insert(*node);
+            }
+            let done = pending.remove(targets[&reached]);
+            tree.extend(done.points.iter().map(|&(m, j)| (Layer::M1, m, j)));
+        }
+        Ok(())
+    }
+
+    fn search(&self, net: &str, tree: &BTreeSet<Node>, targets: &BTreeMap<Node, usize>) -> Option<Vec<Node>> {
+        let mut best: BTreeMap<Node, u32> = BTreeMap::new();
+        let mut back: BTreeMap<Node, Node> = BTreeMap::new();
+        let mut queue = BinaryHeap::new();
+        for node in tree {
+            best.insert(*node, 0);
+            queue.push(Reverse((0u32, *node)));
+        }
+        while let Some(Reverse((cost, node))) = queue.pop() {
+            if best.get(&node).is_some_and(|b| *b < cost) {
+                continue;
+            }
+            if targets.contains_key(&node) {
+                let mut path = vec![node];
+                let mut current = node;
+                while let Some(previous) = back.get(&current) {
+                    path.push(*previous);
+                    current = *previous;
+                }
+                path.reverse();
+                return Some(path);
+            }
+            for (next, step) in self.neighbours(node) {
+                if !self.step_usable(net, node, next) {
+                    continue;
+                }
+                let total = cost + step;
+                if best.get(&next).map_or(true, |b| total < *b) {
+                    best.insert(next, total);
+                    back.insert(next, node);
+                    queue.push(Reverse((total, next)));
+                }
+            }
+        }
+        None
+    }
+
+    /// Metal1 of one net, fixed and routed.
+    pub fn m1_rects(&self, net: &str) -> Vec<Rect> {
+        let mut rects: Vec<Rect> =
+            self.fixed.iter().filter(|(_, n)| n == net).map(|(r, _)| *r).collect();
+        if let Some(wiring) = self.wiring.get(net) {
+            rects.extend(wiring.m1_edges.iter().map(|(a, b)| self.m1_band(*a, *b)));
+            rects.extend(wiring.vias.iter().map(|&(m, j)| self.landing(m, j)));
+        }
+        rects
+    }
+
+    /// Grows a net whose Metal1 is below M1.d by one free track step at a time, from `start`.
+    pub fn grow_to_area(&mut self, net: &str, start: (usize, usize)) -> Result<(), String> {
+        let needed = (self.rules.m1_area * 1e6).ceil() as i128;
+        let mut frontier = vec![(Layer::M1, start.0, start.1)];
+        while union_area(&self.m1_rects(net)) < needed {
+            let step = frontier.iter().find_map(|&from| {
+                [(from.1, from.2 + 1), (from.1, from.2.wrapping_sub(1))]
+                    .into_iter()
+                    .filter(|&(_, j)| j >= 1 && j <= self.rules.m1_count)
+                    .map(|(m, j)| (from, (Layer::M1, m, j)))
+                    .find(|&(from, to)| self.owner.get(&to).is_none() && self.step_usable(net, from, to))
+            });
+            let (from, to) = step.ok_or_else(|| format!("net '{net}' is below M1.d and has no room to grow"))?;
+            self.owner.insert(to, net.to_string());
+            let wiring = self.wiring.entry(net.to_string()).or_default();
+            wiring.m1_edges.insert((from.min(to), from.max(to)));
+            frontier.push(to);
+        }
+        Ok(())
+    }
+
+    /// Shapes of the routing, each tagged with its net.
+    pub fn shapes(&self) -> Vec<Shape> {
+        let rules = self.rules;
+        let mut shapes = Vec::new();
+        for (net, wiring) in &self.wiring {
+            for (a, b) in &wiring.m1_edges {
+                shapes.push(Shape::new("Metal1", self.m1_band(*a, *b), Some(net)));
+            }
+            for (a, b) in &wiring.m2_edges {
+                let half = rules.m2_wire / 2;
+                let reach = rules.via1_width / 2 + rules.m2_endcap;
+                let (y0, y1) = (self.y(a.2.min(b.2)), self.y(a.2.max(b.2)));
+                shapes.push(Shape::new("Metal2", Rect::new(self.x(a.1) - half, y0 - reach, self.x(a.1) + half, y1 + reach), Some(net)));
+            }
+            for &(m, j) in &wiring.vias {
+                let (x, y) = (self.x(m), self.y(j));
+                shapes.push(Shape::new("Via1", Rect::centred(x, y, rules.via1_width, rules.via1_width), None));
+                shapes.push(Shape::new("Metal1", self.landing(m, j), Some(net)));
+                let reach = rules.via1_width + 2 * rules.m2_endcap;
+                shapes.push(Shape::new("Metal2", Rect::centred(x, y, rules.m2_wire, reach), Some(net)));
+            }
+        }
+        shapes
+    }
+}

@@ -1,0 +1,6 @@
+pub mod error;
+pub mod geom;
+pub mod layout;
+pub mod rules;
+
+pub use error::Error;
