@@ -1,0 +1,47 @@
+# udgrid-hvadders library build
+
+RULES  := rules/hv.toml
+CELLS  := $(basename $(notdir $(wildcard cells/*.sym)))
+UDGRID := target/release/udgrid
+CARGO  ?= cargo
+SIGNOFF_CONFIG := signoff/hvadders.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
+
+.PHONY: all views check test drc lvs budget clean
+
+all: $(GDS) $(LEF)
+
+$(UDGRID): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+	$(CARGO) build --release --locked
+
+build/gds/%.gds: cells/%.sym $(RULES) $(UDGRID)
+	$(UDGRID) cell $< --rules $(RULES) -o $@
+
+build/lef/%.lef: build/gds/%.gds $(RULES) $(UDGRID)
+	$(UDGRID) lef $< --rules $(RULES) -o build/lef
+
+build/lef/site.lef: $(RULES) $(UDGRID)
+	$(UDGRID) site --rules $(RULES) -o $@
+
+# copy freshly built abstracts over the committed ones
+views: all
+	cp $(LEF) lef/
+
+test:
+	$(CARGO) test --locked
+
+check: test all
+	signoff run $(SIGNOFF_CONFIG)
+
+# one signoff run serves both targets
+lvs: drc
+drc: all
+	signoff run $(SIGNOFF_CONFIG) --only drc,abutment,lvs
+
+budget: all
+	bash benches/budget.sh
+
+clean:
+	rm -rf build
