@@ -29,7 +29,9 @@ build/lef/site.lef: $(RULES) $(UDGRID)
 views: all
 	cp $(LEF) lef/
 
+# known misses run too, and are printed without failing the build
 test:
+	-$(CARGO) test --locked --test cli -- --ignored
 	$(CARGO) test --locked
 
 check: test all

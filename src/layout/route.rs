@@ -29,6 +29,8 @@ pub struct Router<'a> {
     /// Fixed Metal1 of every net: straps, poly contacts, pins and rails.
     fixed: Vec<(Rect, String)>,
     owner: BTreeMap<Node, String>,
+    /// Metal2 of the nets routed so far.
+    metal2: Vec<(Rect, String)>,
     pub wiring: BTreeMap<String, Wiring>,
 }
 
@@ -43,7 +45,7 @@ impl<'a> Router<'a> {
             .filter(|s| s.layer == "Metal1")
             .filter_map(|s| s.net.clone().map(|net| (s.rect, net)))
             .collect();
-        Router { rules, columns: 2 * sites - 1, fixed, owner: BTreeMap::new(), wiring: BTreeMap::new() }
+        Router { rules, columns: 2 * sites - 1, fixed, owner: BTreeMap::new(), metal2: Vec::new(), wiring: BTreeMap::new() }
     }
 
     fn x(&self, m: usize) -> Nm {
@@ -64,6 +66,26 @@ impl<'a> Router<'a> {
         let (x0, x1) = (self.x(a.1.min(b.1)), self.x(a.1.max(b.1)));
         let (y0, y1) = (self.y(a.2.min(b.2)), self.y(a.2.max(b.2)));
         Rect::new(x0 - half, y0 - half, x1 + half, y1 + half)
+    }
+
+    /// A Metal2 edge, carried past both nodes far enough to cover a Via1 with its endcap.
+    fn m2_band(&self, a: Node, b: Node) -> Rect {
+        let half = self.rules.m2_wire / 2;
+        let reach = self.rules.via1_width / 2 + self.rules.m2_endcap;
+        let (x0, x1) = (self.x(a.1.min(b.1)), self.x(a.1.max(b.1)));
+        let (y0, y1) = (self.y(a.2.min(b.2)), self.y(a.2.max(b.2)));
+        if x0 == x1 {
+            Rect::new(x0 - half, y0 - reach, x1 + half, y1 + reach)
+        } else {
+            Rect::new(x0 - reach, y0 - half, x1 + reach, y1 + half)
+        }
+    }
+
+    fn clear_of_metal2(&self, net: &str, rect: &Rect) -> bool {
+        self.metal2
+            .iter()
+            .filter(|(_, other)| other != net)
+            .all(|(shape, _)| !shape.within_square(rect, self.rules.m2_space))
     }
 
     /// Clear of every fixed Metal1 shape of another net; the rails, being wide, keep M1.e.
@@ -90,34 +112,32 @@ impl<'a> Router<'a> {
         }
         match layer {
             Layer::M1 => self.clear_of_fixed(net, &self.landing(m, j)),
-            // a Metal2 end one track from another net's end breaks M2.b
-            Layer::M2 => [j.wrapping_sub(1), j + 1]
-                .into_iter()
-                .all(|k| self.free_for(net, (Layer::M2, m, k))),
+            Layer::M2 => {
+                let reach = self.rules.via1_width + 2 * self.rules.m2_endcap;
+                self.clear_of_metal2(net, &Rect::centred(self.x(m), self.y(j), reach, reach))
+            }
         }
     }
 
     fn neighbours(&self, node: Node) -> Vec<(Node, u32)> {
         let (layer, m, j) = node;
         let tracks = self.rules.m1_count;
+        let step = if layer == Layer::M1 { COST_M1 } else { COST_M2 };
         let mut next = Vec::new();
         if j > 1 {
-            next.push(((layer, m, j - 1), if layer == Layer::M1 { COST_M1 } else { COST_M2 }));
+            next.push(((layer, m, j - 1), step));
         }
         if j < tracks {
-            next.push(((layer, m, j + 1), if layer == Layer::M1 { COST_M1 } else { COST_M2 }));
+            next.push(((layer, m, j + 1), step));
         }
-        if layer == Layer::M1 {
-            if m > 1 {
-                next.push(((layer, m - 1, j), COST_M1));
-            }
-            if m < self.columns {
-                next.push(((layer, m + 1, j), COST_M1));
-            }
-            next.push(((Layer::M2, m, j), COST_VIA));
-        } else {
-            next.push(((Layer::M1, m, j), COST_VIA));
+        if m > 1 {
+            next.push(((layer, m - 1, j), step));
         }
+        if m < self.columns {
+            next.push(((layer, m + 1, j), step));
+        }
+        let other = if layer == Layer::M1 { Layer::M2 } else { Layer::M1 };
+        next.push(((other, m, j), COST_VIA));
         next
     }
 
@@ -129,7 +149,7 @@ impl<'a> Router<'a> {
             (Layer::M1, Layer::M1) => self.clear_of_fixed(net, &self.m1_band(from, to)),
             (Layer::M1, Layer::M2) => self.node_usable(net, (Layer::M1, from.1, from.2)),
             (Layer::M2, Layer::M1) => true,
-            (Layer::M2, Layer::M2) => true,
+            (Layer::M2, Layer::M2) => self.clear_of_metal2(net, &self.m2_band(from, to)),
         }
     }
 
@@ -196,6 +216,11 @@ impl<'a> Router<'a> {
             for node in &path {
                 self.owner.insert(*node, net.to_string());
                 tree.insert(*node);
+            }
+            for pair in path.windows(2) {
+                if pair[0].0 == Layer::M2 && pair[1].0 == Layer::M2 {
+                    self.metal2.push((self.m2_band(pair[0], pair[1]), net.to_string()));
+                }
             }
             let done = pending.remove(targets[&reached]);
             tree.extend(done.points.iter().map(|&(m, j)| (Layer::M1, m, j)));
@@ -281,17 +306,12 @@ impl<'a> Router<'a> {
                 shapes.push(Shape::new("Metal1", self.m1_band(*a, *b), Some(net)));
             }
             for (a, b) in &wiring.m2_edges {
-                let half = rules.m2_wire / 2;
-                let reach = rules.via1_width / 2 + rules.m2_endcap;
-                let (y0, y1) = (self.y(a.2.min(b.2)), self.y(a.2.max(b.2)));
-                shapes.push(Shape::new("Metal2", Rect::new(self.x(a.1) - half, y0 - reach, self.x(a.1) + half, y1 + reach), Some(net)));
+                shapes.push(Shape::new("Metal2", self.m2_band(*a, *b), Some(net)));
             }
             for &(m, j) in &wiring.vias {
                 let (x, y) = (self.x(m), self.y(j));
                 shapes.push(Shape::new("Via1", Rect::centred(x, y, rules.via1_width, rules.via1_width), None));
                 shapes.push(Shape::new("Metal1", self.landing(m, j), Some(net)));
-                let reach = rules.via1_width + 2 * rules.m2_endcap;
-                shapes.push(Shape::new("Metal2", Rect::centred(x, y, rules.m2_wire, reach), Some(net)));
             }
         }
         shapes

@@ -1,0 +1,8 @@
+# pin Y at y = 2.20 um, between the tracks at 1.89 and 2.31 um
+cell pin_off_track_hv
+sites 2
+ports A Y VDD VSS
+nmos l=9  : VSS A/20 Y
+pmos l=10 : VDD A/44 Y
+pin A 0.96 1.89 input
+pin Y 1.44 2.20 output
