@@ -1,0 +1,147 @@
+Design review
+=============
+
+The design review of the architecture raised eleven findings, R1 to R11. The
+architecture carries the fix of each. This table follows every finding to the
+test or run that must show the fix holds, and says how much of that exists
+now. The library is built in stages, so most rows wait for a part that is not
+built yet. Those parts also stand on ``signoff/pending``.
+
+The state below is that of INV_1 and TAP, from udgrid's cargo tests and
+``signoff run signoff/hvadders.toml`` on this machine. The whole run ends
+SIGNOFF OPEN, with routed, logic, liberty, arcs and spec open through rows of
+``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 29 11 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A gap or a row end in the routed block leaves a PMOS closer to an
+       NWell edge outside DigiBnd than NW.c1 allows there (0.62 um, against
+       0.31 um inside), and an NWell island with no tie. Routed DRC and LVS
+       fail. signoff's drc and abutment checks place cells beside taps and do
+       not show it.
+     - Breaks sign-off
+     - ``tap_hv`` is one site, the end cap at both row ends and the filler of
+       every gap until FILL_1 and FILL_4 exist.
+     - Nothing yet. signoff's routed check on the central block ``rca4`` will
+       cover it, and that block is not built yet.
+   * - R2
+     - The architecture said that the kit's deck skips latch-up. It checks
+       LU.b in its main rules and LU.a in its extra rules, both 20 um. With
+       ``tapcell -distance 30`` the first tap of an inner row lands 29.76 or
+       59.5 um from the row's start, leaving an NMOS 28.5 um from a tie.
+     - Breaks sign-off
+     - ``tapcell -distance 15`` with ``tap_hv`` as end cap. The statement about
+       the deck is corrected.
+     - Nothing yet. The routed check's DRC on ``rca4`` will cover it, with a
+       planted copy of the block whose tap distance is doubled and which must
+       fail LU.b. Neither is built yet.
+   * - R3
+     - With a 1.24 um gap between the zones and poly contacts on the 0.42 um
+       tracks, a column cannot carry one gate net in each zone, because the
+       two poly pads come 0.12 um apart (Gat.b 0.18).
+     - Breaks DRC for split columns
+     - A row of 5.04 um with a gap of 1.04 um, and two poly contacts off the
+       tracks, at y 1.68 and 2.16 um, whose pads are 0.18 um apart.
+     - Partly. The split-column geometry is in ``rules/hv.toml`` and in the
+       placer, which stops on a split column whose pads break Gat.b. No
+       library cell uses a split column yet. XX2 will, and drc on XX2 and a
+       udgrid test of its pad spacing come with it.
+   * - R4
+     - Pin capacitance taken at the largest load. FA18's CI sees CO's load
+       through module 3 when H is 1, so Liberty would state about 50 fF where
+       signoff measures about 13 fF at the lightest load, against a limit of
+       1.35 times. A also drives diffusion.
+     - Breaks sign-off (arcs)
+     - Charge over swing at the lightest table load in the worst input state.
+       A, B and CI are all treated as pass inputs.
+     - Nothing yet. signoff's arcs check on XX2 and FA18 will cover it, once
+       ``udgrid char`` exists.
+   * - R5
+     - signoff's logic check holds outputs to 10 % of a rail by default, not
+       the required 5 %, so an output at 8 % would pass.
+     - The swing proof is not met
+     - ``levels`` in the locked limits for every output name of the listed
+       cells, growing as cells with new output names are built.
+     - The locked levels are included by ``signoff/hvadders.toml``. signoff's
+       logic check ran INV_1 at typ and slow with them, and 24 steps agreed at
+       each corner. The names X, XN, S and CO wait for their cells, so the
+       levels item stands on ``signoff/pending``.
+   * - R6
+     - On FA18's pass arcs the supplies deliver little of the output's charge,
+       so supply energy less the load's CV2 goes negative (about -210 fJ at
+       20 fF). FA18 also looks cheaper than FA28 because its drivers pay.
+     - Degrades results
+     - Liberty subtracts CV2 only where the supplies charge the load, as
+       signoff does. The adder energy benches drive every input through a
+       library cell and count all supplies less the drivers alone.
+     - Nothing yet. The adder energy bench, compared at one point with a CV2
+       calculation by hand, will cover it. It is not written yet.
+   * - R7
+     - The flip-flop's constraint searches (6 tables of 25 points with 11
+       steps, 1,650 transients a corner) were missing from the 15-minute
+       characterisation budget, in a CI plan that already used 56 of its 60
+       minutes.
+     - Breaks the CI limit
+     - Constraint tables of 3 by 3, several staggered instances in one
+       transient, and a measured budget from the first issue on.
+     - Nothing yet. Timed characterisation in CI on two cores will cover it,
+       once ``udgrid char`` and DFFR_1 exist.
+   * - R8
+     - The process specification rates 3.3 V for NMOS from L 0.6 um and PMOS
+       from 0.5 um. The first architecture used 0.45 um for both and treated
+       L as a free value, but a contacted gate longer than 0.58 um does not
+       fit the pitch.
+     - Shuttle reliability
+     - PMOS at the rated 0.50 um. NMOS at 0.45 um as a stated exception, as
+       the kit's own level shifters do. udgrid refuses a contacted L above
+       0.58 um.
+     - udgrid's L check, with cargo tests at L 0.55 um (accepted) and 0.60 um
+       (refused) passing. The exception is stated in ``doc/template.rst``.
+   * - R9
+     - The margin of "six decades" of subthreshold current used 25 C values
+       without DIBL. At the slow corner it is 2 to 4.5 decades.
+     - Degrades the justification
+     - The argument rests on the degraded level, about seven times the limit,
+       and on the 0.44 V between a 0 at the limit and the lowest NMOS
+       threshold. The ``xor3t`` bench prints the subthreshold margin at each
+       corner.
+     - Nothing yet. The ``xor3t`` bench at typ and slow will cover it. It is
+       not written yet.
+   * - R10
+     - The unmodified 3T XOR fights itself at A=1, B=0. At ss and 3.0 V its
+       pull-up would need about twenty times the width of the pull-down to
+       reach 95 %, so ``xx2_high`` fails with ordinary sizing.
+     - Breaks the swing rows
+     - XX2 has no ratioed input state and keeps ten transistors (for example a
+       series NMOS gated by B under the XOR pull-down, a series PMOS over the
+       XNOR pull-up and a two-transistor loop).
+     - Nothing yet. ``xx2_swing`` at slow will cover it, together with the
+       ``xx2_no_feedback`` fault, which must still fail a swing row. Both wait
+       for XX2.
+   * - R11
+     - The 3T XOR's degraded level depends on how the state is reached. B
+       falling with A at 0 gives 1.15 to 1.22 V at typ, while A falling with B
+       at 0 gives -0.2 to 0.77 V with the load, because gate coupling kicks the
+       floating node. A bench on the second path could miss the degradation.
+     - The proof point could pass falsely
+     - ``xor3t`` drives B falling with A held at 0, at 10 fF. The transition
+       benches visit every ordered pair of input vectors.
+     - Nothing yet. ``xor3t`` at typ and slow and the ``xx2_no_feedback``
+       fault will cover it. Neither exists yet.
+
+Second review: issue cases
+--------------------------
+
+The cases from the second review of the architecture are entered below once
+their simulations have run.

@@ -1,0 +1,212 @@
+Symbolic cells
+==============
+
+Each cell is written by hand as a short text file, ``cells/NAME.sym``, and
+``udgrid cell`` turns it into GDS on the row template of ``doc/template.rst``.
+The file says which transistor sits in which column, which net each diffusion
+node and gate carries, and where the signal pins are. udgrid draws the
+diffusion, poly, contacts, implants, wells and pins from ``rules/hv.toml`` and
+routes the nets in Metal1 and Metal2.
+
+INV_1 is the simplest example:
+
+.. code-block:: text
+
+   # INV_1: Y = !A
+   cell inv_1_hv
+   sites 2
+   ports A Y VDD VSS
+
+   nmos l=9  : VSS A/20 Y
+   pmos l=10 : VDD A/44 Y
+
+   pin A 0.96 1.89 input
+   pin Y 1.44 2.31 output
+
+The cell is two sites wide, so each row has three slots. In the NMOS row the
+source VSS is in slot 1, a gate on A of W 20 units (1.00 um) in slot 2 and the
+drain Y in slot 3. The gate length is 9 units (0.45 um). The PMOS row is the
+same with W 44 units (2.20 um) at L 10 units (0.50 um). Both gates carry A, so
+column 2 gets one poly contact, and pin A sits on it. Pin Y sits on the drain
+column, one track above pin A.
+
+It is built with:
+
+.. code-block:: sh
+
+   udgrid cell cells/inv_1_hv.sym --rules rules/hv.toml -o build/gds/inv_1_hv.gds
+
+Statements
+----------
+
+There is one statement a line. Text after ``#`` is a comment, and blank lines
+are ignored. Lengths in rows are whole symbolic units of 0.05 um, and pin
+coordinates are in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Statement
+     - Meaning
+   * - ``cell NAME``
+     - The cell's name, also that of its GDS structure and LEF macro. The
+       prefix ``sg13g2_`` belongs to the kit and is refused.
+   * - ``class core`` or ``class welltap``
+     - The LEF class, ``core`` unless stated. TAP is ``welltap``.
+   * - ``sites N``
+     - The width in sites. A row then holds at most 2N - 1 slots.
+   * - ``ports NAME ...``
+     - The ports, in the order the LEF lists its pins. VDD and VSS must be
+       among them.
+   * - ``nets NAME ...``
+     - Internal nets. Every net named in a row or tie must be a port or be
+       declared here.
+   * - ``route NAME ...``
+     - Nets to route first, in this order. The others follow in the order
+       their terminals are met.
+   * - ``nmos l=L : SLOTS``
+     - The NMOS row, gate length L in units, then its slots. At most one.
+   * - ``pmos l=L : SLOTS``
+     - The PMOS row, in the same form. At most one.
+   * - ``ptap VSS M``
+     - A substrate tie in the NMOS zone at contact column M.
+   * - ``ntap VDD M``
+     - An NWell tie in the PMOS zone at contact column M.
+   * - ``pin NET X Y DIRECTION``
+     - A pin of a signal port at (X, Y) in um, with DIRECTION ``input`` or
+       ``output``. Every signal port needs one. VDD and VSS take their pins
+       from the rails.
+
+TAP shows the two tie statements:
+
+.. code-block:: text
+
+   cell tap_hv
+   class welltap
+   sites 1
+   ports VDD VSS
+
+   ptap VSS 1
+   ntap VDD 1
+
+Slots
+-----
+
+Slot m lies at x = 0.48 m um, so the slots of an n-site cell run from 1 to
+2n - 1 on the Metal2 tracks. Odd slots are contact columns and hold a node
+name, or ``.`` for no diffusion. Even slots are gate columns and hold
+``NET/W``, a gate on NET whose width W is in units of 0.05 um, or ``.``. A row
+may stop before its last slot.
+
+W must be a whole number of units, fit its zone (1.00 um for NMOS and
+2.20 um for PMOS) and be at least 0.26 um so that it takes a contact. L must
+be at least Gat.a3 (0.45 um) for NMOS and Gat.a4 (0.40 um) for PMOS, and at
+most 0.58 um, the longest gate that fits between two contact columns.
+
+Diffusion runs and breaks
+-------------------------
+
+Neighbouring filled slots form one run of diffusion. A ``.`` breaks it. Every
+run must begin and end on a contact column and hold at least one gate, and
+its ends must stay 0.27 um (TGO.a) from the cell sides. Under each gate the
+Activ is as wide as that gate's W, so a run can step in width from one
+transistor to the next. Two transistors in series share the contact column
+between them.
+
+Each contact column gets a stack of contacts at the contact pitch, as many as
+the narrower neighbouring gate allows, under a Metal1 strap 0.21 um wide. The
+strap is stretched to the nearest Metal1 track when it covers none. A VSS node
+in the NMOS row and a VDD node in the PMOS row are strapped straight to their
+rail.
+
+A node that is used exactly once in the cell, is not a port and lies inside a
+run is an uncontacted series node. The diffusion runs through it with no
+contact and no metal. This is how a series stack is written, for example the
+NMOS row of a two-input NAND (``n1`` must be declared with ``nets n1``):
+
+.. code-block:: text
+
+   nmos l=9  : Y A/20 n1 B/20 VSS
+
+A node used more than once, or one that is a port, is always contacted and
+routed.
+
+Gate columns
+------------
+
+In each zone the poly of a gate column is as wide as that row's L, and it
+runs 0.18 um (Gat.c) past the zone. When both zones of a column carry the same
+net, or only one zone has a gate, the column gets one poly contact at
+y = 1.89 um, on Metal1 track 4. When the two zones carry different nets, the
+column is split. The NMOS net gets a contact at y = 1.68 um with a Metal1 stub
+down to track 3, and the PMOS net one at y = 2.16 um with a stub up to track 5.
+The two poly pads are then 0.18 um apart, which is Gat.b.
+
+Pins
+----
+
+A pin must sit on a track crossing, with X a multiple of 0.48 um inside the
+cell and Y on one of the ten Metal1 tracks, y = 0.63 + 0.42 (j - 1) um. udgrid
+draws a Metal1 landing of 0.29 x 0.21 um there on Metal1 and Metal1.pin, and a
+label on Metal1.text that carries the direction as a GDS property. The rails
+get labels with the directions ``power`` and ``ground``. ``udgrid lef`` reads
+these labels back, so the LEF's pins come from the GDS and not from the
+``.sym``.
+
+Routing
+-------
+
+The router works on the grid of track crossings, column m and Metal1 track j.
+Its terminals are the points that the straps, poly contacts and pins already
+hold. Each net is joined as a tree, growing from its first terminal by the
+cheapest path (Dijkstra) to the next. Wires are 0.21 um wide on both metals,
+so any point can take a Via1. A point is refused to a net when its landing
+would come closer than M1.b (0.18 um) to a fixed shape of another net, or
+closer than M1.e (0.22 um) next to the rails, measured along both axes. A net whose Metal1 stays below M1.d (0.09 um2) afterwards is grown by a
+free track step at a time. Finally udgrid checks that no piece of metal holds
+two nets and that each net is one piece.
+
+The router has no rip-up. Two split columns whose nets cross can leave the
+second net with no free path, and this known miss stands on
+``signoff/pending``.
+
+INV_1 needs no Metal2. Its Y net is joined on Metal1 along the drain column.
+
+Errors
+------
+
+udgrid stops at the first error, prints it after ``udgrid:`` and exits with
+a failure, writing nothing. An error in a ``.sym`` names the file and line,
+and an error in ``rules/hv.toml`` names the file and the key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Message
+   * - Unknown net
+     - ``CELL.sym:6: unknown net 'Yb'``
+   * - W off the grid
+     - ``CELL.sym:5: W 20.5 units is off the 0.05 um grid``
+   * - L above 0.58 um
+     - ``CELL.sym:5: L 0.60 um is longer than the 0.58 um that a contacted
+       gate fits at the column pitch``
+   * - Pin off the track crossings
+     - ``CELL.sym:8: pin 'Y' at (1.44, 2.20) is off the track crossings``
+   * - Missing key in the rules
+     - ``rules/hv.toml: missing key 'zone.p_top'``
+   * - Key without its rule
+     - ``rules/hv.toml: key 'metal1.space' does not name the rule it was read
+       from``
+   * - Kit other than ``ihp-sg13g2``
+     - ``rules/hv.toml: kit 'KIT' is not ihp-sg13g2, the only kit udgrid
+       draws for``
+
+The other errors of the reader work the same way, for example a slot of the
+wrong kind, too many slots for the sites, a second row for one zone, a tie on
+the wrong net or an even column, or a pin on a supply. So do the placer's
+(a run that starts on a gate column, diffusion too close to the cell side).
+A port without a pin line and the router's errors (a net with no free path,
+two nets on one track crossing) name the file only.
