@@ -140,8 +140,64 @@ Findings
      - Nothing yet. ``xor3t`` at typ and slow and the ``xx2_no_feedback``
        fault will cover it. Neither exists yet.
 
-Second review: issue cases
---------------------------
+Second review
+-------------
 
-The cases from the second review of the architecture are entered below once
-their simulations have run.
+A second reading of the architecture raised two cases about the pass inputs
+and outputs of XX2 and FA18. Neither cell is built yet, so both were tried on
+schematics with the shortest simulation that shows them. The scripts are in
+``benches/review2``, write their decks and logs to ``build/review2``, and use
+the kit's models at typ and slow. Their XX2 is the trial topology of the
+architecture (10 devices, a series NMOS gated by B under the XOR pull-down,
+a series PMOS gated by B over the XNOR pull-up, and the two-device loop), and
+their modules 2 and 3 are eight pass devices. Both cases held for the plan,
+and both stand on ``signoff/pending`` until their parts exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Case
+     - What the schematic runs showed
+     - Rule for the part, still to be built
+   * - S1
+     - CI reaches CO through a pass device with no restoring stage, so the
+       delay of a rippling chain grows with the square of its length, while
+       OpenSTA adds Liberty delays that each stage got from a sharp ramp into
+       a light load. Timing would close on a chain that is slower in silicon.
+     - ``carry.py`` at typ, every stage propagating: the simulated delay over
+       the Liberty-style sum (with slews propagated) is 0.79 to 0.85 at one
+       stage, 0.97 to 1.07 at two, 1.35 to 1.55 at four and 3.6 to 4.9 at
+       sixteen. The chain alone fits a N + b N(N+1)/2 with b of 36 ps (CO
+       falling) and 46 ps (CO rising).
+     - FA18's characterisation states a maximum unrestored depth of two
+       stages. Deeper chains, such as the four carries of ``rca4``, must be
+       restored or carry a derate, and a block bench must fail CI when
+       OpenSTA's derated delay is below the simulated delay at that depth.
+   * - S2
+     - B may be driven through pass devices (another adder's S) rather than
+       by an inverter. Rising from A=B=0, it must overcome XX2's loop NMOS
+       through the PMOS gated by A, and the review estimated that it stalls
+       near 2/5 of VDD so that XN stays wrong. Ideal sources hide this.
+     - ``xx2_dc.py``: the rising-B trip level is 49 % of VDD at typ and 50 %
+       at slow with 0.30 um loop devices, 59 to 60 % at 1.0 um and 75 to
+       76 % at 2.2 um. ``xx2_chain.py``: with 0.30 um loop devices, an
+       inverter followed by one to three NMOS, PMOS or transmission-gate
+       pass levels never latched the wrong state on rising B, at typ or
+       slow. With 1.0 um loop devices, one NMOS pass level already latched
+       it (B stopped at 56 to 57 %, XN at 60 to 72 %), and with 2.2 um one
+       transmission gate did. The stall levels of 2/5 VDD and 0.86 V were
+       not reproduced. ``xx2_cascade.py``: XX2 driving the B input of a
+       second XX2 kept every level within the swing limit (worst 97.5 %).
+     - XX2's loop devices stay at the minimum width of 0.30 um, which costs
+       only restore time (0.67 ns for X and 1.1 ns for XN at slow). The
+       ``xx2_swing`` and ``fa18_swing`` benches also drive each input through
+       an inverter and up to three transmission-gate levels at both corners,
+       and the library documents that depth.
+
+A PMOS-only pass chain that has to carry a 0 latches at any loop width in
+these runs, but it leaves B near the PMOS threshold even unloaded, so it
+already fails the swing limit at its own output. The runs have no wiring
+capacitance, the carry chain ran at typ only, and H, HN and A were ideal
+there.

@@ -1,0 +1,64 @@
+Results
+=======
+
+The library has INV_1 and TAP so far. Delay, energy and the comparison with
+the kit's ``sg13g2_xor2_1`` and ``sg13g2_xnor2_1`` come with the adder cells
+and their characterisation. The kit has no full-adder cell, so the adders
+will be compared with our own FA28.
+
+Area
+----
+
+Areas are those of signoff's lvs check (``signoff run
+signoff/hvadders.toml`` on this machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - ``inv_1_hv``
+     - 1.92 x 5.04
+     - 9.6768
+   * - ``tap_hv``
+     - 0.96 x 5.04
+     - 4.8384
+
+CI budget
+---------
+
+CI must end within 60 minutes on two cores. ``make budget`` runs
+``benches/budget.sh``, which times each step on its own. The figures below
+are from one run on this machine, which has 8 cores, so a two-core CI
+machine will be slower, above all in the parallel parts of ``signoff run``.
+
+.. list-table:: ``benches/budget.sh``, 8 cores
+   :header-rows: 1
+
+   * - Step
+     - Wall time (s)
+   * - ``cargo build --release``, from a clean target folder, crates already fetched
+     - 15.4
+   * - ``make``, cells and LEF, with the release binary up to date
+     - 0.01
+   * - ``signoff run signoff/hvadders.toml``, whole
+     - 10.0
+   * - One ngspice transient of INV_1's extracted netlist, typ
+     - 0.52
+   * - The same at slow
+     - 0.57
+   * - Ten such transients in one ngspice session, typ
+     - 4.94
+   * - The same at slow
+     - 4.66
+
+Each transient runs 12 ns at a 1 ps step limit, with a 10 fF load. A transient
+costs about 0.47 s inside a session, and starting ngspice with the kit's OSDI
+models adds about 0.1 s. That is three times the 0.15 s the architecture
+assumed, so ``udgrid char`` must keep its windows short and its step limit no
+finer than the slews need, and the characterisation budget will be set from a
+timed run on two cores before the central cells are characterised.
+
+A whole CI run of ``.ci/run`` on a clean clone with an empty HOME took 47 s on
+this machine, including the crate downloads and the cargo tests.
