@@ -9,7 +9,11 @@ SIGNOFF_CONFIG := signoff/hvadders.toml
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 
-.PHONY: all views check test drc lvs budget clean
+# the router's own cases, each drawn and judged like a cell
+CASES := split_column metal2_jumper split_cross
+CASE_VIEWS := $(CASES:%=build/cases/%_hv.gds) $(CASES:%=build/cases/%_hv.lef)
+
+.PHONY: all views check test cases drc lvs budget clean
 
 all: $(GDS) $(LEF)
 
@@ -25,16 +29,23 @@ build/lef/%.lef: build/gds/%.gds $(RULES) $(UDGRID)
 build/lef/site.lef: $(RULES) $(UDGRID)
 	$(UDGRID) site --rules $(RULES) -o $@
 
+build/cases/%_hv.gds: tests/cases/%.sym $(RULES) $(UDGRID)
+	$(UDGRID) cell $< --rules $(RULES) -o $@
+
+build/cases/%_hv.lef: build/cases/%_hv.gds $(RULES) $(UDGRID)
+	$(UDGRID) lef $< --rules $(RULES) -o build/cases
+
+cases: all $(CASE_VIEWS)
+	signoff run signoff/router_cases.toml --only drc,lvs,lef
+
 # copy freshly built abstracts over the committed ones
 views: all
 	cp $(LEF) lef/
 
-# known misses run too, and are printed without failing the build
 test:
-	-$(CARGO) test --locked --test cli -- --ignored
 	$(CARGO) test --locked
 
-check: test all
+check: test cases
 	signoff run $(SIGNOFF_CONFIG)
 
 # one signoff run serves both targets

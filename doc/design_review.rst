@@ -54,9 +54,12 @@ Findings
      - A row of 5.04 um with a gap of 1.04 um, and two poly contacts off the
        tracks, at y 1.68 and 2.16 um, whose pads are 0.18 um apart.
      - Partly. The split-column geometry is in ``rules/hv.toml`` and in the
-       placer, which stops on a split column whose pads break Gat.b. No
-       library cell uses a split column yet. XX2 will, and drc on XX2 and a
-       udgrid test of its pad spacing come with it.
+       placer, which stops on a split column whose pads break Gat.b. The
+       cargo test ``split_column_pads_keep_gat_b`` measures the pad spacing
+       on a test cell, and ``make cases`` runs signoff's drc, lvs and lef on
+       that cell and two more with split columns, in CI (clean on this
+       machine). No library cell uses a split column yet. drc on XX2 comes
+       with XX2.
    * - R4
      - Pin capacitance taken at the largest load. FA18's CI sees CO's load
        through module 3 when H is 1, so Liberty would state about 50 fF where

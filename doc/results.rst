@@ -54,7 +54,7 @@ machine will be slower, above all in the parallel parts of ``signoff run``.
      - 4.66
 
 Each transient runs 12 ns at a 1 ps step limit, with a 10 fF load. A transient
-costs about 0.47 s inside a session, and starting ngspice with the kit's OSDI
+costs about 0.45 s inside a session, and starting ngspice with the kit's OSDI
 models adds about 0.1 s. That is three times the 0.15 s the architecture
 assumed, so ``udgrid char`` must keep its windows short and its step limit no
 finer than the slews need, and the characterisation budget will be set from a

@@ -160,16 +160,22 @@ Routing
 The router works on the grid of track crossings, column m and Metal1 track j.
 Its terminals are the points that the straps, poly contacts and pins already
 hold. Each net is joined as a tree, growing from its first terminal by the
-cheapest path (Dijkstra) to the next. Wires are 0.21 um wide on both metals,
-so any point can take a Via1. A point is refused to a net when its landing
-would come closer than M1.b (0.18 um) to a fixed shape of another net, or
-closer than M1.e (0.22 um) next to the rails, measured along both axes. A net whose Metal1 stays below M1.d (0.09 um2) afterwards is grown by a
-free track step at a time. Finally udgrid checks that no piece of metal holds
-two nets and that each net is one piece.
+cheapest path (Dijkstra) to the next. Metal2 runs both ways. When two nets
+want the same point, or their Metal2 would break M2.b, every net is ripped up
+and routed again with a cost on the shared points that rises from pass to pass
+(negotiated congestion), for at most 40 passes. Wires are 0.21 um wide on both
+metals, so any point can take a Via1. A point is refused to a net when its
+landing would come closer than M1.b (0.18 um) to a fixed shape of another net,
+or closer than M1.e (0.22 um) next to the rails, measured along both axes. A
+net whose Metal1 stays below M1.d (0.09 um2) afterwards is grown by a free
+track step at a time. Finally udgrid checks that no piece of metal holds two
+nets and that each net is one piece.
 
-The router has no rip-up. Two split columns whose nets cross can leave the
-second net with no free path, and this known miss stands on
-``signoff/pending``.
+Two split columns whose nets cross (``tests/cases/split_cross.sym``) are the
+case that needs the rip-up passes. The first net's shortest path blocks the
+second, and a later pass finds a Metal2 detour over a rail column. This and
+two other cases (a split column, and a Metal2 jumper) are drawn by ``make
+cases`` and checked by signoff's drc, lvs and lef in CI.
 
 INV_1 needs no Metal2. Its Y net is joined on Metal1 along the drain column.
 

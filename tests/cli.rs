@@ -196,11 +196,16 @@ fn jumper_takes_metal2() {
     assert_eq!(drawing.shapes.iter().filter(|s| s.layer == "Via1").count(), 2);
 }
 
-/// Two split columns whose nets cross. The greedy router routes the first net by its shortest
-/// path and leaves the second none, although a detour over the rail columns exists.
+/// Two split columns whose nets cross. The first net's shortest path leaves the second none, so
+/// this case needs the router's rip-up passes to find the detour over a rail column.
 #[test]
-#[ignore = "known miss: the router has no rip-up, see signoff/pending plan:router:crossing_split_columns"]
 fn crossing_split_columns_route() {
     let drawing = built("split_cross");
     assert!(drawing.shapes.iter().any(|s| s.layer == "Metal2"));
+}
+
+#[test]
+fn pin_on_another_net_fails() {
+    let folder = scratch("pin_on_strap");
+    refused("tests/cases/pin_on_strap.sym", RULES, &folder, "nets 'VSS' and 'Y' both hold the track crossing (0.48, 0.63)");
 }

@@ -76,12 +76,7 @@ pub fn build_cell(cell: &SymCell, rules: &Rules) -> Result<Drawing> {
             order.push(terminal.net.clone());
         }
     }
-    for net in &order {
-        let terminals: Vec<&Terminal> = placement.terminals.iter().filter(|t| &t.net == net).collect();
-        if terminals.len() > 1 {
-            router.route_net(net, &terminals).map_err(|e| Error::in_file(&cell.file, e))?;
-        }
-    }
+    router.route_all(&order, &placement.terminals).map_err(|e| Error::in_file(&cell.file, e))?;
 
     // Metal1 area of nets that end in a single contact
     let needed = (rules.m1_area * 1e6).ceil() as i128;
@@ -163,4 +158,54 @@ fn check_nets(drawing: &Drawing, file: &str) -> Result<()> {
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn drawing(shapes: Vec<Shape>) -> Drawing {
+        Drawing { name: "case".into(), width: 1920, height: 5040, class: "core".into(), shapes, labels: Vec::new() }
+    }
+
+    #[test]
+    fn touching_nets_are_a_short() {
+        let shapes = vec![
+            Shape::new("Metal1", Rect::new(0, 0, 210, 1000), Some("A")),
+            Shape::new("Metal1", Rect::new(210, 0, 420, 1000), Some("Y")),
+        ];
+        let error = check_nets(&drawing(shapes), "case.sym").unwrap_err();
+        assert!(error.message.contains("shorts the nets A, Y"), "{error}");
+    }
+
+    #[test]
+    fn nets_one_space_apart_pass() {
+        let shapes = vec![
+            Shape::new("Metal1", Rect::new(0, 0, 210, 1000), Some("A")),
+            Shape::new("Metal1", Rect::new(211, 0, 420, 1000), Some("Y")),
+        ];
+        assert!(check_nets(&drawing(shapes), "case.sym").is_ok());
+    }
+
+    #[test]
+    fn a_net_in_two_pieces_fails() {
+        let shapes = vec![
+            Shape::new("Metal1", Rect::new(0, 0, 210, 1000), Some("A")),
+            Shape::new("Metal1", Rect::new(0, 2000, 210, 3000), Some("A")),
+        ];
+        let error = check_nets(&drawing(shapes), "case.sym").unwrap_err();
+        assert!(error.message.contains("net 'A' is left in 2 pieces"), "{error}");
+    }
+
+    #[test]
+    fn a_via_joins_two_pieces() {
+        let shapes = vec![
+            Shape::new("Metal1", Rect::new(0, 0, 290, 210), Some("A")),
+            Shape::new("Metal1", Rect::new(0, 2000, 290, 2210), Some("A")),
+            Shape::new("Metal2", Rect::new(40, -40, 250, 2250), Some("A")),
+            Shape::new("Via1", Rect::new(50, 10, 240, 200), None),
+            Shape::new("Via1", Rect::new(50, 2010, 240, 2200), None),
+        ];
+        assert!(check_nets(&drawing(shapes), "case.sym").is_ok());
+    }
 }

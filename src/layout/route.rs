@@ -18,25 +18,33 @@ pub type Node = (Layer, usize, usize);
 /// What the router adds for one net: wires on the two metals and the vias between them.
 #[derive(Debug, Default, Clone)]
 pub struct Wiring {
+    pub nodes: BTreeSet<Node>,
     pub m1_edges: BTreeSet<(Node, Node)>,
     pub m2_edges: BTreeSet<(Node, Node)>,
     pub vias: BTreeSet<(usize, usize)>,
 }
 
+/// A grid router over Metal1 and Metal2. Nets are routed one after another, each as a tree of
+/// cheapest paths, and then ripped up and routed again with rising costs where they overlap
+/// (negotiated congestion), until no two nets share a point or break M2.b.
 pub struct Router<'a> {
     rules: &'a Rules,
     columns: usize,
     /// Fixed Metal1 of every net: straps, poly contacts, pins and rails.
     fixed: Vec<(Rect, String)>,
+    /// Track crossings that a fixed shape holds; no other net may use them.
     owner: BTreeMap<Node, String>,
-    /// Metal2 of the nets routed so far.
-    metal2: Vec<(Rect, String)>,
+    usage: BTreeMap<Node, BTreeSet<String>>,
+    history: BTreeMap<Node, u32>,
     pub wiring: BTreeMap<String, Wiring>,
 }
 
 const COST_M1: u32 = 10;
 const COST_M2: u32 = 14;
 const COST_VIA: u32 = 30;
+const COST_SHARED: u32 = 40;
+const COST_HISTORY: u32 = 25;
+pub const PASSES: u32 = 40;
 
 impl<'a> Router<'a> {
     pub fn new(rules: &'a Rules, sites: usize, shapes: &[Shape]) -> Self {
@@ -45,7 +53,15 @@ impl<'a> Router<'a> {
             .filter(|s| s.layer == "Metal1")
             .filter_map(|s| s.net.clone().map(|net| (s.rect, net)))
             .collect();
-        Router { rules, columns: 2 * sites - 1, fixed, owner: BTreeMap::new(), metal2: Vec::new(), wiring: BTreeMap::new() }
+        Router {
+            rules,
+            columns: 2 * sites - 1,
+            fixed,
+            owner: BTreeMap::new(),
+            usage: BTreeMap::new(),
+            history: BTreeMap::new(),
+            wiring: BTreeMap::new(),
+        }
     }
 
     fn x(&self, m: usize) -> Nm {
@@ -81,13 +97,6 @@ impl<'a> Router<'a> {
         }
     }
 
-    fn clear_of_metal2(&self, net: &str, rect: &Rect) -> bool {
-        self.metal2
-            .iter()
-            .filter(|(_, other)| other != net)
-            .all(|(shape, _)| !shape.within_square(rect, self.rules.m2_space))
-    }
-
     /// Clear of every fixed Metal1 shape of another net; the rails, being wide, keep M1.e.
     fn clear_of_fixed(&self, net: &str, rect: &Rect) -> bool {
         let wide = 300;
@@ -101,22 +110,40 @@ impl<'a> Router<'a> {
         })
     }
 
-    fn free_for(&self, net: &str, node: Node) -> bool {
-        self.owner.get(&node).map_or(true, |owner| owner == net)
+    fn m2_overlaps(&self, net: &str, rect: &Rect) -> bool {
+        self.wiring.iter().filter(|(other, _)| other.as_str() != net).any(|(_, wiring)| {
+            wiring.m2_edges.iter().any(|(a, b)| self.m2_band(*a, *b).within_square(rect, self.rules.m2_space))
+        })
     }
 
-    fn node_usable(&self, net: &str, node: Node) -> bool {
-        let (layer, m, j) = node;
-        if !self.free_for(net, node) {
+    fn used_by_other(&self, net: &str, node: Node) -> bool {
+        self.usage.get(&node).is_some_and(|users| users.iter().any(|u| u != net))
+    }
+
+    /// Hard limits: another net's terminal, or Metal1 too close to another net's fixed shape.
+    fn allowed(&self, net: &str, from: Node, to: Node) -> bool {
+        if self.owner.get(&to).is_some_and(|owner| owner != net) {
             return false;
         }
-        match layer {
-            Layer::M1 => self.clear_of_fixed(net, &self.landing(m, j)),
-            Layer::M2 => {
-                let reach = self.rules.via1_width + 2 * self.rules.m2_endcap;
-                self.clear_of_metal2(net, &Rect::centred(self.x(m), self.y(j), reach, reach))
+        match (from.0, to.0) {
+            (Layer::M1, Layer::M1) => {
+                self.clear_of_fixed(net, &self.landing(to.1, to.2)) && self.clear_of_fixed(net, &self.m1_band(from, to))
             }
+            (Layer::M1, Layer::M2) => self.clear_of_fixed(net, &self.landing(from.1, from.2)),
+            (Layer::M2, Layer::M1) => self.clear_of_fixed(net, &self.landing(to.1, to.2)),
+            (Layer::M2, Layer::M2) => true,
         }
+    }
+
+    /// Soft costs: overlap with the present routing of other nets, and the history of overlaps.
+    fn penalty(&self, net: &str, from: Node, to: Node, pressure: u32) -> u32 {
+        let mut cost = self.history.get(&to).copied().unwrap_or(0);
+        let shared = self.used_by_other(net, to)
+            || (from.0 == Layer::M2 && to.0 == Layer::M2 && self.m2_overlaps(net, &self.m2_band(from, to)));
+        if shared {
+            cost += COST_SHARED * pressure;
+        }
+        cost
     }
 
     fn neighbours(&self, node: Node) -> Vec<(Node, u32)> {
@@ -141,19 +168,7 @@ impl<'a> Router<'a> {
         next
     }
 
-    fn step_usable(&self, net: &str, from: Node, to: Node) -> bool {
-        if !self.node_usable(net, to) {
-            return false;
-        }
-        match (from.0, to.0) {
-            (Layer::M1, Layer::M1) => self.clear_of_fixed(net, &self.m1_band(from, to)),
-            (Layer::M1, Layer::M2) => self.node_usable(net, (Layer::M1, from.1, from.2)),
-            (Layer::M2, Layer::M1) => true,
-            (Layer::M2, Layer::M2) => self.clear_of_metal2(net, &self.m2_band(from, to)),
-        }
-    }
-
-    /// Claims the terminals' points; returns the nets that claim one point twice.
+    /// Claims the terminals' points; fails when two nets claim one point.
     pub fn claim(&mut self, terminals: &[Terminal]) -> Result<(), String> {
         for terminal in terminals {
             for &(m, j) in &terminal.points {
@@ -177,12 +192,73 @@ impl<'a> Router<'a> {
         Ok(())
     }
 
+    fn rip_up(&mut self, net: &str) {
+        if let Some(wiring) = self.wiring.remove(net) {
+            for node in wiring.nodes {
+                if let Some(users) = self.usage.get_mut(&node) {
+                    users.remove(net);
+                }
+            }
+        }
+    }
+
+    /// Routes every net with more than one terminal, negotiating overlaps away.
+    pub fn route_all(&mut self, order: &[String], terminals: &[Terminal]) -> Result<(), String> {
+        let nets: Vec<(&String, Vec<&Terminal>)> = order
+            .iter()
+            .map(|net| (net, terminals.iter().filter(|t| &t.net == net).collect::<Vec<_>>()))
+            .filter(|(_, list)| list.len() > 1)
+            .collect();
+        for pass in 1..=PASSES {
+            for (net, list) in &nets {
+                self.rip_up(net);
+                self.route_net(net, list, pass)?;
+            }
+            let overlaps = self.overlaps();
+            if overlaps.is_empty() {
+                return Ok(());
+            }
+            for node in overlaps {
+                *self.history.entry(node).or_default() += COST_HISTORY;
+            }
+        }
+        let mut stuck: Vec<String> = self
+            .overlaps()
+            .iter()
+            .filter_map(|node| self.usage.get(node))
+            .flatten()
+            .cloned()
+            .collect();
+        stuck.sort();
+        stuck.dedup();
+        Err(format!("nets {} still overlap after {PASSES} routing passes", stuck.join(", ")))
+    }
+
+    /// Points that two nets use, and the ends of Metal2 edges that break M2.b with another net.
+    fn overlaps(&self) -> BTreeSet<Node> {
+        let mut found: BTreeSet<Node> =
+            self.usage.iter().filter(|(_, users)| users.len() > 1).map(|(node, _)| *node).collect();
+        let edges: Vec<(&String, Node, Node, Rect)> = self
+            .wiring
+            .iter()
+            .flat_map(|(net, w)| w.m2_edges.iter().map(move |(a, b)| (net, *a, *b)))
+            .map(|(net, a, b)| (net, a, b, self.m2_band(a, b)))
+            .collect();
+        for (i, first) in edges.iter().enumerate() {
+            for second in &edges[i + 1..] {
+                if first.0 != second.0 && first.3.within_square(&second.3, self.rules.m2_space) {
+                    found.extend([first.1, first.2, second.1, second.2]);
+                }
+            }
+        }
+        found
+    }
+
     /// Joins every terminal of one net, growing a tree from the first by the cheapest path.
-    pub fn route_net(&mut self, net: &str, terminals: &[&Terminal]) -> Result<(), String> {
-        let mut tree: BTreeSet<Node> =
-            terminals[0].points.iter().map(|&(m, j)| (Layer::M1, m, j)).collect();
+    fn route_net(&mut self, net: &str, terminals: &[&Terminal], pressure: u32) -> Result<(), String> {
+        let mut wiring = Wiring::default();
+        let mut tree: BTreeSet<Node> = terminals[0].points.iter().map(|&(m, j)| (Layer::M1, m, j)).collect();
         let mut pending: Vec<&Terminal> = terminals[1..].to_vec();
-        self.wiring.entry(net.to_string()).or_default();
         while !pending.is_empty() {
             let targets: BTreeMap<Node, usize> = pending
                 .iter()
@@ -194,13 +270,11 @@ impl<'a> Router<'a> {
                 tree.extend(done.points.iter().map(|&(m, j)| (Layer::M1, m, j)));
                 continue;
             }
-            let path = self.search(net, &tree, &targets).ok_or_else(|| {
+            let path = self.search(net, &tree, &targets, pressure).ok_or_else(|| {
                 format!("cannot route net '{net}': no free path to its terminal at {:?}", pending[0].points)
             })?;
-            let reached = *path.last().expect("a path has an end");
             for pair in path.windows(2) {
                 let (a, b) = (pair[0].min(pair[1]), pair[0].max(pair[1]));
-                let wiring = self.wiring.get_mut(net).expect("entry made above");
                 match (a.0, b.0) {
                     (Layer::M1, Layer::M1) => {
                         wiring.m1_edges.insert((a, b));
@@ -213,22 +287,26 @@ impl<'a> Router<'a> {
                     }
                 }
             }
-            for node in &path {
-                self.owner.insert(*node, net.to_string());
-                tree.insert(*node);
-            }
-            for pair in path.windows(2) {
-                if pair[0].0 == Layer::M2 && pair[1].0 == Layer::M2 {
-                    self.metal2.push((self.m2_band(pair[0], pair[1]), net.to_string()));
-                }
-            }
+            tree.extend(path.iter().copied());
+            let reached = *path.last().expect("a path has an end");
             let done = pending.remove(targets[&reached]);
             tree.extend(done.points.iter().map(|&(m, j)| (Layer::M1, m, j)));
         }
+        wiring.nodes = tree.into_iter().filter(|node| !self.owner.contains_key(node)).collect();
+        for node in &wiring.nodes {
+            self.usage.entry(*node).or_default().insert(net.to_string());
+        }
+        self.wiring.insert(net.to_string(), wiring);
         Ok(())
     }
 
-    fn search(&self, net: &str, tree: &BTreeSet<Node>, targets: &BTreeMap<Node, usize>) -> Option<Vec<Node>> {
+    fn search(
+        &self,
+        net: &str,
+        tree: &BTreeSet<Node>,
+        targets: &BTreeMap<Node, usize>,
+        pressure: u32,
+    ) -> Option<Vec<Node>> {
         let mut best: BTreeMap<Node, u32> = BTreeMap::new();
         let mut back: BTreeMap<Node, Node> = BTreeMap::new();
         let mut queue = BinaryHeap::new();
@@ -251,10 +329,10 @@ impl<'a> Router<'a> {
                 return Some(path);
             }
             for (next, step) in self.neighbours(node) {
-                if !self.step_usable(net, node, next) {
+                if tree.contains(&next) || !self.allowed(net, node, next) {
                     continue;
                 }
-                let total = cost + step;
+                let total = cost + step + self.penalty(net, node, next, pressure);
                 if best.get(&next).map_or(true, |b| total < *b) {
                     best.insert(next, total);
                     back.insert(next, node);
@@ -267,8 +345,7 @@ impl<'a> Router<'a> {
 
     /// Metal1 of one net, fixed and routed.
     pub fn m1_rects(&self, net: &str) -> Vec<Rect> {
-        let mut rects: Vec<Rect> =
-            self.fixed.iter().filter(|(_, n)| n == net).map(|(r, _)| *r).collect();
+        let mut rects: Vec<Rect> = self.fixed.iter().filter(|(_, n)| n == net).map(|(r, _)| *r).collect();
         if let Some(wiring) = self.wiring.get(net) {
             rects.extend(wiring.m1_edges.iter().map(|(a, b)| self.m1_band(*a, *b)));
             rects.extend(wiring.vias.iter().map(|&(m, j)| self.landing(m, j)));
@@ -286,11 +363,16 @@ impl<'a> Router<'a> {
                     .into_iter()
                     .filter(|&(_, j)| j >= 1 && j <= self.rules.m1_count)
                     .map(|(m, j)| (from, (Layer::M1, m, j)))
-                    .find(|&(from, to)| self.owner.get(&to).is_none() && self.step_usable(net, from, to))
+                    .find(|&(from, to)| {
+                        !self.owner.contains_key(&to)
+                            && self.usage.get(&to).map_or(true, |users| users.is_empty())
+                            && self.allowed(net, from, to)
+                    })
             });
             let (from, to) = step.ok_or_else(|| format!("net '{net}' is below M1.d and has no room to grow"))?;
-            self.owner.insert(to, net.to_string());
+            self.usage.entry(to).or_default().insert(net.to_string());
             let wiring = self.wiring.entry(net.to_string()).or_default();
+            wiring.nodes.insert(to);
             wiring.m1_edges.insert((from.min(to), from.max(to)));
             frontier.push(to);
         }

@@ -1,0 +1,7 @@
+* metal2_jumper schematic, for the router's drc and lvs cases
+.subckt metal2_jumper_hv A B C Y Z VDD VSS
+XMN1 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMN2 VSS C Y VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMP1 Z B VDD VDD sg13_hv_pmos w=2.2u l=0.5u ng=1
+XMP2 VDD A Z VDD sg13_hv_pmos w=2.2u l=0.5u ng=1
+.ends
