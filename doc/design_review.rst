@@ -88,8 +88,9 @@ Findings
      - Liberty subtracts CV2 only where the supplies charge the load, as
        signoff does. The adder energy benches drive every input through a
        library cell and count all supplies less the drivers alone.
-     - Nothing yet. The adder energy bench, compared at one point with a CV2
-       calculation by hand, will cover it. It is not written yet.
+     - Nothing yet. The adder energy bench, compared at one point with the
+       switched capacitance times VDD squared, will cover it. It is not
+       written yet.
    * - R7
      - The flip-flop's constraint searches (6 tables of 25 points with 11
        steps, 1,650 transients a corner) were missing from the 15-minute
@@ -198,6 +199,14 @@ and both stand on ``signoff/pending`` until their parts exist.
        ``xx2_swing`` and ``fa18_swing`` benches also drive each input through
        an inverter and up to three transmission-gate levels at both corners,
        and the library documents that depth.
+
+The quadratic term of S1 was checked against a second simulation. The
+transmission gate of modules 2 and 3 has an on-resistance of 1.6 to 4.0 kOhm
+over the swing at typ (2.7 kOhm on average, ``tg_resistance.sp`` run with
+ngspice in ``build/review2``), and each CI node takes 21 fF, so RC is about
+57 ps. The 50 % delay of a long RC ladder is 0.69 to 0.76 times its Elmore
+delay, which gives 39 to 43 ps per N(N+1)/2, against the fitted 36 and 46 ps.
+The trip levels and stall levels of S2 were not checked by a second method.
 
 A PMOS-only pass chain that has to carry a 0 latches at any loop width in
 these runs, but it leaves B near the PMOS threshold even unloaded, so it

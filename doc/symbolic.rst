@@ -1,7 +1,7 @@
 Symbolic cells
 ==============
 
-Each cell is written by hand as a short text file, ``cells/NAME.sym``, and
+Each cell's source is a short text file, ``cells/NAME.sym``, and
 ``udgrid cell`` turns it into GDS on the row template of ``doc/template.rst``.
 The file says which transistor sits in which column, which net each diffusion
 node and gate carries, and where the signal pins are. udgrid draws the

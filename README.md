@@ -23,7 +23,7 @@ On an 8-core machine, `signoff run signoff/hvadders.toml --only drc,abutment,lvs
 
 | path | contents |
 |---|---|
-| `cells/` | symbolic sources (`.sym`), schematics written by hand (`.spice`) and Verilog models (`.v`) |
+| `cells/` | symbolic sources (`.sym`), schematics kept apart from the layout (`.spice`) and Verilog models (`.v`) |
 | `rules/hv.toml` | the row template, each value with the kit rule it was read from |
 | `src/` | the `udgrid` tool (symbolic reader, placer, router, GDS and LEF writers in `src/layout/`) |
 | `tests/` | Rust tests, with their symbolic inputs in `tests/cases/` |
