@@ -8,14 +8,15 @@ use udgrid::rules::Rules;
 use udgrid::Error;
 
 const USAGE: &str = "usage:
-  udgrid cell CELL.sym --rules RULES.toml -o OUT.gds
-  udgrid lef CELL.gds... --rules RULES.toml -o FOLDER
-  udgrid site --rules RULES.toml -o OUT.lef";
+  udgrid cell CELL.sym [--rules RULES.toml] [-o OUT.gds]
+  udgrid lef CELL.gds... [--rules RULES.toml] [-o FOLDER]
+  udgrid site [--rules RULES.toml] [-o OUT.lef]
+defaults: --rules rules/hv.toml, -o build/gds/CELL.gds, build/lef and build/lef/site.lef";
 
 struct Arguments {
     inputs: Vec<String>,
     rules: String,
-    output: String,
+    output: Option<String>,
 }
 
 fn parse_arguments(words: &[String]) -> Option<Arguments> {
@@ -31,7 +32,7 @@ fn parse_arguments(words: &[String]) -> Option<Arguments> {
             _ => inputs.push(word.clone()),
         }
     }
-    Some(Arguments { inputs, rules: rules?, output: output? })
+    Some(Arguments { inputs, rules: rules.unwrap_or_else(|| "rules/hv.toml".to_string()), output })
 }
 
 fn write_text(path: &str, text: &str) -> Result<(), Error> {
@@ -47,22 +48,27 @@ fn run(command: &str, arguments: &Arguments) -> Result<(), Error> {
         "cell" if arguments.inputs.len() == 1 => {
             let cell = SymCell::load(&arguments.inputs[0], &rules)?;
             let drawing = build_cell(&cell, &rules)?;
-            write_gds(&drawing, &rules, &arguments.output)
+            let output = arguments.output.clone().unwrap_or_else(|| format!("build/gds/{}.gds", cell.name));
+            write_gds(&drawing, &rules, &output)
         }
         "lef" if !arguments.inputs.is_empty() => {
             // read every cell first, so that a bad input writes nothing
+            let folder = arguments.output.as_deref().unwrap_or("build/lef");
             let mut views = Vec::new();
             for path in &arguments.inputs {
                 let drawing = read_gds(path, &rules)?;
                 let text = write_lef(&drawing, &rules, path)?;
-                views.push((format!("{}/{}.lef", arguments.output, drawing.name), text));
+                views.push((format!("{folder}/{}.lef", drawing.name), text));
             }
             for (path, text) in views {
                 write_text(&path, &text)?;
             }
             Ok(())
         }
-        "site" if arguments.inputs.is_empty() => write_text(&arguments.output, &write_site_lef(&rules)?),
+        "site" if arguments.inputs.is_empty() => {
+            let output = arguments.output.as_deref().unwrap_or("build/lef/site.lef");
+            write_text(output, &write_site_lef(&rules)?)
+        }
         _ => Err(Error::in_file("udgrid", USAGE)),
     }
 }

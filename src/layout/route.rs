@@ -99,7 +99,7 @@ impl<'a> Router<'a> {
 
     /// Clear of every fixed Metal1 shape of another net; the rails, being wide, keep M1.e.
     fn clear_of_fixed(&self, net: &str, rect: &Rect) -> bool {
-        let wide = 300;
+        let wide = self.rules.m1_wide_width;
         self.fixed.iter().filter(|(_, other)| other != net).all(|(shape, _)| {
             let space = if shape.width().min(shape.height()) > wide || rect.width().min(rect.height()) > wide {
                 self.rules.m1_wide_space
