@@ -13,7 +13,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 CASES := split_column metal2_jumper split_cross
 CASE_VIEWS := $(CASES:%=build/cases/%_hv.gds) $(CASES:%=build/cases/%_hv.lef)
 
-.PHONY: all views check test cases drc lvs budget clean
+.PHONY: all views check test cases lef-read drc lvs budget clean
 
 all: $(GDS) $(LEF)
 
@@ -44,8 +44,13 @@ views: all
 
 test:
 	$(CARGO) test --locked
+	bash tests/lef_read_test.sh
 
-check: test cases
+# signoff's lef check does not parse LEF as OpenROAD does, so OpenROAD reads every committed LEF
+lef-read: all
+	bash tests/lef_read.sh lef/site.lef $(CELLS:%=lef/%.lef)
+
+check: test cases lef-read
 	signoff run $(SIGNOFF_CONFIG)
 
 # one signoff run serves both targets

@@ -36,7 +36,8 @@ fn header(source: &str) -> String {
 }
 
 /// lef21 puts a semicolon after the MACRO and SITE names and their END lines, which LEF has
-/// no place for, so those lines are written again without it.
+/// no place for, and writes the site's class as "CORE;", which LEF readers take for one word.
+/// Those lines are written again.
 fn mend(text: &str) -> String {
     let mut lines = Vec::new();
     for line in text.lines() {
@@ -46,7 +47,13 @@ fn mend(text: &str) -> String {
             [key, name, ";"] if unindented && ["MACRO", "SITE", "END"].contains(key) => {
                 lines.push(format!("{key} {name}"))
             }
-            _ => lines.push(line.trim_end().to_string()),
+            _ => {
+                let line = line.trim_end();
+                match line.strip_suffix(';') {
+                    Some(body) if !body.ends_with(' ') => lines.push(format!("{body} ;")),
+                    _ => lines.push(line.to_string()),
+                }
+            }
         }
     }
     lines.join("\n") + "\n"
