@@ -9,11 +9,11 @@ make          # builds every view: build/gds/*.gds, build/lef/*.lef and build/le
 make check    # cargo test, then signoff run signoff/hvadders.toml on what was just built
 ```
 
-`make check` also draws the router's own test cells from `tests/cases` and runs signoff's drc, lvs and lef checks on them with `signoff/router_cases.toml` (`make cases`). While working on cells, `make drc lvs` runs `signoff run signoff/hvadders.toml --only drc,abutment,lvs` once for both targets. signoff reads the committed LEFs in `lef/`, and its rebuilt check compares them with `build/lef/`, so after a change to a cell run `make views`, which copies the built LEFs over the committed ones, and commit them with the change.
+`make check` also draws the router's own test cells from `tests/cases` and runs signoff's drc, lvs and lef checks on them with `signoff/router_cases.toml` (`make cases`). It also has OpenROAD read every committed LEF (`make lef-read`), because signoff's lef check accepted a LEF that OpenROAD's reader refuses (see `signoff/pending`). While working on cells, `make drc lvs` runs `signoff run signoff/hvadders.toml --only drc,abutment,lvs` once for both targets. signoff reads the committed LEFs in `lef/`, and its rebuilt check compares them with `build/lef/`, so after a change to a cell run `make views`, which copies the built LEFs over the committed ones, and commit them with the change.
 
 `signoff` is a tool that the project needs and does not contain. It comes with the machine, at `/usr/local/bin/signoff`, and the project never edits it. It runs the kit's KLayout deck for DRC, Magic for extraction, Netgen for LVS, and ngspice with Icarus Verilog for the logic check. Its report is `build/signoff/hvadders/report.json`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, with the reason.
 
-CI runs `.ci/run`, which installs make, git and python3 with apt, stops if cargo, signoff, ngspice, magic, netgen, klayout or the `ihp-sg13g2` kit under `PDK_ROOT` is missing, runs `make check` and prints `signoff/pending`.
+CI runs `.ci/run`, which installs make, git and python3 with apt, stops if cargo, signoff, ngspice, magic, netgen, klayout, openroad or the `ihp-sg13g2` kit under `PDK_ROOT` is missing, runs `make check` and prints `signoff/pending`.
 
 ## State
 
