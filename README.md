@@ -49,7 +49,7 @@ These are the versions on the machine where the figures in `doc/` were made.
 | ngspice | 45 | signoff's logic check, later `udgrid char` and the benches |
 | Icarus Verilog | 13.0 | signoff's logic check |
 | Yosys | 0.69+post | the block `rca4`, not built yet |
-| OpenROAD | 26Q2 | the block `rca4`, not built yet |
+| OpenROAD | 26Q2 | reading every committed LEF in `make check`, later the block `rca4` |
 | IHP SG13G2 kit | open-source PDK, latest changelog entry "Unreleased, 2024-10-14" | models, decks, layer properties, technology LEF |
 
 The SG13G2 layout rules are cited at Rev. 0.4. The kit's own list of tool versions names older releases (ngspice 43, KLayout 0.30.3, Magic 8.3.589) than those above.
