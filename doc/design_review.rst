@@ -186,10 +186,11 @@ and both stand on ``signoff/pending`` until their parts exist.
        near 2/5 of VDD so that XN stays wrong. Ideal sources hide this.
      - ``xx2_dc.py``: the rising-B trip level is 49 % of VDD at typ and 50 %
        at slow with 0.30 um loop devices, 59 to 60 % at 1.0 um and 75 to
-       76 % at 2.2 um. ``xx2_chain.py``: with 0.30 um loop devices, an
-       inverter followed by one to three NMOS, PMOS or transmission-gate
-       pass levels never latched the wrong state on rising B, at typ or
-       slow. With 1.0 um loop devices, one NMOS pass level already latched
+       76 % at 2.2 um. ``xx2_chain.py``: with 0.30 um loop devices and
+       only B behind a chain, an inverter followed by one to three NMOS,
+       PMOS or transmission-gate pass levels never latched the wrong state
+       on rising B, at typ or slow. With A and B both behind two or three
+       NMOS levels, it did (X 1 to 3 %, XN 55 to 82 %, at both corners). With 1.0 um loop devices, one NMOS pass level already latched
        it (B stopped at 56 to 57 %, XN at 60 to 72 %), and with 2.2 um one
        transmission gate did. The stall levels of 2/5 VDD and 0.86 V were
        not reproduced. ``xx2_cascade.py``: XX2 driving the B input of a
@@ -210,6 +211,11 @@ The trip levels and stall levels of S2 were not checked by a second method.
 
 A PMOS-only pass chain that has to carry a 0 latches at any loop width in
 these runs, but it leaves B near the PMOS threshold even unloaded, so it
-already fails the swing limit at its own output. The runs have no wiring
+already fails the swing limit at its own output. NMOS-only chains on both
+inputs latch the wrong state even with 0.30 um loop devices, and they too
+stop their 1 at 57 to 70 % of VDD, below the swing limit. The rule therefore
+holds only for drivers that meet the swing limit themselves, which the
+transmission-gate chains do and the single-device chains do not, and XX2's
+own benches must show it. The runs have no wiring
 capacitance, the carry chain ran at typ only, and H, HN and A were ideal
 there.

@@ -106,8 +106,13 @@ pub fn union_area(rects: &[Rect]) -> i128 {
 
 /// Groups of rectangles that join, as indices into `rects`.
 pub fn connected_groups(rects: &[Rect]) -> Vec<Vec<usize>> {
-    let mut parent: Vec<usize> = (0..rects.len()).collect();
-    fn find(parent: &mut Vec<usize>, i: usize) -> usize {
+    groups_by(rects.len(), |a, b| rects[a].touches(&rects[b]))
+}
+
+/// Groups of `count` items, where `joined` says which pairs belong together.
+pub fn groups_by(count: usize, joined: impl Fn(usize, usize) -> bool) -> Vec<Vec<usize>> {
+    let mut parent: Vec<usize> = (0..count).collect();
+    fn find(parent: &mut [usize], i: usize) -> usize {
         let mut root = i;
         while parent[root] != root {
             root = parent[root];
@@ -120,9 +125,9 @@ pub fn connected_groups(rects: &[Rect]) -> Vec<Vec<usize>> {
         }
         root
     }
-    for a in 0..rects.len() {
-        for b in a + 1..rects.len() {
-            if rects[a].touches(&rects[b]) {
+    for a in 0..count {
+        for b in a + 1..count {
+            if joined(a, b) {
                 let (ra, rb) = (find(&mut parent, a), find(&mut parent, b));
                 if ra != rb {
                     parent[ra] = rb;
@@ -131,7 +136,7 @@ pub fn connected_groups(rects: &[Rect]) -> Vec<Vec<usize>> {
         }
     }
     let mut groups: std::collections::BTreeMap<usize, Vec<usize>> = Default::default();
-    for i in 0..rects.len() {
+    for i in 0..count {
         let root = find(&mut parent, i);
         groups.entry(root).or_default().push(i);
     }

@@ -24,9 +24,7 @@ def finish(lines, path, probes):
               "linearize"]
     lines.append(f"wrdata {path.replace('.sp', '.dat')} " + " ".join(probes))
     lines += [".endc", ".end"]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return path
+    return write_deck(lines, path)
 
 
 def pin_deck(corner):
@@ -65,12 +63,6 @@ def chain_deck(corner):
         lines.append(f"Cout_{n} out_{n} 0 10f")
         probes += [f"v(c{k}_{n})" for k in range(n + 1)] + [f"v(out_{n})"]
     return finish(lines, f"{OUT}/carry_chain_{corner}.sp", probes)
-
-
-def load(path):
-    with open(path) as handle:
-        columns = handle.readline().lower().split()
-    return columns, numpy.loadtxt(path, skiprows=1)
 
 
 def cross(t, y, level, after, rising):

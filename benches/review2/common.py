@@ -36,6 +36,19 @@ def pwl(levels, vdd, invert=False):
     return "PWL(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
 
 
+def write_deck(lines, path):
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def load(path):
+    import numpy
+    with open(path) as handle:
+        columns = handle.readline().lower().split()
+    return columns, numpy.loadtxt(path, skiprows=1)
+
+
 def run(deck_path):
     log = deck_path.replace(".sp", ".log")
     env = dict(os.environ, PDK="ihp-sg13g2")

@@ -1,7 +1,7 @@
 import sys
 import numpy
 from common import *
-from xx2_chain import load, sample
+from xx2_chain import sample
 
 LOOPS = {"w030": "wnl=0.30u wpl=0.30u", "w100": "wnl=1.0u wpl=1.0u"}
 CASES = [(out, a2) for out in ("x", "xn") for a2 in (0, 1)]
@@ -27,10 +27,7 @@ def deck(corner):
     lines += [".control", "set num_threads=1", "run", "linearize", "set wr_singlescale", "set wr_vecnames"]
     lines.append(f"wrdata {OUT}/xx2_cascade_{corner}.dat " + " ".join(probes))
     lines += [".endc", ".end"]
-    path = f"{OUT}/xx2_cascade_{corner}.sp"
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return path
+    return write_deck(lines, f"{OUT}/xx2_cascade_{corner}.sp")
 
 
 if __name__ == "__main__":

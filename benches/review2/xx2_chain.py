@@ -59,21 +59,10 @@ def deck(corner, params="wnl=0.30u wpl=0.30u", label="base", driven_set=DRIVEN, 
     out = f"{OUT}/xx2_chain_{label}_{corner}.dat"
     lines.append(f"wrdata {out} " + " ".join(probes))
     lines += [".endc", ".end"]
-    path = f"{OUT}/xx2_chain_{label}_{corner}.sp"
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return path
+    return write_deck(lines, f"{OUT}/xx2_chain_{label}_{corner}.sp")
 
 
 FIGHTS = {("00", "01"): "b", ("00", "10"): "a", ("11", "10"): "b", ("11", "01"): "a"}
-
-
-def load(path):
-    import numpy
-    with open(path) as handle:
-        columns = handle.readline().lower().split()
-    data = numpy.loadtxt(path, skiprows=1)
-    return columns, data
 
 
 def sample(columns, data, vector, at):

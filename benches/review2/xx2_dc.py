@@ -19,10 +19,7 @@ def deck(corner, direction):
     probes = " ".join(f"v(x_{n}) v(xn_{n}) i(Vi_{n})" for n in LOOPS)
     lines.append(f"wrdata {OUT}/xx2_dc_{direction}_{corner}.dat {probes}")
     lines += [".endc", ".end"]
-    path = f"{OUT}/xx2_dc_{direction}_{corner}.sp"
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return path
+    return write_deck(lines, f"{OUT}/xx2_dc_{direction}_{corner}.sp")
 
 
 def crossing(b, y, level):
@@ -39,10 +36,7 @@ if __name__ == "__main__":
     for corner in CORNERS:
         vdd = CORNERS[corner][1]
         for direction in ("rise", "fall"):
-            path = f"{OUT}/xx2_dc_{direction}_{corner}.dat"
-            with open(path) as handle:
-                columns = handle.readline().lower().split()
-            data = numpy.loadtxt(path, skiprows=1)
+            columns, data = load(f"{OUT}/xx2_dc_{direction}_{corner}.dat")
             b = data[:, 0]
             for name in LOOPS:
                 x = data[:, columns.index(f"v(x_{name})")]

@@ -25,10 +25,7 @@ def deck(corner, variants=VARIANTS):
         lines.append(f".meas tran restore_xn_{name} TRIG v(A) VAL={vdd / 2} TD=89n RISE=1 "
                      f"TARG v(xn_{name}) VAL={0.95 * vdd} TD=89n RISE=1")
     lines += [".control", "set num_threads=1", "run", ".endc", ".end"]
-    path = f"{OUT}/xx2_swing_{corner}.sp"
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return path
+    return write_deck(lines, f"{OUT}/xx2_swing_{corner}.sp")
 
 
 def expected(vector):

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
 use crate::error::{Error, Result};
-use crate::geom::{union_area, Nm, Rect};
+use crate::geom::{groups_by, union_area, Nm, Rect};
 use crate::rules::Rules;
 
 use super::place::{place, Terminal};
@@ -111,36 +111,19 @@ fn check_nets(drawing: &Drawing, file: &str) -> Result<()> {
     let metal: Vec<&Shape> =
         drawing.shapes.iter().filter(|s| s.layer == "Metal1" || s.layer == "Metal2").collect();
     let vias: Vec<Rect> = drawing.shapes.iter().filter(|s| s.layer == "Via1").map(|s| s.rect).collect();
-    let mut parent: Vec<usize> = (0..metal.len()).collect();
-    fn find(parent: &mut [usize], i: usize) -> usize {
-        let mut root = i;
-        while parent[root] != root {
-            root = parent[root];
+    let pieces = groups_by(metal.len(), |a, b| {
+        if metal[a].layer == metal[b].layer {
+            metal[a].rect.touches(&metal[b].rect)
+        } else {
+            vias.iter().any(|v| v.touches(&metal[a].rect) && v.touches(&metal[b].rect))
         }
-        parent[i] = root;
-        root
-    }
-    let join = |parent: &mut Vec<usize>, a: usize, b: usize| {
-        let (ra, rb) = (find(parent, a), find(parent, b));
-        parent[ra] = rb;
-    };
-    for a in 0..metal.len() {
-        for b in a + 1..metal.len() {
-            let same_layer = metal[a].layer == metal[b].layer && metal[a].rect.touches(&metal[b].rect);
-            let through_via = metal[a].layer != metal[b].layer
-                && vias.iter().any(|v| v.touches(&metal[a].rect) && v.touches(&metal[b].rect));
-            if same_layer || through_via {
-                join(&mut parent, a, b);
-            }
-        }
-    }
+    });
     let mut nets_of_piece: BTreeMap<usize, Vec<&str>> = BTreeMap::new();
     let mut pieces_of_net: BTreeMap<&str, Vec<usize>> = BTreeMap::new();
-    for (i, shape) in metal.iter().enumerate() {
-        let root = find(&mut parent, i);
-        if let Some(net) = shape.net.as_deref() {
-            nets_of_piece.entry(root).or_default().push(net);
-            pieces_of_net.entry(net).or_default().push(root);
+    for (piece, members) in pieces.iter().enumerate() {
+        for net in members.iter().filter_map(|&i| metal[i].net.as_deref()) {
+            nets_of_piece.entry(piece).or_default().push(net);
+            pieces_of_net.entry(net).or_default().push(piece);
         }
     }
     for nets in nets_of_piece.values_mut() {
