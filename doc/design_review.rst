@@ -190,10 +190,10 @@ and both stand on ``signoff/pending`` until their parts exist.
        only B behind a chain, an inverter followed by one to three NMOS,
        PMOS or transmission-gate pass levels never latched the wrong state
        on rising B, at typ or slow. With A and B both behind two or three
-       NMOS levels, it did at slow (X 1 to 3 %, XN 58 to 82 %), and with three
-       at typ (X 2 %, XN 55 to 69 %). With 1.0 um loop devices, one NMOS pass level already latched
-       it (B stopped at 56 to 57 %, XN at 60 to 72 %), and with 2.2 um one
-       transmission gate did. The stall levels of 2/5 VDD and 0.86 V were
+       NMOS levels, it did at slow (X 1 to 3 %, XN 58 to 82 %), and with
+       three at typ (X 2 %, XN 55 to 69 %). With 1.0 um loop devices, one
+       NMOS pass level already latched it (B stopped at 56 to 57 %, XN at
+       60 to 72 %), and with 2.2 um one transmission gate did. The stall levels of 2/5 VDD and 0.86 V were
        not reproduced. ``xx2_cascade.py``: XX2 driving the B input of a
        second XX2 kept every level within the swing limit (worst 97.5 %).
      - XX2's loop devices stay at the minimum width of 0.30 um, which costs
