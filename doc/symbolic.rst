@@ -50,21 +50,27 @@ coordinates are in um.
    * - Statement
      - Meaning
    * - ``cell NAME``
-     - The cell's name, also that of its GDS structure and LEF macro. The
-       prefix ``sg13g2_`` belongs to the kit and is refused.
+     - The cell's name, also that of its GDS structure and LEF macro. Like
+       every port and net name it must be an identifier, a letter or
+       underscore followed by letters, digits or underscores (``n_1``),
+       because LEF, Verilog and SPICE all accept these. The prefix
+       ``sg13g2_`` belongs to the kit and is refused. At most once.
    * - ``class core`` or ``class welltap``
-     - The LEF class, ``core`` unless stated. TAP is ``welltap``.
+     - The LEF class, ``core`` unless stated. TAP is ``welltap``. At most
+       once.
    * - ``sites N``
-     - The width in sites. A row then holds at most 2N - 1 slots.
+     - The width in sites. A row then holds at most 2N - 1 slots. At most
+       once.
    * - ``ports NAME ...``
-     - The ports, in the order the LEF lists its pins. VDD and VSS must be
-       among them.
+     - The ports, in the order the LEF lists its pins, each named once. VDD
+       and VSS must be among them. At most once.
    * - ``nets NAME ...``
-     - Internal nets. Every net named in a row or tie must be a port or be
-       declared here.
+     - Internal nets. A net is declared once and is not also a port. Every
+       net named in a row or tie must be a port or be declared here. This
+       statement may be repeated.
    * - ``route NAME ...``
-     - Nets to route first, in this order. The others follow in the order
-       their terminals are met.
+     - Nets to route first, in this order, each named once. The others
+       follow in the order their terminals are met. At most once.
    * - ``nmos l=L : SLOTS``
      - The NMOS row, gate length L in units, then its slots. At most one.
    * - ``pmos l=L : SLOTS``
@@ -75,8 +81,8 @@ coordinates are in um.
      - An NWell tie in the PMOS zone at contact column M.
    * - ``pin NET X Y DIRECTION``
      - A pin of a signal port at (X, Y) in um, with DIRECTION ``input`` or
-       ``output``. Every signal port needs one. VDD and VSS take their pins
-       from the rails.
+       ``output``. Every signal port needs one, and a second pin line for
+       the same net is refused. VDD and VSS take their pins from the rails.
 
 TAP shows the two tie statements:
 
@@ -186,6 +192,10 @@ udgrid stops at the first error, prints it after ``udgrid:`` and exits with
 a failure, writing nothing. An error in a ``.sym`` names the file and line,
 and an error in ``rules/hv.toml`` names the file and the key.
 
+Every length in ``rules/hv.toml`` must be a whole number of nanometres and a
+multiple of ``grid.manufacturing``. The areas and ``tracks.m1_count`` are not
+lengths and are exempt.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -201,18 +211,35 @@ and an error in ``rules/hv.toml`` names the file and the key.
        gate fits at the column pitch``
    * - Pin off the track crossings
      - ``CELL.sym:8: pin 'Y' at (1.44, 2.20) is off the track crossings``
+   * - Statement repeated
+     - ``CELL.sym:3: a second 'cell' statement (the first is on line 2)``
+   * - Second pin line for a net
+     - ``CELL.sym:11: a second pin line for 'A' (the first is on line 9)``
+   * - Name that is not an identifier
+     - ``CELL.sym:5: net '.' is not an identifier ([A-Za-z_][A-Za-z0-9_]*)``
+   * - Net that is also a port
+     - ``CELL.sym:5: net 'VDD' is already a port``
    * - Missing key in the rules
      - ``rules/hv.toml: missing key 'zone.p_top'``
    * - Key without its rule
      - ``rules/hv.toml: key 'metal1.space' does not name the rule it was read
        from``
+   * - Length off the manufacturing grid
+     - ``rules/hv.toml: key 'poly_contact.lower_y' (1.677 um) is off the
+       0.005 um manufacturing grid``
+   * - Length finer than a nanometre
+     - ``rules/hv.toml: key 'metal2.enclosure' (0.0004 um) is not a whole
+       number of nanometres``
    * - Kit other than ``ihp-sg13g2``
      - ``rules/hv.toml: kit 'KIT' is not ihp-sg13g2, the only kit udgrid
        draws for``
 
 The other errors of the reader work the same way, for example a slot of the
 wrong kind, too many slots for the sites, a second row for one zone, a tie on
-the wrong net or an even column, or a pin on a supply. So do the placer's
-(a run that starts on a gate column, diffusion too close to the cell side).
-A port without a pin line and the router's errors (a net with no free path,
-two nets on one track crossing) name the file only.
+the wrong net or an even column, a pin on a supply, a port listed twice, a net
+declared twice or a net named twice in the route. So do the placer's (a run
+that starts on a gate column, diffusion too close to the cell side). A port
+without a pin line is reported on the line of the ``ports`` statement, and an
+unknown net in the route on the line of the ``route`` statement. The router's
+errors (a net with no free path, two nets on one track crossing) name the file
+only.

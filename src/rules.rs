@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
 use crate::error::{Error, Result};
-use crate::geom::{um_to_nm, Nm};
+use crate::geom::{nm_to_um, um_to_nm, Nm};
 
 pub const KIT: &str = "ihp-sg13g2";
 
@@ -79,6 +79,7 @@ pub const LAYER_NAMES: [&str; 15] = [
 struct Reader<'a> {
     file: &'a str,
     root: &'a toml::Value,
+    grid: Nm,
 }
 
 impl<'a> Reader<'a> {
@@ -109,8 +110,22 @@ impl<'a> Reader<'a> {
         }
     }
 
+    /// A length in um, refused unless it lands on the manufacturing grid.
     fn length(&self, key: &str) -> Result<Nm> {
-        Ok(um_to_nm(self.number(key)?))
+        let um = self.number(key)?;
+        let nm = um_to_nm(um);
+
+        // Compare with a tolerance, because 1.005 um times 1000 is 1004.9999999999999 in floating point.
+        if (um * 1000.0 - nm as f64).abs() > 1e-6 {
+            return Err(Error::in_file(self.file, format!("key '{key}' ({um} um) is not a whole number of nanometres")));
+        }
+        if nm % self.grid != 0 {
+            return Err(Error::in_file(
+                self.file,
+                format!("key '{key}' ({um} um) is off the {} um manufacturing grid", nm_to_um(self.grid)),
+            ));
+        }
+        Ok(nm)
     }
 
     fn text(&self, key: &str) -> Result<String> {
@@ -129,11 +144,20 @@ impl Rules {
 
     pub fn parse(file: &str, text: &str) -> Result<Rules> {
         let root: toml::Value = text.parse().map_err(|e| Error::in_file(file, format!("not TOML: {e}")))?;
-        let read = Reader { file, root: &root };
+        let mut read = Reader { file, root: &root, grid: 1 };
         let kit = read.text("kit")?;
         if kit != KIT {
             return Err(Error::in_file(file, format!("kit '{kit}' is not {KIT}, the only kit udgrid draws for")));
         }
+
+        // The reader starts on a 1 nm grid, so grid.manufacturing itself need only be whole nanometres.
+        // Every length read after it is checked against it.
+        let grid = read.length("grid.manufacturing")?;
+        if grid <= 0 {
+            return Err(Error::in_file(file, "key 'grid.manufacturing' must be positive"));
+        }
+        read.grid = grid;
+
         let mut layers = BTreeMap::new();
         for name in LAYER_NAMES {
             let key = format!("layers.{name}");
@@ -149,7 +173,7 @@ impl Rules {
         }
         let rules = Rules {
             file: file.to_string(),
-            manufacturing_grid: read.length("grid.manufacturing")?,
+            manufacturing_grid: grid,
             symbolic_unit: read.length("grid.symbolic")?,
             site_name: read.text("site.name")?,
             site_width: read.length("site.width")?,
@@ -210,30 +234,7 @@ impl Rules {
             m2_wire: read.length("metal2.wire")?,
             layers,
         };
-        rules.check_grid()?;
         Ok(rules)
-    }
-
-    /// Every drawn length must land on the manufacturing grid.
-    fn check_grid(&self) -> Result<()> {
-        let grid = self.manufacturing_grid;
-        if grid <= 0 || self.symbolic_unit % grid != 0 {
-            return Err(Error::in_file(&self.file, "grid.symbolic is not a multiple of grid.manufacturing"));
-        }
-        for (name, value) in [
-            ("site.width", self.site_width),
-            ("site.height", self.site_height),
-            ("zone.n_bottom", self.n_bottom),
-            ("zone.p_top", self.p_top),
-            ("tracks.m1_first", self.m1_first),
-            ("tracks.m1_pitch", self.m1_pitch),
-            ("tracks.m2_pitch", self.m2_pitch),
-        ] {
-            if value % grid != 0 {
-                return Err(Error::in_file(&self.file, format!("key '{name}' is off the manufacturing grid")));
-            }
-        }
-        Ok(())
     }
 
     pub fn layer(&self, name: &str) -> (i16, i16) {

@@ -1,4 +1,4 @@
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 
 use crate::error::{Error, Result};
 use crate::geom::{um_to_nm, Nm};
@@ -61,9 +61,35 @@ pub struct SymCell {
     pub pins: Vec<Pin>,
     pub class: String,
     pub route_order: Vec<String>,
+    pub ports_line: Option<usize>,
+    pub route_line: Option<usize>,
 }
 
 pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
+
+/// Statements that may appear at most once in a cell.
+const ONCE: [&str; 5] = ["cell", "class", "sites", "ports", "route"];
+
+/// A name that LEF, Verilog and SPICE all take: `[A-Za-z_][A-Za-z0-9_]*`.
+fn is_identifier(name: &str) -> bool {
+    let mut chars = name.chars();
+    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic() || c == '_')
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+fn identifier(file: &str, line: usize, what: &str, name: &str) -> Result<()> {
+    if is_identifier(name) {
+        return Ok(());
+    }
+    Err(Error::at(file, line, format!("{what} '{name}' is not an identifier ([A-Za-z_][A-Za-z0-9_]*)")))
+}
+
+fn at_line(file: &str, line: Option<usize>, message: String) -> Error {
+    match line {
+        Some(line) => Error::at(file, line, message),
+        None => Error::in_file(file, message),
+    }
+}
 
 fn units(file: &str, line: usize, what: &str, text: &str, unit: Nm) -> Result<Nm> {
     let value: f64 = text
@@ -100,8 +126,11 @@ impl SymCell {
             pins: Vec::new(),
             class: "core".to_string(),
             route_order: Vec::new(),
+            ports_line: None,
+            route_line: None,
         };
-        let mut declared_nets = BTreeSet::new();
+        let mut declared_nets: BTreeMap<String, usize> = BTreeMap::new();
+        let mut first_lines: BTreeMap<&str, usize> = BTreeMap::new();
         for (index, raw) in text.lines().enumerate() {
             let line = index + 1;
             let content = raw.split('#').next().unwrap_or("").trim();
@@ -109,8 +138,17 @@ impl SymCell {
                 continue;
             }
             let words: Vec<&str> = content.split_whitespace().collect();
+            if ONCE.contains(&words[0]) {
+                if let Some(first) = first_lines.insert(words[0], line) {
+                    let message = format!("a second '{}' statement (the first is on line {first})", words[0]);
+                    return Err(Error::at(file, line, message));
+                }
+            }
             match words[0] {
-                "cell" if words.len() == 2 => cell.name = words[1].to_string(),
+                "cell" if words.len() == 2 => {
+                    identifier(file, line, "cell", words[1])?;
+                    cell.name = words[1].to_string();
+                }
                 "class" if words.len() == 2 && ["core", "welltap"].contains(&words[1]) => {
                     cell.class = words[1].to_string()
                 }
@@ -121,18 +159,59 @@ impl SymCell {
                         .filter(|n| *n >= 1)
                         .ok_or_else(|| Error::at(file, line, format!("sites '{}' is not a whole number", words[1])))?;
                 }
-                "ports" if words.len() >= 2 => cell.ports = words[1..].iter().map(|w| w.to_string()).collect(),
-                "nets" if words.len() >= 2 => declared_nets.extend(words[1..].iter().map(|w| w.to_string())),
-                "route" if words.len() >= 2 => cell.route_order = words[1..].iter().map(|w| w.to_string()).collect(),
+                "ports" if words.len() >= 2 => {
+                    for &port in &words[1..] {
+                        identifier(file, line, "port", port)?;
+                        if cell.ports.iter().any(|p| p == port) {
+                            return Err(Error::at(file, line, format!("port '{port}' is listed twice")));
+                        }
+                        if let Some(first) = declared_nets.get(port) {
+                            let message = format!("port '{port}' is already declared as a net on line {first}");
+                            return Err(Error::at(file, line, message));
+                        }
+                        cell.ports.push(port.to_string());
+                    }
+                    cell.ports_line = Some(line);
+                }
+                "nets" if words.len() >= 2 => {
+                    for &net in &words[1..] {
+                        identifier(file, line, "net", net)?;
+                        if cell.ports.iter().any(|p| p == net) {
+                            return Err(Error::at(file, line, format!("net '{net}' is already a port")));
+                        }
+                        if let Some(first) = declared_nets.insert(net.to_string(), line) {
+                            let message = format!("net '{net}' is declared twice (the first time on line {first})");
+                            return Err(Error::at(file, line, message));
+                        }
+                    }
+                }
+                "route" if words.len() >= 2 => {
+                    for &net in &words[1..] {
+                        if cell.route_order.iter().any(|n| n == net) {
+                            return Err(Error::at(file, line, format!("route names '{net}' twice")));
+                        }
+                        cell.route_order.push(net.to_string());
+                    }
+                    cell.route_line = Some(line);
+                }
                 "nmos" | "pmos" => cell.rows.push(parse_row(file, line, content, rules)?),
                 "ptap" | "ntap" if words.len() == 3 => {
+                    identifier(file, line, "net", words[1])?;
                     let column = words[2].parse().ok().filter(|m: &usize| m % 2 == 1).ok_or_else(|| {
                         Error::at(file, line, format!("tie column '{}' is not an odd column number", words[2]))
                     })?;
                     let zone = if words[0] == "ptap" { Zone::N } else { Zone::P };
                     cell.ties.push(Tie { zone, net: words[1].to_string(), column, line });
                 }
-                "pin" if words.len() == 5 => cell.pins.push(parse_pin(file, line, &words, rules)?),
+                "pin" if words.len() == 5 => {
+                    let pin = parse_pin(file, line, &words, rules)?;
+                    if let Some(first) = cell.pins.iter().find(|p| p.net == pin.net) {
+                        let (net, first) = (&pin.net, first.line);
+                        let message = format!("a second pin line for '{net}' (the first is on line {first})");
+                        return Err(Error::at(file, line, message));
+                    }
+                    cell.pins.push(pin);
+                }
                 _ => return Err(Error::at(file, line, format!("cannot read '{content}'"))),
             }
         }
@@ -140,7 +219,7 @@ impl SymCell {
         Ok(cell)
     }
 
-    fn check(&mut self, declared: BTreeSet<String>, rules: &Rules) -> Result<()> {
+    fn check(&mut self, declared: BTreeMap<String, usize>, rules: &Rules) -> Result<()> {
         let file = self.file.clone();
         if self.name.is_empty() {
             return Err(Error::in_file(&file, "no 'cell' line"));
@@ -153,10 +232,10 @@ impl SymCell {
         }
         for supply in SUPPLIES {
             if !self.ports.iter().any(|p| p == supply) {
-                return Err(Error::in_file(&file, format!("ports lack the supply {supply}")));
+                return Err(at_line(&file, self.ports_line, format!("ports lack the supply {supply}")));
             }
         }
-        self.nets = self.ports.iter().cloned().chain(declared).collect();
+        self.nets = self.ports.iter().cloned().chain(declared.into_keys()).collect();
         let slots = 2 * self.sites - 1;
         let mut zones_seen = Vec::new();
         for row in &self.rows {
@@ -204,12 +283,12 @@ impl SymCell {
         }
         for port in &self.ports {
             if !SUPPLIES.contains(&port.as_str()) && !self.pins.iter().any(|p| &p.net == port) {
-                return Err(Error::in_file(&file, format!("port '{port}' has no pin line")));
+                return Err(at_line(&file, self.ports_line, format!("port '{port}' has no pin line")));
             }
         }
         for net in &self.route_order {
             if !self.nets.contains(net) {
-                return Err(Error::in_file(&file, format!("route names unknown net '{net}'")));
+                return Err(at_line(&file, self.route_line, format!("route names unknown net '{net}'")));
             }
         }
         Ok(())
@@ -258,6 +337,7 @@ fn parse_row(file: &str, line: usize, content: &str, rules: &Rules) -> Result<Ro
             if m % 2 == 1 {
                 return Err(Error::at(file, line, format!("slot {m} is a contact column, not a gate: '{word}'")));
             }
+            identifier(file, line, "net", net)?;
             let w = units(file, line, "W", w_text, rules.symbolic_unit)?;
             if w > zone_height {
                 return Err(Error::at(
@@ -274,6 +354,7 @@ fn parse_row(file: &str, line: usize, content: &str, rules: &Rules) -> Result<Ro
             if m % 2 == 0 {
                 return Err(Error::at(file, line, format!("slot {m} is a gate column and needs NET/W: '{word}'")));
             }
+            identifier(file, line, "net", word)?;
             Slot::Node(word.to_string())
         };
         slots.push(slot);
@@ -287,6 +368,7 @@ fn parse_pin(file: &str, line: usize, words: &[&str], rules: &Rules) -> Result<P
             .map(um_to_nm)
             .map_err(|_| Error::at(file, line, format!("pin coordinate '{text}' is not a number")))
     };
+    identifier(file, line, "net", words[1])?;
     let (x, y) = (coordinate(words[2])?, coordinate(words[3])?);
     let direction = match words[4] {
         "input" => Direction::Input,

@@ -1,0 +1,10 @@
+# the PMOS gate net 'A-1' is not a name
+cell gate_net_dash_hv
+sites 2
+ports A Y VDD VSS
+
+nmos l=9  : VSS A/20 Y
+pmos l=10 : VDD A-1/44 Y
+
+pin A 0.96 1.89 input
+pin Y 1.44 2.31 output

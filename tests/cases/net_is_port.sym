@@ -1,0 +1,11 @@
+# the supply VDD is also declared as an internal net
+cell net_is_port_hv
+sites 2
+ports A Y VDD VSS
+nets n1 p1 VDD
+
+nmos l=9  : VSS A/20 Y
+pmos l=10 : VDD A/44 Y
+
+pin A 0.96 1.89 input
+pin Y 1.44 2.31 output

@@ -1,0 +1,12 @@
+# a second class statement on line 4 would change the LEF class
+cell repeat_class_hv
+class core
+class welltap
+sites 2
+ports A Y VDD VSS
+
+nmos l=9  : VSS A/20 Y
+pmos l=10 : VDD A/44 Y
+
+pin A 0.96 1.89 input
+pin Y 1.44 2.31 output

@@ -1,0 +1,11 @@
+# a second sites statement on line 4 would widen the cell
+cell repeat_sites_hv
+sites 2
+sites 3
+ports A Y VDD VSS
+
+nmos l=9  : VSS A/20 Y
+pmos l=10 : VDD A/44 Y
+
+pin A 0.96 1.89 input
+pin Y 1.44 2.31 output
