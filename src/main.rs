@@ -4,35 +4,40 @@ use udgrid::layout::gds::{read_gds, write_gds};
 use udgrid::layout::lef::{write_lef, write_site_lef};
 use udgrid::layout::sym::SymCell;
 use udgrid::layout::build_cell;
+use udgrid::layout::route::DEFAULT_PASSES;
 use udgrid::rules::Rules;
 use udgrid::Error;
 
 const USAGE: &str = "usage:
-  udgrid cell CELL.sym [--rules RULES.toml] [-o OUT.gds]
+  udgrid cell CELL.sym [--rules RULES.toml] [--passes N] [-o OUT.gds]
   udgrid lef CELL.gds... [--rules RULES.toml] [-o FOLDER]
   udgrid site [--rules RULES.toml] [-o OUT.lef]
-defaults: --rules rules/hv.toml, -o build/gds/CELL.gds, build/lef and build/lef/site.lef";
+defaults: --rules rules/hv.toml, --passes 40 (routing passes), -o build/gds/CELL.gds, build/lef
+and build/lef/site.lef";
 
 struct Arguments {
     inputs: Vec<String>,
     rules: String,
     output: Option<String>,
+    passes: u32,
 }
 
 fn parse_arguments(words: &[String]) -> Option<Arguments> {
     let mut inputs = Vec::new();
     let mut rules = None;
     let mut output = None;
+    let mut passes = DEFAULT_PASSES;
     let mut iter = words.iter();
     while let Some(word) = iter.next() {
         match word.as_str() {
             "--rules" => rules = Some(iter.next()?.clone()),
             "-o" => output = Some(iter.next()?.clone()),
+            "--passes" => passes = iter.next()?.parse().ok().filter(|n| *n >= 1)?,
             _ if word.starts_with('-') => return None,
             _ => inputs.push(word.clone()),
         }
     }
-    Some(Arguments { inputs, rules: rules.unwrap_or_else(|| "rules/hv.toml".to_string()), output })
+    Some(Arguments { inputs, rules: rules.unwrap_or_else(|| "rules/hv.toml".to_string()), output, passes })
 }
 
 fn write_text(path: &str, text: &str) -> Result<(), Error> {
@@ -47,7 +52,7 @@ fn run(command: &str, arguments: &Arguments) -> Result<(), Error> {
     match command {
         "cell" if arguments.inputs.len() == 1 => {
             let cell = SymCell::load(&arguments.inputs[0], &rules)?;
-            let drawing = build_cell(&cell, &rules)?;
+            let drawing = build_cell(&cell, &rules, arguments.passes)?;
             let output = arguments.output.clone().unwrap_or_else(|| format!("build/gds/{}.gds", cell.name));
             write_gds(&drawing, &rules, &output)
         }

@@ -8,7 +8,7 @@ use crate::error::{Error, Result};
 use crate::geom::Rect;
 use crate::rules::Rules;
 
-use super::cell::{Drawing, Label, Shape};
+use super::drawing::{Drawing, Label, Shape};
 
 const USAGE_ATTRIBUTE: i16 = 1;
 const CLASS_ATTRIBUTE: i16 = 2;

@@ -10,7 +10,7 @@ use crate::error::{Error, Result};
 use crate::geom::{connected_groups, Nm, Rect};
 use crate::rules::Rules;
 
-use super::cell::Drawing;
+use super::drawing::Drawing;
 
 fn um(value: Nm) -> LefDecimal {
     LefDecimal::from_str(&format!("{:.3}", value as f64 / 1000.0)).expect("a formatted number parses")

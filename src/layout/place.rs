@@ -4,15 +4,8 @@ use crate::error::{Error, Result};
 use crate::geom::{Nm, Rect};
 use crate::rules::Rules;
 
-use super::cell::Shape;
+use super::drawing::{Shape, Terminal};
 use super::sym::{Slot, SymCell, Zone};
-
-/// Metal1 grid points that a fixed shape of one net already holds.
-#[derive(Debug, Clone)]
-pub struct Terminal {
-    pub net: String,
-    pub points: Vec<(usize, usize)>,
-}
 
 #[derive(Debug, Default)]
 pub struct Placement {
@@ -62,6 +55,48 @@ impl Context<'_> {
                 Rect::new(x - rules.cont_width / 2, y0, x + rules.cont_width / 2, y0 + rules.cont_width)
             })
             .collect()
+    }
+
+    /// Contacts of a source or drain column and the Metal1 strap over them. A strap that is not
+    /// joined to its zone's rail keeps M1.e from that rail, so its contacts are pulled away from
+    /// the rail where they would come too close. Where the usual endcap along y then leaves no
+    /// room for a contact, as on a narrow device, the strap widens to take M1.c1 along x instead
+    /// and needs no enclosure along y.
+    fn contacted_strap(&self, zone: Zone, x: Nm, activ_low: Nm, activ_high: Nm, on_rail: bool) -> Option<(Vec<Rect>, Rect)> {
+        let rules = self.rules;
+        let half_rail = rules.rail_width / 2;
+        let wide_strap = (rules.cont_width + 2 * rules.m1_endcap).max(rules.m1_wire);
+        let rail_clear = |strap: &Rect| {
+            on_rail
+                || match zone {
+                    Zone::N => strap.y0 - half_rail >= rules.m1_wide_space,
+                    Zone::P => self.height - half_rail - strap.y1 >= rules.m1_wide_space,
+                }
+        };
+        let low = activ_low + rules.cont_activ_enclosure;
+        let high = activ_high - rules.cont_activ_enclosure;
+        let tries = [
+            (rules.m1_endcap, rules.m1_wire, false),
+            (rules.m1_endcap, rules.m1_wire, true),
+            (0, wide_strap, true),
+        ];
+        for (endcap, strap_width, pulled) in tries {
+            let (mut low, mut high) = (low, high);
+            if pulled {
+                match zone {
+                    Zone::N => low = low.max(half_rail + rules.m1_wide_space + endcap),
+                    Zone::P => high = high.min(self.height - half_rail - rules.m1_wide_space - endcap),
+                }
+            }
+            let contacts = self.contact_stack(x, low, high);
+            if let (Some(first), Some(last)) = (contacts.first(), contacts.last()) {
+                let strap = Rect::new(x - strap_width / 2, first.y0 - endcap, x + strap_width / 2, last.y1 + endcap);
+                if rail_clear(&strap) {
+                    return Some((contacts, strap));
+                }
+            }
+        }
+        None
     }
 
     /// Tracks whose wire centre lies on the strap; a strap that reaches none grows to the nearest
@@ -208,24 +243,13 @@ fn place_run(
         }
         let w = [gate_w(m.wrapping_sub(1)), gate_w(m + 1)].into_iter().flatten().min().expect("a run holds a gate");
         let (y0, y1) = context.activ_span(zone, w);
-        let contacts = context.contact_stack(
-            x(m),
-            y0 + rules.cont_activ_enclosure,
-            y1 - rules.cont_activ_enclosure,
-        );
-        if contacts.is_empty() {
-            return Err(context.error(line, format!("node '{net}' at slot {m} has no room for a contact")));
-        }
-        let mut strap = Rect::new(
-            x(m) - rules.m1_wire / 2,
-            contacts[0].y0 - rules.m1_endcap,
-            x(m) + rules.m1_wire / 2,
-            contacts[contacts.len() - 1].y1 + rules.m1_endcap,
-        );
+        let on_rail = (zone == Zone::N && net == "VSS") || (zone == Zone::P && net == "VDD");
+        let (contacts, mut strap) = context
+            .contacted_strap(zone, x(m), y0, y1, on_rail)
+            .ok_or_else(|| context.error(line, format!("node '{net}' at slot {m} has no room for a contact")))?;
         for contact in &contacts {
             placement.add("Cont", *contact, None);
         }
-        let on_rail = (zone == Zone::N && net == "VSS") || (zone == Zone::P && net == "VDD");
         if on_rail {
             match zone {
                 Zone::N => strap.y0 = 0,

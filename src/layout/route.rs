@@ -1,11 +1,10 @@
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
 
-use crate::geom::{union_area, Nm, Rect};
+use crate::geom::{connected_groups, union_area, Nm, Rect};
 use crate::rules::Rules;
 
-use super::cell::Shape;
-use super::place::Terminal;
+use super::drawing::{Shape, Terminal};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Layer {
@@ -26,10 +25,15 @@ pub struct Wiring {
 
 /// A grid router over Metal1 and Metal2. Nets are routed one after another, each as a tree of
 /// cheapest paths, and then ripped up and routed again with rising costs where they overlap
-/// (negotiated congestion), until no two nets share a point or break M2.b.
+/// (negotiated congestion), until no two nets share a point or break M2.b. Metal1 is cheapest,
+/// and Metal2 runs along the vertical tracks where it can, because a horizontal Metal2 wire
+/// blocks every block-level Metal2 track that it crosses.
 pub struct Router<'a> {
     rules: &'a Rules,
     columns: usize,
+    passes: u32,
+    /// Metal2 points kept free so that the block's router can reach each pin from Metal2.
+    pin_access: BTreeSet<(usize, usize)>,
     /// Fixed Metal1 of every net: straps, poly contacts, pins and rails.
     fixed: Vec<(Rect, String)>,
     /// Track crossings that a fixed shape holds; no other net may use them.
@@ -40,14 +44,15 @@ pub struct Router<'a> {
 }
 
 const COST_M1: u32 = 10;
-const COST_M2: u32 = 14;
+const COST_M2_ALONG: u32 = 14;
+const COST_M2_ACROSS: u32 = 40;
 const COST_VIA: u32 = 30;
 const COST_SHARED: u32 = 40;
 const COST_HISTORY: u32 = 25;
-pub const PASSES: u32 = 40;
+pub const DEFAULT_PASSES: u32 = 40;
 
 impl<'a> Router<'a> {
-    pub fn new(rules: &'a Rules, sites: usize, shapes: &[Shape]) -> Self {
+    pub fn new(rules: &'a Rules, sites: usize, shapes: &[Shape], passes: u32) -> Self {
         let fixed = shapes
             .iter()
             .filter(|s| s.layer == "Metal1")
@@ -56,6 +61,8 @@ impl<'a> Router<'a> {
         Router {
             rules,
             columns: 2 * sites - 1,
+            passes,
+            pin_access: BTreeSet::new(),
             fixed,
             owner: BTreeMap::new(),
             usage: BTreeMap::new(),
@@ -110,9 +117,17 @@ impl<'a> Router<'a> {
         })
     }
 
+    /// Keeps Metal2 off a pin's track crossing and the crossings above and below it, which
+    /// leaves room for a Via1 and a Metal2 pad of M2.d area along the pin's vertical track.
+    pub fn keep_pin_access(&mut self, column: usize, track: usize) {
+        for j in track.saturating_sub(1).max(1)..=(track + 1).min(self.rules.m1_count) {
+            self.pin_access.insert((column, j));
+        }
+    }
+
     fn m2_overlaps(&self, net: &str, rect: &Rect) -> bool {
         self.wiring.iter().filter(|(other, _)| other.as_str() != net).any(|(_, wiring)| {
-            wiring.m2_edges.iter().any(|(a, b)| self.m2_band(*a, *b).within_square(rect, self.rules.m2_space))
+            wiring.m2_edges.iter().any(|(a, b)| self.m2_band(*a, *b).closer_than(rect, self.rules.m2_space))
         })
     }
 
@@ -123,6 +138,9 @@ impl<'a> Router<'a> {
     /// Hard limits: another net's terminal, or Metal1 too close to another net's fixed shape.
     fn allowed(&self, net: &str, from: Node, to: Node) -> bool {
         if self.owner.get(&to).is_some_and(|owner| owner != net) {
+            return false;
+        }
+        if to.0 == Layer::M2 && self.pin_access.contains(&(to.1, to.2)) {
             return false;
         }
         match (from.0, to.0) {
@@ -149,19 +167,19 @@ impl<'a> Router<'a> {
     fn neighbours(&self, node: Node) -> Vec<(Node, u32)> {
         let (layer, m, j) = node;
         let tracks = self.rules.m1_count;
-        let step = if layer == Layer::M1 { COST_M1 } else { COST_M2 };
+        let (along, across) = if layer == Layer::M1 { (COST_M1, COST_M1) } else { (COST_M2_ALONG, COST_M2_ACROSS) };
         let mut next = Vec::new();
         if j > 1 {
-            next.push(((layer, m, j - 1), step));
+            next.push(((layer, m, j - 1), along));
         }
         if j < tracks {
-            next.push(((layer, m, j + 1), step));
+            next.push(((layer, m, j + 1), along));
         }
         if m > 1 {
-            next.push(((layer, m - 1, j), step));
+            next.push(((layer, m - 1, j), across));
         }
         if m < self.columns {
-            next.push(((layer, m + 1, j), step));
+            next.push(((layer, m + 1, j), across));
         }
         let other = if layer == Layer::M1 { Layer::M2 } else { Layer::M1 };
         next.push(((other, m, j), COST_VIA));
@@ -209,7 +227,7 @@ impl<'a> Router<'a> {
             .map(|net| (net, terminals.iter().filter(|t| &t.net == net).collect::<Vec<_>>()))
             .filter(|(_, list)| list.len() > 1)
             .collect();
-        for pass in 1..=PASSES {
+        for pass in 1..=self.passes {
             for (net, list) in &nets {
                 self.rip_up(net);
                 self.route_net(net, list, pass)?;
@@ -231,7 +249,7 @@ impl<'a> Router<'a> {
             .collect();
         stuck.sort();
         stuck.dedup();
-        Err(format!("nets {} still overlap after {PASSES} routing passes", stuck.join(", ")))
+        Err(format!("nets {} still overlap after {} routing passes", stuck.join(", "), self.passes))
     }
 
     /// Points that two nets use, and the ends of Metal2 edges that break M2.b with another net.
@@ -246,7 +264,7 @@ impl<'a> Router<'a> {
             .collect();
         for (i, first) in edges.iter().enumerate() {
             for second in &edges[i + 1..] {
-                if first.0 != second.0 && first.3.within_square(&second.3, self.rules.m2_space) {
+                if first.0 != second.0 && first.3.closer_than(&second.3, self.rules.m2_space) {
                     found.extend([first.1, first.2, second.1, second.2]);
                 }
             }
@@ -353,30 +371,65 @@ impl<'a> Router<'a> {
         rects
     }
 
-    /// Grows a net whose Metal1 is below M1.d by one free track step at a time, from `start`.
-    pub fn grow_to_area(&mut self, net: &str, start: (usize, usize)) -> Result<(), String> {
+    /// Grows every piece of Metal1 below M1.d, one free track step at a time. The deck measures
+    /// the area of each merged shape, so a via landing that is joined to the rest of its net
+    /// only through Metal2 is a piece of its own.
+    pub fn grow_small_pieces(&mut self) -> Result<(), String> {
         let needed = (self.rules.m1_area * 1e6).ceil() as i128;
-        let mut frontier = vec![(Layer::M1, start.0, start.1)];
-        while union_area(&self.m1_rects(net)) < needed {
-            let step = frontier.iter().find_map(|&from| {
-                [(from.1, from.2 + 1), (from.1, from.2.wrapping_sub(1))]
-                    .into_iter()
-                    .filter(|&(_, j)| j >= 1 && j <= self.rules.m1_count)
-                    .map(|(m, j)| (from, (Layer::M1, m, j)))
-                    .find(|&(from, to)| {
-                        !self.owner.contains_key(&to)
-                            && self.usage.get(&to).map_or(true, |users| users.is_empty())
-                            && self.allowed(net, from, to)
-                    })
-            });
-            let (from, to) = step.ok_or_else(|| format!("net '{net}' is below M1.d and has no room to grow"))?;
-            self.usage.entry(to).or_default().insert(net.to_string());
-            let wiring = self.wiring.entry(net.to_string()).or_default();
-            wiring.nodes.insert(to);
-            wiring.m1_edges.insert((from.min(to), from.max(to)));
-            frontier.push(to);
+        let mut nets: Vec<String> = self.fixed.iter().map(|(_, net)| net.clone()).collect();
+        nets.extend(self.wiring.keys().cloned());
+        nets.sort();
+        nets.dedup();
+        for net in &nets {
+            while let Some(piece) = self.small_piece(net, needed) {
+                let (from, to) = self.growth_step(net, &piece).ok_or_else(|| {
+                    let (x, y) = (piece[0].x0 as f64 / 1000.0, piece[0].y0 as f64 / 1000.0);
+                    format!("a piece of net '{net}' at ({x:.3}, {y:.3}) is below M1.d and has no room to grow")
+                })?;
+                self.usage.entry(to).or_default().insert(net.to_string());
+                let wiring = self.wiring.entry(net.to_string()).or_default();
+                wiring.nodes.insert(to);
+                wiring.m1_edges.insert((from.min(to), from.max(to)));
+            }
         }
         Ok(())
+    }
+
+    fn small_piece(&self, net: &str, needed: i128) -> Option<Vec<Rect>> {
+        let rects = self.m1_rects(net);
+        connected_groups(&rects)
+            .into_iter()
+            .map(|group| group.iter().map(|&i| rects[i]).collect::<Vec<Rect>>())
+            .find(|piece| union_area(piece) < needed)
+    }
+
+    /// A free step along a column, or failing that along a track, from a crossing on the piece.
+    fn growth_step(&self, net: &str, piece: &[Rect]) -> Option<(Node, Node)> {
+        let mut on_piece = Vec::new();
+        for m in 1..=self.columns {
+            for j in 1..=self.rules.m1_count {
+                if piece.iter().any(|r| r.contains(self.x(m), self.y(j))) {
+                    on_piece.push((Layer::M1, m, j));
+                }
+            }
+        }
+        let free = |from: Node, to: Node| {
+            !on_piece.contains(&to)
+                && self.owner.get(&to).map_or(true, |owner| owner == net)
+                && self.usage.get(&to).map_or(true, |users| users.iter().all(|u| u == net))
+                && self.allowed(net, from, to)
+        };
+        let along = |&(layer, m, j): &Node| [(layer, m, j + 1), (layer, m, j.wrapping_sub(1))];
+        let across = |&(layer, m, j): &Node| [(layer, m + 1, j), (layer, m.wrapping_sub(1), j)];
+        let inside = |&(_, m, j): &Node| m >= 1 && m <= self.columns && j >= 1 && j <= self.rules.m1_count;
+        for steps in [&along as &dyn Fn(&Node) -> [Node; 2], &across] {
+            for from in &on_piece {
+                if let Some(to) = steps(from).into_iter().filter(inside).find(|to| free(*from, *to)) {
+                    return Some((*from, to));
+                }
+            }
+        }
+        None
     }
 
     /// Shapes of the routing, each tagged with its net.
@@ -397,5 +450,42 @@ impl<'a> Router<'a> {
             }
         }
         shapes
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn rules() -> Rules {
+        Rules::load(concat!(env!("CARGO_MANIFEST_DIR"), "/rules/hv.toml")).expect("the rules load")
+    }
+
+    fn wire(router: &mut Router, net: &str, edges: &[(Node, Node)]) {
+        let wiring = router.wiring.entry(net.to_string()).or_default();
+        for &(a, b) in edges {
+            wiring.nodes.extend([a, b]);
+            wiring.m2_edges.insert((a.min(b), a.max(b)));
+        }
+    }
+
+    /// A vertical Metal2 wire that ends one track below another net's horizontal wire comes
+    /// 0.17 um from it, because the line end carries the Via1 endcap.
+    #[test]
+    fn metal2_line_end_facing_a_wire_is_an_overlap() {
+        let rules = rules();
+        let mut router = Router::new(&rules, 4, &[], 1);
+        wire(&mut router, "P", &[((Layer::M2, 3, 2), (Layer::M2, 3, 3))]);
+        wire(&mut router, "Q", &[((Layer::M2, 2, 4), (Layer::M2, 3, 4)), ((Layer::M2, 3, 4), (Layer::M2, 4, 4))]);
+        assert!(!router.overlaps().is_empty());
+    }
+
+    #[test]
+    fn metal2_line_end_two_tracks_away_is_clear() {
+        let rules = rules();
+        let mut router = Router::new(&rules, 4, &[], 1);
+        wire(&mut router, "P", &[((Layer::M2, 3, 2), (Layer::M2, 3, 3))]);
+        wire(&mut router, "Q", &[((Layer::M2, 2, 5), (Layer::M2, 3, 5)), ((Layer::M2, 3, 5), (Layer::M2, 4, 5))]);
+        assert!(router.overlaps().is_empty());
     }
 }
