@@ -220,3 +220,138 @@ transmission-gate chains do and the single-device chains do not, and XX2's
 own benches must show it. The runs have no wiring
 capacitance, the carry chain ran at typ only, and H, HN and A were ideal
 there.
+
+Review of the first landing
+---------------------------
+
+One reviewer read the landed generator and ran its cases on copies of the
+first landing (L1 to L5). Trial XX2 and FA18 cells drawn with that generator
+found L6 and L7, and a random draw of bad inputs found L8. Each case below is
+now a test. The "landed" column says what the test does on the generator as
+it first landed (commit ``2379e03``), run in a separate work tree with the new
+cases and tests copied in, and every test passes on the repaired generator.
+signoff's drc, lvs and lef passed on every router case with ``make cases``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 27 25 15
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test that covers it
+     - Landed
+   * - L1
+     - M1.d was checked over a whole net, while the deck measures each merged
+       polygon. In ``tests/cases/via_on_landing.sym`` (4 sites, A on two full
+       gate columns) a Via1 landed straight on A's poly contact and left a
+       0.0609 um2 piece. signoff's drc failed M1.d at (0.96, 1.89).
+     - After routing, every merged piece of Metal1 below M1.d is grown along
+       a free track. The final measurement refuses any piece of Metal1 or
+       Metal2 below M1.d or M2.d.
+     - signoff's drc on ``via_on_landing`` in ``make cases``. The cargo tests
+       ``every_metal1_piece_meets_m1_d``, ``a_lone_landing_grows_to_m1_d``,
+       ``each_piece_of_a_net_is_measured`` and the area limits at 0.09 and
+       0.144 um2 and just below.
+     - drc failed M1.d at (0.96, 1.89); the cargo test failed.
+   * - L2
+     - Nothing kept the cell's Metal2 off a pin. In the same cell the pins A
+       and B lay wholly under an OBS of Metal2, and signoff's lef check passed
+       it. A horizontal Metal2 wire along the poly-contact track over three
+       input pins blocks them all.
+     - The router keeps Metal2 off each pin's crossing and the crossings
+       above and below it. ``udgrid cell`` refuses a cell in which a pin has
+       no crossing that takes a Via1 and a Metal2 pad of M2.d area clear of
+       the cell's Metal2. Horizontal Metal2 costs four Metal1 steps a step.
+     - ``pins_stay_reachable_from_metal2`` on four router cases, and unit
+       tests for a free pin, a pin under Metal2, the three pins under a
+       horizontal wire, a pad at the M2.b limit (0.555 um bars) and 5 nm
+       past it, and a pin narrower than the via enclosure.
+     - The new measurement, run on the GDS that the landed generator drew,
+       found no crossing for A and B.
+   * - L3
+     - With one routing pass every test still passed and ``split_cross`` and
+       ``metal2_jumper`` came out byte-identical, so no case needed the
+       rip-up, and the claim that ``split_cross`` did was not true.
+     - The pass count is a setting (``--passes``, 40 by default). The case
+       ``negotiation`` fails in one pass and routes in two. The claim about
+       ``split_cross`` is corrected here and in ``doc/symbolic.rst``.
+     - ``negotiation_needs_a_second_pass`` asserts both outcomes.
+       ``split_cross`` still routes in one pass, and its test says so.
+     - Failed (no such setting).
+   * - L4
+     - The contact stack takes the narrower of two neighbouring widths, and
+       no test had unequal widths. With ``.max()`` every test passed while a
+       stepped run put contacts outside Activ. The Gat.b refusal of split pads
+       was never reached.
+     - Tests at the limits.
+     - ``contacts_inside_activ_wide_then_narrow`` and
+       ``_narrow_then_wide`` assert Cnt.c on every diffusion contact.
+       ``split_pads_just_past_gat_b_are_refused``: 2.16 um accepted, 2.155 um
+       refused. Both cases are in ``make cases``.
+     - Passed. With ``.max()`` both stepped tests fail, and without the Gat.b
+       refusal the pad test fails (each run on a patched copy).
+   * - L5
+     - Only seven rule lengths were checked against the 5 nm grid.
+       ``poly_contact.lower_y = 1.677`` drew GatPoly, Cont and Metal1 off the
+       grid with no message.
+     - Every length of ``rules/hv.toml`` must be a whole number of
+       nanometres and a multiple of ``grid.manufacturing``. The error names
+       the key.
+     - ``off_grid_length_is_named`` (1.677 refused),
+       ``on_grid_length_is_accepted`` (1.675) and
+       ``length_below_a_nanometre_is_refused``.
+     - Failed.
+   * - L6
+     - A small PMOS at the top of its zone got a strap 0.16 um from the VDD
+       rail, and signoff's drc failed M1.b there.
+     - A strap that is not joined to its zone's rail keeps M1.e from it. Its
+       contacts are pulled in where needed, and a device too narrow for the
+       endcap along y gets a 0.26 um strap with the endcap along x. The final
+       measurement refuses Metal1 within M1.e of another net's rail. INV_1's
+       NMOS drain strap moved up by 0.03 um as a result.
+     - signoff's drc on ``zone_edge`` (W 0.60 and 0.30 um at both zone
+       edges) in ``make cases``, ``straps_keep_m1_e_from_the_rails`` and the
+       rail limits at 0.22 um and 5 nm closer.
+     - drc failed M1.b at (0.48, 0.32) and (0.48, 4.72); the cargo test
+       failed.
+   * - L7
+     - In a trial FA18 a vertical Metal2 wire ended 0.17 um from a
+       horizontal Metal2 wire on the next track, and signoff's drc failed
+       M2.b.
+     - The router measures Metal2 spacing between the drawn wires with their
+       line ends, Euclidean as the deck does. The final measurement checks
+       M1.b and M2.b between every pair of drawn shapes, within one net too,
+       and a gap between two facing shapes of one net is filled.
+     - Unit tests for a line end facing another net's wire one track away
+       (router and final measurement), the M2.b limit at 0.21 um and 5 nm
+       closer, the same gap within one net refused unless filled, and the
+       notch fill.
+     - The router's own test passed on the landed code, which already
+       flagged this pair between two nets. The trial FA18 is not kept, so the
+       exact shape that failed was not rerun. A notch within one net, which
+       the landed router did not check, would fail M2.b the same way, and it
+       is now filled and measured.
+   * - L8
+     - A random draw of 400 single-line mutations (seed 1219) found inputs
+       accepted without a word: repeated ``cell``, ``sites``, ``ports`` and
+       ``pin`` statements, a port listed twice, a net that is also a port,
+       nets named ``.`` or ``A/20`` and cells named ``:`` or ``A/0``.
+     - Each is refused with the file and line. Names are identifiers
+       (``[A-Za-z_][A-Za-z0-9_]*``), and two names that differ only in case
+       are refused, because SPICE reads them as one.
+     - A case in ``tests/cases/`` and a test in ``tests/reader.rs`` for each.
+     - 20 of the 26 reader tests, as first written, failed.
+
+Two further faults were found while these were repaired. A ``route`` line
+that named an uncontacted series node crashed the generator, because the
+growth of small nets looked for a terminal of every net in the route. The
+growth now works on pieces, and ``route_naming_a_series_node_builds`` covers
+it (it failed on the landed code). Names that differ only in case were
+accepted. ``names_differing_only_in_case_are_refused`` covers that.
+
+The review also found that the layout modules imported each other in a loop:
+``Shape`` lived in ``cell.rs`` and ``Terminal`` in ``place.rs``. Both now live
+in ``src/layout/drawing.rs`` with ``Drawing`` and ``Label``, below the placer,
+the router and the final measurement (``check.rs``), and ``cell.rs`` uses
+them all, so the layout half reads in the order of the flow.

@@ -126,6 +126,15 @@ strap is stretched to the nearest Metal1 track when it covers none. A VSS node
 in the NMOS row and a VDD node in the PMOS row are strapped straight to their
 rail.
 
+Every other strap keeps M1.e (0.22 um) from the rail of its zone. Activ is
+aligned to the outer edge of each zone, so on a small device the contacts are
+pulled in, away from the rail. For example a PMOS of W 0.60 um has its Activ
+from 4.04 to 4.64 um, and its drain strap must end at 4.58 um, below the VDD
+rail's edge at 4.80 um. Where the 0.05 um endcap (M1.c1) above and below the
+contacts then leaves no room for one, as on a 0.30 um device, the strap is
+drawn 0.26 um wide instead, so that the endcap lies along x, and it needs no
+enclosure along y (M1.c is 0).
+
 A node that is used exactly once in the cell, is not a port and lies inside a
 run is an uncontacted series node. The diffusion runs through it with no
 contact and no metal. This is how a series stack is written, for example the
@@ -163,27 +172,101 @@ these labels back, so the LEF's pins come from the GDS and not from the
 Routing
 -------
 
-The router works on the grid of track crossings, column m and Metal1 track j.
-Its terminals are the points that the straps, poly contacts and pins already
-hold. Each net is joined as a tree, growing from its first terminal by the
-cheapest path (Dijkstra) to the next. Metal2 runs both ways. When two nets
-want the same point, or their Metal2 would break M2.b, every net is ripped up
-and routed again with a cost on the shared points that rises from pass to pass
-(negotiated congestion), for at most 40 passes. Wires are 0.21 um wide on both
+The router works on the grid of track crossings, column m and Metal1 track j,
+on Metal1 and Metal2. Its terminals are the points that the straps, poly
+contacts and pins already hold. Each net is joined as a tree, growing from
+its first terminal by the cheapest path (Dijkstra) to the next. When two nets
+want the same point, or their Metal2 comes closer than M2.b (0.21 um,
+measured between the drawn wires with their line ends), every net is ripped
+up and routed again with a cost on the shared points that rises from pass to
+pass (negotiated congestion). The number of passes is a setting,
+``udgrid cell --passes N``, 40 unless stated.
+
+Metal1 is the cheapest layer. A step of Metal2 along a vertical track costs a
+little more, and a step across costs four times a Metal1 step, because a
+horizontal Metal2 wire in a cell blocks every block-level Metal2 track that it
+crosses. The kit's own cells use Metal1 alone. Wires are 0.21 um wide on both
 metals, so any point can take a Via1. A point is refused to a net when its
 landing would come closer than M1.b (0.18 um) to a fixed shape of another net,
-or closer than M1.e (0.22 um) next to the rails, measured along both axes. A
-net whose Metal1 stays below M1.d (0.09 um2) afterwards is grown by a free
-track step at a time. Finally udgrid checks that no piece of metal holds two
-nets and that each net is one piece.
+or closer than M1.e (0.22 um) next to the rails.
 
-Two split columns whose nets cross (``tests/cases/split_cross.sym``) are the
-case that needs the rip-up passes. The first net's shortest path blocks the
-second, and a later pass finds a Metal2 detour over a rail column. This and
-two other cases (a split column, and a Metal2 jumper) are drawn by ``make
-cases`` and checked by signoff's drc, lvs and lef in CI.
+Every pin must stay reachable from Metal2 by the block's router. The router
+keeps Metal2 off each pin's crossing and off the crossings above and below it,
+which leaves room for a Via1 and a Metal2 pad of M2.d area (0.144 um2, 0.69 um
+long at 0.21 um) along the pin's vertical track, M2.b from the cell's own
+Metal2.
 
-INV_1 needs no Metal2. Its Y net is joined on Metal1 along the drain column.
+After routing, every merged piece of Metal1 below M1.d (0.09 um2) is grown by
+a free track step at a time. The deck measures each piece, so a Via1 landing
+on a poly contact that joins the rest of its net only through Metal2 needs
+growing even when the net as a whole has area to spare. Two shapes of one net
+that face each other closer than the layer's spacing, such as a Metal2 line
+end one track below the net's own horizontal wire, get the gap between them
+filled, because the deck sees it as a notch.
+
+Finally udgrid measures the drawn shapes and refuses the cell when any of
+these fails:
+
+* no piece of metal holds two nets, and each net is one piece;
+* every merged piece of Metal1 and Metal2 holds M1.d and M2.d;
+* Metal1 keeps M1.b and Metal2 keeps M2.b, between nets and within one;
+* Metal1 that is not joined to a rail keeps M1.e from it;
+* every signal pin has a track crossing where a Via1, with its V1.c and
+  V1.c1 enclosure inside the pin's Metal1, and a Metal2 pad of M2.d area along
+  the vertical track fit, M2.b from every Metal2 shape of the cell and V1.b
+  from its Via1.
+
+These are the generator's own guards against its own mistakes. signoff's drc,
+lvs and lef checks remain the judges of every cell.
+
+Router cases
+------------
+
+``make cases`` draws the cells of ``tests/cases`` below and judges them with
+signoff's drc, lvs and lef checks in CI. The cargo tests build them too and
+measure the property each one is about.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Case
+     - What it shows
+   * - ``split_column``
+     - A gate column whose two zones carry different nets.
+   * - ``metal2_jumper``
+     - A net that joins the NMOS half of one split column to the PMOS half of
+       the next, over a strap, on Metal2.
+   * - ``split_cross``
+     - Two split columns whose nets cross, so that one takes Metal2. It routes
+       in one pass.
+   * - ``via_on_landing``
+     - Net A on two full gate columns, joined over Metal2 with a Via1 on A's
+       poly contact. The landing is grown to M1.d, and the pins keep a
+       crossing free of Metal2.
+   * - ``zone_edge``
+     - Two inverters of W 0.60 and 0.30 um whose output straps lie at the
+       outer edge of each zone, M1.e from the rails.
+   * - ``negotiation``
+     - The nets routed first leave B and Z no path of their own in the first
+       pass, so the cell fails with ``--passes 1`` and routes in the second.
+   * - ``stepped_wide_narrow``, ``stepped_narrow_wide``
+     - A diffusion run that steps in width at its shared drain, in both
+       orders. The contacts follow the narrower gate and stay inside Activ.
+
+Metal2 in the cells
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Cell
+     - Metal2
+   * - ``inv_1_hv``
+     - None. Y is joined on Metal1 along the drain column.
+   * - ``tap_hv``
+     - None.
 
 Errors
 ------
@@ -241,5 +324,6 @@ declared twice or a net named twice in the route. So do the placer's (a run
 that starts on a gate column, diffusion too close to the cell side). A port
 without a pin line is reported on the line of the ``ports`` statement, and an
 unknown net in the route on the line of the ``route`` statement. The router's
-errors (a net with no free path, two nets on one track crossing) name the file
-only.
+errors (a net with no free path, two nets on one track crossing, a piece with
+no room to grow) and the failures of the final measurement name the file
+only. A pin with no reachable crossing is reported on its own ``pin`` line.

@@ -164,8 +164,11 @@ fn lef_covers_all_metal() {
     }
 }
 
+/// Draws a test cell in a folder of its own, so that tests running at once never share one.
 fn built(name: &str) -> udgrid::layout::Drawing {
-    let folder = scratch(name);
+    static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let serial = COUNT.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+    let folder = scratch(&format!("{name}_{serial}"));
     let (output, gds) = cell(&format!("tests/cases/{name}.sym"), RULES, &folder);
     assert!(output.status.success(), "{}", stderr(&output));
     let rules = udgrid::rules::Rules::load(RULES).unwrap();
@@ -196,8 +199,7 @@ fn jumper_takes_metal2() {
     assert_eq!(drawing.shapes.iter().filter(|s| s.layer == "Via1").count(), 2);
 }
 
-/// Two split columns whose nets cross. The first net's shortest path leaves the second none, so
-/// this case needs the router's rip-up passes to find the detour over a rail column.
+/// Two split columns whose nets cross, so that one of them takes Metal2. This routes in one pass.
 #[test]
 fn crossing_split_columns_route() {
     let drawing = built("split_cross");
@@ -208,4 +210,145 @@ fn crossing_split_columns_route() {
 fn pin_on_another_net_fails() {
     let folder = scratch("pin_on_strap");
     refused("tests/cases/pin_on_strap.sym", RULES, &folder, "nets 'VSS' and 'Y' both hold the track crossing (0.48, 0.63)");
+}
+
+fn cell_with(sym: &str, arguments: &[&str], folder: &Path) -> (Output, PathBuf) {
+    let gds = folder.join("out.gds");
+    let mut all = vec!["cell", sym, "-o", gds.to_str().unwrap()];
+    all.extend_from_slice(arguments);
+    (udgrid(&all), gds)
+}
+
+fn rects(drawing: &udgrid::layout::Drawing, layer: &str) -> Vec<udgrid::geom::Rect> {
+    drawing.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+}
+
+/// Each merged piece of Metal1 holds M1.d (0.09 um2), as the deck measures it. Net A sits on two
+/// full gate columns, and the Via1 that joins them lands on A's poly contact.
+#[test]
+fn every_metal1_piece_meets_m1_d() {
+    let drawing = built("via_on_landing");
+    let metal1 = rects(&drawing, "Metal1");
+    for group in udgrid::geom::connected_groups(&metal1) {
+        let piece: Vec<_> = group.iter().map(|&i| metal1[i]).collect();
+        assert!(udgrid::geom::union_area(&piece) >= 90_000, "piece {piece:?} is below M1.d");
+    }
+}
+
+/// Every signal pin keeps a track crossing where a block-level router can drop a Via1 and a
+/// Metal2 pad of M2.d area clear of the cell's Metal2.
+#[test]
+fn pins_stay_reachable_from_metal2() {
+    let rules = udgrid::rules::Rules::load(RULES).unwrap();
+    for name in ["via_on_landing", "metal2_jumper", "split_cross", "negotiation"] {
+        let drawing = built(name);
+        let access = udgrid::layout::check::pin_access(&drawing, &rules);
+        assert!(access.len() >= 3 && access.values().all(|free| *free), "{name}: {access:?}");
+    }
+}
+
+/// Metal1 that is not joined to a rail keeps M1.e (0.22 um) from it. The outputs of two small
+/// inverters (W 0.60 and 0.30 um) have their straps at the outer edge of each zone.
+#[test]
+fn straps_keep_m1_e_from_the_rails() {
+    let drawing = built("zone_edge");
+    let metal1 = rects(&drawing, "Metal1");
+    let rails = [
+        udgrid::geom::Rect::new(0, -240, drawing.width, 240),
+        udgrid::geom::Rect::new(0, 4800, drawing.width, 5280),
+    ];
+    let groups = udgrid::geom::connected_groups(&metal1);
+    for rail in rails {
+        let joined: Vec<usize> =
+            groups.iter().filter(|g| g.iter().any(|&i| metal1[i] == rail)).flatten().copied().collect();
+        assert!(!joined.is_empty(), "no rail at {rail:?}");
+        for (i, rect) in metal1.iter().enumerate() {
+            if !joined.contains(&i) {
+                assert!(!rect.closer_than(&rail, 220), "{rect:?} is closer than M1.e to the rail {rail:?}");
+            }
+        }
+    }
+    let contacts = rects(&drawing, "Cont");
+    assert!(contacts.len() >= 8, "{contacts:?}");
+}
+
+/// The case needs the negotiation: it fails in one pass and routes within the default limit.
+#[test]
+fn negotiation_needs_a_second_pass() {
+    let folder = scratch("negotiation_passes");
+    let (output, gds) = cell_with("tests/cases/negotiation.sym", &["--passes", "1"], &folder);
+    assert!(!output.status.success(), "routed in one pass");
+    assert!(stderr(&output).contains("still overlap after 1 routing passes"), "{}", stderr(&output));
+    assert!(!gds.exists());
+    let (output, gds) = cell_with("tests/cases/negotiation.sym", &[], &folder);
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(gds.exists());
+}
+
+#[test]
+fn zero_passes_is_a_usage_error() {
+    let folder = scratch("zero_passes");
+    let (output, gds) = cell_with("cells/inv_1_hv.sym", &["--passes", "0"], &folder);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("usage"), "{}", stderr(&output));
+    assert!(!gds.exists());
+}
+
+/// Every diffusion contact lies inside Activ with Cnt.c (0.05 um in DigiBnd) on every side.
+fn contacts_inside_activ(name: &str) {
+    let drawing = built(name);
+    let activ = rects(&drawing, "Activ");
+    let mut on_diffusion = 0;
+    for contact in rects(&drawing, "Cont") {
+        let over = activ.iter().any(|a| a.x0 < contact.x1 && contact.x0 < a.x1 && a.y0 < contact.y1 && contact.y0 < a.y1);
+        if !over {
+            continue;
+        }
+        on_diffusion += 1;
+        let needed = contact.grow(50);
+        let clipped: Vec<_> = activ
+            .iter()
+            .filter(|a| a.x0 < needed.x1 && needed.x0 < a.x1 && a.y0 < needed.y1 && needed.y0 < a.y1)
+            .map(|a| udgrid::geom::Rect::new(a.x0.max(needed.x0), a.y0.max(needed.y0), a.x1.min(needed.x1), a.y1.min(needed.y1)))
+            .collect();
+        assert_eq!(udgrid::geom::union_area(&clipped), needed.area(), "{name}: contact {contact:?} is not inside Activ");
+    }
+    assert!(on_diffusion >= 6, "{name}: {on_diffusion} diffusion contacts");
+}
+
+#[test]
+fn contacts_inside_activ_wide_then_narrow() {
+    contacts_inside_activ("stepped_wide_narrow");
+}
+
+#[test]
+fn contacts_inside_activ_narrow_then_wide() {
+    contacts_inside_activ("stepped_narrow_wide");
+}
+
+/// The pads of a split column are Gat.b (0.18 um) apart with the upper contact at 2.16 um; at
+/// 2.155 um they are 0.175 um apart and the column is refused.
+#[test]
+fn split_pads_just_past_gat_b_are_refused() {
+    let folder = scratch("gat_b_limit");
+    let at_limit = rules_with(&folder, |text| text.to_string());
+    assert!(std::fs::read_to_string(&at_limit).unwrap().contains("upper_y = { value = 2.16,"));
+    let (output, _) = cell("tests/cases/split_column.sym", &at_limit, &folder);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let folder = scratch("gat_b_past");
+    let past = rules_with(&folder, |text| {
+        text.replace("upper_y = { value = 2.16,", "upper_y = { value = 2.155,")
+    });
+    assert!(std::fs::read_to_string(&past).unwrap().contains("value = 2.155"));
+    refused("tests/cases/split_column.sym", &past, &folder, "split gate column: the two poly pads break Gat.b");
+}
+
+/// A route line may name a net that ends up with no terminal of its own, such as an uncontacted
+/// series node; the router has nothing to do for it.
+#[test]
+fn route_naming_a_series_node_builds() {
+    let folder = scratch("route_series_node");
+    let (output, gds) = cell("tests/cases/route_series_node.sym", RULES, &folder);
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(gds.exists());
 }

@@ -161,6 +161,11 @@ fn net_declared_twice_is_refused() {
 }
 
 #[test]
+fn names_differing_only_in_case_are_refused() {
+    refused_at("case_only", 5, "'y' differs from 'Y' only in case");
+}
+
+#[test]
 fn route_naming_a_net_twice_is_refused() {
     refused_at("route_net_twice", 5, "route names 'Y' twice");
 }

@@ -51,7 +51,7 @@ pub fn build_cell(cell: &SymCell, rules: &Rules, passes: u32) -> Result<Drawing>
     router.route_all(&order, &placement.terminals).map_err(in_file)?;
     router.grow_small_pieces().map_err(in_file)?;
     placement.shapes.extend(router.shapes());
-    fill_notches(&mut placement.shapes, rules).map_err(in_file)?;
+    fill_notches(&mut placement.shapes, rules);
 
     let drawing = Drawing {
         name: cell.name.clone(),
@@ -81,14 +81,15 @@ pub fn build_cell(cell: &SymCell, rules: &Rules, passes: u32) -> Result<Drawing>
 /// Fills the gap between two shapes of one net that face each other closer than the layer's
 /// spacing, as a Metal2 line end one track from the net's own wire does. The deck sees such a
 /// gap as a notch. A gap between corners is left for the spacing check to refuse.
-fn fill_notches(shapes: &mut Vec<Shape>, rules: &Rules) -> std::result::Result<(), String> {
+fn fill_notches(shapes: &mut Vec<Shape>, rules: &Rules) {
     for (layer, space) in [("Metal1", rules.m1_space), ("Metal2", rules.m2_space)] {
         loop {
             let on_layer: Vec<&Shape> = shapes.iter().filter(|s| s.layer == layer).collect();
             let fill = too_close(&on_layer, space).into_iter().find_map(|(a, b)| {
                 let (first, second) = (on_layer[a], on_layer[b]);
                 let gap = gap_between(&first.rect, &second.rect);
-                let facing = first.rect.gaps(&second.rect).0 == 0 || first.rect.gaps(&second.rect).1 == 0;
+                let (dx, dy) = first.rect.gaps(&second.rect);
+                let facing = dx == 0 || dy == 0;
                 (first.net.is_some() && first.net == second.net && facing && gap.width() > 0 && gap.height() > 0)
                     .then(|| Shape { layer: first.layer, rect: gap, net: first.net.clone() })
             });
@@ -98,5 +99,46 @@ fn fill_notches(shapes: &mut Vec<Shape>, rules: &Rules) -> std::result::Result<(
             }
         }
     }
-    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn rules() -> Rules {
+        Rules::load(concat!(env!("CARGO_MANIFEST_DIR"), "/rules/hv.toml")).expect("the rules load")
+    }
+
+    fn line_end_facing(net: &str) -> Vec<Shape> {
+        vec![
+            Shape::new("Metal2", Rect::new(1335, 905, 1545, 1195), Some("P")),
+            Shape::new("Metal2", Rect::new(815, 1365, 2065, 1575), Some(net)),
+        ]
+    }
+
+    #[test]
+    fn a_notch_within_one_net_is_filled() {
+        let mut shapes = line_end_facing("P");
+        fill_notches(&mut shapes, &rules());
+        assert_eq!(shapes.len(), 3);
+        assert_eq!(shapes[2].rect, Rect::new(1335, 1195, 1545, 1365));
+        assert_eq!(shapes[2].net.as_deref(), Some("P"));
+    }
+
+    #[test]
+    fn a_gap_to_another_net_is_left_alone() {
+        let mut shapes = line_end_facing("Q");
+        fill_notches(&mut shapes, &rules());
+        assert_eq!(shapes.len(), 2);
+    }
+
+    #[test]
+    fn a_gap_between_corners_is_left_alone() {
+        let mut shapes = vec![
+            Shape::new("Metal2", Rect::new(0, 0, 210, 290), Some("P")),
+            Shape::new("Metal2", Rect::new(300, 390, 510, 680), Some("P")),
+        ];
+        fill_notches(&mut shapes, &rules());
+        assert_eq!(shapes.len(), 2);
+    }
 }

@@ -278,4 +278,175 @@ mod tests {
         ];
         assert!(check_nets(&drawing(shapes)).is_ok());
     }
+
+    fn rules() -> Rules {
+        Rules::load(concat!(env!("CARGO_MANIFEST_DIR"), "/rules/hv.toml")).expect("the rules load")
+    }
+
+    fn labelled(shapes: Vec<Shape>, pins: &[(&str, Nm, Nm)]) -> Drawing {
+        let mut drawing = drawing(shapes);
+        drawing.width = 3840;
+        for &(text, x, y) in pins {
+            drawing.labels.push(super::super::drawing::Label { text: text.into(), x, y, usage: "input".into() });
+        }
+        drawing
+    }
+
+    fn landing(x: Nm, y: Nm, net: &str) -> Shape {
+        Shape::new("Metal1", Rect::centred(x, y, 290, 210), Some(net))
+    }
+
+    // areas
+
+    #[test]
+    fn a_lone_via_landing_is_below_m1_d() {
+        let error = check_areas(&drawing(vec![landing(960, 1890, "A")]), &rules()).unwrap_err();
+        assert!(error.contains("below M1.d"), "{error}");
+    }
+
+    /// Two landings of one net joined only through Metal2 hold 0.12 um2 together, but the deck
+    /// measures each.
+    #[test]
+    fn each_piece_of_a_net_is_measured() {
+        let shapes = vec![
+            landing(960, 1890, "A"),
+            landing(2880, 1890, "A"),
+            Shape::new("Metal2", Rect::new(855, 1785, 2985, 1995), Some("A")),
+        ];
+        let error = check_areas(&drawing(shapes), &rules()).unwrap_err();
+        assert!(error.contains("(0.815, 1.785)"), "{error}");
+    }
+
+    #[test]
+    fn metal1_area_at_the_limit_passes_and_just_below_fails() {
+        let at = Shape::new("Metal1", Rect::new(0, 1000, 300, 1300), Some("A"));
+        let below = Shape::new("Metal1", Rect::new(0, 1000, 300, 1299), Some("A"));
+        assert!(check_areas(&drawing(vec![at]), &rules()).is_ok());
+        assert!(check_areas(&drawing(vec![below]), &rules()).is_err());
+    }
+
+    #[test]
+    fn metal2_area_at_the_limit_passes_and_just_below_fails() {
+        let pad = Shape::new("Metal1", Rect::new(0, 1000, 300, 1300), Some("A"));
+        let at = Shape::new("Metal2", Rect::new(0, 1000, 240, 1600), Some("A"));
+        let below = Shape::new("Metal2", Rect::new(0, 1000, 240, 1599), Some("A"));
+        assert!(check_areas(&drawing(vec![pad.clone(), at]), &rules()).is_ok());
+        let error = check_areas(&drawing(vec![pad, below]), &rules()).unwrap_err();
+        assert!(error.contains("below M2.d"), "{error}");
+    }
+
+    // spacing
+
+    /// A vertical Metal2 wire whose Via1 endcap ends one track below another net's horizontal
+    /// wire, 0.17 um away.
+    fn line_end_facing(net: &str, lift: Nm) -> Vec<Shape> {
+        vec![
+            Shape::new("Metal2", Rect::new(1335, 905 + lift, 1545, 1195 + lift), Some("P")),
+            Shape::new("Metal2", Rect::new(815, 1365, 2065, 1575), Some(net)),
+        ]
+    }
+
+    #[test]
+    fn metal2_line_end_facing_another_net_fails_m2_b() {
+        let error = check_spacing(&drawing(line_end_facing("Q", 0)), &rules()).unwrap_err();
+        assert!(error.contains("0.170 um apart") && error.contains("M2.b"), "{error}");
+    }
+
+    #[test]
+    fn metal2_space_at_the_limit_passes_and_just_below_fails() {
+        assert!(check_spacing(&drawing(line_end_facing("Q", -40)), &rules()).is_ok());
+        assert!(check_spacing(&drawing(line_end_facing("Q", -35)), &rules()).is_err());
+    }
+
+    #[test]
+    fn a_notch_within_one_net_fails_unless_filled() {
+        let mut shapes = line_end_facing("P", 0);
+        assert!(check_spacing(&drawing(shapes.clone()), &rules()).is_err());
+        shapes.push(Shape::new("Metal2", Rect::new(1335, 1195, 1545, 1365), Some("P")));
+        assert!(check_spacing(&drawing(shapes), &rules()).is_ok());
+    }
+
+    #[test]
+    fn metal1_space_at_the_limit_passes_and_just_below_fails() {
+        let wire = |y0: Nm| Shape::new("Metal1", Rect::new(0, y0, 1000, y0 + 210), Some("A"));
+        let other = |y0: Nm| Shape::new("Metal1", Rect::new(0, y0, 1000, y0 + 210), Some("B"));
+        assert!(check_spacing(&drawing(vec![wire(1000), other(1390)]), &rules()).is_ok());
+        assert!(check_spacing(&drawing(vec![wire(1000), other(1385)]), &rules()).is_err());
+        assert!(check_spacing(&drawing(vec![other(1385), wire(1000)]), &rules()).is_err());
+    }
+
+    // rails
+
+    #[test]
+    fn a_strap_m1_e_from_each_rail_passes_and_closer_fails() {
+        let rules = rules();
+        let low = |y0: Nm| Shape::new("Metal1", Rect::new(1335, y0, 1545, 1400), Some("Y"));
+        let high = |y1: Nm| Shape::new("Metal1", Rect::new(1335, 2600, 1545, y1), Some("Y"));
+        assert!(check_rail_clearance(&drawing(vec![low(460), high(4580)]), &rules).is_ok());
+        let error = check_rail_clearance(&drawing(vec![low(455), high(4580)]), &rules).unwrap_err();
+        assert!(error.contains("VSS rail"), "{error}");
+        let error = check_rail_clearance(&drawing(vec![low(460), high(4585)]), &rules).unwrap_err();
+        assert!(error.contains("VDD rail"), "{error}");
+    }
+
+    #[test]
+    fn a_supply_strap_may_join_its_own_rail() {
+        let strap = Shape::new("Metal1", Rect::new(375, 0, 585, 1370), Some("VSS"));
+        assert!(check_rail_clearance(&drawing(vec![strap]), &rules()).is_ok());
+        let wrong = Shape::new("Metal1", Rect::new(375, 3000, 585, 5040), Some("VSS"));
+        assert!(check_rail_clearance(&drawing(vec![wrong]), &rules()).is_err());
+    }
+
+    // pin access
+
+    #[test]
+    fn a_pin_with_no_metal2_near_keeps_its_crossing() {
+        let drawing = labelled(vec![landing(960, 1890, "A")], &[("A", 960, 1890)]);
+        assert_eq!(pin_crossings(&drawing, &rules())["A"], Some((960, 1890)));
+    }
+
+    #[test]
+    fn a_pin_wholly_under_metal2_loses_its_crossing() {
+        let shapes = vec![landing(960, 1890, "A"), Shape::new("Metal2", Rect::new(815, 1785, 1585, 1995), Some("A"))];
+        let drawing = labelled(shapes, &[("A", 960, 1890)]);
+        assert_eq!(pin_crossings(&drawing, &rules())["A"], None);
+    }
+
+    /// Horizontal Metal2 along the poly-contact track over three input pins blocks them all;
+    /// two tracks higher it leaves each pin its crossing.
+    #[test]
+    fn horizontal_metal2_over_three_pins_blocks_them() {
+        let pins = [("A", 960, 1890), ("B", 1920, 1890), ("C", 2880, 1890)];
+        let across = |y: Nm| Shape::new("Metal2", Rect::new(0, y - 105, 3840, y + 105), Some("N"));
+        let mut shapes: Vec<Shape> = pins.iter().map(|&(net, x, y)| landing(x, y, net)).collect();
+        shapes.push(across(1890));
+        let blocked = pin_access(&labelled(shapes.clone(), &pins), &rules());
+        assert!(blocked.values().all(|free| !free), "{blocked:?}");
+        shapes.pop();
+        shapes.push(across(2730));
+        let free = pin_access(&labelled(shapes, &pins), &rules());
+        assert!(free.values().all(|free| *free), "{free:?}");
+    }
+
+    /// Metal2 bars above and below a pin, each `d` from the crossing: the 0.69 um pad with its
+    /// M2.b clearance on both ends fits from d = 0.555 um.
+    #[test]
+    fn pin_access_at_the_limit_passes_and_just_below_fails() {
+        let rules = rules();
+        let bars = |d: Nm| {
+            vec![
+                landing(960, 1890, "A"),
+                Shape::new("Metal2", Rect::new(0, 1890 + d, 3840, 1890 + d + 210), Some("N")),
+                Shape::new("Metal2", Rect::new(0, 1890 - d - 210, 3840, 1890 - d), Some("N")),
+            ]
+        };
+        assert!(pin_access(&labelled(bars(555), &[("A", 960, 1890)]), &rules)["A"]);
+        assert!(!pin_access(&labelled(bars(550), &[("A", 960, 1890)]), &rules)["A"]);
+    }
+
+    #[test]
+    fn a_pin_narrower_than_the_via_enclosure_has_no_crossing() {
+        let narrow = Shape::new("Metal1", Rect::centred(960, 1890, 160, 600), Some("A"));
+        assert!(!pin_access(&labelled(vec![narrow], &[("A", 960, 1890)]), &rules())["A"]);
+    }
 }

@@ -488,4 +488,47 @@ mod tests {
         wire(&mut router, "Q", &[((Layer::M2, 2, 5), (Layer::M2, 3, 5)), ((Layer::M2, 3, 5), (Layer::M2, 4, 5))]);
         assert!(router.overlaps().is_empty());
     }
+
+    #[test]
+    fn metal2_keeps_off_a_pin_and_its_neighbours() {
+        let rules = rules();
+        let mut router = Router::new(&rules, 4, &[], 1);
+        router.keep_pin_access(2, 4);
+        for j in [3, 4, 5] {
+            assert!(!router.allowed("N", (Layer::M2, 1, j), (Layer::M2, 2, j)), "track {j}");
+            assert!(!router.allowed("N", (Layer::M1, 2, j), (Layer::M2, 2, j)), "track {j}");
+        }
+        assert!(router.allowed("N", (Layer::M2, 1, 6), (Layer::M2, 2, 6)));
+        assert!(router.allowed("N", (Layer::M2, 1, 2), (Layer::M2, 2, 2)));
+        assert!(router.allowed("N", (Layer::M1, 1, 4), (Layer::M1, 2, 4)));
+    }
+
+    /// The landing of a Via1 on a poly contact, alone on Metal1, grows along its column.
+    #[test]
+    fn a_lone_landing_grows_to_m1_d() {
+        let rules = rules();
+        let (w, h) = rules.m1_landing();
+        let shapes = vec![Shape::new("Metal1", Rect::centred(960, 1890, w, h), Some("A"))];
+        let mut router = Router::new(&rules, 4, &shapes, 1);
+        router.grow_small_pieces().expect("the landing has room");
+        let needed = (rules.m1_area * 1e6).round() as i128;
+        assert!(union_area(&router.m1_rects("A")) >= needed);
+        let edges = &router.wiring["A"].m1_edges;
+        assert_eq!(edges.len(), 1);
+        let (a, b) = edges.iter().next().unwrap();
+        assert_eq!((a.1, b.1), (2, 2), "{edges:?}");
+    }
+
+    #[test]
+    fn a_landing_boxed_in_by_other_nets_cannot_grow() {
+        let rules = rules();
+        let (w, h) = rules.m1_landing();
+        let mut shapes = vec![Shape::new("Metal1", Rect::centred(960, 1890, w, h), Some("A"))];
+        for (x, y) in [(960, 1470), (960, 2310), (480, 1890), (1440, 1890)] {
+            shapes.push(Shape::new("Metal1", Rect::centred(x, y, w, h), Some("B")));
+        }
+        let mut router = Router::new(&rules, 4, &shapes, 1);
+        let error = router.grow_small_pieces().unwrap_err();
+        assert!(error.contains("net 'A'") && error.contains("below M1.d"), "{error}");
+    }
 }

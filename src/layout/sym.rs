@@ -77,6 +77,17 @@ fn is_identifier(name: &str) -> bool {
         && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
+/// SPICE reads names without regard to case, so two names that differ only in case would be
+/// one node in the schematic and two in the layout.
+fn same_but_case<'a>(file: &str, line: usize, name: &str, others: impl Iterator<Item = &'a String>) -> Result<()> {
+    for other in others {
+        if other != name && other.eq_ignore_ascii_case(name) {
+            return Err(Error::at(file, line, format!("'{name}' differs from '{other}' only in case")));
+        }
+    }
+    Ok(())
+}
+
 fn identifier(file: &str, line: usize, what: &str, name: &str) -> Result<()> {
     if is_identifier(name) {
         return Ok(());
@@ -165,6 +176,7 @@ impl SymCell {
                         if cell.ports.iter().any(|p| p == port) {
                             return Err(Error::at(file, line, format!("port '{port}' is listed twice")));
                         }
+                        same_but_case(file, line, port, cell.ports.iter().chain(declared_nets.keys()))?;
                         if let Some(first) = declared_nets.get(port) {
                             let message = format!("port '{port}' is already declared as a net on line {first}");
                             return Err(Error::at(file, line, message));
@@ -178,6 +190,9 @@ impl SymCell {
                         identifier(file, line, "net", net)?;
                         if cell.ports.iter().any(|p| p == net) {
                             return Err(Error::at(file, line, format!("net '{net}' is already a port")));
+                        }
+                        if !declared_nets.contains_key(net) {
+                            same_but_case(file, line, net, cell.ports.iter().chain(declared_nets.keys()))?;
                         }
                         if let Some(first) = declared_nets.insert(net.to_string(), line) {
                             let message = format!("net '{net}' is declared twice (the first time on line {first})");
