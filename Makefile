@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 
 # the router's own cases, each drawn and judged like a cell
-CASES := split_column metal2_jumper split_cross via_on_landing zone_edge negotiation stepped_wide_narrow stepped_narrow_wide
+CASES := split_column metal2_jumper split_cross via_on_landing zone_edge negotiation stepped_wide_narrow stepped_narrow_wide step_long_gate
 CASE_VIEWS := $(CASES:%=build/cases/%_hv.gds) $(CASES:%=build/cases/%_hv.lef)
 
 .PHONY: all views check test cases lef-read drc lvs budget clean

@@ -355,3 +355,39 @@ The review also found that the layout modules imported each other in a loop:
 in ``src/layout/drawing.rs`` with ``Drawing`` and ``Label``, below the placer,
 the router and the final measurement (``check.rs``), and ``cell.rs`` uses
 them all, so the layout half reads in the order of the flow.
+
+A probe of larger cells
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Before XX2 and FA18 are drawn, the repaired generator was tried on 434 cells
+that no test keeps: 21 drafts in the manner of XX2 (5 to 9 sites) and FA18 (8
+to 11 sites), 13 small cases at the edges of the format, and 400 random cells
+of 4 to 11 sites from two seeded generators, each with a schematic written
+from its slots. Every cell that udgrid drew was judged by signoff's drc, lvs
+and lef checks. The first run found two faults of the placer, both now
+repaired and kept as cases:
+
+* where a run steps in width at L 0.55 um, the wider device had 0.205 um of
+  Activ past its poly, and signoff's drc failed Act.c in 31 cells
+  (``step_long_gate`` in ``make cases``, and
+  ``wider_device_keeps_act_c_at_a_long_gate``);
+* a tie on a column that already held diffusion of its zone was drawn over
+  the source, and drc failed pSD.j, CntB and Cnt.g1 there (now refused,
+  ``tie_on_a_diffusion_column_is_refused``).
+
+It also found that a pin placed next to another net's poly contact was
+reported as a routing failure. Such a pin line is now refused with the net
+it crowds (``pin_crowding_another_net_is_refused``).
+
+In the second run, on the repaired generator, udgrid drew 342 of the 434
+cells and refused 92, and signoff's drc, lvs and lef passed on all 342. Of
+the refusals, 45 are pins that crowd another net, 6 are ties on diffusion,
+11 leave a terminal with no free path (9 of them pins boxed in on Metal1,
+whose Metal2 is kept for the block's router, and one an XX2 draft with every
+gate column split), 13 leave a piece below M1.d with no room to grow and 17
+still overlap after 40 routing passes. Those last 30 include three of the
+FA18 drafts, two of which still overlap after 400 passes. The refusals are correct, because no
+shape is drawn that breaks a rule, but they show that a dense cell with
+split columns throughout can exceed what the router finds. The FA18 cell
+must be drawn so that it routes, and ``signoff/pending`` keeps this as
+``plan:router:dense_drafts`` until it is.

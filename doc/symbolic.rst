@@ -76,9 +76,11 @@ coordinates are in um.
    * - ``pmos l=L : SLOTS``
      - The PMOS row, in the same form. At most one.
    * - ``ptap VSS M``
-     - A substrate tie in the NMOS zone at contact column M.
+     - A substrate tie in the NMOS zone at contact column M. A tie's column
+       must hold no diffusion of its zone.
    * - ``ntap VDD M``
-     - An NWell tie in the PMOS zone at contact column M.
+     - An NWell tie in the PMOS zone at contact column M, under the same
+       rule.
    * - ``pin NET X Y DIRECTION``
      - A pin of a signal port at (X, Y) in um, with DIRECTION ``input`` or
        ``output``. Every signal port needs one, and a second pin line for
@@ -119,6 +121,12 @@ its ends must stay 0.27 um (TGO.a) from the cell sides. Under each gate the
 Activ is as wide as that gate's W, so a run can step in width from one
 transistor to the next. Two transistors in series share the contact column
 between them.
+
+The Activ of each segment normally stops at the centre of the shared contact
+column. At a gate longer than 0.50 um that leaves the wider of two
+neighbouring devices less than Act.c (0.23 um) of its own width past its
+poly, so there the wider segment reaches on past the column (by 0.025 um at
+L 0.55 um).
 
 Each contact column gets a stack of contacts at the contact pitch, as many as
 the narrower neighbouring gate allows, under a Metal1 strap 0.21 um wide. The
@@ -168,6 +176,10 @@ label on Metal1.text that carries the direction as a GDS property. The rails
 get labels with the directions ``power`` and ``ground``. ``udgrid lef`` reads
 these labels back, so the LEF's pins come from the GDS and not from the
 ``.sym``.
+
+The landing must keep M1.b (0.18 um) from the straps and poly contacts of
+other nets. A pin on track 4 of a split column, for example, would come
+0.06 um from the PMOS net's poly contact, and the pin line is refused.
 
 Routing
 -------
@@ -253,6 +265,9 @@ measure the property each one is about.
    * - ``stepped_wide_narrow``, ``stepped_narrow_wide``
      - A diffusion run that steps in width at its shared drain, in both
        orders. The contacts follow the narrower gate and stay inside Activ.
+   * - ``step_long_gate``
+     - The same step at L 0.55 um in both zones. The wider segment keeps
+       Act.c past its poly.
 
 Metal2 in the cells
 -------------------
@@ -313,6 +328,14 @@ lengths and are exempt.
    * - Length finer than a nanometre
      - ``rules/hv.toml: key 'metal2.enclosure' (0.0004 um) is not a whole
        number of nanometres``
+   * - Pin too close to another net
+     - ``CELL.sym:9: pin 'A' at (0.96, 1.89) comes closer than M1.b to the
+       Metal1 of net 'B'``
+   * - Pin that the block cannot reach
+     - ``CELL.sym:9: pin 'A' has no track crossing that takes a Via1 and a
+       Metal2 pad clear of the cell's Metal2``
+   * - Tie on a column with diffusion
+     - ``CELL.sym:8: tie column 1 already holds diffusion of its zone``
    * - Kit other than ``ihp-sg13g2``
      - ``rules/hv.toml: kit 'KIT' is not ihp-sg13g2, the only kit udgrid
        draws for``

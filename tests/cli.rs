@@ -209,7 +209,12 @@ fn crossing_split_columns_route() {
 #[test]
 fn pin_on_another_net_fails() {
     let folder = scratch("pin_on_strap");
-    refused("tests/cases/pin_on_strap.sym", RULES, &folder, "nets 'VSS' and 'Y' both hold the track crossing (0.48, 0.63)");
+    refused(
+        "tests/cases/pin_on_strap.sym",
+        RULES,
+        &folder,
+        "pin_on_strap.sym:8: pin 'Y' at (0.48, 0.63) comes closer than M1.b to the Metal1 of net 'VSS'",
+    );
 }
 
 fn cell_with(sym: &str, arguments: &[&str], folder: &Path) -> (Output, PathBuf) {
@@ -324,6 +329,46 @@ fn contacts_inside_activ_wide_then_narrow() {
 #[test]
 fn contacts_inside_activ_narrow_then_wide() {
     contacts_inside_activ("stepped_narrow_wide");
+}
+
+/// Where a run steps in width, the wider device's Activ reaches Act.c (0.23 um) past its poly,
+/// also at L 0.55 um, where the shared column alone leaves 0.205 um.
+#[test]
+fn wider_device_keeps_act_c_at_a_long_gate() {
+    let drawing = built("step_long_gate");
+    let activ = rects(&drawing, "Activ");
+    let poly = rects(&drawing, "GatPoly");
+    let mut gates = 0;
+    for gate in poly.iter().filter(|p| p.width() == 550) {
+        for segment in activ.iter().filter(|a| a.x0 < gate.x0 && gate.x1 < a.x1 && a.y0 < gate.y1 && gate.y0 < a.y1) {
+            gates += 1;
+            let inside = |x: i64| activ.iter().any(|a| a.x0 <= x && x <= a.x1 && a.y0 <= segment.y0 && segment.y1 <= a.y1);
+            assert!(inside(gate.x0 - 230) && inside(gate.x1 + 230), "gate {gate:?} over {segment:?} lacks Act.c");
+        }
+    }
+    assert_eq!(gates, 4);
+}
+
+#[test]
+fn tie_on_a_diffusion_column_is_refused() {
+    let folder = scratch("tie_under_source");
+    refused(
+        "tests/cases/tie_under_source.sym",
+        RULES,
+        &folder,
+        "tie_under_source.sym:8: tie column 1 already holds diffusion of its zone",
+    );
+}
+
+#[test]
+fn pin_crowding_another_net_is_refused() {
+    let folder = scratch("pin_by_split_pads");
+    refused(
+        "tests/cases/pin_by_split_pads.sym",
+        RULES,
+        &folder,
+        "pin_by_split_pads.sym:9: pin 'A' at (0.96, 1.89) comes closer than M1.b to the Metal1 of net 'B'",
+    );
 }
 
 /// The pads of a split column are Gat.b (0.18 um) apart with the upper contact at 2.16 um; at

@@ -20,6 +20,19 @@ pub fn build_cell(cell: &SymCell, rules: &Rules, passes: u32) -> Result<Drawing>
     for pin in &cell.pins {
         let (x, y) = (rules.column_x(pin.column), rules.track_y(pin.track));
         let landing = Rect::centred(x, y, landing_w, landing_h);
+        let crowded = placement.shapes.iter().find(|s| {
+            s.layer == "Metal1" && s.net.as_ref().is_some_and(|net| net != &pin.net) && s.rect.closer_than(&landing, rules.m1_space)
+        });
+        if let Some(other) = crowded {
+            let message = format!(
+                "pin '{}' at ({:.2}, {:.2}) comes closer than M1.b to the Metal1 of net '{}'",
+                pin.net,
+                x as f64 / 1000.0,
+                y as f64 / 1000.0,
+                other.net.as_deref().unwrap_or("?")
+            );
+            return Err(Error::at(&cell.file, pin.line, message));
+        }
         placement.shapes.push(Shape::new("Metal1", landing, Some(&pin.net)));
         placement.shapes.push(Shape::new("Metal1_pin", landing, Some(&pin.net)));
         placement.terminals.push(Terminal { net: pin.net.clone(), points: vec![(pin.column, pin.track)] });

@@ -217,12 +217,29 @@ fn place_run(
     {
         return Err(context.error(line, "diffusion comes closer to the cell side than TGO.a allows"));
     }
+    // A segment wider than its neighbour reaches past the shared column where a long gate would
+    // otherwise leave less than Act.c of its own width beyond the poly.
+    let l = context.cell.rows.iter().find(|r| r.zone == zone).map_or(0, |r| r.l);
+    let overhang = (l / 2 + rules.activ_extension - rules.m2_pitch).max(0);
     let mut area = 0.0;
     for m in (start + 1..end).step_by(2) {
         let w = gate_w(m).expect("gate columns hold gates");
         let (y0, y1) = context.activ_span(zone, w);
-        let x0 = if m - 1 == start { x(start) - end_cap } else { x(m - 1) };
-        let x1 = if m + 1 == end { x(end) + end_cap } else { x(m + 1) };
+        let wider_than = |other: usize| gate_w(other).is_some_and(|o| o < w);
+        let x0 = if m - 1 == start {
+            x(start) - end_cap
+        } else if wider_than(m - 2) {
+            x(m - 1) - overhang
+        } else {
+            x(m - 1)
+        };
+        let x1 = if m + 1 == end {
+            x(end) + end_cap
+        } else if wider_than(m + 2) {
+            x(m + 1) + overhang
+        } else {
+            x(m + 1)
+        };
         placement.add("Activ", Rect::new(x0, y0, x1, y1), None);
         area += (x1 - x0) as f64 * (y1 - y0) as f64 / 1e6;
     }
@@ -357,6 +374,12 @@ fn place_ties(
     let rules = context.rules;
     let mut holes = Vec::new();
     for tie in &context.cell.ties {
+        let taken = context.cell.rows.iter().any(|row| {
+            row.zone == tie.zone && row.slots.get(tie.column - 1).is_some_and(|slot| *slot != Slot::Empty)
+        });
+        if taken {
+            return Err(context.error(tie.line, format!("tie column {} already holds diffusion of its zone", tie.column)));
+        }
         let x = rules.column_x(tie.column);
         let half = rules.cont_width / 2 + rules.cont_activ_enclosure;
         let (y0, y1) = context.activ_span(tie.zone, rules.tie_height);

@@ -289,7 +289,13 @@ impl<'a> Router<'a> {
                 continue;
             }
             let path = self.search(net, &tree, &targets, pressure).ok_or_else(|| {
-                format!("cannot route net '{net}': no free path to its terminal at {:?}", pending[0].points)
+                let points = &pending[0].points;
+                let pin = if points.iter().any(|point| self.pin_access.contains(point)) {
+                    ", a pin whose Metal2 is kept free for the block's router, so it must be left on Metal1"
+                } else {
+                    ""
+                };
+                format!("cannot route net '{net}': no free path to its terminal at {points:?}{pin}")
             })?;
             for pair in path.windows(2) {
                 let (a, b) = (pair[0].min(pair[1]), pair[0].max(pair[1]));
