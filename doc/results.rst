@@ -60,6 +60,6 @@ assumed, so ``udgrid char`` must keep its windows short and its step limit no
 finer than the slews need, and the characterisation budget will be set from a
 timed run on two cores before the central cells are characterised.
 
-A whole CI run of ``.ci/run`` on a clean clone with an empty HOME took 62 s on
+A whole CI run of ``.ci/run`` on a clean clone with an empty HOME took 86 s on
 this machine, including the crate downloads, the cargo tests, the router cases
 and the OpenROAD read of the LEFs.

@@ -32,7 +32,9 @@ pub struct Router<'a> {
     rules: &'a Rules,
     columns: usize,
     passes: u32,
-    /// Metal2 points kept free so that the block's router can reach each pin from Metal2.
+    /// Pin crossings, and the Metal2 points kept free so that the block's router can reach
+    /// each pin from Metal2.
+    pins: BTreeSet<(usize, usize)>,
     pin_access: BTreeSet<(usize, usize)>,
     /// Fixed Metal1 of every net: straps, poly contacts, pins and rails.
     fixed: Vec<(Rect, String)>,
@@ -62,6 +64,7 @@ impl<'a> Router<'a> {
             rules,
             columns: 2 * sites - 1,
             passes,
+            pins: BTreeSet::new(),
             pin_access: BTreeSet::new(),
             fixed,
             owner: BTreeMap::new(),
@@ -120,6 +123,7 @@ impl<'a> Router<'a> {
     /// Keeps Metal2 off a pin's track crossing and the crossings above and below it, which
     /// leaves room for a Via1 and a Metal2 pad of M2.d area along the pin's vertical track.
     pub fn keep_pin_access(&mut self, column: usize, track: usize) {
+        self.pins.insert((column, track));
         for j in track.saturating_sub(1).max(1)..=(track + 1).min(self.rules.m1_count) {
             self.pin_access.insert((column, j));
         }
@@ -290,7 +294,7 @@ impl<'a> Router<'a> {
             }
             let path = self.search(net, &tree, &targets, pressure).ok_or_else(|| {
                 let points = &pending[0].points;
-                let pin = if points.iter().any(|point| self.pin_access.contains(point)) {
+                let pin = if points.iter().any(|point| self.pins.contains(point)) {
                     ", a pin whose Metal2 is kept free for the block's router, so it must be left on Metal1"
                 } else {
                     ""
@@ -421,8 +425,8 @@ impl<'a> Router<'a> {
         }
         let free = |from: Node, to: Node| {
             !on_piece.contains(&to)
-                && self.owner.get(&to).map_or(true, |owner| owner == net)
-                && self.usage.get(&to).map_or(true, |users| users.iter().all(|u| u == net))
+                && self.owner.get(&to).is_none_or(|owner| owner == net)
+                && self.usage.get(&to).is_none_or(|users| users.iter().all(|u| u == net))
                 && self.allowed(net, from, to)
         };
         let along = |&(layer, m, j): &Node| [(layer, m, j + 1), (layer, m, j.wrapping_sub(1))];
