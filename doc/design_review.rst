@@ -224,8 +224,8 @@ there.
 Review of the first landing
 ---------------------------
 
-One reviewer read the landed generator and ran its cases on copies of the
-first landing (L1 to L5). Trial XX2 and FA18 cells drawn with that generator
+The review of the first landing read the generator and ran its cases on
+copies of it (L1 to L5). Trial XX2 and FA18 cells drawn with that generator
 found L6 and L7, and a random draw of bad inputs found L8. Each case below is
 now a test. The "landed" column says what the test does on the generator as
 it first landed (commit ``2379e03``), run in a separate work tree with the new
