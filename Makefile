@@ -45,6 +45,7 @@ views: all
 test:
 	$(CARGO) test --locked
 	bash tests/lef_read_test.sh
+	python3 -m unittest discover -s tests/benches -t .
 
 # signoff's lef check does not parse LEF as OpenROAD does, so OpenROAD reads every committed LEF
 lef-read: all
