@@ -1,6 +1,6 @@
 3T XOR of Fig. 2(a): degraded 0 at A=B=0, pass PMOS threshold and receiving NMOS margin
 * XOR devices of XX2, kept equal to cells/xx2_hv.spice
-.param pmos_w=2.2u pmos_l=0.5u nmos_w=1.0u nmos_l=0.45u
+.param pmos_w=1.1u pmos_l=0.5u nmos_w=0.5u nmos_l=0.45u
 
 * NMOS of the receiving INV_1, as in cells/inv_1_hv.spice
 .param receiver_w=1.0u receiver_l=0.45u

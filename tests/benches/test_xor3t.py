@@ -233,7 +233,7 @@ class KitFiles(unittest.TestCase):
 
     def test_deck_without_width(self):
         deck = self.folder / "xor3t.sp"
-        deck.write_text(DECK.read_text().replace("pmos_w=2.2u ", ""))
+        deck.write_text(re.sub(r"\bpmos_w=\S+ ", "", DECK.read_text()))
         with self.assertRaises(hand.HandError):
             hand.hand_value("typ", deck=deck, models=MODELS)
 

@@ -1,0 +1,45 @@
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "benches"))
+import xx2_sizing  # noqa: E402
+
+
+class Resize(unittest.TestCase):
+    def test_each_group_takes_its_width(self):
+        text = xx2_sizing.resized((1.7, 0.65, 0.85, 1.3))
+        widths = {line.split()[0]: line.split("w=")[1].split()[0] for line in text.splitlines() if " w=" in line}
+        self.assertEqual(widths["XMPA"], "1.7u")
+        self.assertEqual(widths["XMPB"], "1.7u")
+        self.assertEqual(widths["XMNB"], "0.65u")
+        self.assertEqual(widths["XMND"], "0.85u")
+        self.assertEqual(widths["XMPD"], "1.3u")
+        self.assertEqual(widths["XMNL"], "0.3u")
+        self.assertEqual(widths["XMPL"], "0.3u")
+
+    def test_device_without_width_is_refused(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as handle:
+            handle.write(".subckt xx2_hv A B X XN VDD VSS\nXMPA X A B VDD sg13_hv_pmos l=0.5u ng=1\n.ends\n")
+        saved = xx2_sizing.SCHEMATIC
+        try:
+            xx2_sizing.SCHEMATIC = handle.name
+            with self.assertRaises(xx2_sizing.SizingError):
+                xx2_sizing.resized((1.1, 0.5, 0.5, 0.9))
+        finally:
+            xx2_sizing.SCHEMATIC = saved
+            os.unlink(handle.name)
+
+    def test_missing_schematic_fails(self):
+        saved = xx2_sizing.SCHEMATIC
+        try:
+            xx2_sizing.SCHEMATIC = "/nonexistent/xx2_hv.spice"
+            with self.assertRaises(OSError):
+                xx2_sizing.resized((1.1, 0.5, 0.5, 0.9))
+        finally:
+            xx2_sizing.SCHEMATIC = saved
+
+
+if __name__ == "__main__":
+    unittest.main()
