@@ -7,7 +7,7 @@ test or run that must show the fix holds, and says how much of that exists
 now. The library is built in stages, so most rows wait for a part that is not
 built yet. Those parts also stand on ``signoff/pending``.
 
-The state below is that of INV_1 and TAP, from udgrid's cargo tests and
+The state below is that of INV_1, TAP and XX2, from udgrid's cargo tests and
 ``signoff run signoff/hvadders.toml`` on this machine. The whole run ends
 SIGNOFF OPEN, with routed, logic, liberty, arcs and spec open through rows of
 ``signoff/pending``.
@@ -58,8 +58,9 @@ Findings
        cargo test ``split_column_pads_keep_gat_b`` measures the pad spacing
        on a test cell, and ``make cases`` runs signoff's drc, lvs and lef on
        that cell and two more with split columns, in CI (clean on this
-       machine). No library cell uses a split column yet. drc on XX2 comes
-       with XX2.
+       machine). XX2's column 2 is split (XN on the NMOS, X on the PMOS), and
+       signoff's drc, abutment and lvs pass on XX2 in a whole ``signoff run``
+       (``doc/cells.rst``, run W1).
    * - R4
      - Pin capacitance taken at the largest load. FA18's CI sees CO's load
        through module 3 when H is 1, so Liberty would state about 50 fF where
@@ -120,8 +121,10 @@ Findings
        and on the 0.44 V between a 0 at the limit and the lowest NMOS
        threshold. The ``xor3t`` bench prints the subthreshold margin at each
        corner.
-     - Nothing yet. The ``xor3t`` bench at typ and slow will cover it. It is
-       not written yet.
+     - The ``xor3t`` bench at typ and slow on the extracted INV_1 (run X1 of
+       ``doc/cells.rst``). A 0 at the swing limit leaves the receiving NMOS's
+       current 4.4 decades below its threshold current at typ and 3.2 at
+       slow, and the limit 0.37 V below its constant-current threshold.
    * - R10
      - The unmodified 3T XOR fights itself at A=1, B=0. At ss and 3.0 V its
        pull-up would need about twenty times the width of the pull-down to
@@ -130,9 +133,10 @@ Findings
      - XX2 has no ratioed input state and keeps ten transistors (for example a
        series NMOS gated by B under the XOR pull-down, a series PMOS over the
        XNOR pull-up and a two-transistor loop).
-     - Nothing yet. ``xx2_swing`` at slow will cover it, together with the
-       ``xx2_no_feedback`` fault, which must still fail a swing row. Both wait
-       for XX2.
+     - XX2 has the series NMOS and PMOS, and no input state drives an output
+       both ways. ``xx2_swing`` on the extracted cell gives a highest 0 of
+       0.001 % and a lowest 1 of 99.998 % at slow (run E1), and the
+       ``xx2_no_feedback`` fault fails ``xx2_low`` at 40.4 % (run W1).
    * - R11
      - The 3T XOR's degraded level depends on how the state is reached. B
        falling with A at 0 gives 1.15 to 1.22 V at typ, while A falling with B
@@ -141,8 +145,10 @@ Findings
      - The proof point could pass falsely
      - ``xor3t`` drives B falling with A held at 0, at 10 fF. The transition
        benches visit every ordered pair of input vectors.
-     - Nothing yet. ``xor3t`` at typ and slow and the ``xx2_no_feedback``
-       fault will cover it. Neither exists yet.
+     - ``xor3t`` drops B with A held at 0 and reads 38.6 % of VDD at typ
+       and 40.0 % at slow (run X1), within 3 % of the hand value from Eq. 1.
+       ``xx2_swing`` visits 01 -> 00 among its 12 transitions, and without
+       the loop NMOS X stays at 38.8 to 40.4 % (fault ``xx2_no_feedback``).
 
 Second review
 -------------
@@ -200,7 +206,10 @@ and both stand on ``signoff/pending`` until their parts exist.
        only restore time (0.67 ns for X and 1.1 ns for XN at slow). The
        ``xx2_swing`` and ``fa18_swing`` benches also drive each input through
        an inverter and up to three transmission-gate levels at both corners,
-       and the library documents that depth.
+       and the library documents that depth. In ``xx2_swing`` on the
+       extracted XX2, every copy settled within 0.35 % of the rails at both
+       corners, three levels included (``doc/cells.rst``, run E1).
+       ``fa18_swing`` waits for FA18.
 
 The quadratic term of S1 was checked against a second simulation. The
 transmission gate of modules 2 and 3 has an on-resistance of 1.6 to 4.0 kOhm

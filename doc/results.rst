@@ -1,16 +1,17 @@
 Results
 =======
 
-The library has INV_1 and TAP so far. Delay, energy and the comparison with
-the kit's ``sg13g2_xor2_1`` and ``sg13g2_xnor2_1`` come with the adder cells
-and their characterisation. The kit has no full-adder cell, so the adders
-will be compared with our own FA28.
+The library has INV_1, TAP and XX2 so far. XX2's delay and energy on its
+swing bench are in ``doc/cells.rst``. The comparison with the kit's
+``sg13g2_xor2_1`` and ``sg13g2_xnor2_1`` comes with the characterisation.
+The kit has no full-adder cell, so the adders will be compared with our own
+FA28.
 
 Area
 ----
 
 Areas are those of signoff's lvs check (``signoff run
-signoff/hvadders.toml`` on this machine).
+signoff/hvadders.toml`` on this machine, 2026-12-19).
 
 .. list-table::
    :header-rows: 1
@@ -24,6 +25,9 @@ signoff/hvadders.toml`` on this machine).
    * - ``tap_hv``
      - 0.96 x 5.04
      - 4.8384
+   * - ``xx2_hv``
+     - 6.72 x 5.04
+     - 33.869
 
 CI budget
 ---------

@@ -282,6 +282,10 @@ Metal2 in the cells
      - None. Y is joined on Metal1 along the drain column.
    * - ``tap_hv``
      - None.
+   * - ``xx2_hv``
+     - Three pieces with six Via1. X and XN each hold a drain on the left
+       of one row and on the right of the other, so one of them crosses the
+       other between the zones.
 
 Errors
 ------

@@ -1,0 +1,629 @@
+Cells
+=====
+
+INV_1 and TAP are described with the row template in ``doc/template.rst``.
+This document covers the cells that carry the energy-aware adder's idea,
+starting with XX2. Every figure names the run that made it, and the runs are
+listed at the end.
+
+XX2
+---
+
+XX2 (``xx2_hv``) gives X = A ^ B and XN = !(A ^ B) from ten thick-oxide
+devices. It is module 1 of FA18 and has no output inverter, so its inputs
+reach its outputs through pass devices in some states.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A, B
+     - input
+     - operands
+   * - X
+     - output
+     - A ^ B
+   * - XN
+     - output
+     - !(A ^ B)
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground rails
+
+Circuit
+~~~~~~~
+
+X grows from the inverter and pass-transistor XOR of Fig. 2(a) of "A
+full-swing, low-power, energy-aware hybrid full adder", and XN from the dual
+XNOR of Fig. 2(b). In the XOR, an inverter on A takes its supply from B
+(XMPA), and a pass PMOS gated by B carries A to X (XMPB). The XNOR is the
+dual, with pass NMOS devices (XMNC, XMND) and a pull-up.
+
+Each 3T gate alone has two faults. It leaves one level degraded (X at the
+pass PMOS's threshold when A = B = 0, XN at VDD - VTN when A = B = 1), and it
+fights itself in one state (the XOR at A = 1, B = 0, where the pull-down and
+the pass PMOS are both on). At the slow corner the fight would need a pull-up
+about twenty times the width of the pull-down to reach 95 % of VDD (design
+review, R10), so we remove it rather than size it. A series NMOS gated by B
+foots the XOR's pull-down (XMNB), so the pull-down conducts only at
+A = B = 1. A series PMOS gated by B heads the XNOR's pull-up (XMPD), so it
+conducts only at A = B = 0. Two loop devices then restore the degraded
+levels. XMNL pulls X to VSS when XN is high, and XMPL pulls XN to VDD when X
+is low.
+
+.. list-table:: Devices (W and L in um)
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - W / L
+     - Role
+   * - XMPA
+     - PMOS
+     - A
+     - X, B
+     - 1.1 / 0.50
+     - XOR inverter pull-up, supplied from B
+   * - XMPB
+     - PMOS
+     - B
+     - X, A
+     - 1.1 / 0.50
+     - XOR pass device
+   * - XMNA
+     - NMOS
+     - A
+     - X, nx
+     - 0.5 / 0.45
+     - XOR pull-down
+   * - XMNB
+     - NMOS
+     - B
+     - nx, VSS
+     - 0.5 / 0.45
+     - series foot
+   * - XMNC
+     - NMOS
+     - A
+     - XN, B
+     - 0.5 / 0.45
+     - XNOR inverter pull-down, supplied from B
+   * - XMND
+     - NMOS
+     - B
+     - XN, A
+     - 0.5 / 0.45
+     - XNOR pass device
+   * - XMPC
+     - PMOS
+     - A
+     - XN, px
+     - 0.9 / 0.50
+     - XNOR pull-up
+   * - XMPD
+     - PMOS
+     - B
+     - px, VDD
+     - 0.9 / 0.50
+     - series head
+   * - XMNL
+     - NMOS
+     - XN
+     - X, VSS
+     - 0.3 / 0.45
+     - loop, restores X's 0
+   * - XMPL
+     - PMOS
+     - X
+     - XN, VDD
+     - 0.3 / 0.50
+     - loop, restores XN's 1
+
+The table below follows each input state. In no state do two devices drive
+an output towards opposite rails, so no level depends on a width ratio.
+
+.. list-table:: What drives each output
+   :header-rows: 1
+
+   * - AB
+     - X
+     - XN
+     - Loop
+   * - 00
+     - XMPA and XMPB pass a 0, which stops near \|VTP\|
+     - XMPC and XMPD pull up to VDD
+     - XMNL (gate XN = 1) pulls X to VSS, XMPL agrees with XN
+   * - 01
+     - XMPA passes B = 1
+     - XMND passes A = 0
+     - both off
+   * - 10
+     - XMPB passes A = 1, the pull-down is cut by XMNB
+     - XMNC passes B = 0, the pull-up is cut by XMPD
+     - both off
+   * - 11
+     - XMNA and XMNB pull down to VSS
+     - XMNC and XMND pass a 1, which stops near VDD - VTN
+     - XMPL (gate X = 0) pulls XN to VDD, XMNL agrees with X
+
+The loop devices do fight briefly while the outputs change. Leaving 00, for
+example, XMNL holds X low until XN has fallen. They stay at the minimum width
+of 0.30 um, so that an input that arrives through pass devices still
+overturns the loop (second review, S2). Their cost is restore time, which the
+swing bench sees as delay.
+
+Sizes
+~~~~~
+
+The eight devices other than the loop fall into four groups, sized together:
+the XOR's pass PMOS pair (Wp), its footed pull-down (Wns), the XNOR's pass
+NMOS pair (Wn) and its headed pull-up (Wps). ``benches/xx2_sizing.py`` writes
+each set of widths into a copy of the schematic and runs the ``xx2_swing``
+bench on it in plain ngspice, at typ and slow. The energy-delay product
+(EDP) is the worst delay times the energy per transition.
+
+.. list-table:: Sizes tried on the schematic (run S1)
+   :header-rows: 1
+
+   * - Wp / Wns / Wn / Wps (um)
+     - Delay typ / slow (ps)
+     - Energy typ / slow (fJ)
+     - EDP typ / slow (fJ ns)
+   * - 2.2 / 1.0 / 1.0 / 2.2
+     - 253.0 / 388.9
+     - 256.2 / 209.4
+     - 64.8 / 81.4
+   * - 2.2 / 0.5 / 1.0 / 1.1
+     - 276.9 / 441.3
+     - 220.3 / 180.3
+     - 61.0 / 79.6
+   * - 1.5 / 0.7 / 0.7 / 1.5
+     - 268.6 / 415.1
+     - 208.2 / 169.9
+     - 55.9 / 70.5
+   * - 1.2 / 0.55 / 0.55 / 1.2
+     - 292.2 / 448.0
+     - 187.6 / 153.0
+     - 54.8 / 68.5
+   * - 1.1 / 0.5 / 0.5 / 1.1
+     - 304.7 / 466.2
+     - 181.1 / 147.6
+     - 55.2 / 68.8
+   * - 1.1 / 0.6 / 0.6 / 1.1
+     - 294.7 / 454.1
+     - 184.7 / 150.7
+     - 54.4 / 68.4
+   * - 1.1 / 0.6 / 0.6 / 0.9
+     - 299.4 / 478.5
+     - 180.3 / 147.1
+     - 54.0 / 70.4
+   * - **1.1 / 0.5 / 0.5 / 0.9**
+     - **298.2 / 469.5**
+     - **176.6 / 144.0**
+     - **52.7 / 67.6**
+   * - 1.1 / 0.5 / 0.5 / 0.7
+     - 340.5 / 551.6
+     - 172.1 / 140.3
+     - 58.6 / 77.4
+   * - 1.0 / 0.45 / 0.45 / 1.0
+     - 320.3 / 488.9
+     - 174.9 / 142.4
+     - 56.0 / 69.6
+   * - 0.9 / 0.4 / 0.4 / 0.9
+     - 340.8 / 518.4
+     - 169.0 / 137.4
+     - 57.6 / 71.2
+   * - 0.75 / 0.35 / 0.35 / 0.75
+     - 375.5 / 569.9
+     - 161.3 / 130.8
+     - 60.6 / 74.5
+   * - 0.6 / 0.3 / 0.3 / 0.6
+     - 425.3 / 644.5
+     - 154.2 / 124.7
+     - 65.6 / 80.3
+
+The largest sizes fill the zones (1.0 um of NMOS and 2.2 um of PMOS), and the
+smallest take the minimum contacted width. Every set met both swing rows with
+a wide margin (the highest 0 was at most 0.004 % of VDD and the lowest 1 at
+least 99.99 %), and so did the copies driven through three transmission
+gates (at most 0.10 % and at least 99.5 %). The swing rows therefore did not
+constrain the choice. The EDP is flat within about 6 % between half and two
+thirds of the full widths, because the 10 fF loads and the inputs' own gates
+dominate the energy. We took the least EDP at both corners, 1.1 / 0.5 / 0.5 /
+0.9 um, in bold. Its energy is 31 % below the full widths' for 18 % more
+delay at typ.
+
+The XX2 inputs carry more capacitance than its loads at the full widths (four
+gates and two pass terminals each), so smaller devices also save the driver's
+energy, which the bench counts.
+
+Results
+~~~~~~~
+
+The figures below are from the extracted netlists of XX2 and INV_1, as
+signoff's spec check simulates them (run E1). The worst delay is X after
+00 -> 10 at both corners, where X rises through XMPB while XMNL holds it until
+XN has fallen.
+
+.. list-table:: ``xx2_swing`` on the extracted netlists (run E1)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - Limit
+   * - ``low_max_pct`` (XN at both corners)
+     - 0.00041
+     - 0.00097
+     - at most 5
+   * - ``high_min_pct``
+     - 99.999
+     - 99.998
+     - at least 95
+   * - ``delay_max_ps``
+     - 355.8
+     - 547.8
+     -
+   * - ``energy_fj``
+     - 210.5
+     - 171.4
+     -
+
+The extracted cell is 19 % slower and 19 % more costly in energy than the
+schematic, mostly from 9.3 fF of wiring capacitance (``xx2_hv.wiring_fF`` of
+run W1). Signoff's logic check also found X and XN within 5 % of the rails on
+every input vector at both corners (run W1).
+
+.. list-table:: Inputs through transmission gates, extracted (run E1)
+   :header-rows: 1
+
+   * - Levels
+     - ``low_max_pct`` typ / slow
+     - ``high_min_pct`` typ / slow
+     - ``delay_max_ps`` typ / slow
+     - ``energy_fj`` typ / slow
+   * - 1
+     - 0.00071 / 0.0017
+     - 99.999 / 99.997
+     - 549.7 / 851.0
+     - 221.0 / 178.4
+   * - 2
+     - 0.00079 / 0.0057
+     - 99.999 / 99.972
+     - 770.8 / 1194.9
+     - 236.1 / 190.3
+   * - 3
+     - 0.0018 / 0.057
+     - 99.994 / 99.652
+     - 1033.8 / 1601.0
+     - 255.7 / 205.1
+
+With the loop NMOS removed (fault ``xx2_no_feedback``, run W1), X stays at
+38.8 % of VDD at typ and 40.4 % at slow after a transition into 00.
+
+Layout
+~~~~~~
+
+``cells/xx2_hv.sym`` places the ten devices in seven sites (6.72 x 5.04 um,
+33.87 um2). Each row holds two diffusion runs. The left run of each row holds
+the loop device and the series pair, the right run the two pass devices.
+
+.. code-block:: text
+
+   nmos l=9  : X XN/6 VSS B/10 nx A/10 X . A B/10 XN A/10 B
+   pmos l=10 : XN X/6 VDD B/18 px A/18 XN . A B/22 X A/22 B
+
+Columns 4, 6, 10 and 12 carry one gate net in both zones (B, A, B and A).
+Column 2 carries the loop, XN on the NMOS and X on the PMOS, so it is split
+at the gap between the zones with two poly contacts 0.48 um apart. The inner
+nodes nx and px need no contact, because each joins only two devices of one
+run. X and XN cross between the zones (X is on the left of the NMOS row and
+the right of the PMOS row, XN the other way), so the router joins them with
+three pieces of Metal2 and six Via1. The router needed no change for XX2.
+
+Signoff's drc, abutment (with INV_1 and TAP, every pair and flip), lvs, pex,
+lef and original checks pass on it (run W1).
+
+Faults
+~~~~~~
+
+Each fault is a patch in ``tests/faults`` that signoff applies to a copy of
+the project. All four were caught in run W1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``xx2_no_feedback``
+     - removes XMNL from the symbolic cell and the schematic
+     - spec ``xx2_low`` (40.4 % of VDD at slow)
+   * - ``xx2_outputs_swapped``
+     - swaps X and XN on the ``.subckt`` line
+     - lvs, ``xx2_hv/port_order``
+   * - ``router_via_enclosure``
+     - the router's Metal2 stops at the Via1's edge
+     - drc, M2.c and M2.c1 on XX2
+   * - ``pin_shift``
+     - pin A moves up one track, and only the GDS is rebuilt
+     - lef, Metal1 of XX2 under no PIN or OBS
+
+Note that swapping the outputs on the ``.subckt`` line alone leaves the
+schematic's nets as they were, so lvs still matches the devices. It is the
+port order against the LEF that fails.
+
+The 3T XOR bench
+----------------
+
+The ``xor3t`` bench (``benches/xor3t.sp``) measures the degraded 0 that XX2's
+loop has to restore. It builds the 3T XOR of Fig. 2(a) on its own, inline as
+``.subckt xor3t``, with XX2's XOR devices (PMOS 1.1 / 0.50 um, NMOS 0.5 /
+0.45 um, ``.param`` lines at the top of the deck). M1 is an NMOS from H to VSS
+gated by A, M2 a PMOS gated by A whose source is B, and M3 a pass PMOS gated
+by B between A and H. H carries 10 fF.
+
+With A = B = 0 the paper's Section 2.1 leaves H at the pass PMOS's threshold,
+and the level depends on the path (design review, R11). When A falls with B
+at 0, gate coupling kicks the floating node and the level ranges from -0.2 V
+to 0.77 V with the load. The bench therefore holds A at 0, lets H settle high
+with B at VDD, and drops B in 100 ps. M3 pulls H down until it turns itself
+off. H is read 5 ns after B's edge, the specification's window.
+
+The node keeps falling slowly after the window, because M3 still conducts
+below threshold. A copy of the deck run to 1 us at the first sizes (PMOS 2.2
+um, plain ngspice, typ) read 1.252 V at the window, 1.205 V after 20 ns and
+1.100 V after about 1 us. The architecture's 1.15 to 1.22 V for loads of 2 to
+50 fF is reached only 20 to 100 ns after the edge in these runs, so that trial
+was probably read later than 5 ns.
+
+Both thresholds are constant-current thresholds, where the drain current
+reaches 100 nA x W/L. After the transient, the deck sets the source of a
+separate test PMOS to the measured level, with its body at VDD and its drain
+at 0 V, which is the bias of M3, and sweeps its gate. ``low00_over_vtp`` is
+the settled level over that threshold. The same sweep drives an INV_1 whose
+output is held at VDD, so the current at its VSS pin is that of its NMOS at
+VDS = VDD. That NMOS is the receiving pull-down of design review R9, and it
+also gives the bench the library cell that signoff requires in every bench.
+
+.. list-table:: ``xor3t``, extracted INV_1 (run X1)
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - typ
+     - slow
+     - Limit
+   * - ``low00``
+     - H 5 ns after B's edge (V)
+     - 1.273
+     - 1.199
+     -
+   * - ``low00_pct``
+     - the same in % of VDD
+     - 38.56
+     - 39.97
+     - at least 10
+   * - ``vtp_cc``
+     - \|VT\| of the pass PMOS at M3's bias (V)
+     - 1.339
+     - 1.269
+     -
+   * - ``low00_over_vtp``
+     - ``low00`` over ``vtp_cc``
+     - 0.950
+     - 0.945
+     - 0.7 to 1.3
+   * - ``vtn_cc``
+     - VT of the receiving NMOS at VDS = VDD (V)
+     - 0.531
+     - 0.525
+     -
+   * - ``limit_leak_ratio``
+     - its current at VGS = 0.05 VDD over that at VGS = 0
+     - 71.8
+     - 14.8
+     -
+   * - ``limit_to_vtn_dec``
+     - decades from that current up to the threshold current
+     - 4.41
+     - 3.23
+     -
+   * - ``limit_margin_dec``
+     - decades from that current up to the on-current
+     - 7.80
+     - 6.42
+     -
+   * - ``limit_below_vtn``
+     - ``vtn_cc`` less 0.05 VDD (V)
+     - 0.366
+     - 0.375
+     -
+
+The degraded 0 is almost four times the 10 % bound. A 0 at the swing limit
+raises the receiving NMOS's leakage fifteenfold at slow, but that current is
+still 3.2 decades below the threshold current, and the limit sits 0.37 V
+below the threshold. Design review R9's estimate of 2 to 4.5 decades at slow
+is of the same kind as ``limit_to_vtn_dec``.
+
+Hand calculation of the degraded 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Eq. 1 of the paper says the level settles where it equals \|VTP\| of M3 at
+its own body bias. ``benches/xor3t_hand.py`` solves low00 = \|VTP\|(VSB = VDD
+- low00, VDS = low00) by bisection, with VT0, gamma and phi0 derived from the
+kit's PSP card of ``sg13_hv_pmos`` at M3's W and L. PSP's threshold has Eq.
+1's long-channel form, VFB + phi0 + gamma sqrt(VSB + phi0). Gamma comes from
+the effective doping and the oxide thickness, raised by PSP's
+quantum-mechanical correction and its doping-bias term at a gate-bulk voltage
+of VDD. Eq. 1's alpha_l and alpha_W terms have no separate counterpart in
+PSP, which puts length and width into the effective doping, VFB and DPHIB,
+so they enter through VT0 and gamma. The alpha_V term is PSP's DIBL and is
+kept. Poly depletion (1.8 mV) is left out. The choice of these terms was made
+after the first simulated level had been seen.
+
+.. list-table:: Hand value against the simulation (runs H1 and X1)
+   :header-rows: 1
+
+   * - Quantity
+     - typ
+     - slow
+   * - VFB (V)
+     - -1.143
+     - -1.069
+   * - phi0 (V)
+     - 0.964
+     - 0.867
+   * - gamma, doping and oxide alone (V^0.5)
+     - 0.744
+     - 0.774
+   * - gamma as used (V^0.5)
+     - 0.864
+     - 0.893
+   * - VT0 (V)
+     - 0.669
+     - 0.631
+   * - low00 by hand (V)
+     - 1.295
+     - 1.235
+   * - low00 simulated (V)
+     - 1.273
+     - 1.199
+   * - simulated over hand
+     - 0.983
+     - 0.971
+
+The test ``tests/benches/test_xor3t.py`` runs the deck in plain ngspice at typ
+on the schematics and fails when the level is more than 25 % from the hand
+value, which catches a factor of two.
+
+The swing bench
+---------------
+
+``xx2_swing`` (``benches/xx2_swing.sp``) steps one XX2 through every ordered
+pair of distinct input vectors, with 10 fF on X and on XN. Each input is
+driven by an INV_1 fed by an ideal source at the complement of the wanted
+level, with 100 ps edges. The vectors AB change every 10 ns:
+
+``00 01 00 10 00 11 01 10 01 11 10 11 00``
+
+Each of the 12 ordered pairs occurs once, among them 01 -> 00 of design
+review R11. Levels are read 5 ns after the 50 % crossing of the last XX2
+input to change.
+
+The deck holds four copies of the cell. The copy driven by INV_1 alone gives
+the figures that the specification judges. The others have one, two and three
+always-on transmission gates of INV_1 sizes after each INV_1 (second review,
+S2), and print the same figures with ``tg1_``, ``tg2_`` and ``tg3_`` in front.
+
+Every copy has three supplies. The cell and its drivers sit on two of them,
+and the third feeds an identical set of drivers that switch at the same time
+and drive nothing. XX2 takes charge through its pass inputs, so the energy of
+a transition is that of the cell's and the loaded drivers' supplies, less
+that of the idle drivers (design review, R6).
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``low_max_pct``
+     - The highest settled 0 of X and XN over every transition, in % of the
+       cell's VDD. A 0 is what the function gives for the new vector, so an
+       output at the wrong level counts at its full distance from the rail.
+   * - ``high_min_pct``
+     - The lowest settled 1, likewise.
+   * - ``delay_max_ps``
+     - The longest delay from the 50 % crossing of the last input to change
+       to the last 50 % crossing of an output that changes.
+   * - ``energy_fj``
+     - The energy above, from the first transition to the end, over 12.
+
+``benches/swing.py`` reads the waveforms that the deck writes and prints the
+figures. It knows nothing of XX2. ``benches/xx2_swing.toml`` gives it the
+vectors, the outputs with their functions, the period, the window, the
+copies and the supplies, so the FA18 and carry-chain benches can reuse it.
+It stops with a message and a non-zero exit when a file, a column or a
+crossing is missing, a line does not parse, the samples end early, or an
+input is not at its vector's level, and signoff then counts the run as
+failed. The run folder also gets ``swing_table.csv`` with every output's
+level and delay after every transition. The tests are in
+``tests/benches/test_swing.py``.
+
+The deck uses steps of at most 50 ps. At the first sizes, steps of at most
+5 ps moved the delay and the energy by less than 0.2 % and took eight times
+as long.
+
+Energy hand check
+~~~~~~~~~~~~~~~~~
+
+``benches/xx2_energy_check.py`` counts the switched capacitance by hand and
+compares C x VDD\ :sup:`2` with ``energy_fj`` at typ on the schematics. The
+capacitance of each node comes from the schematic's device sizes and the PSP
+parameters of the kit at ``mos_tt``. A gate adds Cox W L with its overlap and
+fringe. A source or drain adds an overlap, a fringe and its junction (area
+W x 0.34 um and the perimeter, each at its large-signal average over a 0 to
+3.3 V swing). Over the sequence X, XN, A and B rise four times each, and nx
+and px three times each (counted at full swing, although they stop at about
+2.1 to 2.4 V). The method was fixed before the first comparison.
+
+.. list-table:: Hand count at typ (run C1)
+   :header-rows: 1
+
+   * - Node
+     - C (fF)
+     - Rises
+   * - A, B
+     - 9.43 each
+     - 4
+   * - X (10 fF load included)
+     - 12.39
+     - 4
+   * - XN (10 fF load included)
+     - 12.13
+     - 4
+   * - nx, px
+     - 0.70, 0.81
+     - 3
+
+The hand count gives 161.5 fJ per transition and the schematic's simulation
+176.6 fJ, a ratio of 1.09 (run C1). The test
+``tests/benches/test_xx2_energy.py`` fails past 30 %, which catches a factor
+of two. The count treats every capacitance as grounded and leaves out the
+short-circuit current and the loop's fight, which is where we expect most of
+the 9 % to go.
+
+Runs
+----
+
+All runs were made on 2026-12-19 on this machine, at the commit that added
+this document unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Netlists
+   * - S1
+     - ``python3 benches/xx2_sizing.py --jobs 4``
+     - schematics, plain ngspice, typ and slow
+   * - E1
+     - ``signoff sim signoff/hvadders.toml xx2_swing --corner typ`` and ``--corner slow``
+     - extracted
+   * - X1
+     - ``signoff sim signoff/hvadders.toml xor3t --corner typ`` and ``--corner slow``
+     - extracted INV_1, the 3T XOR as drawn in the deck
+   * - H1
+     - ``python3 benches/xor3t_hand.py`` and ``--corner slow``
+     - the kit's model cards
+   * - C1
+     - ``python3 benches/xx2_energy_check.py``
+     - schematics, plain ngspice, typ
+   * - W1
+     - ``signoff run signoff/hvadders.toml``, whole, ending SIGNOFF OPEN
+     - extracted
