@@ -31,6 +31,18 @@ class Resize(unittest.TestCase):
             xx2_sizing.SCHEMATIC = saved
             os.unlink(handle.name)
 
+    def test_schematic_without_a_group_device_is_refused(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as handle:
+            handle.write(".subckt xx2_hv A B X XN VDD VSS\nXMPA X A B VDD sg13_hv_pmos w=1.1u l=0.5u ng=1\n.ends\n")
+        saved = xx2_sizing.SCHEMATIC
+        try:
+            xx2_sizing.SCHEMATIC = handle.name
+            with self.assertRaises(xx2_sizing.SizingError):
+                xx2_sizing.resized((1.1, 0.5, 0.5, 0.9))
+        finally:
+            xx2_sizing.SCHEMATIC = saved
+            os.unlink(handle.name)
+
     def test_missing_schematic_fails(self):
         saved = xx2_sizing.SCHEMATIC
         try:
