@@ -64,6 +64,9 @@ assumed, so ``udgrid char`` must keep its windows short and its step limit no
 finer than the slews need, and the characterisation budget will be set from a
 timed run on two cores before the central cells are characterised.
 
-A whole CI run of ``.ci/run`` on a clean clone with an empty HOME took 86 s on
-this machine, including the crate downloads, the cargo tests, the router cases
-and the OpenROAD read of the LEFs.
+A whole CI run of ``.ci/run`` on a clean clone with an empty HOME, with XX2,
+its two benches and four faults, took 118 s on this machine (2026-12-19),
+including the crate downloads, the cargo and bench-script tests, the router
+cases and the OpenROAD read of the LEFs. The same run pinned to two cores with
+``taskset`` took 4 min 17 s, while other jobs shared the machine's remaining
+cores.
