@@ -9,6 +9,9 @@ import os
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sequence  # noqa: E402
+
 
 class SwingError(Exception):
     pass
@@ -75,6 +78,7 @@ class Bench:
             self.window = float(settings["window_ns"]) * 1e-9
             self.supply = str(settings["supply"])
             self.copies = [str(copy) for copy in settings.get("copies", [""])]
+            every_transition = settings.get("every_transition", False)
             outputs = settings["outputs"]
             energy = settings["energy"]
             self.plus = [(str(node), str(source)) for node, source in energy["plus"]]
@@ -92,11 +96,21 @@ class Bench:
         for before, after in zip(self.vectors, self.vectors[1:]):
             if before == after:
                 raise SwingError(f"vector {after} repeats, so it makes no transition")
+        if not isinstance(every_transition, bool):
+            raise SwingError("every_transition must be true or false")
+        if every_transition:
+            try:
+                sequence.check(self.vectors)
+            except sequence.SequenceError as error:
+                raise SwingError(f"the sequence does not make every transition once: {error}") from None
         if not self.window < self.period:
             raise SwingError("the window must be shorter than the period")
         if not outputs:
             raise SwingError("the bench description names no output")
         self.outputs = {str(name): Function(str(text), self.inputs) for name, text in outputs.items()}
+        for name in self.outputs:
+            if len({self.expected(step)[name] for step in range(len(self.vectors))}) < 2:
+                raise SwingError(f"output {name} never changes over the sequence, so it has no delay")
 
     @classmethod
     def load(cls, path):
@@ -341,6 +355,8 @@ def figures(bench, waves, copy, report=print):
     report(f"{prefix}energy_fj = {energy(bench, waves, copy)!r}")
     delay_rows = delays(bench, waves, copy, settled)
     show("delay_max_ps", delay_rows, "delay_ps", max)
+    for name in bench.outputs:
+        show(f"{name.lower()}_delay_max_ps", [row for row in delay_rows if row["output"] == name], "delay_ps", max)
     return level_rows, delay_rows
 
 

@@ -26,6 +26,8 @@ XX2 = {
     "energy": {"plus": [["vdd_cell", "vcell"], ["vdd_drive", "vdrive"]], "minus": [["vdd_idle", "vidle"]]},
 }
 CURRENTS = {"vcell": -1e-6, "vdrive": -0.5e-6, "vidle": -0.25e-6}
+FA18 = dict(XX2, inputs=["a", "b", "ci"], vectors=swing.sequence.eulerian_circuit(3), every_transition=True,
+            outputs={"s": "a ^ b ^ ci", "co": "a & b | ci & (a ^ b)"})
 
 
 # synthetic waveforms
@@ -109,6 +111,8 @@ class Run:
 
 def toml(settings):
     def value(item):
+        if isinstance(item, bool):
+            return "true" if item else "false"
         if isinstance(item, str):
             return '"' + item + '"'
         if isinstance(item, list):
@@ -216,6 +220,122 @@ class Limits(unittest.TestCase):
         self.assertEqual(code, 1)
         self.assertAlmostEqual(figures["low_max_pct"], 100.0, places=9)
         self.assertIn("no rising 50 % crossing", err)
+
+
+# per-output delays and the full adder's description
+
+def switching_steps(settings, output):
+    bench = swing.Bench(settings)
+    steps = range(1, len(bench.vectors))
+    return [step for step in steps if bench.expected(step - 1)[output] != bench.expected(step)[output]]
+
+
+def with_copy(plain, copy, weak):
+    """Columns of two runs side by side, those of the second renamed for a copy of the cell."""
+    first = [line.split() for line in plain.splitlines()]
+    second = [line.split() for line in weak.splitlines()]
+    names = first[0] + [name.replace(")", f"_{copy})") for name in second[0][1:]]
+    rows = [left + right[1:] for left, right in zip(first[1:], second[1:])]
+    return "\n".join(" ".join(row) for row in [names, *rows]) + "\n"
+
+
+class PerOutputDelays(unittest.TestCase):
+    def test_each_output_keeps_its_own_worst_in_both_orders(self):
+        s_step, co_step = switching_steps(FA18, "s")[3], switching_steps(FA18, "co")[3]
+        for s, co in ((300e-12, 250e-12), (250e-12, 300e-12)):
+            with self.subTest(s=s, co=co):
+                code, figures, err = Run(self, FA18, delays={(s_step, "s"): s, (co_step, "co"): co}).main()
+                self.assertEqual(code, 0, err)
+                self.assertAlmostEqual(figures["s_delay_max_ps"], 1e12 * s, places=6)
+                self.assertAlmostEqual(figures["co_delay_max_ps"], 1e12 * co, places=6)
+                self.assertAlmostEqual(figures["delay_max_ps"], 300.0, places=6)
+
+    def test_one_output_picks_its_longer_transition_in_both_orders(self):
+        first, second = switching_steps(FA18, "co")[:2]
+        for early, late in ((400e-12, 350e-12), (350e-12, 400e-12)):
+            with self.subTest(early=early, late=late):
+                code, figures, err = Run(self, FA18, delays={(first, "co"): early, (second, "co"): late}).main()
+                self.assertEqual(code, 0, err)
+                self.assertAlmostEqual(figures["co_delay_max_ps"], 400.0, places=6)
+                self.assertAlmostEqual(figures["s_delay_max_ps"], 200.0, places=6)
+
+    def test_names_follow_the_outputs_and_the_copies(self):
+        settings = dict(FA18, copies=["", "tg1"])
+        bench = swing.Bench(settings)
+        step = switching_steps(FA18, "s")[0]
+        text = with_copy(synthetic(bench), "tg1", synthetic(bench, delays={(step, "s"): 500e-12}))
+        code, figures, err = Run(self, settings, text=text).main()
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(figures["s_delay_max_ps"], 200.0, places=6)
+        self.assertAlmostEqual(figures["tg1_s_delay_max_ps"], 500.0, places=6)
+        self.assertAlmostEqual(figures["tg1_co_delay_max_ps"], 200.0, places=6)
+        self.assertAlmostEqual(figures["tg1_delay_max_ps"], 500.0, places=6)
+
+    def test_xx2_figures_keep_their_names(self):
+        code, figures, err = Run(self).main()
+        self.assertEqual(code, 0, err)
+        self.assertEqual(set(figures), {"low_max_pct", "high_min_pct", "energy_fj", "delay_max_ps",
+                                        "x_delay_max_ps", "xn_delay_max_ps"})
+
+    def test_upper_case_output_names_give_lower_case_figures(self):
+        settings = dict(XX2, inputs=["A", "B"], outputs={"X": "A ^ B", "XN": "not (A ^ B)"})
+        code, figures, err = Run(self, settings).main()
+        self.assertEqual(code, 0, err)
+        self.assertIn("xn_delay_max_ps", figures)
+
+
+class FullAdder(unittest.TestCase):
+    def test_ideal_waveforms(self):
+        code, figures, err = Run(self, FA18).main()
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(figures["low_max_pct"], 0.0, places=9)
+        self.assertAlmostEqual(figures["high_min_pct"], 100.0, places=9)
+
+    def test_low_just_past_five_percent_on_co(self):
+        step = switching_steps(FA18, "co")[-1]
+        code, figures, err = Run(self, FA18, levels={(step, "co"): 0.0501}).main()
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(figures["low_max_pct"], 5.01, places=9)
+
+    def test_high_just_short_of_ninety_five_percent_on_s(self):
+        step = switching_steps(FA18, "s")[0]
+        code, figures, err = Run(self, FA18, levels={(step, "s"): 0.9499}).main()
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(figures["high_min_pct"], 94.99, places=9)
+
+    def test_table_has_both_outputs_after_all_56_transitions(self):
+        run = Run(self, FA18)
+        code, _, err = run.main()
+        self.assertEqual(code, 0, err)
+        with open(os.path.join(run.folder, "swing_table.csv")) as handle:
+            self.assertEqual(len(handle.read().splitlines()), 1 + 56 * 2)
+
+    def test_missing_output_column(self):
+        code, _, err = Run(self, FA18, drop=("v(co)",)).main()
+        self.assertEqual(code, 1)
+        self.assertIn("no column v(co)", err)
+
+    def test_garbled_line(self):
+        text = synthetic(swing.Bench(FA18)).splitlines()
+        text[500] = text[500].replace("e", "x", 1)
+        code, _, err = Run(self, FA18, text="\n".join(text)).main()
+        self.assertEqual(code, 1)
+        self.assertIn(":501: a value is not a number", err)
+
+    def test_refused_sequences(self):
+        vectors = FA18["vectors"]
+        for broken, message in ((vectors[:-2], "missing 2 of the 56 transitions"),
+                                (vectors[:3] + vectors[1:], "000 -> 001 occurs twice")):
+            with self.subTest(message=message), self.assertRaisesRegex(swing.SwingError, message):
+                swing.Bench(dict(FA18, vectors=broken))
+
+    def test_every_transition_must_be_a_boolean(self):
+        with self.assertRaisesRegex(swing.SwingError, "true or false"):
+            swing.Bench(dict(FA18, every_transition="yes"))
+
+    def test_output_that_never_changes(self):
+        with self.assertRaisesRegex(swing.SwingError, "co never changes"):
+            swing.Bench(dict(FA18, outputs={"s": "a ^ b ^ ci", "co": "a ^ a"}))
 
 
 # inputs that must fail
