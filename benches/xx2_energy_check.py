@@ -1,6 +1,9 @@
-"""Hand count of XX2's switched capacitance against energy_fj of the xx2_swing bench at typ."""
+"""Hand count of XX2's switched capacitance against energy_fj of the xx2_swing bench at typ.
+
+fa18_energy_check.py runs the same count on FA18, with that cell's files and its inner nodes."""
 
 import argparse
+import dataclasses
 import os
 import re
 import shutil
@@ -38,13 +41,28 @@ MODELS = {
 # z1 of the kit's device subcircuits: with ng=1, as = w * z1 and ps = 2 * (w + z1)
 DIFFUSION_LENGTH = 0.34e-6
 
-# Rises of XX2's inner nodes over the sequence, counted by hand from the schematic.
-# nx charges towards VDD - VTN whenever AB becomes 10 (steps 3, 7 and 10), and px recharges
-# to VDD whenever B falls after AB was 01 (steps 2, 7 and 10). Both are counted at full swing,
-# which overstates a term of about 4 % of the total.
-INNER_RISES = {"nx": 3, "px": 3}
+SUPPLIES = {"vdd": 1, "vss": 0}
 
-SUPPLIES = {"vdd", "vss"}
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    """What the count needs of one cell: its bench, its schematics, and the nets that no port carries.
+
+    internal gives the logic function of an inner net that switches with the inputs (FA18's H and HN).
+    inner lists the nets between series devices, whose rises inner_rises() counts."""
+    name: str
+    deck: str
+    bench: str
+    schematic: str
+    cells: tuple
+    inner: tuple
+    internal: dict = dataclasses.field(default_factory=dict)
+
+
+# Over the sequence nx charges towards VDD - VTN whenever AB becomes 10, and px recharges to VDD
+# whenever B falls after AB was 01, three times each. Both are counted at full swing, which
+# overstates a term of about 2.5 % of the total.
+XX2 = Cell(name="xx2_hv", deck=DECK, bench=BENCH, schematic=SCHEMATIC, cells=tuple(CELLS), inner=("nx", "px"))
 
 
 class CheckError(Exception):
@@ -108,26 +126,76 @@ def node_capacitance(found, vdd):
     return nodes
 
 
-def rises(bench):
-    """Rising edges of every input and output over the bench's sequence."""
+def logic_levels(bench, step, internal=None):
+    """The level of every input, output and internal net at one vector of the sequence."""
+    functions = {name: swing.Function(text, bench.inputs) for name, text in (internal or {}).items()}
+    bits = bench.bits(step)
+    return {**bits, **bench.expected(step), **{name: function(bits) for name, function in functions.items()}}
+
+
+def rises(bench, internal=None):
+    """Rising edges of every input, output and internal net over the bench's sequence."""
     count = {}
-    for before, after in zip(range(len(bench.vectors) - 1), range(1, len(bench.vectors))):
-        levels_before = {**bench.bits(before), **bench.expected(before)}
-        levels_after = {**bench.bits(after), **bench.expected(after)}
-        for name in levels_after:
-            count[name] = count.get(name, 0) + int(levels_before[name] == 0 and levels_after[name] == 1)
+    for step in range(1, len(bench.vectors)):
+        before, after = logic_levels(bench, step - 1, internal), logic_levels(bench, step, internal)
+        for name in after:
+            count[name] = count.get(name, 0) + int(before[name] == 0 and after[name] == 1)
     return count
 
 
-def hand_count(bench, schematic=SCHEMATIC, vdd=VDD, load=LOAD):
+def conducts(device, levels):
+    gate = levels[device["gate"]]
+    return gate == 1 if device["model"] == "sg13_hv_nmos" else gate == 0
+
+
+def inner_rises(bench, found, inner, internal=None):
+    """Rises of the inner nets over the sequence, by a switch-level reading of the schematic.
+
+    At each vector a device conducts when its gate's logic level turns it on. An inner net takes the
+    level of every rail, port or internal net that conducting devices join it to, through other inner
+    nets, and keeps its level when nothing does. Inner nets start at 0, and the first vector's settling
+    is not counted, as the bench counts energy from the first transition on."""
+    state = dict.fromkeys(inner, 0)
+    count = dict.fromkeys(inner, 0)
+    for step in range(len(bench.vectors)):
+        levels = {**SUPPLIES, **logic_levels(bench, step, internal), **state}
+        on = [device for device in found if conducts(device, levels)]
+        settled = {}
+        for net in inner:
+            reached, pending, driven = {net}, [net], set()
+            while pending:
+                here = pending.pop()
+                for device in on:
+                    ends = {device["drain"], device["source"]}
+                    if here not in ends:
+                        continue
+                    for other in ends - {here}:
+                        if other in state and other not in reached:
+                            reached.add(other)
+                            pending.append(other)
+                        elif other not in state:
+                            driven.add(levels[other])
+            if len(driven) > 1:
+                raise CheckError(f"{net} is joined to both levels at vector {bench.vectors[step]}")
+            settled[net] = driven.pop() if driven else state[net]
+        for net in inner:
+            if step and state[net] == 0 and settled[net] == 1:
+                count[net] += 1
+        state = settled
+    return count
+
+
+def hand_count(bench, schematic=None, vdd=VDD, load=LOAD, cell=XX2):
     """Rows of node, capacitance in fF and rises, and the energy per transition in fJ."""
-    capacitance = node_capacitance(devices(schematic), vdd)
+    found = devices(schematic or cell.schematic, cell.name)
+    capacitance = node_capacitance(found, vdd)
     for name in bench.outputs:
         capacitance[name] = capacitance.get(name, 0.0) + load
-    counted = {**rises(bench), **INNER_RISES}
-    missing = sorted(set(capacitance) ^ set(counted))
+    named = rises(bench, cell.internal)
+    missing = sorted(set(capacitance) ^ (set(named) | set(cell.inner)))
     if missing:
         raise CheckError(f"the hand count and the schematic disagree on the nodes {', '.join(missing)}")
+    counted = {**named, **inner_rises(bench, found, cell.inner, cell.internal)}
     rows = [(name, 1e15 * capacitance[name], counted[name]) for name in sorted(capacitance)]
     total = sum(capacitance[name] * counted[name] for name in capacitance) * vdd ** 2
     return rows, 1e15 * total / (len(bench.vectors) - 1)
@@ -135,15 +203,20 @@ def hand_count(bench, schematic=SCHEMATIC, vdd=VDD, load=LOAD):
 
 # plain ngspice run of the bench
 
-def plain_run(folder, section="mos_tt", vdd=VDD, temp=25):
+def plain_run(folder, cell=XX2, section="mos_tt", vdd=VDD, temp=25):
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     if not os.path.isfile(kit):
         raise CheckError(f"the kit's {kit} is missing")
     shutil.copy(kit, folder)
-    with open(DECK) as handle:
-        title, rest = handle.read().split("\n", 1)
+    try:
+        with open(cell.deck) as handle:
+            title, rest = handle.read().split("\n", 1)
+    except OSError as error:
+        raise CheckError(f"cannot read {cell.deck}: {error.strerror}") from None
+    except ValueError:
+        raise CheckError(f"{cell.deck} holds no more than a title") from None
     header = [f".lib cornerMOShv.lib {section}", f".temp {temp}", f".param vdd={vdd}", ".options seed=1"]
-    header += [f".include {path}" for path in CELLS]
+    header += [f".include {path}" for path in cell.cells]
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write("\n".join([title, *header, rest]))
     try:
@@ -159,34 +232,36 @@ def plain_run(folder, section="mos_tt", vdd=VDD, temp=25):
         raise CheckError(f"ngspice failed in {folder}: {errors[0] if errors else result.returncode}")
 
 
-def simulated_energy(folder):
-    bench = swing.Bench.load(BENCH)
+def simulated_energy(folder, cell=XX2):
+    bench = swing.Bench.load(cell.bench)
     waves = swing.Waveforms(os.path.join(folder, bench.data))
     return swing.energy(bench, waves, "")
 
 
-def check(folder):
+def check(folder, cell=XX2):
     """Hand count and simulated energy per transition in fJ, and their ratio."""
-    bench = swing.Bench.load(BENCH)
-    rows, hand = hand_count(bench)
-    plain_run(folder)
-    simulated = simulated_energy(folder)
+    bench = swing.Bench.load(cell.bench)
+    rows, hand = hand_count(bench, cell=cell)
+    plain_run(folder, cell)
+    simulated = simulated_energy(folder, cell)
     return rows, hand, simulated, simulated / hand
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Compares energy_fj of xx2_swing at typ with a hand count.")
+def main(arguments=None, cell=XX2):
+    program = f"{cell.name.split('_')[0]}_energy_check"
+    bench_name = os.path.splitext(os.path.basename(cell.deck))[0]
+    parser = argparse.ArgumentParser(description=f"Compares energy_fj of {bench_name} at typ with a hand count.")
     parser.add_argument("--keep", help="run in this folder and keep it")
     options = parser.parse_args(arguments)
     try:
         if options.keep:
             os.makedirs(options.keep, exist_ok=True)
-            rows, hand, simulated, ratio = check(options.keep)
+            rows, hand, simulated, ratio = check(options.keep, cell)
         else:
             with tempfile.TemporaryDirectory() as folder:
-                rows, hand, simulated, ratio = check(folder)
+                rows, hand, simulated, ratio = check(folder, cell)
     except (CheckError, swing.SwingError) as error:
-        print(f"xx2_energy_check: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, capacitance, count in rows:
         print(f"{name:4s} {capacitance:7.2f} fF  {count} rises")
@@ -194,7 +269,7 @@ def main(arguments=None):
     print(f"energy_fj = {simulated:.2f}")
     print(f"ratio = {ratio:.3f}")
     if abs(ratio - 1) > TOLERANCE:
-        print(f"xx2_energy_check: the bench and the hand count differ by more than {TOLERANCE:.0%}", file=sys.stderr)
+        print(f"{program}: the bench and the hand count differ by more than {TOLERANCE:.0%}", file=sys.stderr)
         return 1
     return 0
 
