@@ -357,6 +357,298 @@ Note that swapping the outputs on the ``.subckt`` line alone leaves the
 schematic's nets as they were, so lvs still matches the devices. It is the
 port order against the LEF that fails.
 
+FA18
+----
+
+FA18 (``fa18_hv``) is the three-module hybrid adder of Fig. 1(a) of "A
+full-swing, low-power, energy-aware hybrid full adder", with XX2's circuit as
+module 1. Module 1 gives H = A ^ B and HN = !(A ^ B), and the other two
+modules use them as select lines (the paper's Table 1):
+
+* module 2 gives S = H ^ CI, that is, S = !CI when H = 1 and S = CI when
+  H = 0,
+* module 3 gives CO = H ? CI : A. When H = 0, A equals B and is the carry.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A, B, CI
+     - input
+     - operands and carry in
+   * - S
+     - output
+     - A ^ B ^ CI
+   * - CO
+     - output
+     - majority of A, B and CI
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground rails
+
+Circuit
+~~~~~~~
+
+Module 1 is XX2's circuit with its device names, H in place of X and HN in
+place of XN. Modules 2 and 3 have four devices each.
+
+.. list-table:: Devices of modules 2 and 3 (W and L in um)
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - W / L
+     - Role
+   * - XMPS
+     - PMOS
+     - CI
+     - S, H
+     - 0.6 / 0.50
+     - passes H = 1 to S when CI = 0
+   * - XMNS
+     - NMOS
+     - CI
+     - S, HN
+     - 0.3 / 0.45
+     - passes HN = 0 to S when CI = 1
+   * - XMNT, XMPT
+     - NMOS, PMOS
+     - HN, H
+     - S, CI
+     - 0.3 / 0.45, 0.6 / 0.50
+     - transmission gate, passes CI to S when H = 0
+   * - XMNK, XMPK
+     - NMOS, PMOS
+     - H, HN
+     - CO, CI
+     - 0.3 / 0.45, 0.6 / 0.50
+     - transmission gate, passes CI to CO when H = 1
+   * - XMNJ, XMPJ
+     - NMOS, PMOS
+     - HN, H
+     - CO, A
+     - 0.3 / 0.45, 0.6 / 0.50
+     - transmission gate, passes A to CO when H = 0
+
+Module 2 is built so that each level reaches S through a device that passes
+it whole. With H = 1, S is !CI: XMPS passes H's 1 when CI = 0, and XMNS
+passes HN's 0 when CI = 1. With H = 0 the transmission gate passes CI. XMPS
+and XMNS are then on as well in one state each, passing H's 0 and HN's 1
+with a threshold lost, but they drive S towards the same level as the
+transmission gate, so the transmission gate sets the level. No state has two
+devices driving S or CO towards opposite rails, and no input state is
+ratioed. Module 3 is a plain multiplexer of two transmission gates.
+
+A, B and CI all reach an output through pass devices, and H and HN carry S's
+load when CI selects them, so FA18's delays depend on its drivers and its
+load. There is no restoring stage at either output.
+
+Sizes
+~~~~~
+
+Module 1's devices form three groups as in XX2 (the XOR pass PMOS Wp1, the
+four NMOS Wn1, the headed pull-up Wph1), and modules 2 and 3 two more (their
+NMOS Wn23 and PMOS Wp23). ``benches/fa18_sizing.py`` runs ``fa18_swing`` on
+copies of the schematic, as ``xx2_sizing.py`` does for XX2.
+
+.. list-table:: Sizes tried on the schematic (run S2)
+   :header-rows: 1
+
+   * - Wp1 / Wn1 / Wph1 / Wn23 / Wp23 (um)
+     - Worst delay typ / slow (ps)
+     - Energy typ / slow (fJ)
+     - EDP typ / slow (fJ ns)
+   * - 2.2 / 1.0 / 2.2 / 1.0 / 2.2
+     - 553.3 / 860.7
+     - 389.7 / 316.1
+     - 215.6 / 272.1
+   * - 1.1 / 0.5 / 0.9 / 1.0 / 2.2
+     - 675.4 / 1049.3
+     - 326.5 / 263.5
+     - 220.5 / 276.4
+   * - 2.2 / 1.0 / 2.2 / 0.5 / 1.1
+     - 497.6 / 776.1
+     - 306.8 / 249.9
+     - 152.7 / 193.9
+   * - 1.5 / 0.7 / 1.2 / 0.7 / 1.5
+     - 543.8 / 845.8
+     - 289.7 / 235.7
+     - 157.6 / 199.3
+   * - 1.1 / 0.5 / 0.9 / 0.7 / 1.5
+     - 603.0 / 938.2
+     - 269.8 / 218.9
+     - 162.7 / 205.4
+   * - 1.5 / 0.7 / 1.2 / 0.5 / 1.1
+     - 517.5 / 806.6
+     - 257.1 / 209.6
+     - 133.0 / 169.1
+   * - 1.1 / 0.5 / 0.9 / 0.5 / 1.1 (XX2's sizes)
+     - 564.8 / 879.3
+     - 235.3 / 191.7
+     - 132.9 / 168.6
+   * - 2.2 / 1.0 / 2.2 / 0.3 / 0.6
+     - 518.9 / 816.2
+     - 269.5 / 219.8
+     - 139.9 / 179.4
+   * - 1.5 / 0.7 / 1.2 / 0.3 / 0.6
+     - 523.5 / 824.2
+     - 219.4 / 179.3
+     - 114.8 / 147.8
+   * - 1.3 / 0.6 / 1.0 / 0.3 / 0.6
+     - 533.9 / 841.1
+     - 206.6 / 169.0
+     - 110.3 / 142.1
+   * - **1.1 / 0.5 / 0.9 / 0.3 / 0.6**
+     - **554.7 / 874.2**
+     - **196.3 / 160.5**
+     - **108.9 / 140.3**
+   * - 1.1 / 0.5 / 0.9 / 0.4 / 0.6
+     - 575.7 / 903.9
+     - 203.1 / 165.9
+     - 116.9 / 150.0
+   * - 1.1 / 0.5 / 0.9 / 0.3 / 0.75
+     - 538.8 / 844.5
+     - 203.9 / 166.7
+     - 109.8 / 140.7
+   * - 1.1 / 0.5 / 0.9 / 0.3 / 0.9
+     - 531.4 / 830.3
+     - 211.3 / 172.7
+     - 112.3 / 143.4
+   * - 1.1 / 0.5 / 0.9 / 0.3 / 0.3
+     - 658.8 / 1069.9
+     - 181.1 / 148.2
+     - 119.3 / 158.6
+   * - 0.75 / 0.35 / 0.6 / 0.3 / 0.6
+     - 619.5 / 976.4
+     - 178.2 / 145.4
+     - 110.4 / 142.0
+   * - 0.75 / 0.35 / 0.6 / 0.35 / 0.75
+     - 620.3 / 974.0
+     - 189.8 / 154.6
+     - 117.7 / 150.6
+
+Every set met both swing rows (highest 0 at most 0.004 %, lowest 1 at least
+99.98 %), so the swing rows again did not constrain the choice. Wide pass
+devices in modules 2 and 3 cost more than they gain, because each of them
+loads H or HN with its gate and its diffusion, and module 1 then switches
+more charge more slowly. We kept XX2's module 1 and took modules 2 and 3 at
+0.3 and 0.6 um, the least EDP at both corners, in bold. Its EDP is 18 % below
+that of XX2's sizes on every device, at typ. The copies behind three transmission
+gates gave a lowest 1 of 95.7 % at slow with the widest modules 2 and 3 and
+99.0 % with the chosen ones.
+
+Results
+~~~~~~~
+
+.. list-table:: ``fa18_swing`` on the extracted netlists (run W2)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - Limit
+   * - ``low_max_pct`` (S after 001 -> 011)
+     - 0.00042
+     - 0.0012
+     - at most 5
+   * - ``high_min_pct`` (S)
+     - 99.999
+     - 99.990
+     - at least 95
+   * - ``s_delay_max_ps`` (000 -> 100)
+     - 783.7
+     - 1234.1
+     -
+   * - ``co_delay_max_ps`` (011 -> 001)
+     - 587.1
+     - 950.8
+     -
+   * - ``energy_fj``
+     - 275.9
+     - 225.0
+     -
+
+The slowest output is S after 000 -> 100. That is XX2's own worst case (H
+rises through XMPB while XMNL holds it until HN has fallen), followed by S
+taking H through XMPS. CO is slowest after 011 -> 001, where B falls with A
+held at 0, and CO follows A once H and HN have changed. The extracted cell is
+41 % slower and 41 % more costly in energy than its schematic (554.7 ps and
+196.3 fJ at typ), because its layout adds 18.1 fF of wiring
+(``fa18_hv.wiring_fF``), almost twice a load. Other placements of the same
+devices that route (run P1) gave 17.3 to 18.6 fF, so the wiring comes from
+the 11-site row rather than from one routing.
+
+.. list-table:: Inputs through transmission gates, extracted (run W2)
+   :header-rows: 1
+
+   * - Levels
+     - ``low_max_pct`` typ / slow
+     - ``high_min_pct`` typ / slow
+     - ``delay_max_ps`` typ / slow
+     - ``energy_fj`` typ / slow
+   * - 1
+     - 0.00090 / 0.0058
+     - 99.998 / 99.855
+     - 1070.7 / 1687.7
+     - 286.7 / 231.6
+   * - 2
+     - 0.00093 / 0.047
+     - 99.981 / 98.974
+     - 1386.1 / 2181.1
+     - 302.5 / 243.4
+   * - 3
+     - 0.0091 / 0.25
+     - 99.823 / 96.057
+     - 1742.5 / 2739.4
+     - 322.8 / 258.1
+
+Behind three transmission gates at slow, S reaches only 96.1 % after
+000 -> 100, 1.1 points above the limit. S follows A there through XMPB and
+XMPS, and A itself, behind three gates and loaded by FA18's input, has not
+settled when S is read 5 ns after its edge. The rows ``xx2_weak_low``,
+``xx2_weak_high``, ``fa18_weak_low`` and ``fa18_weak_high`` of
+``signoff/hvadders.toml`` hold the copies behind three gates to the same
+limits as the specification's rows, at both corners.
+
+Layout
+~~~~~~
+
+``cells/fa18_hv.sym`` places the 18 devices in 11 sites (10.56 x 5.04 um,
+53.22 um2). Modules 2 and 3 and the pass devices of module 1 share one run in
+each row, and the loop and the series pairs of module 1 form a second run.
+
+.. code-block:: text
+
+   nmos l=9  : HN CI/6 S HN/6 CI H/6 CO HN/6 A B/10 HN A/10 B . H A/10 nx B/10 VSS HN/6 H
+   pmos l=10 : H CI/12 S H/12 CI HN/12 CO H/12 A B/22 H A/22 B . HN A/18 px B/18 VDD H/6 HN
+
+Every transmission gate has its NMOS and PMOS gated by complementary nets, so
+four columns are split (columns 4, 6, 8 and 20). At the final widths, 133
+of 256 placements and pin choices of this row and its mirror images routed in
+udgrid (run P1). The one in the library took the least Metal2 in a first such
+search at the trial widths, and takes 4.5 um2 of Metal2 with 20 Via1 at the
+final ones. Signoff's drc,
+abutment (with INV_1, TAP and XX2, every pair and flip), lvs, pex, lef and
+original checks pass on it (run W2).
+
+The fault ``fa18_h_cut`` gives the shared drain of XMPA and XMPB a net of its
+own, so module 1's XOR pull-up no longer reaches H. Signoff's lvs fails on it
+(run W2).
+
+Driving XX2 and FA18
+~~~~~~~~~~~~~~~~~~~~
+
+Both cells take their inputs into pass devices. An input may be driven by a
+library cell directly or through up to three transmission gates of INV_1
+sizes, which the weak-drive rows check at both corners. A driver that passes
+its level through NMOS or PMOS devices alone is not supported, because with
+both inputs behind two or three NMOS levels the second review found XX2's
+loop latching the wrong state on schematics.
+
 The 3T XOR bench
 ----------------
 
@@ -597,11 +889,90 @@ of two. The count treats every capacitance as grounded and leaves out the
 short-circuit current and the loop's fight, which is where we expect most of
 the 9 % to go.
 
+The FA18 swing bench
+--------------------
+
+``fa18_swing`` (``benches/fa18_swing.sp``) does for FA18 what ``xx2_swing``
+does for XX2, with 10 fF on S and on CO, the same drivers, supplies, period,
+window and weak-drive copies.
+
+Three inputs give 56 ordered transitions. Every vector of the complete
+directed graph on the eight vectors has as many edges in as out, so one
+sequence of 57 vectors makes each transition exactly once (an Eulerian
+circuit). ``benches/sequence.py`` writes the lexicographically first such
+circuit from 000. At each vector it takes the smallest next vector from which
+the transitions not yet made can still be walked in one piece. For two inputs
+it gives exactly the XX2 sequence. The vectors ABCI, printed by ``python3
+benches/sequence.py 3`` and copied into ``benches/fa18_swing.toml``, are:
+
+.. code-block:: text
+
+   000 001 000 010 000 011 000 100 000 101 000 110 000 111 001 010
+   001 011 001 100 001 101 001 110 001 111 010 011 010 100 010 101
+   010 110 010 111 011 100 011 101 011 110 011 111 100 101 100 110
+   100 111 101 110 101 111 110 111 000
+
+Both descriptions set ``every_transition = true``, so ``swing.py`` refuses a
+sequence that misses or repeats a transition before it reads a waveform, and
+``tests/benches/test_sequence.py`` checks the generator and both committed
+sequences. Module 1's path of design review R11 (B falling with A held at 0)
+occurs twice, as 010 -> 000 and 011 -> 001.
+
+The deck is written from the description by ``python3 benches/swing_deck.py
+benches/fa18_swing.toml -o benches/fa18_swing.sp``. A test fails when the
+committed deck differs from the program's output. Given the XX2 description,
+the program writes the elements of ``xx2_swing.sp`` line for line. The
+570 ns transient takes about 55 s a corner, against about 10 s for
+``xx2_swing``.
+
+``swing.py`` prints the figures of ``xx2_swing`` over S and CO, and a worst
+delay for each output as well (``s_delay_max_ps``, ``co_delay_max_ps``, and
+``x_delay_max_ps``, ``xn_delay_max_ps`` in ``xx2_swing``).
+
+Energy hand check
+~~~~~~~~~~~~~~~~~
+
+``benches/fa18_energy_check.py`` runs the count of ``xx2_energy_check.py`` on
+FA18. A, B, CI, S, CO, H and HN rise as their functions give over the
+sequence, 16 times each. The inner nodes nx and px follow a switch-level rule
+applied to the schematic at each vector: a device conducts when its gate's
+level turns it on, and an inner node takes the level of whatever rail, port,
+H or HN the conducting devices join it to, or keeps its level. The rule gives
+the three rises each that were counted for XX2, and it was not changed after
+the FA18 comparison. Every rise is counted at full swing.
+
+.. list-table:: Hand count at typ (run C2)
+   :header-rows: 1
+
+   * - Node
+     - C (fF)
+     - Rises
+   * - A, B
+     - 9.92, 9.43
+     - 16
+   * - CI
+     - 3.56
+     - 16
+   * - S, CO (10 fF load included)
+     - 10.98 each
+     - 16
+   * - H, HN
+     - 6.94, 5.80
+     - 16
+   * - nx, px
+     - 0.70, 0.81
+     - 10, 9
+
+The hand count gives 182.0 fJ per transition and the schematic's plain
+ngspice run 196.3 fJ, a ratio of 1.08 (run C2). The test
+``tests/benches/test_fa18_energy.py`` fails past 30 %.
+
 Runs
 ----
 
-All runs were made on 2026-12-19 on this machine, at the commit that added
-this document unless the row says otherwise.
+All runs were made on 2026-12-19 on this machine. Runs S1 to W1 were made
+with XX2 as the newest cell, and S2 to W2 after FA18 was added, each on the
+sources of the commit that added its figures.
 
 .. list-table::
    :header-rows: 1
@@ -625,5 +996,19 @@ this document unless the row says otherwise.
      - ``python3 benches/xx2_energy_check.py``
      - schematics, plain ngspice, typ
    * - W1
+     - ``signoff run signoff/hvadders.toml``, whole, ending SIGNOFF OPEN
+     - extracted
+   * - S2
+     - ``python3 benches/fa18_sizing.py --jobs 6``, with size names in three rounds
+     - schematics, plain ngspice, typ and slow
+   * - P1
+     - a scratch script that wrote 256 variants of ``fa18_hv.sym`` and ran
+       ``udgrid cell`` on each, and ``signoff extract`` on six of them; the
+       script is not committed
+     - none, and extracted for the wiring
+   * - C2
+     - ``python3 benches/fa18_energy_check.py``
+     - schematics, plain ngspice, typ
+   * - W2
      - ``signoff run signoff/hvadders.toml``, whole, ending SIGNOFF OPEN
      - extracted

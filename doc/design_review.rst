@@ -7,7 +7,7 @@ test or run that must show the fix holds, and says how much of that exists
 now. The library is built in stages, so most rows wait for a part that is not
 built yet. Those parts also stand on ``signoff/pending``.
 
-The state below is that of INV_1, TAP and XX2, from udgrid's cargo tests and
+The state below is that of INV_1, TAP, XX2 and FA18, from udgrid's cargo tests and
 ``signoff run signoff/hvadders.toml`` on this machine. The whole run ends
 SIGNOFF OPEN, with routed, logic, liberty, arcs and spec open through rows of
 ``signoff/pending``.
@@ -78,9 +78,10 @@ Findings
      - ``levels`` in the locked limits for every output name of the listed
        cells, growing as cells with new output names are built.
      - The locked levels are included by ``signoff/hvadders.toml``. signoff's
-       logic check ran INV_1 at typ and slow with them, and 24 steps agreed at
-       each corner. The names X, XN, S and CO wait for their cells, so the
-       levels item stands on ``signoff/pending``.
+       logic check runs INV_1, XX2 and FA18 at typ and slow with them, and
+       every step agreed at 5 % of the rails at both corners
+       (``doc/cells.rst``, run W2). Every name of the table now has a cell,
+       so the levels item passes.
    * - R6
      - On FA18's pass arcs the supplies deliver little of the output's charge,
        so supply energy less the load's CV2 goes negative (about -210 fJ at
@@ -89,9 +90,12 @@ Findings
      - Liberty subtracts CV2 only where the supplies charge the load, as
        signoff does. The adder energy benches drive every input through a
        library cell and count all supplies less the drivers alone.
-     - Nothing yet. The adder energy bench, compared at one point with the
-       switched capacitance times VDD squared, will cover it. It is not
-       written yet.
+     - Partly. ``xx2_swing`` and ``fa18_swing`` drive every input through an
+       INV_1 and count the cell's and the drivers' supplies less an idle set
+       of drivers. Their energy per transition is within 9 % and 8 % of a
+       hand count of C VDD squared at typ, and tests fail past 30 %
+       (``doc/cells.rst``, runs C1 and C2). The Liberty energies and the
+       comparison with FA28 wait for the characterisation and FA28.
    * - R7
      - The flip-flop's constraint searches (6 tables of 25 points with 11
        steps, 1,650 transients a corner) were missing from the 15-minute

@@ -1,9 +1,10 @@
 Results
 =======
 
-The library has INV_1, TAP and XX2 so far. XX2's delay and energy on its
-swing bench are in ``doc/cells.rst``. The comparison with the kit's
-``sg13g2_xor2_1`` and ``sg13g2_xnor2_1`` comes with the characterisation.
+The library has INV_1, TAP, XX2 and FA18 so far. The delay and energy of XX2
+and FA18 on their swing benches are in ``doc/cells.rst``. The comparison with
+the kit's ``sg13g2_xor2_1`` and ``sg13g2_xnor2_1`` comes with the
+characterisation.
 The kit has no full-adder cell, so the adders will be compared with our own
 FA28.
 
@@ -28,6 +29,9 @@ signoff/hvadders.toml`` on this machine, 2026-12-19).
    * - ``xx2_hv``
      - 6.72 x 5.04
      - 33.869
+   * - ``fa18_hv``
+     - 10.56 x 5.04
+     - 53.222
 
 CI budget
 ---------

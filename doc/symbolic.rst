@@ -286,6 +286,9 @@ Metal2 in the cells
      - Three pieces with six Via1. X and XN each hold a drain on the left
        of one row and on the right of the other, so one of them crosses the
        other between the zones.
+   * - ``fa18_hv``
+     - 4.5 um2 with 20 Via1. H and HN gate four split columns and reach
+       both runs of both rows.
 
 Errors
 ------
