@@ -4,6 +4,7 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "benches"))
+import fa18_sizing  # noqa: E402
 import xx2_sizing  # noqa: E402
 
 
@@ -51,6 +52,17 @@ class Resize(unittest.TestCase):
                 xx2_sizing.resized((1.1, 0.5, 0.5, 0.9))
         finally:
             xx2_sizing.SCHEMATIC = saved
+
+
+class FullAdderGroups(unittest.TestCase):
+    def test_every_group_device_is_in_the_schematic(self):
+        text = fa18_sizing.resized((1.7, 0.65, 0.85, 0.35, 0.7))
+        widths = {line.split()[0]: line.split("w=")[1].split()[0] for line in text.splitlines() if " w=" in line}
+        self.assertEqual(widths["XMPS"], "0.7u")
+        self.assertEqual(widths["XMNJ"], "0.35u")
+        self.assertEqual(widths["XMPC"], "0.85u")
+        self.assertEqual(widths["XMNL"], "0.3u")
+        self.assertEqual(len(widths), 18)
 
 
 if __name__ == "__main__":
