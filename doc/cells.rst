@@ -779,7 +779,7 @@ after the first simulated level had been seen.
    * - VT0 (V)
      - 0.669
      - 0.631
-   * - low00 by hand (V)
+   * - low00, hand calculation (V)
      - 1.295
      - 1.235
    * - low00 simulated (V)
@@ -853,8 +853,8 @@ as long.
 Energy hand check
 ~~~~~~~~~~~~~~~~~
 
-``benches/xx2_energy_check.py`` counts the switched capacitance by hand and
-compares C x VDD\ :sup:`2` with ``energy_fj`` at typ on the schematics. The
+``benches/xx2_energy_check.py`` counts the switched capacitance and compares
+C x VDD\ :sup:`2` with ``energy_fj`` at typ on the schematics. The
 capacitance of each node comes from the schematic's device sizes and the PSP
 parameters of the kit at ``mos_tt``. A gate adds Cox W L with its overlap and
 fringe. A source or drain adds an overlap, a fringe and its junction (area

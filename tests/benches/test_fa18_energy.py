@@ -26,7 +26,7 @@ def schematic(test, text):
 
 
 def module_one_rises(vectors):
-    """nx and px of module 1 followed by hand: nx is 0 while B is 1 and charges at AB = 10,
+    """nx and px of module 1 traced through the sequence: nx is 0 while B is 1 and charges at AB = 10,
     px is 1 while B is 0 and discharges at AB = 01, and both hold otherwise."""
     nx, px, rises = 0, 0, {"nx": 0, "px": 0}
     for step, vector in enumerate(vectors):
