@@ -5,6 +5,7 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "benches"))
 import fa18_sizing  # noqa: E402
+import sizing  # noqa: E402
 import xx2_sizing  # noqa: E402
 
 
@@ -20,38 +21,23 @@ class Resize(unittest.TestCase):
         self.assertEqual(widths["XMNL"], "0.3u")
         self.assertEqual(widths["XMPL"], "0.3u")
 
+    def refused(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "xx2_hv.spice")
+            with open(path, "w") as handle:
+                handle.write(text)
+            with self.assertRaises(sizing.SizingError):
+                sizing.resized(path, xx2_sizing.GROUPS, (1.1, 0.5, 0.5, 0.9))
+
     def test_device_without_width_is_refused(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as handle:
-            handle.write(".subckt xx2_hv A B X XN VDD VSS\nXMPA X A B VDD sg13_hv_pmos l=0.5u ng=1\n.ends\n")
-        saved = xx2_sizing.SCHEMATIC
-        try:
-            xx2_sizing.SCHEMATIC = handle.name
-            with self.assertRaises(xx2_sizing.SizingError):
-                xx2_sizing.resized((1.1, 0.5, 0.5, 0.9))
-        finally:
-            xx2_sizing.SCHEMATIC = saved
-            os.unlink(handle.name)
+        self.refused(".subckt xx2_hv A B X XN VDD VSS\nXMPA X A B VDD sg13_hv_pmos l=0.5u ng=1\n.ends\n")
 
     def test_schematic_without_a_group_device_is_refused(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as handle:
-            handle.write(".subckt xx2_hv A B X XN VDD VSS\nXMPA X A B VDD sg13_hv_pmos w=1.1u l=0.5u ng=1\n.ends\n")
-        saved = xx2_sizing.SCHEMATIC
-        try:
-            xx2_sizing.SCHEMATIC = handle.name
-            with self.assertRaises(xx2_sizing.SizingError):
-                xx2_sizing.resized((1.1, 0.5, 0.5, 0.9))
-        finally:
-            xx2_sizing.SCHEMATIC = saved
-            os.unlink(handle.name)
+        self.refused(".subckt xx2_hv A B X XN VDD VSS\nXMPA X A B VDD sg13_hv_pmos w=1.1u l=0.5u ng=1\n.ends\n")
 
     def test_missing_schematic_fails(self):
-        saved = xx2_sizing.SCHEMATIC
-        try:
-            xx2_sizing.SCHEMATIC = "/nonexistent/xx2_hv.spice"
-            with self.assertRaises(OSError):
-                xx2_sizing.resized((1.1, 0.5, 0.5, 0.9))
-        finally:
-            xx2_sizing.SCHEMATIC = saved
+        with self.assertRaises(OSError):
+            sizing.resized("/nonexistent/xx2_hv.spice", xx2_sizing.GROUPS, (1.1, 0.5, 0.5, 0.9))
 
 
 class FullAdderGroups(unittest.TestCase):
