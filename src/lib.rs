@@ -1,3 +1,4 @@
+pub mod char;
 pub mod error;
 pub mod geom;
 pub mod layout;
