@@ -5,6 +5,10 @@ use udgrid::layout::lef::{write_lef, write_site_lef};
 use udgrid::layout::sym::SymCell;
 use udgrid::layout::build_cell;
 use udgrid::layout::route::DEFAULT_PASSES;
+use udgrid::char::engine::{lef_area, CellSource};
+use udgrid::char::function::Logic;
+use udgrid::char::model::load_corners;
+use udgrid::char::session::characterise as characterise_corner;
 use udgrid::rules::Rules;
 use udgrid::Error;
 
@@ -12,14 +16,19 @@ const USAGE: &str = "usage:
   udgrid cell CELL.sym [--rules RULES.toml] [--passes N] [-o OUT.gds]
   udgrid lef CELL.gds... [--rules RULES.toml] [-o FOLDER]
   udgrid site [--rules RULES.toml] [-o OUT.lef]
+  udgrid char --corner NAME CELL... [--limits LIMITS.toml] [-o FOLDER] [--dump]
 defaults: --rules rules/hv.toml, --passes 40 (routing passes), -o build/gds/CELL.gds, build/lef
-and build/lef/site.lef";
+and build/lef/site.lef; char reads cells/CELL.v, lef/CELL.lef and build/extracted/CELL.spice,
+works in build/char/NAME and writes lib/NAME/CELL.lib";
 
 struct Arguments {
     inputs: Vec<String>,
     rules: String,
     output: Option<String>,
     passes: u32,
+    corner: Option<String>,
+    limits: String,
+    dump: bool,
 }
 
 fn parse_arguments(words: &[String]) -> Option<Arguments> {
@@ -27,9 +36,15 @@ fn parse_arguments(words: &[String]) -> Option<Arguments> {
     let mut rules = None;
     let mut output = None;
     let mut passes = DEFAULT_PASSES;
+    let mut corner = None;
+    let mut limits = "signoff/hvadders.limits.toml".to_string();
+    let mut dump = false;
     let mut iter = words.iter();
     while let Some(word) = iter.next() {
         match word.as_str() {
+            "--corner" => corner = Some(iter.next()?.clone()),
+            "--limits" => limits = iter.next()?.clone(),
+            "--dump" => dump = true,
             "--rules" => rules = Some(iter.next()?.clone()),
             "-o" => output = Some(iter.next()?.clone()),
             "--passes" => passes = iter.next()?.parse().ok().filter(|n| *n >= 1)?,
@@ -37,7 +52,7 @@ fn parse_arguments(words: &[String]) -> Option<Arguments> {
             _ => inputs.push(word.clone()),
         }
     }
-    Some(Arguments { inputs, rules: rules.unwrap_or_else(|| "rules/hv.toml".to_string()), output, passes })
+    Some(Arguments { inputs, rules: rules.unwrap_or_else(|| "rules/hv.toml".to_string()), output, passes, corner, limits, dump })
 }
 
 fn write_text(path: &str, text: &str) -> Result<(), Error> {
@@ -45,6 +60,46 @@ fn write_text(path: &str, text: &str) -> Result<(), Error> {
         std::fs::create_dir_all(folder).map_err(|e| Error::in_file(path, format!("cannot make the folder: {e}")))?;
     }
     std::fs::write(path, text).map_err(|e| Error::in_file(path, format!("cannot write: {e}")))
+}
+
+fn characterise(arguments: &Arguments) -> Result<(), Error> {
+    let wanted = arguments.corner.as_deref().unwrap_or_default();
+    let corner = load_corners(&arguments.limits)?
+        .into_iter()
+        .find(|corner| corner.name == wanted)
+        .ok_or_else(|| Error::in_file(&arguments.limits, format!("no corner '{wanted}'")))?;
+    let mut sources = Vec::new();
+    for cell in &arguments.inputs {
+        sources.push(CellSource {
+            name: cell.clone(),
+            netlist: std::path::PathBuf::from(format!("build/extracted/{cell}.spice")),
+            logic: Logic::load(&format!("cells/{cell}.v"))?,
+            area: lef_area(&format!("lef/{cell}.lef"))?,
+        });
+    }
+    for source in &sources {
+        if !source.netlist.is_file() {
+            return Err(Error::in_file(&source.netlist.display().to_string(), "no extracted netlist; run signoff extract first"));
+        }
+    }
+    let work = std::path::PathBuf::from(format!("build/char/{}", corner.name));
+    let work = std::env::current_dir().map(|here| here.join(&work)).unwrap_or(work);
+    let sources: Vec<CellSource> = sources
+        .into_iter()
+        .map(|mut source| {
+            if let Ok(absolute) = std::fs::canonicalize(&source.netlist) {
+                source.netlist = absolute;
+            }
+            source
+        })
+        .collect();
+    let models = characterise_corner(&corner, &sources, &work)?;
+    if arguments.dump {
+        for model in &models {
+            println!("{model:#?}");
+        }
+    }
+    Ok(())
 }
 
 fn run(command: &str, arguments: &Arguments) -> Result<(), Error> {
@@ -74,6 +129,7 @@ fn run(command: &str, arguments: &Arguments) -> Result<(), Error> {
             let output = arguments.output.as_deref().unwrap_or("build/lef/site.lef");
             write_text(output, &write_site_lef(&rules)?)
         }
+        "char" if !arguments.inputs.is_empty() && arguments.corner.is_some() => characterise(arguments),
         _ => Err(Error::in_file("udgrid", USAGE)),
     }
 }

@@ -105,3 +105,27 @@ impl CellModel {
         self.leakage.iter().map(|state| state.power).sum::<f64>() / self.leakage.len() as f64
     }
 }
+
+/// The corners of the specification's limits file.
+pub fn load_corners(path: &str) -> crate::error::Result<Vec<Corner>> {
+    use crate::error::Error;
+    let text = std::fs::read_to_string(path).map_err(|e| Error::in_file(path, format!("cannot read: {e}")))?;
+    let value: toml::Value = text.parse().map_err(|e| Error::in_file(path, format!("{e}")))?;
+    let corners = value
+        .get("corner")
+        .and_then(|corners| corners.as_array())
+        .ok_or_else(|| Error::in_file(path, "no [[corner]]"))?;
+    corners
+        .iter()
+        .map(|corner| {
+            let text = |key: &str| corner.get(key).and_then(|v| v.as_str()).map(str::to_string);
+            let number = |key: &str| corner.get(key).and_then(|v| v.as_float().or_else(|| v.as_integer().map(|i| i as f64)));
+            match (text("name"), text("process"), number("vdd"), number("temp")) {
+                (Some(name), Some(process), Some(vdd), Some(temp)) if process == "tt" || process == "ss" => {
+                    Ok(Corner { name, process, vdd, temp })
+                }
+                _ => Err(Error::in_file(path, "a [[corner]] needs name, process (tt or ss), vdd and temp")),
+            }
+        })
+        .collect()
+}

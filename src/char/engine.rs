@@ -1,0 +1,364 @@
+//! Decks for one cell at one corner, one ngspice session to run them, and the tables read back.
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use crate::char::function::Logic;
+use crate::char::measure::{Edge, Waveforms};
+use crate::char::model::{Arc, CellModel, Corner, InputPin, Leakage, OutputPin, Sense, Table};
+use crate::char::plan::{arcs, PlannedArc};
+use crate::error::{Error, Result};
+
+/// Input slews (ns, 20 % to 80 %) and output loads (pF) of every table.
+pub const SLEWS: [f64; 5] = [0.05, 0.15, 0.4, 1.0, 2.5];
+pub const LOADS: [f64; 5] = [0.002, 0.005, 0.01, 0.02, 0.04];
+
+/// Time from the start of a run to the first input edge, and the settling time allowed after
+/// each ramp (s). The window must hold the slowest output of the slow corner at the largest load.
+const START: f64 = 0.1e-9;
+const SETTLE: f64 = 8e-9;
+
+/// A cell to characterise and where its views are.
+#[derive(Debug, Clone)]
+pub struct CellSource {
+    pub name: String,
+    pub netlist: PathBuf,
+    pub logic: Logic,
+    pub area: f64,
+}
+
+/// The ramp's full duration for a 20 % to 80 % slew.
+pub fn ramp(slew_ns: f64) -> f64 {
+    slew_ns * 1e-9 / 0.6
+}
+
+fn window(slew_ns: f64) -> f64 {
+    ramp(slew_ns) + SETTLE
+}
+
+/// The ports of the netlist's subcircuit, in order.
+pub fn subckt_ports(path: &Path, cell: &str) -> Result<Vec<String>> {
+    let name = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|e| Error::in_file(&name, format!("cannot read: {e}")))?;
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") {
+            if !words[1].eq_ignore_ascii_case(cell) {
+                return Err(Error::at(&name, index + 1, format!("the subcircuit is {}, not {cell}", words[1])));
+            }
+            return Ok(words[2..].iter().map(|port| port.to_string()).collect());
+        }
+    }
+    Err(Error::in_file(&name, format!("no .subckt {cell}")))
+}
+
+/// The cell's area from the SIZE statement of its LEF (um2).
+pub fn lef_area(path: &str) -> Result<f64> {
+    let text = std::fs::read_to_string(path).map_err(|e| Error::in_file(path, format!("cannot read: {e}")))?;
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.first() == Some(&"SIZE") {
+            let number = |word: Option<&&str>| word.and_then(|w| w.parse::<f64>().ok());
+            return match (number(words.get(1)), words.get(2), number(words.get(3))) {
+                (Some(width), Some(&"BY"), Some(height)) => Ok(width * height),
+                _ => Err(Error::at(path, index + 1, "cannot read SIZE")),
+            };
+        }
+    }
+    Err(Error::in_file(path, "no SIZE"))
+}
+
+fn header(title: &str, corner: &Corner, netlist: &Path) -> String {
+    format!(
+        "{title}\n.lib cornerMOShv.lib {}\n.temp {}\n.param vdd={}\n.include {}\n",
+        corner.model_section(),
+        corner.temp,
+        corner.vdd,
+        netlist.display()
+    )
+}
+
+/// Instance k of a batch: the cell with one arc's input ramped up and down, the side inputs
+/// held, its own supply, and one load on the arc's output.
+fn instance(deck: &mut String, k: usize, arc: &PlannedArc, ports: &[String], cell: &str, vdd: f64, slew: f64, load: f64) {
+    let (t0, rise) = (START, ramp(slew));
+    let t1 = t0 + window(slew);
+    let _ = writeln!(
+        deck,
+        "VI{k} i{k} 0 PWL(0 0 {t0:.6e} 0 {:.6e} {vdd} {t1:.6e} {vdd} {:.6e} 0)",
+        t0 + rise,
+        t1 + rise
+    );
+    let _ = writeln!(deck, "VD{k} d{k} 0 {vdd}");
+    let side: BTreeMap<&str, bool> = arc.side.iter().map(|(name, level)| (name.as_str(), *level)).collect();
+    let nodes: Vec<String> = ports
+        .iter()
+        .map(|port| {
+            if port.eq_ignore_ascii_case(&arc.input) {
+                format!("i{k}")
+            } else if port.eq_ignore_ascii_case(&arc.output) {
+                format!("o{k}")
+            } else if port.eq_ignore_ascii_case("VDD") {
+                format!("d{k}")
+            } else if port.eq_ignore_ascii_case("VSS") {
+                "0".to_string()
+            } else if let Some(level) = side.get(port.as_str()) {
+                if *level { "hi".to_string() } else { "0".to_string() }
+            } else {
+                format!("n{k}_{port}")
+            }
+        })
+        .collect();
+    let _ = writeln!(deck, "X{k} {} {cell}", nodes.join(" "));
+    let _ = writeln!(deck, "C{k} o{k} 0 {:.6e}", load * 1e-12);
+}
+
+/// Everything that one corner's session runs for one cell, and what it writes.
+pub struct Batches {
+    pub files: Vec<(String, String)>,
+    pub control: String,
+    pub planned: Vec<PlannedArc>,
+}
+
+pub fn batches(source: &CellSource, corner: &Corner, ports: &[String]) -> Batches {
+    let planned = arcs(&source.logic);
+    let mut files = Vec::new();
+    let mut control = String::new();
+    let cell = &source.name;
+    for (s, slew) in SLEWS.iter().enumerate() {
+        let mut deck = header(&format!("{cell} at {} with a {slew} ns slew", corner.name), corner, &source.netlist);
+        let _ = writeln!(deck, "VHI hi 0 {}", corner.vdd);
+        let mut saved = Vec::new();
+        for (a, arc) in planned.iter().enumerate() {
+            for (l, load) in LOADS.iter().enumerate() {
+                let k = a * LOADS.len() + l;
+                instance(&mut deck, k, arc, ports, cell, corner.vdd, *slew, *load);
+                saved.push(format!("v(i{k}) v(o{k}) i(vd{k}) i(vi{k})"));
+            }
+        }
+        for group in saved.chunks(4) {
+            let _ = writeln!(deck, ".save {}", group.join(" "));
+        }
+        deck.push_str(".end\n");
+        let name = format!("{cell}_s{s}");
+        let stop = START + 2.0 * window(*slew);
+        let step_limit = (ramp(*slew) / 20.0).clamp(2e-12, 10e-12);
+        let _ = writeln!(control, "source {name}.cir\ntran 1p {stop:.6e} 0 {step_limit:.3e}");
+        for k in 0..planned.len() * LOADS.len() {
+            let _ = writeln!(control, "wrdata {name}_{k}.txt v(i{k}) v(o{k}) i(vd{k}) i(vi{k})");
+        }
+        control.push_str("remcirc\n");
+        files.push((format!("{name}.cir"), deck));
+    }
+
+    // leakage in every input state, each instance on its own supply
+    let mut deck = header(&format!("{cell} leakage at {}", corner.name), corner, &source.netlist);
+    let _ = writeln!(deck, "VHI hi 0 {}", corner.vdd);
+    let states = source.logic.states();
+    for (s, state) in states.iter().enumerate() {
+        let _ = writeln!(deck, "VL{s} l{s} 0 {}", corner.vdd);
+        let nodes: Vec<String> = ports
+            .iter()
+            .map(|port| {
+                if port.eq_ignore_ascii_case("VDD") {
+                    format!("l{s}")
+                } else if port.eq_ignore_ascii_case("VSS") {
+                    "0".to_string()
+                } else {
+                    match state.get(port.as_str()) {
+                        Some(true) => "hi".to_string(),
+                        Some(false) => "0".to_string(),
+                        None => format!("m{s}_{port}"),
+                    }
+                }
+            })
+            .collect();
+        let _ = writeln!(deck, "XL{s} {} {cell}", nodes.join(" "));
+    }
+    deck.push_str(".end\n");
+    let _ = writeln!(control, "source {cell}_leak.cir\nop");
+    for s in 0..states.len() {
+        let _ = writeln!(control, "let {cell}_leak_{s} = i(vl{s})\nprint {cell}_leak_{s}");
+    }
+    control.push_str("remcirc\n");
+    files.push((format!("{cell}_leak.cir"), deck));
+    Batches { files, control, planned }
+}
+
+/// One measured edge of one instance.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EdgeResult {
+    pub delay: f64,
+    pub slew: f64,
+    /// energy from the cell's supply less leakage (J), and the charge it gave less leakage (C)
+    pub supply_energy: f64,
+    pub supply_charge: f64,
+    /// charge taken from the switching input's driver (C)
+    pub input_charge: f64,
+}
+
+/// Delay, slew, energy and input charge of one edge, read from an instance's waveforms.
+/// `leakage` is the supply's current in the state after the edge, taken from the DC runs,
+/// because the transient's own current at the end of a window rings with the integration method.
+pub fn measure_edge(waves: &Waveforms, k: usize, input_edge: Edge, output_edge: Edge, start: f64, span: f64, vdd: f64, leakage: f64) -> Result<EdgeResult> {
+    let input = waves.column(&format!("v(i{k})"))?;
+    let output = waves.column(&format!("v(o{k})"))?;
+    let supply = waves.column(&format!("i(vd{k})"))?;
+    let driver = waves.column(&format!("i(vi{k})"))?;
+    let stop = start + span;
+    let missing = |what: &str| Error::in_file(&waves.path, format!("instance {k}: no {what} between {start:.4e} and {stop:.4e} s"));
+
+    let input_half = waves.crossing(input, 0.5 * vdd, input_edge, start, stop).ok_or_else(|| missing("input crossing"))?;
+    let output_half = waves
+        .last_crossing(output, 0.5 * vdd, output_edge, input_half - 0.5 * span.min(1e-9), stop)
+        .ok_or_else(|| missing("output crossing at 50 %"))?;
+    let (low, high) = (0.2 * vdd, 0.8 * vdd);
+    let (first, second) = match output_edge {
+        Edge::Rise => (low, high),
+        Edge::Fall => (high, low),
+    };
+    let before = waves
+        .crossings(output, first, output_edge, start, output_half)
+        .last()
+        .copied()
+        .ok_or_else(|| missing("output crossing at the slew's first threshold"))?;
+    let after = waves.crossing(output, second, output_edge, output_half, stop).ok_or_else(|| missing("output crossing at the slew's second threshold"))?;
+    let settled = waves.at(output, stop);
+    let target = if output_edge == Edge::Rise { vdd } else { 0.0 };
+    if (settled - target).abs() > 0.05 * vdd {
+        return Err(Error::in_file(&waves.path, format!("instance {k}: the output is at {settled:.4} V at the end of its window")));
+    }
+
+    let drawn: Vec<f64> = supply.iter().map(|current| -current).collect();
+    let supply_charge = waves.integral(&drawn, start, stop)? - leakage * span;
+    let supply_energy = vdd * supply_charge;
+    let given: Vec<f64> = driver.iter().map(|current| -current).collect();
+    let input_charge = waves.integral(&given, start, stop)?;
+    Ok(EdgeResult { delay: output_half - input_half, slew: after - before, supply_energy, supply_charge, input_charge })
+}
+
+/// Energy of an output edge in the sense of the Liberty: from the supplies, less leakage, and
+/// less the load's CV2 for the share of the load's charge that the supply gave.
+pub fn internal_energy(edge: &EdgeResult, output_edge: Edge, load: f64, vdd: f64) -> f64 {
+    match output_edge {
+        Edge::Rise => edge.supply_energy - vdd * edge.supply_charge.clamp(0.0, load * vdd),
+        Edge::Fall => edge.supply_energy,
+    }
+}
+
+fn table(values: Vec<Vec<f64>>) -> Table {
+    Table { slews: SLEWS.to_vec(), loads: LOADS.to_vec(), values }
+}
+
+/// Reads back what the session wrote for one cell and builds its model.
+pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], folder: &Path, log: &str) -> Result<CellModel> {
+    let cell = &source.name;
+    let vdd = corner.vdd;
+    let count = planned.len();
+
+    // supply current in every input state, from the DC runs
+    let printed = printed_values(log);
+    let states = source.logic.states();
+    let mut currents = Vec::new();
+    for s in 0..states.len() {
+        let key = format!("{cell}_leak_{s}").to_lowercase();
+        let current = printed.get(&key).ok_or_else(|| Error::in_file("ngspice", format!("no leakage printed for {key}")))?;
+        currents.push(-current);
+    }
+    let leakage: Vec<Leakage> = states
+        .iter()
+        .zip(&currents)
+        .map(|(state, current)| Leakage { when: source.logic.condition(state, None), power: current * vdd * 1e9 })
+        .collect();
+    let state_current = |arc: &PlannedArc, input_high: bool| -> f64 {
+        let index = states
+            .iter()
+            .position(|state| {
+                state[&arc.input] == input_high && arc.side.iter().all(|(name, level)| state[name] == *level)
+            })
+            .unwrap_or(0);
+        currents[index]
+    };
+
+    // [arc][slew][load]: the input-rise and input-fall edges
+    let mut rising = vec![vec![Vec::new(); SLEWS.len()]; count];
+    let mut falling = vec![vec![Vec::new(); SLEWS.len()]; count];
+    for (s, slew) in SLEWS.iter().enumerate() {
+        let span = window(*slew);
+        for (a, arc) in planned.iter().enumerate() {
+            let (out_up, out_down) = match arc.sense {
+                Sense::Positive => (Edge::Rise, Edge::Fall),
+                Sense::Negative => (Edge::Fall, Edge::Rise),
+            };
+            for l in 0..LOADS.len() {
+                let k = a * LOADS.len() + l;
+                let path = folder.join(format!("{cell}_s{s}_{k}.txt"));
+                let waves = Waveforms::load(&path.display().to_string())?;
+                rising[a][s].push(measure_edge(&waves, k, Edge::Rise, out_up, START, span, vdd, state_current(arc, true))?);
+                falling[a][s].push(measure_edge(&waves, k, Edge::Fall, out_down, START + span, span, vdd, state_current(arc, false))?);
+            }
+        }
+    }
+
+    let mut model_arcs = Vec::new();
+    for (a, arc) in planned.iter().enumerate() {
+        // output rises on the input's rising edge for a positive arc, on its falling edge otherwise
+        let (up, down) = match arc.sense {
+            Sense::Positive => (&rising[a], &falling[a]),
+            Sense::Negative => (&falling[a], &rising[a]),
+        };
+        let grid = |edges: &Vec<Vec<EdgeResult>>, pick: &dyn Fn(&EdgeResult, f64) -> f64| -> Vec<Vec<f64>> {
+            edges.iter().map(|row| row.iter().zip(LOADS).map(|(edge, load)| pick(edge, load)).collect()).collect()
+        };
+        model_arcs.push(Arc {
+            input: arc.input.clone(),
+            output: arc.output.clone(),
+            when: arc.when.clone(),
+            sense: arc.sense,
+            cell_rise: table(grid(up, &|edge, _| edge.delay * 1e9)),
+            cell_fall: table(grid(down, &|edge, _| edge.delay * 1e9)),
+            rise_transition: table(grid(up, &|edge, _| edge.slew * 1e9)),
+            fall_transition: table(grid(down, &|edge, _| edge.slew * 1e9)),
+            rise_power: table(grid(up, &|edge, load| internal_energy(edge, Edge::Rise, load * 1e-12, vdd) * 1e12)),
+            fall_power: table(grid(down, &|edge, load| internal_energy(edge, Edge::Fall, load * 1e-12, vdd) * 1e12)),
+        });
+    }
+
+    // pin charge at the lightest load and the shortest slew, in the worst side state
+    let inputs = source
+        .logic
+        .inputs
+        .iter()
+        .map(|name| {
+            let mine: Vec<usize> = (0..count).filter(|a| planned[*a].input == *name).collect();
+            let worst = |edges: &Vec<Vec<Vec<EdgeResult>>>, sign: f64| {
+                mine.iter().map(|a| sign * edges[*a][0][0].input_charge / vdd * 1e12).fold(f64::MIN, f64::max)
+            };
+            InputPin { name: name.clone(), rise_capacitance: worst(&rising, 1.0), fall_capacitance: worst(&falling, -1.0) }
+        })
+        .collect();
+
+    let outputs = source
+        .logic
+        .outputs
+        .iter()
+        .map(|(name, expr)| OutputPin { name: name.clone(), function: expr.liberty(), max_capacitance: LOADS[LOADS.len() - 1] })
+        .collect();
+
+    Ok(CellModel { name: cell.clone(), area: source.area, inputs, outputs, arcs: model_arcs, leakage, notes: Vec::new() })
+}
+
+/// Values that the session printed as "name = value".
+pub fn printed_values(log: &str) -> BTreeMap<String, f64> {
+    let mut found = BTreeMap::new();
+    for line in log.lines() {
+        if let Some((name, value)) = line.split_once('=') {
+            let name = name.trim().to_lowercase();
+            if let Ok(number) = value.trim().parse::<f64>() {
+                found.insert(name, number);
+            }
+        }
+    }
+    found
+}
