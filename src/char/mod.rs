@@ -1,6 +1,7 @@
 pub mod expr;
 pub mod liberty;
 pub mod model;
+pub mod verilog;
 
 #[cfg(test)]
 mod samples;
