@@ -5,3 +5,5 @@ pub mod verilog;
 
 #[cfg(test)]
 mod samples;
+#[cfg(test)]
+mod readers;
