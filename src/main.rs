@@ -7,6 +7,8 @@ use udgrid::layout::build_cell;
 use udgrid::layout::route::DEFAULT_PASSES;
 use udgrid::char::engine::{lef_area, CellSource};
 use udgrid::char::function::Logic;
+use udgrid::char::liberty::write_liberty;
+use udgrid::char::verilog::write_verilog;
 use udgrid::char::model::load_corners;
 use udgrid::char::session::characterise as characterise_corner;
 use udgrid::rules::Rules;
@@ -16,10 +18,11 @@ const USAGE: &str = "usage:
   udgrid cell CELL.sym [--rules RULES.toml] [--passes N] [-o OUT.gds]
   udgrid lef CELL.gds... [--rules RULES.toml] [-o FOLDER]
   udgrid site [--rules RULES.toml] [-o OUT.lef]
-  udgrid char --corner NAME CELL... [--limits LIMITS.toml] [-o FOLDER] [--dump]
+  udgrid char --corner NAME CELL... [--limits LIMITS.toml] [-o FOLDER] [--verilog FOLDER] [--dump]
 defaults: --rules rules/hv.toml, --passes 40 (routing passes), -o build/gds/CELL.gds, build/lef
 and build/lef/site.lef; char reads cells/CELL.v, lef/CELL.lef and build/extracted/CELL.spice,
-works in build/char/NAME and writes lib/NAME/CELL.lib";
+works in build/char/NAME and writes lib/NAME/CELL.lib, and with --verilog FOLDER/CELL.v with
+the delays of that corner's tables at the entry of slew 0.15 ns and load 0.01 pF";
 
 struct Arguments {
     inputs: Vec<String>,
@@ -29,6 +32,7 @@ struct Arguments {
     corner: Option<String>,
     limits: String,
     dump: bool,
+    verilog: Option<String>,
 }
 
 fn parse_arguments(words: &[String]) -> Option<Arguments> {
@@ -39,12 +43,14 @@ fn parse_arguments(words: &[String]) -> Option<Arguments> {
     let mut corner = None;
     let mut limits = "signoff/hvadders.limits.toml".to_string();
     let mut dump = false;
+    let mut verilog = None;
     let mut iter = words.iter();
     while let Some(word) = iter.next() {
         match word.as_str() {
             "--corner" => corner = Some(iter.next()?.clone()),
             "--limits" => limits = iter.next()?.clone(),
             "--dump" => dump = true,
+            "--verilog" => verilog = Some(iter.next()?.clone()),
             "--rules" => rules = Some(iter.next()?.clone()),
             "-o" => output = Some(iter.next()?.clone()),
             "--passes" => passes = iter.next()?.parse().ok().filter(|n| *n >= 1)?,
@@ -52,7 +58,7 @@ fn parse_arguments(words: &[String]) -> Option<Arguments> {
             _ => inputs.push(word.clone()),
         }
     }
-    Some(Arguments { inputs, rules: rules.unwrap_or_else(|| "rules/hv.toml".to_string()), output, passes, corner, limits, dump })
+    Some(Arguments { inputs, rules: rules.unwrap_or_else(|| "rules/hv.toml".to_string()), output, passes, corner, limits, dump, verilog })
 }
 
 fn write_text(path: &str, text: &str) -> Result<(), Error> {
@@ -61,6 +67,9 @@ fn write_text(path: &str, text: &str) -> Result<(), Error> {
     }
     std::fs::write(path, text).map_err(|e| Error::in_file(path, format!("cannot write: {e}")))
 }
+
+/// The table entry of the Verilog path delays: slew 0.15 ns, load 0.01 pF.
+const SPECIFY_ENTRY: (usize, usize) = (1, 2);
 
 fn characterise(arguments: &Arguments) -> Result<(), Error> {
     let wanted = arguments.corner.as_deref().unwrap_or_default();
@@ -98,6 +107,21 @@ fn characterise(arguments: &Arguments) -> Result<(), Error> {
         for model in &models {
             println!("{model:#?}");
         }
+    }
+
+    // every view is written only once every cell has passed
+    let folder = arguments.output.clone().unwrap_or_else(|| format!("lib/{}", corner.name));
+    let mut views = Vec::new();
+    for model in &models {
+        let library = format!("{}_{}", model.name, corner.name);
+        let path = format!("{folder}/{}.lib", model.name);
+        views.push((path.clone(), write_liberty(model, &corner, &library)?));
+        if let Some(verilog) = &arguments.verilog {
+            views.push((format!("{verilog}/{}.v", model.name), write_verilog(model, &path, SPECIFY_ENTRY)?));
+        }
+    }
+    for (path, text) in views {
+        write_text(&path, &text)?;
     }
     Ok(())
 }

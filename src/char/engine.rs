@@ -17,7 +17,11 @@ pub const LOADS: [f64; 5] = [0.002, 0.005, 0.01, 0.02, 0.04];
 /// Time from the start of a run to the first input edge, and the settling time allowed after
 /// each ramp (s). The window must hold the slowest output of the slow corner at the largest load.
 const START: f64 = 0.1e-9;
-const SETTLE: f64 = 8e-9;
+const SETTLE: f64 = 5e-9;
+
+/// The longest transient step (s). On FA18 at typ, 50 ps moved a delay by 0.4 ps against 10 ps
+/// and took a third of the time, because the PSP devices dominate the run.
+const STEP_LIMIT: f64 = 50e-12;
 
 /// A cell to characterise and where its views are.
 #[derive(Debug, Clone)]
@@ -69,9 +73,14 @@ pub fn lef_area(path: &str) -> Result<f64> {
     Err(Error::in_file(path, "no SIZE"))
 }
 
+/// Gear integration, because the trapezoidal rule rings in the current of a supply that has
+/// wiring capacitance straight across it, and a tight truncation tolerance, because the
+/// step limit alone leaves too few points on a fast edge to read a 20 % to 80 % slew.
+const OPTIONS: &str = ".options method=gear reltol=1e-3 trtol=0.2";
+
 fn header(title: &str, corner: &Corner, netlist: &Path) -> String {
     format!(
-        "{title}\n.lib cornerMOShv.lib {}\n.temp {}\n.param vdd={}\n.include {}\n",
+        "{title}\n.lib cornerMOShv.lib {}\n.temp {}\n.param vdd={}\n.include {}\n{OPTIONS}\n",
         corner.model_section(),
         corner.temp,
         corner.vdd,
@@ -91,7 +100,9 @@ fn instance(deck: &mut String, k: usize, arc: &PlannedArc, ports: &[String], cel
         t1 + rise
     );
     let _ = writeln!(deck, "VD{k} d{k} 0 {vdd}");
+    let _ = writeln!(deck, "VH{k} h{k} 0 {vdd}");
     let side: BTreeMap<&str, bool> = arc.side.iter().map(|(name, level)| (name.as_str(), *level)).collect();
+    let mut others = Vec::new();
     let nodes: Vec<String> = ports
         .iter()
         .map(|port| {
@@ -104,13 +115,18 @@ fn instance(deck: &mut String, k: usize, arc: &PlannedArc, ports: &[String], cel
             } else if port.eq_ignore_ascii_case("VSS") {
                 "0".to_string()
             } else if let Some(level) = side.get(port.as_str()) {
-                if *level { "hi".to_string() } else { "0".to_string() }
+                if *level { format!("h{k}") } else { "0".to_string() }
             } else {
+                others.push(format!("n{k}_{port}"));
                 format!("n{k}_{port}")
             }
         })
         .collect();
     let _ = writeln!(deck, "X{k} {} {cell}", nodes.join(" "));
+    // every other output carries the same load
+    for other in others {
+        let _ = writeln!(deck, "C{other} {other} 0 {:.6e}", load * 1e-12);
+    }
     let _ = writeln!(deck, "C{k} o{k} 0 {:.6e}", load * 1e-12);
 }
 
@@ -134,7 +150,7 @@ pub fn batches(source: &CellSource, corner: &Corner, ports: &[String]) -> Batche
             for (l, load) in LOADS.iter().enumerate() {
                 let k = a * LOADS.len() + l;
                 instance(&mut deck, k, arc, ports, cell, corner.vdd, *slew, *load);
-                saved.push(format!("v(i{k}) v(o{k}) i(vd{k}) i(vi{k})"));
+                saved.push(format!("v(i{k}) v(o{k}) i(vd{k}) i(vi{k}) i(vh{k})"));
             }
         }
         for group in saved.chunks(4) {
@@ -143,10 +159,10 @@ pub fn batches(source: &CellSource, corner: &Corner, ports: &[String]) -> Batche
         deck.push_str(".end\n");
         let name = format!("{cell}_s{s}");
         let stop = START + 2.0 * window(*slew);
-        let step_limit = (ramp(*slew) / 20.0).clamp(2e-12, 10e-12);
+        let step_limit = (ramp(*slew) / 5.0).clamp(10e-12, STEP_LIMIT);
         let _ = writeln!(control, "source {name}.cir\ntran 1p {stop:.6e} 0 {step_limit:.3e}");
         for k in 0..planned.len() * LOADS.len() {
-            let _ = writeln!(control, "wrdata {name}_{k}.txt v(i{k}) v(o{k}) i(vd{k}) i(vi{k})");
+            let _ = writeln!(control, "wrdata {name}_{k}.txt v(i{k}) v(o{k}) i(vd{k}) i(vi{k}) i(vh{k})");
         }
         control.push_str("remcirc\n");
         files.push((format!("{name}.cir"), deck));
@@ -196,6 +212,8 @@ pub struct EdgeResult {
     pub supply_charge: f64,
     /// charge taken from the switching input's driver (C)
     pub input_charge: f64,
+    /// charge taken from the side inputs held high (C)
+    pub held_charge: f64,
 }
 
 /// Delay, slew, energy and input charge of one edge, read from an instance's waveforms.
@@ -206,6 +224,7 @@ pub fn measure_edge(waves: &Waveforms, k: usize, input_edge: Edge, output_edge: 
     let output = waves.column(&format!("v(o{k})"))?;
     let supply = waves.column(&format!("i(vd{k})"))?;
     let driver = waves.column(&format!("i(vi{k})"))?;
+    let held = waves.column(&format!("i(vh{k})"))?;
     let stop = start + span;
     let missing = |what: &str| Error::in_file(&waves.path, format!("instance {k}: no {what} between {start:.4e} and {stop:.4e} s"));
 
@@ -235,15 +254,22 @@ pub fn measure_edge(waves: &Waveforms, k: usize, input_edge: Edge, output_edge: 
     let supply_energy = vdd * supply_charge;
     let given: Vec<f64> = driver.iter().map(|current| -current).collect();
     let input_charge = waves.integral(&given, start, stop)?;
-    Ok(EdgeResult { delay: output_half - input_half, slew: after - before, supply_energy, supply_charge, input_charge })
+    let held_given: Vec<f64> = held.iter().map(|current| -current).collect();
+    let held_charge = waves.integral(&held_given, start, stop)?;
+    Ok(EdgeResult { delay: output_half - input_half, slew: after - before, supply_energy, supply_charge, input_charge, held_charge })
 }
 
 /// Energy of an output edge in the sense of the Liberty: from the supplies, less leakage, and
-/// less the load's CV2 for the share of the load's charge that the supply gave.
-pub fn internal_energy(edge: &EdgeResult, output_edge: Edge, load: f64, vdd: f64) -> f64 {
+/// less the CV2 of the loads where the supply charges them. A rising output is charged by the
+/// supply when the supply gives at least half its load's charge and no held input does. Every
+/// output of the cell carries the same load, and signoff's arcs check then takes the CV2 of each
+/// output's load, so `outputs` of them are subtracted.
+pub fn internal_energy(edge: &EdgeResult, output_edge: Edge, load: f64, vdd: f64, outputs: usize) -> f64 {
+    let half = 0.5 * load * vdd;
+    let charged_by_supply = edge.supply_charge >= half && edge.held_charge < half;
     match output_edge {
-        Edge::Rise => edge.supply_energy - vdd * edge.supply_charge.clamp(0.0, load * vdd),
-        Edge::Fall => edge.supply_energy,
+        Edge::Rise if charged_by_supply => edge.supply_energy - outputs as f64 * load * vdd * vdd,
+        _ => edge.supply_energy,
     }
 }
 
@@ -301,6 +327,7 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
         }
     }
 
+    let outputs_count = source.logic.outputs.len();
     let mut model_arcs = Vec::new();
     for (a, arc) in planned.iter().enumerate() {
         // output rises on the input's rising edge for a positive arc, on its falling edge otherwise
@@ -320,8 +347,8 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
             cell_fall: table(grid(down, &|edge, _| edge.delay * 1e9)),
             rise_transition: table(grid(up, &|edge, _| edge.slew * 1e9)),
             fall_transition: table(grid(down, &|edge, _| edge.slew * 1e9)),
-            rise_power: table(grid(up, &|edge, load| internal_energy(edge, Edge::Rise, load * 1e-12, vdd) * 1e12)),
-            fall_power: table(grid(down, &|edge, load| internal_energy(edge, Edge::Fall, load * 1e-12, vdd) * 1e12)),
+            rise_power: table(grid(up, &|edge, load| internal_energy(edge, Edge::Rise, load * 1e-12, vdd, outputs_count) * 1e12)),
+            fall_power: table(grid(down, &|edge, load| internal_energy(edge, Edge::Fall, load * 1e-12, vdd, outputs_count) * 1e12)),
         });
     }
 
