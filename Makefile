@@ -9,11 +9,17 @@ SIGNOFF_CONFIG := signoff/hvadders.toml
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 
+# characterised cells: netlists from signoff extract, Liberty at both corners, Verilog with delays
+CHAR_CELLS := inv_1_hv xx2_hv fa18_hv
+EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
+LIB := $(CHAR_CELLS:%=build/lib/typ/%.lib) $(CHAR_CELLS:%=build/lib/slow/%.lib)
+VERILOG := $(CHAR_CELLS:%=build/verilog/%.v)
+
 # the router's own cases, each drawn and judged like a cell
 CASES := split_column metal2_jumper split_cross via_on_landing zone_edge negotiation stepped_wide_narrow stepped_narrow_wide step_long_gate
 CASE_VIEWS := $(CASES:%=build/cases/%_hv.gds) $(CASES:%=build/cases/%_hv.lef)
 
-.PHONY: all views check test cases lef-read drc lvs budget clean
+.PHONY: all lib views check test cases lef-read drc lvs budget clean
 
 all: $(GDS) $(LEF)
 
@@ -29,6 +35,17 @@ build/lef/%.lef: build/gds/%.gds $(RULES) $(UDGRID)
 build/lef/site.lef: $(RULES) $(UDGRID)
 	$(UDGRID) site --rules $(RULES) -o $@
 
+build/extracted/%.spice: build/gds/%.gds cells/%.spice $(SIGNOFF_CONFIG)
+	signoff extract $(SIGNOFF_CONFIG) $*
+
+# both corners at once, each in one ngspice session of its own
+lib: build/lib/.done
+build/lib/.done: $(EXTRACTED) $(CHAR_CELLS:%=cells/%.v) $(CHAR_CELLS:%=lef/%.lef) $(UDGRID) signoff/hvadders.limits.toml
+	$(UDGRID) char --corner typ $(CHAR_CELLS) -o build/lib/typ --verilog build/verilog & typ=$$!; \
+	$(UDGRID) char --corner slow $(CHAR_CELLS) -o build/lib/slow; slow=$$?; \
+	wait $$typ && [ $$slow -eq 0 ]
+	touch $@
+
 build/cases/%_hv.gds: tests/cases/%.sym $(RULES) $(UDGRID)
 	$(UDGRID) cell $< --rules $(RULES) -o $@
 
@@ -38,9 +55,13 @@ build/cases/%_hv.lef: build/cases/%_hv.gds $(RULES) $(UDGRID)
 cases: all $(CASE_VIEWS)
 	signoff run signoff/router_cases.toml --only drc,lvs,lef
 
-# copy freshly built abstracts over the committed ones
-views: all
+# copy freshly built abstracts, Liberty and Verilog over the committed ones
+views: all lib
 	cp $(LEF) lef/
+	mkdir -p lib/typ lib/slow verilog
+	cp $(CHAR_CELLS:%=build/lib/typ/%.lib) lib/typ/
+	cp $(CHAR_CELLS:%=build/lib/slow/%.lib) lib/slow/
+	cp $(VERILOG) verilog/
 
 test:
 	$(CARGO) test --locked
@@ -51,7 +72,7 @@ test:
 lef-read: all
 	bash tests/lef_read.sh lef/site.lef $(CELLS:%=lef/%.lef)
 
-check: test cases lef-read
+check: test cases lef-read lib
 	signoff run $(SIGNOFF_CONFIG)
 
 # one signoff run serves both targets

@@ -20,7 +20,7 @@ const USAGE: &str = "usage:
   udgrid site [--rules RULES.toml] [-o OUT.lef]
   udgrid char --corner NAME CELL... [--limits LIMITS.toml] [-o FOLDER] [--verilog FOLDER] [--dump]
 defaults: --rules rules/hv.toml, --passes 40 (routing passes), -o build/gds/CELL.gds, build/lef
-and build/lef/site.lef; char reads cells/CELL.v, lef/CELL.lef and build/extracted/CELL.spice,
+and build/lef/site.lef; char reads cells/CELL.v (and cells/CELL.notes), lef/CELL.lef and build/extracted/CELL.spice,
 works in build/char/NAME and writes lib/NAME/CELL.lib, and with --verilog FOLDER/CELL.v with
 the delays of that corner's tables at the entry of slew 0.15 ns and load 0.01 pF";
 
@@ -102,7 +102,15 @@ fn characterise(arguments: &Arguments) -> Result<(), Error> {
             source
         })
         .collect();
-    let models = characterise_corner(&corner, &sources, &work)?;
+    let mut models = characterise_corner(&corner, &sources, &work)?;
+
+    // cells/CELL.notes, where it exists, becomes a comment in the cell's Liberty
+    for model in &mut models {
+        let path = format!("cells/{}.notes", model.name);
+        if let Ok(text) = std::fs::read_to_string(&path) {
+            model.notes = text.lines().map(str::to_string).filter(|line| !line.trim().is_empty()).collect();
+        }
+    }
     if arguments.dump {
         for model in &models {
             println!("{model:#?}");
@@ -127,6 +135,9 @@ fn characterise(arguments: &Arguments) -> Result<(), Error> {
 }
 
 fn run(command: &str, arguments: &Arguments) -> Result<(), Error> {
+    if command == "char" && !arguments.inputs.is_empty() && arguments.corner.is_some() {
+        return characterise(arguments);
+    }
     let rules = Rules::load(&arguments.rules)?;
     match command {
         "cell" if arguments.inputs.len() == 1 => {
@@ -153,7 +164,6 @@ fn run(command: &str, arguments: &Arguments) -> Result<(), Error> {
             let output = arguments.output.as_deref().unwrap_or("build/lef/site.lef");
             write_text(output, &write_site_lef(&rules)?)
         }
-        "char" if !arguments.inputs.is_empty() && arguments.corner.is_some() => characterise(arguments),
         _ => Err(Error::in_file("udgrid", USAGE)),
     }
 }

@@ -360,7 +360,7 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
         .map(|name| {
             let mine: Vec<usize> = (0..count).filter(|a| planned[*a].input == *name).collect();
             let worst = |edges: &Vec<Vec<Vec<EdgeResult>>>, sign: f64| {
-                mine.iter().map(|a| sign * edges[*a][0][0].input_charge / vdd * 1e12).fold(f64::MIN, f64::max)
+                greatest(mine.iter().map(|a| sign * edges[*a][0][0].input_charge / vdd * 1e12))
             };
             InputPin { name: name.clone(), rise_capacitance: worst(&rising, 1.0), fall_capacitance: worst(&falling, -1.0) }
         })
@@ -376,6 +376,11 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
     Ok(CellModel { name: cell.clone(), area: source.area, inputs, outputs, arcs: model_arcs, leakage, notes: Vec::new() })
 }
 
+/// The greatest of the values, for the worst side state of a pin.
+pub fn greatest(values: impl Iterator<Item = f64>) -> f64 {
+    values.fold(f64::NEG_INFINITY, f64::max)
+}
+
 /// Values that the session printed as "name = value".
 pub fn printed_values(log: &str) -> BTreeMap<String, f64> {
     let mut found = BTreeMap::new();
@@ -388,4 +393,100 @@ pub fn printed_values(log: &str) -> BTreeMap<String, f64> {
         }
     }
     found
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// One instance's waveforms: the input rises at 1 ns over 0.1 ns, the output falls
+    /// from 1.2 ns to 1.4 ns and ends at `end` V; currents are constant.
+    fn edge_waves(end: f64) -> Waveforms {
+        let vdd = 3.3;
+        let mut text = String::from("time v(i0) v(o0) i(vd0) i(vi0) i(vh0)\n");
+        for (t, vi, vo) in [(0.0, 0.0, vdd), (1.0, 0.0, vdd), (1.1, vdd, vdd), (1.2, vdd, vdd), (1.4, vdd, 0.5), (3.0, vdd, end)] {
+            text.push_str(&format!("{:e} {vi} {vo} -1e-6 -2e-6 0\n", t * 1e-9));
+        }
+        Waveforms::parse("edge.txt", &text).unwrap()
+    }
+
+    #[test]
+    fn delay_and_slew_of_a_falling_output() {
+        let edge = measure_edge(&edge_waves(0.0), 0, Edge::Rise, Edge::Fall, 0.0, 3e-9, 3.3, 0.0).unwrap();
+        // input at 50 % at 1.05 ns; output passes 50 % at 1.2 + 0.2 * (1.65 / 2.8) ns
+        let half = 1.2 + 0.2 * (3.3 - 1.65) / (3.3 - 0.5);
+        assert!((edge.delay * 1e9 - (half - 1.05)).abs() < 1e-9);
+        let (high, low) = (1.2 + 0.2 * (3.3 - 2.64) / 2.8, 1.2 + 0.2 * (3.3 - 0.66) / 2.8);
+        assert!((edge.slew * 1e9 - (low - high)).abs() < 1e-9);
+        // 1 uA for 3 ns from the supply, 2 uA from the input
+        assert!((edge.supply_charge - 3e-15).abs() < 1e-21);
+        assert!((edge.input_charge - 6e-15).abs() < 1e-21);
+    }
+
+    #[test]
+    fn output_just_past_the_settling_band_is_refused() {
+        // the band is 5 % of 3.3 V, 0.165 V
+        assert!(measure_edge(&edge_waves(0.164), 0, Edge::Rise, Edge::Fall, 0.0, 3e-9, 3.3, 0.0).is_ok());
+        let error = measure_edge(&edge_waves(0.166), 0, Edge::Rise, Edge::Fall, 0.0, 3e-9, 3.3, 0.0).unwrap_err();
+        assert!(error.to_string().contains("end of its window"), "{error}");
+    }
+
+    #[test]
+    fn output_that_never_crosses_is_refused() {
+        let error = measure_edge(&edge_waves(0.0), 0, Edge::Rise, Edge::Rise, 0.0, 3e-9, 3.3, 0.0).unwrap_err();
+        assert!(error.to_string().contains("no output crossing"), "{error}");
+        assert!(measure_edge(&edge_waves(0.0), 1, Edge::Rise, Edge::Fall, 0.0, 3e-9, 3.3, 0.0).is_err());
+    }
+
+    #[test]
+    fn leakage_is_taken_off_the_supply_charge() {
+        let edge = measure_edge(&edge_waves(0.0), 0, Edge::Rise, Edge::Fall, 0.0, 3e-9, 3.3, 0.25e-6).unwrap();
+        assert!((edge.supply_charge - 2.25e-15).abs() < 1e-21);
+        assert!((edge.supply_energy - 3.3 * 2.25e-15).abs() < 1e-20);
+    }
+
+    fn energy_edge(supply_charge: f64, held_charge: f64) -> EdgeResult {
+        EdgeResult { delay: 0.0, slew: 0.0, supply_energy: 50e-15, supply_charge, input_charge: 0.0, held_charge }
+    }
+
+    #[test]
+    fn load_cv2_is_taken_only_where_the_supply_charges_the_load() {
+        let (load, vdd) = (2e-15, 3.3);
+        let half = 0.5 * load * vdd;
+        let cv2 = load * vdd * vdd;
+        let taken = |edge: &EdgeResult, outputs| 50e-15 - internal_energy(edge, Edge::Rise, load, vdd, outputs);
+        assert!((taken(&energy_edge(half * 1.001, 0.0), 1) - cv2).abs() < 1e-24);
+        assert!(taken(&energy_edge(half * 0.999, 0.0), 1).abs() < 1e-24);
+        assert!(taken(&energy_edge(half * 4.0, half * 1.001), 1).abs() < 1e-24);
+        assert!((taken(&energy_edge(half * 4.0, half * 0.999), 1) - cv2).abs() < 1e-24);
+        assert!((taken(&energy_edge(half * 4.0, 0.0), 2) - 2.0 * cv2).abs() < 1e-24);
+        assert_eq!(internal_energy(&energy_edge(half * 4.0, 0.0), Edge::Fall, load, vdd, 2), 50e-15);
+    }
+
+    #[test]
+    fn worst_side_state_in_either_order() {
+        assert_eq!(greatest([6.0, 6.5].into_iter()), 6.5);
+        assert_eq!(greatest([6.5, 6.0].into_iter()), 6.5);
+        assert_eq!(greatest([-1.0, -2.0].into_iter()), -1.0);
+    }
+
+    #[test]
+    fn printed_values_skip_what_does_not_parse() {
+        let printed = printed_values("inv_leak_0 = -1.5e-12\ninv_leak_1 = garbled\nCircuit: x = y\n");
+        assert_eq!(printed.get("inv_leak_0"), Some(&-1.5e-12));
+        assert!(!printed.contains_key("inv_leak_1"));
+    }
+
+    #[test]
+    fn ports_of_the_wrong_subcircuit_are_refused() {
+        let folder = std::env::temp_dir().join("udgrid_char_ports");
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("x.spice");
+        std::fs::write(&path, "* x\n.subckt other A Y VDD VSS\n.ends\n").unwrap();
+        assert!(subckt_ports(&path, "inv_1_hv").unwrap_err().to_string().contains("not inv_1_hv"));
+        std::fs::write(&path, "* x\n.subckt inv_1_hv A Y VDD VSS\n.ends\n").unwrap();
+        assert_eq!(subckt_ports(&path, "inv_1_hv").unwrap(), ["A", "Y", "VDD", "VSS"]);
+        std::fs::write(&path, "* nothing\n").unwrap();
+        assert!(subckt_ports(&path, "inv_1_hv").is_err());
+    }
 }
