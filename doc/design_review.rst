@@ -69,8 +69,10 @@ Findings
      - Breaks sign-off (arcs)
      - Charge over swing at the lightest table load in the worst input state.
        A, B and CI are all treated as pass inputs.
-     - Nothing yet. signoff's arcs check on XX2 and FA18 will cover it, once
-       ``udgrid char`` exists.
+     - ``udgrid char`` takes each input's charge at the lightest load and
+       the shortest slew in its worst side state, and signoff's arcs check
+       held every pin capacitance of INV_1, XX2 and FA18 within its factor
+       of 1.35 at typ and slow (``doc/cells.rst``, run W3).
    * - R5
      - signoff's logic check holds outputs to 10 % of a rail by default, not
        the required 5 %, so an output at 8 % would pass.
@@ -94,8 +96,10 @@ Findings
        INV_1 and count the cell's and the drivers' supplies less an idle set
        of drivers. Their energy per transition is within 9 % and 8 % of a
        hand count of C VDD squared at typ, and tests fail past 30 %
-       (``doc/cells.rst``, runs C1 and C2). The Liberty energies and the
-       comparison with FA28 wait for the characterisation and FA28.
+       (``doc/cells.rst``, runs C1 and C2). The Liberty subtracts the loads'
+       CV2 only where the supply charges the output, and signoff's arcs check
+       held every pin's energy within 1.35 at typ and slow (run W3). The
+       comparison with FA28 waits for FA28.
    * - R7
      - The flip-flop's constraint searches (6 tables of 25 points with 11
        steps, 1,650 transients a corner) were missing from the 15-minute
@@ -104,8 +108,9 @@ Findings
      - Breaks the CI limit
      - Constraint tables of 3 by 3, several staggered instances in one
        transient, and a measured budget from the first issue on.
-     - Nothing yet. Timed characterisation in CI on two cores will cover it,
-       once ``udgrid char`` and DFFR_1 exist.
+     - Partly. ``make lib`` characterises INV_1, XX2 and FA18 at both corners
+       in 3 min 15 s when held to two cores with ``taskset`` (``doc/results.rst``).
+       DFFR_1 and its constraint tables are not built yet.
    * - R8
      - The process specification rates 3.3 V for NMOS from L 0.6 um and PMOS
        from 0.5 um. The first architecture used 0.45 um for both and treated
@@ -189,6 +194,9 @@ and both stand on ``signoff/pending`` until their parts exist.
        stages. Deeper chains, such as the four carries of ``rca4``, must be
        restored or carry a derate, and a block bench must fail CI when
        OpenSTA's derated delay is below the simulated delay at that depth.
+       FA18's Liberty now states the depth of two and a late cell derate of
+       1.6 for chains of up to four (``doc/cells.rst``, section Carry
+       chains). The block bench that checks the derate is not built yet.
    * - S2
      - B may be driven through pass devices (another adder's S) rather than
        by an inverter. Rising from A=B=0, it must overcome XX2's loop NMOS

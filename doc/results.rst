@@ -60,6 +60,10 @@ machine will be slower, above all in the parallel parts of ``signoff run``.
      - 4.94
    * - The same at slow
      - 4.66
+   * - ``taskset -c 2,3 make lib``: ``udgrid char`` of INV_1, XX2 and FA18 at
+       typ and slow, two processes on two cores, netlists already extracted
+       (2026-12-20)
+     - 195
 
 Each transient runs 12 ns at a 1 ps step limit, with a 10 fF load. A transient
 costs about 0.45 s inside a session, and starting ngspice with the kit's OSDI
