@@ -60,10 +60,6 @@ machine will be slower, above all in the parallel parts of ``signoff run``.
      - 4.94
    * - The same at slow
      - 4.66
-   * - ``taskset -c 2,3 make lib``: ``udgrid char`` of INV_1, XX2 and FA18 at
-       typ and slow, two processes on two cores, netlists already extracted
-       (2026-12-20)
-     - 195
 
 Each transient runs 12 ns at a 1 ps step limit, with a 10 fF load. A transient
 costs about 0.45 s inside a session, and starting ngspice with the kit's OSDI
@@ -71,6 +67,11 @@ models adds about 0.1 s. That is three times the 0.15 s the architecture
 assumed, so ``udgrid char`` must keep its windows short and its step limit no
 finer than the slews need, and the characterisation budget will be set from a
 timed run on two cores before the central cells are characterised.
+
+``udgrid char`` of INV_1, XX2 and FA18 at typ and slow, as ``make lib`` runs
+it (two processes, one ngspice session each), took 195 s when held to two
+cores with ``taskset -c 2,3 make lib`` on 2026-12-20, with the netlists
+already extracted. The slow corner is the longer of the two.
 
 A whole CI run of ``.ci/run`` on a clean clone with an empty HOME, with XX2,
 its two benches and four faults, took 118 s on this machine (2026-12-19),
