@@ -71,7 +71,7 @@ timed run on two cores before the central cells are characterised.
 ``udgrid char`` of INV_1, XX2 and FA18 at typ and slow, as ``make lib`` runs
 it (two processes, one ngspice session each), took 195 s when held to two
 cores with ``taskset -c 2,3 make lib`` on 2026-12-20, with the netlists
-already extracted. The slow corner is the longer of the two.
+already extracted.
 
 A whole CI run of ``.ci/run`` on a clean clone with an empty HOME, with XX2,
 its two benches and four faults, took 118 s on this machine (2026-12-19),
