@@ -259,14 +259,20 @@ pub fn measure_edge(waves: &Waveforms, k: usize, input_edge: Edge, output_edge: 
     Ok(EdgeResult { delay: output_half - input_half, slew: after - before, supply_energy, supply_charge, input_charge, held_charge })
 }
 
-/// Energy of an output edge in the sense of the Liberty: from the supplies, less leakage, and
-/// less the CV2 of the loads where the supply charges them. A rising output is charged by the
-/// supply when the supply gives at least half its load's charge and no held input does. Every
-/// output of the cell carries the same load, and signoff's arcs check then takes the CV2 of each
-/// output's load, so `outputs` of them are subtracted.
-pub fn internal_energy(edge: &EdgeResult, output_edge: Edge, load: f64, vdd: f64, outputs: usize) -> f64 {
+/// Whether the supply charges a rising output: it gives at least half the load's charge and no
+/// held input does. Each arc is judged once, at the shortest slew and the largest load, where
+/// the load's charge stands out most from the short-circuit charge of a slow ramp, and the
+/// answer holds for its whole table.
+pub fn supply_charges(edge: &EdgeResult, load: f64, vdd: f64) -> bool {
     let half = 0.5 * load * vdd;
-    let charged_by_supply = edge.supply_charge >= half && edge.held_charge < half;
+    edge.supply_charge >= half && edge.held_charge < half
+}
+
+/// Energy of an output edge in the sense of the Liberty: from the supplies, less leakage, and
+/// less the CV2 of the loads where the supply charges them. Every output of the cell carries
+/// the same load, and signoff's arcs check then takes the CV2 of each output's load, so
+/// `outputs` of them are subtracted.
+pub fn internal_energy(edge: &EdgeResult, output_edge: Edge, load: f64, vdd: f64, outputs: usize, charged_by_supply: bool) -> f64 {
     match output_edge {
         Edge::Rise if charged_by_supply => edge.supply_energy - outputs as f64 * load * vdd * vdd,
         _ => edge.supply_energy,
@@ -335,6 +341,8 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
             Sense::Positive => (&rising[a], &falling[a]),
             Sense::Negative => (&falling[a], &rising[a]),
         };
+        let heaviest = LOADS.len() - 1;
+        let charged = supply_charges(&up[0][heaviest], LOADS[heaviest] * 1e-12, vdd);
         let grid = |edges: &Vec<Vec<EdgeResult>>, pick: &dyn Fn(&EdgeResult, f64) -> f64| -> Vec<Vec<f64>> {
             edges.iter().map(|row| row.iter().zip(LOADS).map(|(edge, load)| pick(edge, load)).collect()).collect()
         };
@@ -347,8 +355,8 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
             cell_fall: table(grid(down, &|edge, _| edge.delay * 1e9)),
             rise_transition: table(grid(up, &|edge, _| edge.slew * 1e9)),
             fall_transition: table(grid(down, &|edge, _| edge.slew * 1e9)),
-            rise_power: table(grid(up, &|edge, load| internal_energy(edge, Edge::Rise, load * 1e-12, vdd, outputs_count) * 1e12)),
-            fall_power: table(grid(down, &|edge, load| internal_energy(edge, Edge::Fall, load * 1e-12, vdd, outputs_count) * 1e12)),
+            rise_power: table(grid(up, &|edge, load| internal_energy(edge, Edge::Rise, load * 1e-12, vdd, outputs_count, charged) * 1e12)),
+            fall_power: table(grid(down, &|edge, load| internal_energy(edge, Edge::Fall, load * 1e-12, vdd, outputs_count, false) * 1e12)),
         });
     }
 
@@ -450,17 +458,25 @@ mod tests {
     }
 
     #[test]
-    fn load_cv2_is_taken_only_where_the_supply_charges_the_load() {
+    fn supply_charges_the_load_from_half_its_charge() {
         let (load, vdd) = (2e-15, 3.3);
         let half = 0.5 * load * vdd;
+        assert!(supply_charges(&energy_edge(half * 1.001, 0.0), load, vdd));
+        assert!(!supply_charges(&energy_edge(half * 0.999, 0.0), load, vdd));
+        assert!(!supply_charges(&energy_edge(half * 4.0, half * 1.001), load, vdd));
+        assert!(supply_charges(&energy_edge(half * 4.0, half * 0.999), load, vdd));
+    }
+
+    #[test]
+    fn load_cv2_is_taken_only_where_the_supply_charges_the_load() {
+        let (load, vdd) = (2e-15, 3.3);
         let cv2 = load * vdd * vdd;
-        let taken = |edge: &EdgeResult, outputs| 50e-15 - internal_energy(edge, Edge::Rise, load, vdd, outputs);
-        assert!((taken(&energy_edge(half * 1.001, 0.0), 1) - cv2).abs() < 1e-24);
-        assert!(taken(&energy_edge(half * 0.999, 0.0), 1).abs() < 1e-24);
-        assert!(taken(&energy_edge(half * 4.0, half * 1.001), 1).abs() < 1e-24);
-        assert!((taken(&energy_edge(half * 4.0, half * 0.999), 1) - cv2).abs() < 1e-24);
-        assert!((taken(&energy_edge(half * 4.0, 0.0), 2) - 2.0 * cv2).abs() < 1e-24);
-        assert_eq!(internal_energy(&energy_edge(half * 4.0, 0.0), Edge::Fall, load, vdd, 2), 50e-15);
+        let edge = energy_edge(0.0, 0.0);
+        let taken = |outputs, charged| 50e-15 - internal_energy(&edge, Edge::Rise, load, vdd, outputs, charged);
+        assert!((taken(1, true) - cv2).abs() < 1e-24);
+        assert!((taken(2, true) - 2.0 * cv2).abs() < 1e-24);
+        assert!(taken(2, false).abs() < 1e-24);
+        assert_eq!(internal_energy(&edge, Edge::Fall, load, vdd, 2, true), 50e-15);
     }
 
     #[test]

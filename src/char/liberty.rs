@@ -10,7 +10,10 @@ use super::model::{Arc, CellModel, Corner, Sense, Table};
 pub const SUPPLY: &str = "VDD";
 pub const GROUND: &str = "VSS";
 
-/// Decimals of table values, indexes, capacitances and leakage (ns, pF, pJ, nW).
+/// Leakage of these cells is below a pW, so it gets three more decimals than the rest (nW).
+pub const LEAKAGE_DECIMALS: usize = 9;
+
+/// Decimals of table values, indexes and capacitances (ns, pF, pJ).
 pub const DECIMALS: usize = 6;
 const VOLT_DECIMALS: usize = 3;
 const TEMPERATURE_DECIMALS: usize = 2;
@@ -376,7 +379,7 @@ pub fn write_liberty(cell: &CellModel, corner: &Corner, library: &str) -> Result
     }
     text.attribute(2, "area", fixed(cell.area, AREA_DECIMALS));
     if !cell.leakage.is_empty() {
-        text.attribute(2, "cell_leakage_power", fixed(cell.cell_leakage(), DECIMALS));
+        text.attribute(2, "cell_leakage_power", fixed(cell.cell_leakage(), LEAKAGE_DECIMALS));
     }
     for (name, kind) in [(SUPPLY, "primary_power"), (GROUND, "primary_ground")] {
         text.line(2, format!("pg_pin ({name}) {{"));
@@ -389,7 +392,7 @@ pub fn write_liberty(cell: &CellModel, corner: &Corner, library: &str) -> Result
         if !state.when.trim().is_empty() {
             text.attribute(3, "when", format!("\"{}\"", liberty_text(&state.when)));
         }
-        text.attribute(3, "value", fixed(state.power, DECIMALS));
+        text.attribute(3, "value", fixed(state.power, LEAKAGE_DECIMALS));
         text.line(2, "}");
     }
 
@@ -630,8 +633,8 @@ mod tests {
     fn leakage_states_and_their_mean() {
         let text = write_liberty(&xx2(), &typical(), "hvadders_typ").unwrap();
         assert_eq!(count(&text, "leakage_power () {"), 4);
-        assert!(text.contains("leakage_power () {\n      when : \"A & !B\";\n      value : 0.030000;\n"));
-        assert!(text.contains("cell_leakage_power : 0.025000;"));
+        assert!(text.contains("leakage_power () {\n      when : \"A & !B\";\n      value : 0.030000000;\n"));
+        assert!(text.contains("cell_leakage_power : 0.025000000;"));
     }
 
     #[test]
