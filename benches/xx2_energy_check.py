@@ -99,27 +99,33 @@ def devices(path, cell="xx2_hv"):
         if "w" not in sizes or "l" not in sizes or dict(re.findall(r"(ng)=(\d+)", line)).get("ng", "1") != "1":
             raise CheckError(f"{path}: '{fields[0]}' needs w and l in um and a single finger")
         found.append({"name": fields[0], "drain": fields[1].lower(), "gate": fields[2].lower(),
-                      "source": fields[3].lower(), "model": fields[5],
+                      "source": fields[3].lower(), "bulk": fields[4].lower(), "model": fields[5],
                       "w": float(sizes["w"]) * 1e-6, "l": float(sizes["l"]) * 1e-6})
     if not found:
         raise CheckError(f"{path}: {cell} has no devices")
     return found
 
 
+def device_capacitance(device, vdd, models=MODELS):
+    """Gate area, one overlap and fringe edge, and one source or drain junction of a device (F)."""
+    model = models[device["model"]]
+    oxide = model["epsroxo"] * EPSILON0 / model["toxo"]
+    width, length = device["w"], device["l"]
+    edge = width * (oxide * model["lov"] + model["cfrw"] / 1e-6)
+    junction = (model["cjorbot"] * width * DIFFUSION_LENGTH
+                * junction_factor(vdd, model["vbirbot"], model["pbot"])
+                + model["cjorsti"] * (width + 2 * DIFFUSION_LENGTH)
+                * junction_factor(vdd, model["vbirsti"], model["psti"])
+                + model["cjorgat"] * width * junction_factor(vdd, model["vbirgat"], model["pgat"]))
+    return oxide * width * length, edge, junction
+
+
 def node_capacitance(found, vdd):
     """Capacitance to ground of each signal node: gates, overlaps and fringes, and junctions."""
     nodes = {}
     for device in found:
-        model = MODELS[device["model"]]
-        oxide = model["epsroxo"] * EPSILON0 / model["toxo"]
-        width, length = device["w"], device["l"]
-        edge = width * (oxide * model["lov"] + model["cfrw"] / 1e-6)
-        junction = (model["cjorbot"] * width * DIFFUSION_LENGTH
-                    * junction_factor(vdd, model["vbirbot"], model["pbot"])
-                    + model["cjorsti"] * (width + 2 * DIFFUSION_LENGTH)
-                    * junction_factor(vdd, model["vbirsti"], model["psti"])
-                    + model["cjorgat"] * width * junction_factor(vdd, model["vbirgat"], model["pgat"]))
-        for node, value in ((device["gate"], oxide * width * length + 2 * edge),
+        gate, edge, junction = device_capacitance(device, vdd)
+        for node, value in ((device["gate"], gate + 2 * edge),
                             (device["drain"], edge + junction), (device["source"], edge + junction)):
             if node not in SUPPLIES:
                 nodes[node] = nodes.get(node, 0.0) + value
