@@ -63,7 +63,8 @@ views: all lib
 	cp $(CHAR_CELLS:%=build/lib/slow/%.lib) lib/slow/
 	cp $(VERILOG) verilog/
 
-test:
+# the bench scripts' hand checks read the extracted netlists
+test: $(EXTRACTED)
 	$(CARGO) test --locked
 	bash tests/lef_read_test.sh
 	python3 -m unittest discover -s tests/benches -t .
