@@ -1077,9 +1077,9 @@ Hand checks of the Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``benches/char_hand.py`` holds one entry of each kind of figure in the
-typical Liberty against a value that we work out by hand or take from a
-second ngspice run. Delay, pin capacitance and energy are compared with hand
-values, and leakage with a separate operating point. Each comparison is tight
+typical Liberty against a hand calculation from the model's parameters or
+against a second ngspice run. Delay, pin capacitance and energy are compared
+with hand calculations, and leakage with a separate operating point. Each comparison is tight
 enough to catch a factor of two, and the delay check also catches swapped
 rise and fall tables. ``tests/benches/test_char_hand.py`` reads the Liberty
 in ``lib/typ`` when it runs and fails past the limits below. It also fails
