@@ -73,9 +73,11 @@ it (two processes, one ngspice session each), took 195 s when held to two
 cores with ``taskset -c 2,3 make lib`` on 2026-12-20, with the netlists
 already extracted.
 
-A whole CI run of ``.ci/run`` on a clean clone with an empty HOME, with XX2,
-its two benches and four faults, took 118 s on this machine (2026-12-19),
-including the crate downloads, the cargo and bench-script tests, the router
-cases and the OpenROAD read of the LEFs. The same run pinned to two cores with
-``taskset`` took 4 min 17 s, while other jobs shared the machine's remaining
-cores.
+A whole CI run of ``.ci/run`` on a clean clone with an empty HOME, with INV_1,
+TAP, XX2 and FA18, their benches, five faults and the characterisation at both
+corners, took 9 min 57 s pinned to two cores with ``taskset -c 4,5 bash
+.ci/run`` (2026-12-20), while other jobs shared the machine's other cores. It
+includes the crate downloads, the cargo and bench-script tests, the router
+cases, the OpenROAD read of the LEFs, ``make lib`` and the whole ``signoff
+run``. With XX2 as the newest cell and no characterisation, the same run took
+118 s on eight cores and 4 min 17 s pinned to two (2026-12-19).
