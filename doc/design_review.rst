@@ -109,8 +109,9 @@ Findings
      - Constraint tables of 3 by 3, several staggered instances in one
        transient, and a measured budget from the first issue on.
      - Partly. ``make lib`` characterises INV_1, XX2 and FA18 at both corners
-       in 3 min 15 s when held to two cores with ``taskset`` (``doc/results.rst``).
-       DFFR_1 and its constraint tables are not built yet.
+       in 3 min 15 s when held to two cores with ``taskset``, and the whole
+       ``.ci/run`` took 9 min 57 s on two cores (``doc/results.rst``). DFFR_1
+       and its constraint tables are not built yet.
    * - R8
      - The process specification rates 3.3 V for NMOS from L 0.6 um and PMOS
        from 0.5 um. The first architecture used 0.45 um for both and treated
