@@ -15,11 +15,16 @@ EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB := $(CHAR_CELLS:%=build/lib/typ/%.lib) $(CHAR_CELLS:%=build/lib/slow/%.lib)
 VERILOG := $(CHAR_CELLS:%=build/verilog/%.v)
 
+# the block rca4 and its own flow on the HvSite platform
+BLOCK_CONFIG := block/rca4/config.mk
+BLOCK_FLOW = $(MAKE) -f block/flow/flow.mk DESIGN_CONFIG=$(BLOCK_CONFIG)
+BLOCK_VERILOG := block/rca4/rca4.v $(CHAR_CELLS:%=cells/%.v)
+
 # the router's own cases, each drawn and judged like a cell
 CASES := split_column metal2_jumper split_cross via_on_landing zone_edge negotiation stepped_wide_narrow stepped_narrow_wide step_long_gate
 CASE_VIEWS := $(CASES:%=build/cases/%_hv.gds) $(CASES:%=build/cases/%_hv.lef)
 
-.PHONY: all lib views check test cases lef-read drc lvs budget clean
+.PHONY: all lib views check test cases lef-read drc lvs budget block block-png block-sim clean
 
 all: $(GDS) $(LEF)
 
@@ -73,8 +78,22 @@ test: $(EXTRACTED)
 lef-read: all
 	bash tests/lef_read.sh lef/site.lef $(CELLS:%=lef/%.lef)
 
-check: test cases lef-read lib
+check: test cases lef-read lib block-sim block
 	signoff run $(SIGNOFF_CONFIG)
+
+block: all
+	$(BLOCK_FLOW) block
+
+# redraws the committed picture in doc/
+block-png: block
+	$(BLOCK_FLOW) png
+
+block-sim: build/block/rca4_tb.vvp
+	vvp -n $<
+
+build/block/rca4_tb.vvp: block/rca4/rca4_tb.v $(BLOCK_VERILOG)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
 
 # one signoff run serves both targets
 lvs: drc

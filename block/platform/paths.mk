@@ -1,0 +1,26 @@
+# Views of the HvSite platform, relative to the project root, under the names that OpenROAD-flow-scripts uses
+
+export PLATFORM = udgrid-hv
+export PLATFORM_DIR ?= block/platform
+
+export TECH_LEF ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+export SC_LEF ?= lef/site.lef lef/inv_1_hv.lef lef/tap_hv.lef lef/xx2_hv.lef lef/fa18_hv.lef
+export LIB_FILES ?= lib/typ/inv_1_hv.lib lib/typ/xx2_hv.lib lib/typ/fa18_hv.lib
+export GDS_FILES ?= build/gds/inv_1_hv.gds build/gds/tap_hv.gds build/gds/xx2_hv.gds build/gds/fa18_hv.gds
+export CELL_MODELS ?= cells/inv_1_hv.v cells/tap_hv.v cells/xx2_hv.v cells/fa18_hv.v
+export GDS_LAYER_MAP ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
+export KLAYOUT_LAYER_PROPERTIES ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+export PLACE_SITE = HvSite
+export MIN_ROUTING_LAYER = Metal2
+export MAX_ROUTING_LAYER = Metal4
+export IO_PLACER_H = Metal3
+export IO_PLACER_V = Metal2
+
+export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl
+export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
+export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
+
+# tap_hv fills every gap until FILL_1 and FILL_4 exist
+export TAP_CELL_NAME = tap_hv
+export FILL_CELLS ?= tap_hv
