@@ -8,9 +8,12 @@ now. The library is built in stages, so most rows wait for a part that is not
 built yet. Those parts also stand on ``signoff/pending``.
 
 The state below is that of INV_1, TAP, XX2 and FA18, from udgrid's cargo tests and
-``signoff run signoff/hvadders.toml`` on this machine. The whole run ends
+``signoff run signoff/hvadders.toml`` on this machine. The whole run ended
 SIGNOFF OPEN, with routed, logic, liberty, arcs and spec open through rows of
-``signoff/pending``.
+``signoff/pending``. Since then the block ``rca4`` has passed signoff's routed
+check in ``signoff run signoff/hvadders.toml --only routed``
+(``doc/block.rst``, run B2). The whole run has not been repeated with the
+block.
 
 Findings
 --------
@@ -33,19 +36,33 @@ Findings
      - Breaks sign-off
      - ``tap_hv`` is one site, the end cap at both row ends and the filler of
        every gap until FILL_1 and FILL_4 exist.
-     - Nothing yet. signoff's routed check on the central block ``rca4`` will
-       cover it, and that block is not built yet.
+     - signoff's routed check on ``rca4``, in ``make check``. With
+       ``tap_hv`` at both row ends and in every gap, its DRC (latch-up rules
+       included) and LVS passed (``doc/block.rst``, run B2). The same block
+       without filler failed the check with NW.a, TGO.e, pSD.a and pSD.b at
+       the gaps and two NWell islands whose PMOS bodies reach no VDD
+       (run B3).
    * - R2
      - The architecture said that the kit's deck skips latch-up. It checks
-       LU.b in its main rules and LU.a in its extra rules, both 20 um. With
-       ``tapcell -distance 30`` the first tap of an inner row lands 29.76 or
-       59.5 um from the row's start, leaving an NMOS 28.5 um from a tie.
+       LU.b in its main rules and LU.a in its extra rules, both 20 um. The
+       finding's own arithmetic was wrong (see the section "Trial of the
+       routed block" below). OpenROAD's tapcell puts a tap every D in the
+       first and last rows and every 2D, offset by D, in the inner rows, and
+       the ties of the neighbouring rows are in reach. With non-tie filler,
+       D = 30 and 40 um passed in the trial, LU.a failed first at 45 um and
+       LU.b at 60 um.
      - Breaks sign-off
-     - ``tapcell -distance 15`` with ``tap_hv`` as end cap. The statement about
-       the deck is corrected.
-     - Nothing yet. The routed check's DRC on ``rca4`` will cover it, with a
-       planted copy of the block whose tap distance is doubled and which must
-       fail LU.b. Neither is built yet.
+     - ``tapcell -distance 15`` with ``tap_hv`` as end cap, which keeps a
+       margin for about 3 % of the area. The statement about the deck is
+       corrected.
+     - Partly. The routed check on ``rca4`` runs LU.a and LU.b and found no
+       error (``doc/block.rst``, run B2). With ``tap_hv`` as the filler
+       every empty site is a tie, so no tap distance can fail there, and a
+       block with the distance doubled would not fail either. The planted
+       case therefore waits for FILL_1 and FILL_4. It will use them as
+       filler at a distance of 60 um, which failed in the trial, and must
+       fail routed (LU.a or LU.b). It stands on ``signoff/pending`` as
+       ``plan:block:tap_distance_fault``.
    * - R3
      - With a 1.24 um gap between the zones and poly contacts on the 0.42 um
        tracks, a column cannot carry one gate net in each zone, because the
@@ -158,6 +175,41 @@ Findings
        and 40.0 % at slow (run X1), within 3 % of the hand value from Eq. 1.
        ``xx2_swing`` visits 01 -> 00 among its 12 transitions, and without
        the loop NMOS X stays at 38.8 to 40.4 % (fault ``xx2_no_feedback``).
+
+Trial of the routed block
+-------------------------
+
+Before ``rca4`` was built, a trial placed and routed a chain of 30 INV_1
+cells on this template with plain OpenROAD Tcl, and signoff's routed check
+passed on it. Besides correcting R2 (above), it gave two rules for the
+block's platform. Both are now part of ``block/platform/`` and of the
+floorplan of ``rca4``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - Id
+     - What the trial showed
+     - Rule
+     - Covered by
+   * - T1
+     - Each cell pin sits under a single Metal2 track, so a Metal2 power
+       strap over a row covers pins.
+     - Power straps on Metal4 with the supply pins on Metal4, and Metal1
+       follow-pins on the rails.
+     - ``block/platform/pdn.tcl``. In ``rca4`` TritonRoute found an access
+       point for every one of the 40 connected pins and ended with no
+       violation, and the routed check passed (``doc/block.rst``, runs B1
+       and B2).
+   * - T2
+     - The core's margins must be multiples of 0.48 um in x and 0.42 um in
+       y, or the rows leave the track grids.
+     - Tracks on every routing layer at x pitch 0.48 um from 0 and y pitch
+       0.42 um from 0.21 um, and core margins on those multiples.
+     - ``block/platform/make_tracks.tcl`` and ``block/rca4/config.mk``
+       (margins 4.80 um and 5.04 um). The floorplan is stated in
+       ``doc/block.rst``. No run with an off-grid margin was made here.
 
 Second review
 -------------

@@ -73,6 +73,20 @@ it (two processes, one ngspice session each), took 195 s when held to two
 cores with ``taskset -c 2,3 make lib`` on 2026-12-20, with the netlists
 already extracted.
 
+The block ``rca4`` and its routed check were timed on 2026-12-20, each held
+to two cores, with the cells already built (``doc/block.rst``, runs B1 and
+B2). ``make block`` started from an empty ``build/block/rca4``. The plan allows 5 minutes for the block.
+
+.. list-table:: The block, two cores
+   :header-rows: 1
+
+   * - Command
+     - Wall time (s)
+   * - ``taskset -c 6,7 make block``
+     - 10.0
+   * - ``taskset -c 6,7 signoff run signoff/hvadders.toml --only routed``
+     - 18.5
+
 A whole CI run of ``.ci/run`` on a clean clone with an empty HOME, with XX2,
 its two benches and four faults, took 118 s on this machine (2026-12-19),
 including the crate downloads, the cargo and bench-script tests, the router

@@ -198,12 +198,14 @@ island with no tie.
 The kit's deck checks latch-up with LU.b in its main rules and LU.a in its
 extra rules (SG13G2 layout rules, section 7.2.2). Both allow at most 20 um from
 any diffusion to a tie of its well. OpenROAD's ``tapcell -distance D`` places a
-tap every 2D in inner rows, staggered by D from row to row. The block will
-therefore use ``tapcell -distance 15`` with ``tap_hv`` as the end cap.
+tap every D in the first and last rows and every 2D in inner rows, staggered
+by D from row to row. The block uses ``tapcell -distance 15`` with ``tap_hv``
+as the end cap.
 
-The routed block that proves this tap policy is not built yet. signoff's drc
-and abutment checks place cells beside taps, so they cannot show a missing tie
-or an uncapped row end. Until the block ``rca4`` passes signoff's routed check,
-together with a planted copy whose tap distance is doubled and which must fail
-LU.b, the policy is a design intent and not a checked result. Both parts stand
+signoff's drc and abutment checks place cells beside taps, so they cannot show
+a missing tie or an uncapped row end. The block ``rca4`` shows them instead.
+It passed signoff's routed check, latch-up rules included, and a copy of it
+without filler failed (``doc/block.rst``). While ``tap_hv`` is the filler,
+every empty site is a tie and no tap distance can fail, so the planted case
+with a tap distance that fails latch-up waits for FILL_1 and FILL_4 and stands
 on ``signoff/pending``.
