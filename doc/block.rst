@@ -236,7 +236,9 @@ All runs were made on this machine on 2026-12-20, held to two cores with
      - Outcome
    * - B1
      - ``make block``, from an empty ``build/block/rca4``
-     - 10.0 s wall. A second run gave the same DEF, apart from its header.
+     - 10.0 s wall. A second run, and one in a clean clone of the branch
+       after ``make all``, gave the same DEF apart from its header, and the
+       routed check passed on the clone too.
    * - B2
      - ``signoff run signoff/hvadders.toml --only routed``
      - PASS, 18.5 s wall
