@@ -80,9 +80,12 @@ class Bench:
             self.copies = [str(copy) for copy in settings.get("copies", [""])]
             every_transition = settings.get("every_transition", False)
             outputs = settings["outputs"]
-            energy = settings["energy"]
-            self.plus = [(str(node), str(source)) for node, source in energy["plus"]]
-            self.minus = [(str(node), str(source)) for node, source in energy.get("minus", [])]
+            energy = settings.get("energy")
+            self.plus = [(str(node), str(source)) for node, source in energy["plus"]] if energy is not None else []
+            self.minus = [(str(node), str(source)) for node, source in energy.get("minus", [])] if energy else []
+            paths = settings.get("paths", {})
+            if not isinstance(paths, dict):
+                raise SwingError("paths must be a table of named paths")
         except KeyError as error:
             raise SwingError(f"the bench description has no {error.args[0]}") from None
         except (TypeError, ValueError) as error:
@@ -105,12 +108,15 @@ class Bench:
                 raise SwingError(f"the sequence does not make every transition once: {error}") from None
         if not self.window < self.period:
             raise SwingError("the window must be shorter than the period")
+        if energy is not None and not self.plus:
+            raise SwingError("the energy table names no supply")
         if not outputs:
             raise SwingError("the bench description names no output")
         self.outputs = {str(name): Function(str(text), self.inputs) for name, text in outputs.items()}
         for name in self.outputs:
             if len({self.expected(step)[name] for step in range(len(self.vectors))}) < 2:
                 raise SwingError(f"output {name} never changes over the sequence, so it has no delay")
+        self.paths = [Path(str(name), settings, self) for name, settings in paths.items()]
 
     @classmethod
     def load(cls, path):
@@ -132,6 +138,39 @@ class Bench:
 
     def expected(self, step):
         return {name: function(self.bits(step)) for name, function in self.outputs.items()}
+
+
+class Path:
+    """A delay from one input to one output edge, over the transitions where the input changes, the output
+    takes that edge, and the condition holds before and after."""
+
+    edges = {"rise": 1, "fall": 0}
+
+    def __init__(self, name, settings, bench):
+        self.name = name
+        if not isinstance(settings, dict):
+            raise SwingError(f"path {name} is not a table")
+        try:
+            self.source, self.target, edge = str(settings["from"]), str(settings["to"]), str(settings["edge"])
+        except KeyError as error:
+            raise SwingError(f"path {name} has no {error.args[0]}") from None
+        if self.source not in bench.inputs:
+            raise SwingError(f"path {name} starts at {self.source}, which is no input")
+        if self.target not in bench.outputs:
+            raise SwingError(f"path {name} ends at {self.target}, which is no output")
+        if edge not in self.edges:
+            raise SwingError(f"path {name} has the edge '{edge}', neither rise nor fall")
+        self.level = self.edges[edge]
+        self.when = Function(str(settings.get("when", "1")), bench.inputs)
+        self.steps = [step for step in range(1, len(bench.vectors)) if self.takes(bench, step)]
+        if not self.steps:
+            raise SwingError(f"no transition of the sequence takes path {name}")
+
+    def takes(self, bench, step):
+        before, after = bench.bits(step - 1), bench.bits(step)
+        return (before[self.source] != after[self.source]
+                and bench.expected(step - 1)[self.target] != self.level == bench.expected(step)[self.target]
+                and self.when(before) == 1 == self.when(after))
 
 
 # waveform file
@@ -320,6 +359,27 @@ def delays(bench, waves, copy, settled):
     return rows
 
 
+def path_delays(bench, waves, copy, settled, path):
+    """From the path's input's last 50 % crossing to its output's last 50 % crossing, on every transition it takes."""
+    rows = []
+    for step, edge, sample in settled:
+        if step not in path.steps:
+            continue
+        start, stop = step * bench.period, (step + 1) * bench.period
+        half = 0.5 * supply(bench, waves, copy, start)
+        times = []
+        for name, want, end in ((path.source, 1 if bench.bits(step)[path.source] else -1, stop),
+                                (path.target, 1 if path.level else -1, sample)):
+            node = bench.node(name, copy)
+            found = waves.crossings(waves.voltage(node), half, start, end)
+            if not found or found[-1][1] != want:
+                raise SwingError(f"{node} has no {direction_name(want)} 50 % crossing in "
+                                 f"{bench.vectors[step - 1]} -> {bench.vectors[step]}")
+            times.append(found[-1][0])
+        rows.append({"step": step, "output": path.target, "delay_ps": 1e12 * (times[1] - times[0])})
+    return rows
+
+
 def energy(bench, waves, copy):
     """Energy per transition in fJ: cell and loaded drivers' supplies, less the idle drivers' supply."""
     start, stop = bench.period, len(bench.vectors) * bench.period
@@ -352,11 +412,14 @@ def figures(bench, waves, copy, report=print):
     level_rows = levels(bench, waves, copy, settled)
     show("low_max_pct", [row for row in level_rows if row["expected"] == 0], "level_pct", max)
     show("high_min_pct", [row for row in level_rows if row["expected"] == 1], "level_pct", min)
-    report(f"{prefix}energy_fj = {energy(bench, waves, copy)!r}")
+    if bench.plus:
+        report(f"{prefix}energy_fj = {energy(bench, waves, copy)!r}")
     delay_rows = delays(bench, waves, copy, settled)
     show("delay_max_ps", delay_rows, "delay_ps", max)
     for name in bench.outputs:
         show(f"{name.lower()}_delay_max_ps", [row for row in delay_rows if row["output"] == name], "delay_ps", max)
+    for path in bench.paths:
+        show(path.name, path_delays(bench, waves, copy, settled, path), "delay_ps", max)
     return level_rows, delay_rows
 
 

@@ -1,0 +1,128 @@
+"""Writes the ngspice deck of the rca4_carry bench from its description, the one that benches/swing.py reads."""
+
+import argparse
+import os
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import swing  # noqa: E402
+import swing_deck  # noqa: E402
+
+SUPPLIES = ("cell", "drive")
+
+
+def driver_lines(bench, name, copy, count):
+    """INV_1 from the source's complement, then count transmission gates, ending on the input's own node."""
+    suffix = f"_{copy}" if copy else ""
+    end = bench.node(name, copy)
+    chain = [f"{end}_{level}" for level in range(count)] + [end]
+    lines = [f"XD{name.upper()}{suffix} s{name} {chain[0]} vdd_drive{suffix} vss inv_1_hv"]
+    for level in range(1, count + 1):
+        lines.append(f"XT{name.upper()}{level}{suffix} {chain[level - 1]} {chain[level]} vdd_drive{suffix} vss tg_on")
+    return lines
+
+
+def copy_lines(bench, stages, sum_load_ff, out_load_ff, copy):
+    """One chain as the block builds it: XX2 forms B ^ SUB, SUB is the first carry, two INV_1 restore the carry out."""
+    suffix = f"_{copy}" if copy else ""
+    count = swing_deck.levels(copy)
+    node = lambda name: bench.node(name, copy)  # noqa: E731
+    label = f", A and B behind {count} transmission gate level{'s' if count > 1 else ''}" if count else ""
+    lines = [f"* block drive{label}"]
+    lines += [f"V{supply}{suffix} vdd_{supply}{suffix} 0 {{vdd}}" for supply in SUPPLIES]
+    for stage in range(stages):
+        lines += driver_lines(bench, f"a{stage}", copy, count)
+        lines += driver_lines(bench, f"b{stage}", copy, count)
+    lines += driver_lines(bench, "sub", copy, 0)
+    cell = f"vdd_cell{suffix} vss"
+    for stage in range(stages):
+        carry_in = node("sub") if stage == 0 else node(f"co{stage - 1}")
+        lines.append(f"XOR{stage}{suffix} {node(f'b{stage}')} {node('sub')} {node(f'bx{stage}')} "
+                     f"{node(f'bxn{stage}')} {cell} xx2_hv")
+        lines.append(f"XFA{stage}{suffix} {node(f'a{stage}')} {node(f'bx{stage}')} {carry_in} {node(f's{stage}')} "
+                     f"{node(f'co{stage}')} {cell} fa18_hv")
+        lines.append(f"CS{stage}{suffix} {node(f's{stage}')} 0 {swing_deck.number(sum_load_ff)}f")
+    last = node(f"co{stages - 1}")
+    lines += [f"XR0{suffix} {last} {node('cout_n')} {cell} inv_1_hv",
+              f"XR1{suffix} {node('cout_n')} {node('cout')} {cell} inv_1_hv",
+              f"CCOUT{suffix} {node('cout')} 0 {swing_deck.number(out_load_ff)}f"]
+    return lines
+
+
+def deck(path, command, copies=None):
+    try:
+        with open(path, "rb") as handle:
+            settings = tomllib.load(handle)
+        bench = swing.Bench(settings)
+        if not isinstance(settings.get("deck"), dict):
+            raise swing.SwingError(f"{path} has no [deck] table")
+        options = settings["deck"]
+        title, stages = str(options["title"]), int(options["stages"])
+        sum_load_ff, out_load_ff = float(options["sum_load_ff"]), float(options["out_load_ff"])
+        edge_ps, step_ps = float(options["edge_ps"]), float(options["step_ps"])
+    except OSError as error:
+        raise swing.SwingError(f"cannot read the bench description {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise swing.SwingError(f"{path}: {error}") from None
+    except KeyError as error:
+        raise swing.SwingError(f"{path}: the deck table has no {error.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise swing.SwingError(f"{path}: the deck table is malformed: {error}") from None
+    wanted = [*(f"a{stage}" for stage in range(stages)), *(f"b{stage}" for stage in range(stages)), "sub"]
+    if bench.inputs != wanted:
+        raise swing.SwingError(f"{path}: the inputs must be {', '.join(wanted)} for {stages} stages")
+    if sorted(bench.outputs) != sorted(f"co{stage}" for stage in range(stages)):
+        raise swing.SwingError(f"{path}: the outputs must be the {stages} carries co0 to co{stages - 1}")
+    copies = bench.copies if copies is None else copies
+    stop_ns = len(bench.vectors) * bench.period * 1e9
+
+    lines = [title, f"* Written by {command}, from the vectors and copies of that description.", ""]
+    lines.append("* complements of the inputs, inverted again by each copy's INV_1 drivers")
+    lines += [swing_deck.pwl(bench, name, edge_ps * 1e-3) for name in bench.inputs]
+    lines += ["VSS vss 0 0", ""]
+    lines += ["* transmission gate of INV_1 sizes, always on",
+              ".subckt tg_on A Y VDD VSS",
+              "XMN Y VDD A VSS sg13_hv_nmos w=1.0u l=0.45u ng=1",
+              "XMP Y VSS A VDD sg13_hv_pmos w=2.2u l=0.5u ng=1",
+              ".ends tg_on", ""]
+    lines += ["* No wiring is added between the cells. Each cell's own wiring is in its extracted netlist,",
+              "* and the block's routing is not extracted yet.", ""]
+    for copy in copies:
+        lines += copy_lines(bench, stages, sum_load_ff, out_load_ff, copy) + [""]
+
+    columns = []
+    for copy in copies:
+        columns += [f"v({bench.node(name, copy)})" for name in [*bench.inputs, *bench.outputs]]
+        columns += [f"v({bench.node(f'bx{stage}', copy)})" for stage in range(stages)]
+        columns += [f"v({bench.node('cout', copy)})", f"v({bench.node('vdd_cell', copy)})"]
+    lines += [".options num_threads=1", "",
+              f"* Steps of at most {swing_deck.number(step_ps)} ps, as in the swing benches.",
+              f".tran 10p {swing_deck.number(stop_ns)}n 0 {swing_deck.number(step_ps)}p", "",
+              "* In batch mode ngspice runs the .tran again after the control block, so the block ends with quit.",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {bench.data} {' '.join(columns)}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Writes the rca4_carry bench's ngspice deck from its description.")
+    parser.add_argument("bench", help="the bench description (TOML) with its [deck] table")
+    parser.add_argument("-o", "--output", help="the deck to write (default: standard output)")
+    options = parser.parse_args(arguments)
+    command = f"python3 benches/rca4_carry_deck.py {options.bench}"
+    try:
+        text = deck(options.bench, command)
+    except swing.SwingError as error:
+        print(f"rca4_carry_deck: {error}", file=sys.stderr)
+        return 1
+    if options.output:
+        with open(options.output, "w") as handle:
+            handle.write(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
