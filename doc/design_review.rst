@@ -249,7 +249,10 @@ and both stand on ``signoff/pending`` until their parts exist.
        OpenSTA's derated delay is below the simulated delay at that depth.
        FA18's Liberty now states the depth of two and a late cell derate of
        1.6 for chains of up to four (``doc/cells.rst``, section Carry
-       chains). The block bench that checks the derate is not built yet.
+       chains). ``rca4_carry`` simulates the chain's first-carry-in to
+       carry-out delay (1163 and 701 ps at typ, 1916 and 1153 ps at slow,
+       run Q1), but the OpenSTA bench that checks the derate against it is
+       not built yet.
    * - S2
      - B may be driven through pass devices (another adder's S) rather than
        by an inverter. Rising from A=B=0, it must overcome XX2's loop NMOS
@@ -274,7 +277,12 @@ and both stand on ``signoff/pending`` until their parts exist.
        and the library documents that depth. In ``xx2_swing`` on the
        extracted XX2, every copy settled within 0.35 % of the rails at both
        corners, three levels included (``doc/cells.rst``, run E1).
-       ``fa18_swing`` waits for FA18.
+       In ``fa18_swing`` the copy behind three levels settled within 4 % of
+       the rails at slow, and the project's rows ``xx2_weak_*`` and
+       ``fa18_weak_*`` gate both. In the four-stage chain of ``rca4_carry``
+       it does not hold: with A and B behind three levels the carries
+       reached only 73 % of VDD at slow (``doc/cells.rst``, run Q1), so the
+       library asks for a library cell at every input of a chain.
 
 The quadratic term of S1 was checked against a second simulation. The
 transmission gate of modules 2 and 3 has an on-resistance of 1.6 to 4.0 kOhm
