@@ -1,6 +1,5 @@
 """Writes the ngspice deck of the rca4_carry bench from its description, the one that benches/swing.py reads."""
 
-import argparse
 import os
 import sys
 import tomllib
@@ -81,11 +80,7 @@ def deck(path, command, copies=None):
     lines.append("* complements of the inputs, inverted again by each copy's INV_1 drivers")
     lines += [swing_deck.pwl(bench, name, edge_ps * 1e-3) for name in bench.inputs]
     lines += ["VSS vss 0 0", ""]
-    lines += ["* transmission gate of INV_1 sizes, always on",
-              ".subckt tg_on A Y VDD VSS",
-              "XMN Y VDD A VSS sg13_hv_nmos w=1.0u l=0.45u ng=1",
-              "XMP Y VSS A VDD sg13_hv_pmos w=2.2u l=0.5u ng=1",
-              ".ends tg_on", ""]
+    lines += swing_deck.TRANSMISSION_GATE
     lines += ["* No wiring is added between the cells. Each cell's own wiring is in its extracted netlist,",
               "* and the block's routing is not extracted yet.", ""]
     for copy in copies:
@@ -99,29 +94,13 @@ def deck(path, command, copies=None):
     lines += [".options num_threads=1", "",
               f"* Steps of at most {swing_deck.number(step_ps)} ps, as in the swing benches.",
               f".tran 10p {swing_deck.number(stop_ns)}n 0 {swing_deck.number(step_ps)}p", "",
-              "* In batch mode ngspice runs the .tran again after the control block, so the block ends with quit.",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {bench.data} {' '.join(columns)}", "quit", ".endc", ".end"]
+              *swing_deck.control_lines(bench, columns)]
     return "\n".join(lines) + "\n"
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Writes the rca4_carry bench's ngspice deck from its description.")
-    parser.add_argument("bench", help="the bench description (TOML) with its [deck] table")
-    parser.add_argument("-o", "--output", help="the deck to write (default: standard output)")
-    options = parser.parse_args(arguments)
-    command = f"python3 benches/rca4_carry_deck.py {options.bench}"
-    try:
-        text = deck(options.bench, command)
-    except swing.SwingError as error:
-        print(f"rca4_carry_deck: {error}", file=sys.stderr)
-        return 1
-    if options.output:
-        with open(options.output, "w") as handle:
-            handle.write(text)
-    else:
-        sys.stdout.write(text)
-    return 0
+    return swing_deck.write_deck("rca4_carry_deck", "Writes the rca4_carry bench's ngspice deck from its description.",
+                                 deck, arguments)
 
 
 if __name__ == "__main__":

@@ -48,6 +48,20 @@ def levels(copy):
     return int(match.group(1))
 
 
+TRANSMISSION_GATE = ["* transmission gate of INV_1 sizes, always on",
+                     ".subckt tg_on A Y VDD VSS",
+                     "XMN Y VDD A VSS sg13_hv_nmos w=1.0u l=0.45u ng=1",
+                     "XMP Y VSS A VDD sg13_hv_pmos w=2.2u l=0.5u ng=1",
+                     ".ends tg_on", ""]
+
+
+def control_lines(bench, columns):
+    """The control block that runs the transient and writes the waveforms that swing.py reads."""
+    return ["* In batch mode ngspice runs the .tran again after the control block, so the block ends with quit.",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {bench.data} {' '.join(columns)}", "quit", ".endc", ".end"]
+
+
 def copy_lines(bench, cell, load_ff, copy):
     """One copy of the cell with its loaded and idle drivers, each input behind INV_1 and the copy's gates."""
     suffix = f"_{copy}" if copy else ""
@@ -98,11 +112,7 @@ def deck(path, command):
     lines.append(f"* complements of {names}, inverted again by each copy's INV_1 drivers")
     lines += [pwl(bench, name, edge_ps * 1e-3) for name in bench.inputs]
     lines += ["VSS vss 0 0", ""]
-    lines += ["* transmission gate of INV_1 sizes, always on",
-              ".subckt tg_on A Y VDD VSS",
-              "XMN Y VDD A VSS sg13_hv_nmos w=1.0u l=0.45u ng=1",
-              "XMP Y VSS A VDD sg13_hv_pmos w=2.2u l=0.5u ng=1",
-              ".ends tg_on", ""]
+    lines += TRANSMISSION_GATE
     lines += ["* Every copy has its own supplies: the cell, its loaded drivers, and idle drivers that switch",
               "* with them and load nothing. The energy is cell plus drivers less idle, which keeps the charge",
               "* that the cell takes through its pass inputs.", ""]
@@ -118,22 +128,21 @@ def deck(path, command):
               f"* Steps of at most {number(step_ps)} ps. In xx2_swing, steps of at most 5 ps moved the delay and the",
               "* energy by less than 0.2 % against 50 ps and took eight times as long.",
               f".tran 10p {number(stop_ns)}n 0 {number(step_ps)}p", "",
-              "* In batch mode ngspice runs the .tran again after the control block, so the block ends with quit.",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {bench.data} {' '.join(columns)}", "quit", ".endc", ".end"]
+              *control_lines(bench, columns)]
     return "\n".join(lines) + "\n"
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Writes a swing bench's ngspice deck from its description.")
+def write_deck(program, description, deck_function, arguments=None):
+    """Command line of a deck writer: reads the description, writes the deck or says why not."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("bench", help="the bench description (TOML) with its [deck] table")
     parser.add_argument("-o", "--output", help="the deck to write (default: standard output)")
     options = parser.parse_args(arguments)
-    command = f"python3 benches/swing_deck.py {options.bench}"
+    command = f"python3 benches/{program}.py {options.bench}"
     try:
-        text = deck(options.bench, command)
+        text = deck_function(options.bench, command)
     except swing.SwingError as error:
-        print(f"swing_deck: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     if options.output:
         with open(options.output, "w") as handle:
@@ -141,6 +150,10 @@ def main(arguments=None):
     else:
         sys.stdout.write(text)
     return 0
+
+
+def main(arguments=None):
+    return write_deck("swing_deck", "Writes a swing bench's ngspice deck from its description.", deck, arguments)
 
 
 if __name__ == "__main__":
