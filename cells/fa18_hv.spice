@@ -18,7 +18,7 @@ XMNT S HN CI VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMPT S H CI VDD sg13_hv_pmos w=0.6u l=0.5u ng=1
 * module 3: CO = H ? CI : A
 XMNK CO H CI VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMPK CO HN CI VDD sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMPK CO HN CI VDD sg13_hv_pmos w=1.2u l=0.5u ng=1
 XMNJ CO HN A VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMPJ CO H A VDD sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMPJ CO H A VDD sg13_hv_pmos w=1.2u l=0.5u ng=1
 .ends fa18_hv

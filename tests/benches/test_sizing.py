@@ -42,10 +42,12 @@ class Resize(unittest.TestCase):
 
 class FullAdderGroups(unittest.TestCase):
     def test_every_group_device_is_in_the_schematic(self):
-        text = fa18_sizing.resized((1.7, 0.65, 0.85, 0.35, 0.7))
+        text = fa18_sizing.resized((1.7, 0.65, 0.85, 0.35, 0.7, 1.3))
         widths = {line.split()[0]: line.split("w=")[1].split()[0] for line in text.splitlines() if " w=" in line}
         self.assertEqual(widths["XMPS"], "0.7u")
         self.assertEqual(widths["XMNJ"], "0.35u")
+        self.assertEqual(widths["XMPK"], "1.3u")
+        self.assertEqual(widths["XMPJ"], "1.3u")
         self.assertEqual(widths["XMPC"], "0.85u")
         self.assertEqual(widths["XMNL"], "0.3u")
         self.assertEqual(len(widths), 18)
