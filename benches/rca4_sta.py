@@ -105,29 +105,41 @@ def meets(value, minimum):
 # derate from the Liberty
 
 def read_derate(text, depth, where="the Liberty"):
-    """The late cell derate that the cell's comment states, for a chain of the given depth."""
+    """The late cell derate of each output edge that the cell's comment states, for a chain of the given depth.
+
+    A derate without -rise or -fall holds for both edges."""
     comments = [re.sub(r"\s*\n\s*\*?", " ", body) for body in re.findall(r"/\*(.*?)\*/", text, re.S)]
-    found = []
+    found = {edge: set() for edge in EDGES}
+    depths = set()
     for comment in comments:
-        for match in re.finditer(r"set_timing_derate\s+-late\s+-cell_delay\s+(\S+)([^()]*)(\(depth\s+(\S+?)\))?",
-                                 comment):
-            found.append((match.group(1).rstrip(",;"), match.group(4)))
-    if not found:
+        pattern = r"set_timing_derate\s+-late\s+-cell_delay\s+(?:-(rise|fall)\s+)?(\S+)"
+        statements = list(re.finditer(pattern, comment))
+        for match in statements:
+            for edge in [match.group(1)] if match.group(1) else EDGES:
+                found[edge].add(match.group(2).rstrip(",;"))
+        if statements:
+            depths.update(re.findall(r"\(depth\s+(\S+?)\)", comment))
+    if not any(found.values()):
         raise StaError(f"{where} states no set_timing_derate -late -cell_delay")
-    if len(set(found)) > 1:
-        raise StaError(f"{where} states {len(set(found))} different derates")
-    value, stated = found[0]
-    try:
-        derate = float(value)
-    except ValueError:
-        raise StaError(f"{where} states the derate '{value}', which is no number") from None
-    if not math.isfinite(derate) or derate <= 0:
-        raise StaError(f"{where} states the derate {value}, which is not a positive number")
-    if stated is None or not stated.isdigit():
-        raise StaError(f"{where} states the derate {value} without a chain depth")
-    if int(stated) != depth:
-        raise StaError(f"{where} states the derate {value} for depth {stated}, and the chain has {depth} cells")
-    return derate
+    derates = {}
+    for edge, values in found.items():
+        if not values:
+            raise StaError(f"{where} states no derate for the {edge} edge")
+        if len(values) > 1:
+            raise StaError(f"{where} states {len(values)} different derates for the {edge} edge")
+        value = values.pop()
+        try:
+            derates[edge] = float(value)
+        except ValueError:
+            raise StaError(f"{where} states the derate '{value}', which is no number") from None
+        if not math.isfinite(derates[edge]) or derates[edge] <= 0:
+            raise StaError(f"{where} states the derate {value}, which is not a positive number")
+    if len(depths) != 1 or not next(iter(depths)).isdigit():
+        raise StaError(f"{where} states its derates without one chain depth")
+    stated = int(depths.pop())
+    if stated != depth:
+        raise StaError(f"{where} states its derates for depth {stated}, and the chain has {depth} cells")
+    return derates
 
 
 # routed netlist
@@ -151,7 +163,7 @@ def strip_physical(text, cells):
 
 # OpenSTA
 
-def sta_script(settings, libraries, netlist, derate):
+def sta_script(settings, libraries, netlist, derates):
     chain = settings["chain"]
     through = " ".join(f"-through [get_pins {name}/CI]" for name in chain)
     last = f"{chain[-1]}/CO"
@@ -167,7 +179,8 @@ def sta_script(settings, libraries, netlist, derate):
              "[all_inputs]",
              f"set_load {1e-3 * settings['sum_load_ff']:.6g} [all_outputs]",
              f"set_load {1e-3 * settings['out_load_ff']:.6g} [get_ports {settings['carry_out']}]",
-             f"set_timing_derate -late -cell_delay {derate:.6g} [get_cells {{{' '.join(chain)}}}]", ""]
+             *(f"set_timing_derate -late -{edge} -cell_delay {derates[edge]:.6g} [get_cells {{{' '.join(chain)}}}]"
+               for edge in EDGES), ""]
     for edge in EDGES:
         lines.append(f"report_checks -path_delay max -unconstrained -from [get_ports {settings['carry_in']}] "
                      f"{through} -{edge}_through [get_pins {last}] -format full -fields {{slew cap input_pins}} "
@@ -223,13 +236,21 @@ def chain_delay(rows, chain, cell, edge, where="the report"):
     return 1e3 * (carries[-1]["time_ns"] - carries[0]["time_ns"])
 
 
-def sta_errors(log):
-    """Lines of an OpenSTA log that void the run: errors, warnings, black boxes."""
-    return [line for line in log.splitlines() if re.match(r"\s*(error|warning)\b", line, re.I)
-            or "black box" in line.lower()]
+# OpenSTA warns of any derate above 2.0 and applies it all the same.
+LARGE_DERATE = re.compile(r"\s*warning 469: .*derating factor greater than 2\.0", re.I)
 
 
-def run_sta(folder, script):
+def sta_errors(log, derates=None):
+    """Lines of an OpenSTA log that void the run: errors, warnings, black boxes.
+
+    The warning of a derate above 2.0 is expected only where the Liberty states one."""
+    large = derates is not None and max(derates.values()) > 2.0
+    return [line for line in log.splitlines()
+            if (re.match(r"\s*(error|warning)\b", line, re.I) or "black box" in line.lower())
+            and not (large and LARGE_DERATE.match(line))]
+
+
+def run_sta(folder, script, derates=None):
     with open(os.path.join(folder, "rca4_sta.tcl"), "w") as handle:
         handle.write(script)
     for edge in EDGES:
@@ -244,7 +265,7 @@ def run_sta(folder, script):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "rca4_sta_opensta.log"), "w") as handle:
         handle.write(log)
-    errors = sta_errors(log)
+    errors = sta_errors(log, derates)
     if result.returncode != 0 or errors:
         raise StaError(f"OpenSTA failed in {folder}: {errors[0] if errors else f'exit {result.returncode}'}")
     reports = {}
@@ -259,14 +280,14 @@ def run_sta(folder, script):
 
 
 def timed(settings, corner, folder, log):
-    """Derated delay of each carry edge through the chain, and the derate."""
+    """Derated delay of each carry edge through the chain, and the derate of each edge."""
     libraries = [os.path.join(ROOT, "lib", corner, f"{cell}.lib") for cell in settings["cells"]]
     for path in libraries:
         if not os.path.isfile(path):
             raise StaError(f"no Liberty {path} for corner {corner}")
     liberty = os.path.join(ROOT, "lib", corner, f"{settings['chain_cell']}.lib")
     with open(liberty) as handle:
-        derate = read_derate(handle.read(), len(settings["chain"]), liberty)
+        derates = read_derate(handle.read(), len(settings["chain"]), liberty)
 
     routed = os.path.join(ROOT, settings["netlist"])
     physical = physical_only()
@@ -280,13 +301,13 @@ def timed(settings, corner, folder, log):
         handle.write(text)
     log.append(f"{removed} unconnected instances of {', '.join(sorted(physical))} left out of {netlist}")
 
-    reports = run_sta(folder, sta_script(settings, libraries, netlist, derate))
+    reports = run_sta(folder, sta_script(settings, libraries, netlist, derates), derates)
     delays = {}
     for edge, text in reports.items():
         where = os.path.join(folder, f"{edge}.rpt")
         delays[edge] = chain_delay(parse_path(text, where), settings["chain"], settings["chain_cell"], edge, where)
-        log.append(f"{edge}: derated {delays[edge]:.2f} ps, Liberty sum {delays[edge] / derate:.2f} ps")
-    return delays, derate
+        log.append(f"{edge}: derated {delays[edge]:.2f} ps, Liberty sum {delays[edge] / derates[edge]:.2f} ps")
+    return delays, derates
 
 
 # ngspice
@@ -368,7 +389,7 @@ def main():
     try:
         settings = description()
         minimum = bound()
-        delays, derate = timed(settings, corner, folder, log)
+        delays, derates = timed(settings, corner, folder, log)
         sim, lines = simulated(folder, header, netlist)
         log += [f"swing: {line}" for line in lines]
         ratios = {edge: ratio(delays[edge], sim[edge]) for edge in EDGES}
@@ -384,7 +405,8 @@ def main():
             handle.write("\n".join(log) + "\n")
 
     figures = {"sim_rise_ps": sim["rise"], "sim_fall_ps": sim["fall"], "sta_rise_ps": delays["rise"],
-               "sta_fall_ps": delays["fall"], "derate": derate, "rise_ratio": ratios["rise"],
+               "sta_fall_ps": delays["fall"], "derate_rise": derates["rise"], "derate_fall": derates["fall"],
+               "rise_ratio": ratios["rise"],
                "fall_ratio": ratios["fall"], "derated_over_sim": least}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -200,17 +200,32 @@ class Reports(unittest.TestCase):
             sta.parse_path(RISE_REPORT.replace("Time   Description", "Time   Fanout   Description"))
 
 
-class Derate(unittest.TestCase):
-    def test_the_stated_derate(self):
-        self.assertEqual(sta.read_derate(LIBERTY, 4), 1.6)
+EDGE_LIBERTY = LIBERTY.replace("set_timing_derate -late -cell_delay 1.6 on",
+                               "set_timing_derate -late -cell_delay -rise 2.3 and\n"
+                               "     * set_timing_derate -late -cell_delay -fall 1.6 on")
 
-    def test_the_committed_liberty_states_one(self):
+
+class Derate(unittest.TestCase):
+    def test_the_stated_derate_holds_for_both_edges(self):
+        self.assertEqual(sta.read_derate(LIBERTY, 4), {"rise": 1.6, "fall": 1.6})
+
+    def test_each_edge_takes_its_own_derate(self):
+        self.assertEqual(sta.read_derate(EDGE_LIBERTY, 4), {"rise": 2.3, "fall": 1.6})
+
+    def test_the_committed_liberty_states_both_edges(self):
         for corner in ("typ", "slow"):
             with self.subTest(corner=corner), open(os.path.join(ROOT, "lib", corner, "fa18_hv.lib")) as handle:
-                self.assertGreater(sta.read_derate(handle.read(), len(CHAIN)), 0)
+                derates = sta.read_derate(handle.read(), len(CHAIN))
+                self.assertEqual(set(derates), {"rise", "fall"})
+                self.assertTrue(all(value > 0 for value in derates.values()))
 
     def test_a_missing_derate_fails(self):
         text = LIBERTY.replace("set_timing_derate -late -cell_delay 1.6", "a derate")
+        with self.assertRaises(sta.StaError):
+            sta.read_derate(text, 4)
+
+    def test_a_missing_edge_fails(self):
+        text = EDGE_LIBERTY.replace("set_timing_derate -late -cell_delay -fall 1.6", "nothing for the fall")
         with self.assertRaises(sta.StaError):
             sta.read_derate(text, 4)
 
@@ -220,7 +235,7 @@ class Derate(unittest.TestCase):
             sta.read_derate(text, 4)
 
     def test_a_garbled_derate_fails(self):
-        for value in ("1.6x", "one", "0", "-1.6", "nan"):
+        for value in ("1.6x", "one", "0", "-1.6", "nan", "-rise", "-fall x"):
             with self.subTest(value=value), self.assertRaises(sta.StaError):
                 sta.read_derate(LIBERTY.replace("-cell_delay 1.6", f"-cell_delay {value}"), 4)
 
@@ -229,13 +244,25 @@ class Derate(unittest.TestCase):
             sta.read_derate(LIBERTY, 5)
 
     def test_no_depth_fails(self):
+        for text in (LIBERTY, EDGE_LIBERTY):
+            with self.subTest(text=text), self.assertRaises(sta.StaError):
+                sta.read_derate(text.replace(" (depth 4)", ""), 4)
+
+    def test_two_depths_fail(self):
+        text = EDGE_LIBERTY.replace("from schematic runs.", "or at (depth 8).")
         with self.assertRaises(sta.StaError):
-            sta.read_derate(LIBERTY.replace(" (depth 4)", ""), 4)
+            sta.read_derate(text, 4)
 
     def test_two_derates_fail(self):
         text = LIBERTY.replace("from schematic runs.", "or set_timing_derate -late -cell_delay 1.4 (depth 4).")
         with self.assertRaises(sta.StaError):
             sta.read_derate(text, 4)
+
+    def test_two_derates_for_one_edge_fail(self):
+        for edge in ("rise", "fall"):
+            text = EDGE_LIBERTY.replace("from schematic runs.", f"or set_timing_derate -late -cell_delay -{edge} 1.9.")
+            with self.subTest(edge=edge), self.assertRaises(sta.StaError):
+                sta.read_derate(text, 4)
 
 
 class Netlist(unittest.TestCase):
@@ -277,6 +304,16 @@ class OpenSta(unittest.TestCase):
         with self.assertRaises(sta.StaError):
             sta.run_sta(folder.run, "puts hello\n")
 
+    def test_a_large_derate_warning_passes_only_with_a_stated_large_derate(self):
+        warning = "Warning 469: rca4_sta.tcl line 1, derating factor greater than 2.0."
+        self.assertEqual(sta.sta_errors(warning, {"rise": 2.3, "fall": 1.6}), [])
+        self.assertEqual(sta.sta_errors(warning, {"rise": 1.9, "fall": 1.6}), [warning])
+        self.assertEqual(sta.sta_errors(warning), [warning])
+
+    def test_other_warnings_fail_with_a_large_derate(self):
+        log = "Warning 469: derating factor greater than 2.0.\nWarning 198: module tap_hv not found."
+        self.assertEqual(sta.sta_errors(log, {"rise": 2.3, "fall": 2.3}), ["Warning 198: module tap_hv not found."])
+
     def test_reports_are_read(self):
         folder = Folder(self)
         with open(os.path.join(folder.path, "rise.rpt"), "w") as handle:
@@ -286,8 +323,9 @@ class OpenSta(unittest.TestCase):
         self.assertEqual(reports["rise"], RISE_REPORT)
 
     def test_the_script_derates_the_chain_and_reports_both_edges(self):
-        script = sta.sta_script(sta.description(), ["a.lib"], "n.v", 1.6)
-        self.assertIn("set_timing_derate -late -cell_delay 1.6 [get_cells {add0 add1 add2 add3}]", script)
+        script = sta.sta_script(sta.description(), ["a.lib"], "n.v", {"rise": 2.3, "fall": 1.6})
+        self.assertIn("set_timing_derate -late -rise -cell_delay 2.3 [get_cells {add0 add1 add2 add3}]", script)
+        self.assertIn("set_timing_derate -late -fall -cell_delay 1.6 [get_cells {add0 add1 add2 add3}]", script)
         self.assertIn("-rise_through [get_pins add3/CO]", script)
         self.assertIn("-fall_through [get_pins add3/CO]", script)
         self.assertIn("-input_transition_rise 0.06", script)
