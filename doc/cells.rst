@@ -451,100 +451,120 @@ Sizes
 ~~~~~
 
 Module 1's devices form three groups as in XX2 (the XOR pass PMOS Wp1, the
-four NMOS Wn1, the headed pull-up Wph1), and modules 2 and 3 two more (their
-NMOS Wn23 and PMOS Wp23). ``benches/fa18_sizing.py`` runs ``fa18_swing`` on
-copies of the schematic, as ``xx2_sizing.py`` does for XX2.
+four NMOS Wn1, the headed pull-up Wph1), and modules 2 and 3 three more
+(their NMOS Wn23, module 2's PMOS Wp2 and module 3's PMOS Wp3).
+``benches/fa18_sizing.py`` runs ``fa18_swing`` on copies of the schematic, as
+``xx2_sizing.py`` does for XX2. Run S2 tied Wp3 to Wp2, and run S3 added the
+last two rows.
 
-.. list-table:: Sizes tried on the schematic (run S2)
+.. list-table:: Sizes tried on the schematic (runs S2 and S3)
    :header-rows: 1
 
-   * - Wp1 / Wn1 / Wph1 / Wn23 / Wp23 (um)
+   * - Wp1 / Wn1 / Wph1 / Wn23 / Wp2 / Wp3 (um)
      - Worst delay typ / slow (ps)
      - Energy typ / slow (fJ)
      - EDP typ / slow (fJ ns)
-   * - 2.2 / 1.0 / 2.2 / 1.0 / 2.2
+   * - 2.2 / 1.0 / 2.2 / 1.0 / 2.2 / 2.2
      - 553.3 / 860.7
      - 389.7 / 316.1
      - 215.6 / 272.1
-   * - 1.1 / 0.5 / 0.9 / 1.0 / 2.2
+   * - 1.1 / 0.5 / 0.9 / 1.0 / 2.2 / 2.2
      - 675.4 / 1049.3
      - 326.5 / 263.5
      - 220.5 / 276.4
-   * - 2.2 / 1.0 / 2.2 / 0.5 / 1.1
+   * - 2.2 / 1.0 / 2.2 / 0.5 / 1.1 / 1.1
      - 497.6 / 776.1
      - 306.8 / 249.9
      - 152.7 / 193.9
-   * - 1.5 / 0.7 / 1.2 / 0.7 / 1.5
+   * - 1.5 / 0.7 / 1.2 / 0.7 / 1.5 / 1.5
      - 543.8 / 845.8
      - 289.7 / 235.7
      - 157.6 / 199.3
-   * - 1.1 / 0.5 / 0.9 / 0.7 / 1.5
+   * - 1.1 / 0.5 / 0.9 / 0.7 / 1.5 / 1.5
      - 603.0 / 938.2
      - 269.8 / 218.9
      - 162.7 / 205.4
-   * - 1.5 / 0.7 / 1.2 / 0.5 / 1.1
+   * - 1.5 / 0.7 / 1.2 / 0.5 / 1.1 / 1.1
      - 517.5 / 806.6
      - 257.1 / 209.6
      - 133.0 / 169.1
-   * - 1.1 / 0.5 / 0.9 / 0.5 / 1.1 (XX2's sizes)
+   * - 1.1 / 0.5 / 0.9 / 0.5 / 1.1 / 1.1 (XX2's sizes)
      - 564.8 / 879.3
      - 235.3 / 191.7
      - 132.9 / 168.6
-   * - 2.2 / 1.0 / 2.2 / 0.3 / 0.6
+   * - 2.2 / 1.0 / 2.2 / 0.3 / 0.6 / 0.6
      - 518.9 / 816.2
      - 269.5 / 219.8
      - 139.9 / 179.4
-   * - 1.5 / 0.7 / 1.2 / 0.3 / 0.6
+   * - 1.5 / 0.7 / 1.2 / 0.3 / 0.6 / 0.6
      - 523.5 / 824.2
      - 219.4 / 179.3
      - 114.8 / 147.8
-   * - 1.3 / 0.6 / 1.0 / 0.3 / 0.6
+   * - 1.3 / 0.6 / 1.0 / 0.3 / 0.6 / 0.6
      - 533.9 / 841.1
      - 206.6 / 169.0
      - 110.3 / 142.1
-   * - **1.1 / 0.5 / 0.9 / 0.3 / 0.6**
-     - **554.7 / 874.2**
-     - **196.3 / 160.5**
-     - **108.9 / 140.3**
-   * - 1.1 / 0.5 / 0.9 / 0.4 / 0.6
+   * - 1.1 / 0.5 / 0.9 / 0.3 / 0.6 / 0.6
+     - 554.7 / 874.2
+     - 196.3 / 160.5
+     - 108.9 / 140.3
+   * - 1.1 / 0.5 / 0.9 / 0.4 / 0.6 / 0.6
      - 575.7 / 903.9
      - 203.1 / 165.9
      - 116.9 / 150.0
-   * - 1.1 / 0.5 / 0.9 / 0.3 / 0.75
+   * - 1.1 / 0.5 / 0.9 / 0.3 / 0.75 / 0.75
      - 538.8 / 844.5
      - 203.9 / 166.7
      - 109.8 / 140.7
-   * - 1.1 / 0.5 / 0.9 / 0.3 / 0.9
+   * - 1.1 / 0.5 / 0.9 / 0.3 / 0.9 / 0.9
      - 531.4 / 830.3
      - 211.3 / 172.7
      - 112.3 / 143.4
-   * - 1.1 / 0.5 / 0.9 / 0.3 / 0.3
+   * - 1.1 / 0.5 / 0.9 / 0.3 / 0.3 / 0.3
      - 658.8 / 1069.9
      - 181.1 / 148.2
      - 119.3 / 158.6
-   * - 0.75 / 0.35 / 0.6 / 0.3 / 0.6
+   * - 0.75 / 0.35 / 0.6 / 0.3 / 0.6 / 0.6
      - 619.5 / 976.4
      - 178.2 / 145.4
      - 110.4 / 142.0
-   * - 0.75 / 0.35 / 0.6 / 0.35 / 0.75
+   * - 0.75 / 0.35 / 0.6 / 0.35 / 0.75 / 0.75
      - 620.3 / 974.0
      - 189.8 / 154.6
      - 117.7 / 150.6
+   * - 1.1 / 0.5 / 0.9 / 0.3 / 0.6 / 0.9
+     - 572.1 / 900.8
+     - 204.3 / 167.0
+     - 116.9 / 150.4
+   * - **1.1 / 0.5 / 0.9 / 0.3 / 0.6 / 1.2**
+     - **589.7 / 927.5**
+     - **212.2 / 173.4**
+     - **125.1 / 160.8**
 
 Every set met both swing rows (highest 0 at most 0.004 %, lowest 1 at least
-99.98 %), so the swing rows again did not constrain the choice. Wide pass
-devices in modules 2 and 3 cost more than they gain, because each of them
-loads H or HN with its gate and its diffusion, and module 1 then switches
-more charge more slowly. We kept XX2's module 1 and took modules 2 and 3 at
-0.3 and 0.6 um, the least EDP at both corners, in bold. Its EDP is 18 % below
-that of XX2's sizes on every device, at typ. The copies behind three transmission
-gates gave a lowest 1 of 95.7 % at slow with the widest modules 2 and 3 and
-99.0 % with the chosen ones.
+99.98 %), so the swing rows did not constrain the choice for a single cell.
+Wide pass devices in modules 2 and 3 cost more than they gain, because each of
+them loads H or HN with its gate and its diffusion, and module 1 then switches
+more charge more slowly. We kept XX2's module 1, and run S2 took modules 2 and
+3 at 0.3 and 0.6 um, the least EDP at both corners, 18 % below that of XX2's
+sizes on every device at typ. The copies behind three
+transmission gates gave a lowest 1 of 95.7 % at slow with the widest modules 2
+and 3 and 99.0 % with those sizes.
+
+The carry chain then set module 3's PMOS. At 0.6 um, a carry generated in the
+first of four extracted cells left the last carry at 93.5 % of VDD at slow when
+read 5 ns after the edge (run Q1, below), because the chain's whole capacitance
+charges through the PMOS of XMPJ and XMPK in series. Doubling XMPK and XMPJ to
+1.2 um raised that level to 98.7 % (run Q4) and cut the rising ripple at slow
+from 1915.6 to 1524.8 ps. For a single cell it costs 15 % of EDP at typ and
+slow, in bold. At 0.9 um the chain reached 97.4 % in a scratch copy of the
+extracted netlist with those two devices scaled (run Q4s). We took 1.2 um
+for the margin, because the bench does not hold the block's routing yet.
 
 Results
 ~~~~~~~
 
-.. list-table:: ``fa18_swing`` on the extracted netlists (run W2)
+.. list-table:: ``fa18_swing`` on the extracted netlists (run W4)
    :header-rows: 1
 
    * - Figure
@@ -552,37 +572,37 @@ Results
      - slow
      - Limit
    * - ``low_max_pct`` (S after 001 -> 011)
-     - 0.00042
+     - 0.00041
      - 0.0012
      - at most 5
    * - ``high_min_pct`` (S)
      - 99.999
-     - 99.990
+     - 99.989
      - at least 95
    * - ``s_delay_max_ps`` (000 -> 100)
-     - 783.7
-     - 1234.1
+     - 817.9
+     - 1289.5
      -
    * - ``co_delay_max_ps`` (011 -> 001)
-     - 587.1
-     - 950.8
+     - 614.7
+     - 993.8
      -
    * - ``energy_fj``
-     - 275.9
-     - 225.0
+     - 287.1
+     - 234.0
      -
 
 The slowest output is S after 000 -> 100. That is XX2's own worst case (H
 rises through XMPB while XMNL holds it until HN has fallen), followed by S
 taking H through XMPS. CO is slowest after 011 -> 001, where B falls with A
 held at 0, and CO follows A once H and HN have changed. The extracted cell is
-41 % slower and 41 % more costly in energy than its schematic (554.7 ps and
-196.3 fJ at typ), because its layout adds 18.1 fF of wiring
+39 % slower and 35 % more costly in energy than its schematic (589.7 ps and
+212.2 fJ at typ, run S3), because its layout adds 18.0 fF of wiring
 (``fa18_hv.wiring_fF``), almost twice a load. Other placements of the same
 devices that route (run P1) gave 17.3 to 18.6 fF, so the wiring comes from
 the 11-site row rather than from one routing.
 
-.. list-table:: Inputs through transmission gates, extracted (run W2)
+.. list-table:: Inputs through transmission gates, extracted (run W4)
    :header-rows: 1
 
    * - Levels
@@ -591,24 +611,25 @@ the 11-site row rather than from one routing.
      - ``delay_max_ps`` typ / slow
      - ``energy_fj`` typ / slow
    * - 1
-     - 0.00090 / 0.0058
-     - 99.998 / 99.855
-     - 1070.7 / 1687.7
-     - 286.7 / 231.6
+     - 0.00091 / 0.0071
+     - 99.998 / 99.824
+     - 1122.9 / 1774.4
+     - 297.3 / 240.2
    * - 2
-     - 0.00093 / 0.047
-     - 99.981 / 98.974
-     - 1386.1 / 2181.1
-     - 302.5 / 243.4
+     - 0.0011 / 0.056
+     - 99.977 / 98.795
+     - 1447.1 / 2282.2
+     - 312.5 / 251.7
    * - 3
-     - 0.0091 / 0.25
-     - 99.823 / 96.057
-     - 1742.5 / 2739.4
-     - 322.8 / 258.1
+     - 0.011 / 0.27
+     - 99.794 / 95.535
+     - 1808.2 / 2845.6
+     - 332.2 / 265.9
 
-Behind three transmission gates at slow, S reaches only 96.1 % after
-000 -> 100, 1.1 points above the limit. S follows A there through XMPB and
-XMPS, and A itself, behind three gates and loaded by FA18's input, has not
+Behind three transmission gates at slow, S reaches only 95.5 % after
+000 -> 100, 0.5 points above the limit (96.1 % with module 3's PMOS at
+0.6 um, run W2), because the wider XMPJ and XMPK load A, H and HN more. S
+follows A there through XMPB and XMPS, and A itself, behind three gates and loaded by FA18's input, has not
 settled when S is read 5 ns after its edge. The rows ``xx2_weak_low``,
 ``xx2_weak_high``, ``fa18_weak_low`` and ``fa18_weak_high`` of
 ``signoff/hvadders.toml`` hold the copies behind three gates to the same
@@ -624,20 +645,21 @@ each row, and the loop and the series pairs of module 1 form a second run.
 .. code-block:: text
 
    nmos l=9  : HN CI/6 S HN/6 CI H/6 CO HN/6 A B/10 HN A/10 B . H A/10 nx B/10 VSS HN/6 H
-   pmos l=10 : H CI/12 S H/12 CI HN/12 CO H/12 A B/22 H A/22 B . HN A/18 px B/18 VDD H/6 HN
+   pmos l=10 : H CI/12 S H/12 CI HN/24 CO H/24 A B/22 H A/22 B . HN A/18 px B/18 VDD H/6 HN
 
 Every transmission gate has its NMOS and PMOS gated by complementary nets, so
-four columns are split (columns 4, 6, 8 and 20). At the final widths, 133
-of 256 placements and pin choices of this row and its mirror images routed in
-udgrid (run P1). The one in the library took the least Metal2 in a first such
-search at the trial widths, and takes 4.5 um2 of Metal2 with 20 Via1 at the
-final ones. Signoff's drc,
-abutment (with INV_1, TAP and XX2, every pair and flip), lvs, pex, lef and
-original checks pass on it (run W2).
+four columns are split (columns 4, 6, 8 and 20). At the widths of run S2,
+133 of 256 placements and pin choices of this row and its mirror images
+routed in udgrid (run P1). The one in the library took the least Metal2 in a
+first such search at the trial widths, and takes 4.5 um2 of Metal2 with 20
+Via1. Doubling XMPK and XMPJ kept the row, the area and the routing (the same
+Metal2 and Via1), since the PMOS zone holds 1.2 um in one finger. Signoff's
+drc, abutment (with INV_1, TAP and XX2, every pair and flip), lvs, pex, lef
+and original checks pass on it (run W4).
 
 The fault ``fa18_h_cut`` gives the shared drain of XMPA and XMPB a net of its
 own, so module 1's XOR pull-up no longer reaches H. Signoff's lvs fails on it
-(run W2).
+(run W4).
 
 Driving XX2 and FA18
 ~~~~~~~~~~~~~~~~~~~~
@@ -646,8 +668,8 @@ Both cells take their inputs into pass devices. An input of a single XX2 or
 FA18 may be driven by a library cell directly or through up to three
 transmission gates of INV_1 sizes, which the weak-drive rows check at both
 corners. In the four-stage carry chain that depth does not hold at slow: with
-A and B behind three gates the carries reach only 73 % of VDD in the
-window (run Q1, below), so inputs of a chain must come from a library cell.
+A and B behind three gates the carries reach only 83 % of VDD in the
+window (run Q4, below), so inputs of a chain must come from a library cell.
 A driver that passes its level through NMOS or PMOS devices alone is not
 supported, because with both inputs behind two or three NMOS levels the
 second review found XX2's loop latching the wrong state on schematics.
@@ -944,30 +966,31 @@ H or HN the conducting devices join it to, or keeps its level. The rule gives
 the three rises each that were counted for XX2, and it was not changed after
 the FA18 comparison. Every rise is counted at full swing.
 
-.. list-table:: Hand count at typ (run C2)
+.. list-table:: Hand count at typ (run C3)
    :header-rows: 1
 
    * - Node
      - C (fF)
      - Rises
    * - A, B
-     - 9.92, 9.43
+     - 10.17, 9.43
      - 16
    * - CI
-     - 3.56
+     - 3.81
      - 16
    * - S, CO (10 fF load included)
-     - 10.98 each
+     - 10.98, 11.49
      - 16
    * - H, HN
-     - 6.94, 5.80
+     - 8.64, 7.50
      - 16
    * - nx, px
      - 0.70, 0.81
      - 10, 9
 
-The hand count gives 182.0 fJ per transition and the schematic's plain
-ngspice run 196.3 fJ, a ratio of 1.08 (run C2). The test
+The hand count gives 195.8 fJ per transition and the schematic's plain
+ngspice run 212.2 fJ, a ratio of 1.08 (run C3). With XMPK and XMPJ at 0.6 um
+(run C2) the figures were 182.0 and 196.3 fJ, also a ratio of 1.08. The test
 ``tests/benches/test_fa18_energy.py`` fails past 30 %.
 
 The carry chain bench
@@ -1080,47 +1103,52 @@ bench has none.
 Results
 ~~~~~~~
 
-.. list-table:: ``rca4_carry`` on the extracted netlists (run Q1)
+.. list-table:: ``rca4_carry`` on the extracted netlists (run Q4)
    :header-rows: 1
 
    * - Figure
      - typ
      - slow
      - Limit
-   * - ``low_max_pct`` (CO3 after ``000011111 -> 000011110``)
-     - 0.022
-     - 0.93
+   * - ``low_max_pct``
+     - 0.026
+     - 1.10
      - at most 5
-   * - ``high_min_pct`` (CO3 after ``111100000 -> 111110000``)
-     - 99.746
-     - **93.469**
+   * - ``high_min_pct``
+     - 99.969
+     - 98.651
      - at least 95
    * - ``carry_rise_ps``
-     - 1162.6
-     - 1915.6
+     - 959.1
+     - 1524.8
      -
    * - ``carry_fall_ps``
-     - 701.4
-     - 1152.9
+     - 678.2
+     - 1107.9
      -
-   * - ``delay_max_ps`` (CO3 after ``111100000 -> 111110000``)
-     - 1420.3
-     - 2362.0
+   * - ``delay_max_ps`` (CO3 after ``111110000 -> 111100000``)
+     - 1425.5
+     - 2237.6
      -
 
-carry_low is met at both corners. carry_high is met at typ and missed at
-slow. The lowest 1 comes when stage 0 starts to generate (B0 rises with
-A0 = 1 and SUB = 0) and the new carry runs from A0's INV_1 through module 3's
-gate of stage 0 and the propagating gates of stages 1 to 3. XX2 first has to
-turn B0 into FA18's B, and module 1 then has to move H before the carry
-starts, so CO3 crosses 50 % only 2.36 ns after B0. After that it settles as
-the tail of an RC ladder of four gates, with a time constant of about 1.0 ns
-at slow (0.6 ns at typ). It is at 93.5 % when it is read 5 ns after B0's
-edge, at 97.6 % 1 ns later and at 99.1 % 2 ns later. The level is therefore right,
-but the chain is too slow for the specification's window at slow. The row
-stays on ``signoff/pending`` with that figure. Mending it needs a change of
-the cells or of the block (a restoring stage inside the chain, or wider
-module 3 gates), which this bench does not make.
+carry_low and carry_high are met at both corners. The highest 0 comes at typ
+after every stage kills (``000011111 -> 000011110``) and at slow when stage 0
+stops generating (``111110000 -> 111100000``). The lowest 1 at slow comes when
+stage 0 starts to generate (B0 rises with A0 = 1 and SUB = 0), and at typ after
+the rising ripple. In the generate case the new carry runs from A0's INV_1
+through module 3's gate of stage 0 and the propagating gates of stages 1 to 3.
+XX2 first has to turn B0 into FA18's B, and module 1 then has to move H before
+the carry starts, so CO3 crosses 50 % 2.0 ns after B0 at slow. After that it
+settles as the tail of an RC ladder of four gates, with a time constant of
+0.75 ns at slow (0.44 ns at typ). It is at 98.7 % when it is read 5 ns after
+B0's edge and at 99.7 % 1 ns later.
+
+With module 3's PMOS at 0.6 um (run Q1, on the cells before that change), the
+same transition left CO3 at 93.5 % at slow, with a time constant of about
+1.0 ns, and carry_high failed there. The figures of run Q1 at typ and slow
+were: ``low_max_pct`` 0.022 and 0.93, ``high_min_pct`` 99.746 and 93.469,
+``carry_rise_ps`` 1162.6 and 1915.6, ``carry_fall_ps`` 701.4 and 1152.9.
+Section "Sizes" gives the choice of the new width.
 
 Inputs behind transmission gates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1131,44 +1159,46 @@ behind their INV_1 and three always-on transmission gates of INV_1 sizes
 end at XX2's input, because in the block B reaches FA18 only through XX2.
 SUB keeps the block's drive. Its figures carry ``tg3_`` in front.
 
-.. list-table:: The chain with A and B behind three transmission gates (run Q1)
+.. list-table:: The chain with A and B behind three transmission gates (run Q4)
    :header-rows: 1
 
    * - Figure
      - typ
      - slow
    * - ``tg3_low_max_pct`` (CO3 after ``000011111 -> 000011110``)
-     - 0.57
-     - 3.82
+     - 0.60
+     - 3.95
    * - ``tg3_high_min_pct`` (CO3 after ``111100000 -> 111110000``)
-     - 96.67
-     - 72.96
+     - 98.16
+     - 83.12
    * - ``tg3_carry_rise_ps``
-     - 1079.5
-     - 1787.4
+     - 885.2
+     - 1408.1
    * - ``tg3_carry_fall_ps``
-     - 703.8
-     - 1168.1
+     - 674.2
+     - 1111.7
    * - ``tg3_delay_max_ps``
-     - 2127.7
-     - 3509.8
+     - 1984.7
+     - 3205.0
 
 Behind three gates, the chain holds the swing limit at typ and misses it at
-slow, where CO3 reaches only 73.0 % after the same generate transition (and
-98.9 % 7 ns after B0's edge). B0 reaches XX2 later, and A0's three gates sit
-in series with the four gates of the chain, so the slow settling above gets
-longer still. The ripples take about as long as with the block's drive,
-because they start at SUB. We added no row for this
-copy, unlike ``xx2_weak_*`` and ``fa18_weak_*``. The weak-drive depth of
-"Driving XX2 and FA18" therefore holds for one cell, and not for an input that
-feeds a chain of four carries at slow.
+slow, where CO3 reaches only 83.1 % after the same generate transition (96.4 %
+7 ns and 99.2 % 9 ns after B0's edge). B0 reaches XX2 later, and A0's three
+gates sit in series with the four gates of the chain, so the slow settling
+above gets longer still. With module 3's PMOS at 0.6 um it reached 73.0 %
+(run Q1). The ripples take about as long as with the block's drive, because
+they start at SUB. We added no row for this copy, unlike ``xx2_weak_*`` and
+``fa18_weak_*``, and ``plan:review:weak_input_chain`` on ``signoff/pending``
+keeps the figure. The weak-drive depth of "Driving XX2 and FA18" therefore
+holds for one cell, and not for an input that feeds a chain of four carries
+at slow.
 
 Elmore estimate of the carry delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``benches/carry_elmore.py`` compares the ripple delays at typ with an Elmore
 estimate of a ladder of four equal resistors, one for each stage's module 3
-transmission gate (XMNK and XMPK, 0.3 and 0.6 um), and four node
+transmission gate (XMNK and XMPK, 0.3 and 1.2 um), and four node
 capacitances. A step into such a ladder reaches 50 % at the far end after
 
 .. code-block:: text
@@ -1185,37 +1215,40 @@ takes the device terms from the model and the wiring from the extracted
 netlist, as in "Capacitance from the model". The last node has the
 restoring INV_1's A instead of a CI.
 
-.. list-table:: Estimate against the simulation at typ (run Q2)
+.. list-table:: Estimate against the simulation at typ (run Q5)
    :header-rows: 1
 
    * - Quantity
      - Rise
      - Fall
    * - R (kOhm)
-     - 11.55
-     - 11.20
+     - 7.64
+     - 9.42
    * - Estimate (ps)
-     - 666.3
-     - 646.2
+     - 465.3
+     - 573.7
    * - Simulated, the ``rca4_carry`` ripple (ps)
-     - 1162.6
-     - 701.4
+     - 959.1
+     - 678.2
    * - Simulated over estimate
-     - 1.745
-     - 1.085
+     - 2.062
+     - 1.182
 
-The nodes take 7.31 fF each (1.87 fF at CO and 5.43 fF at the next CI) and
-9.85 fF at CO3, where the INV_1 takes 7.97 fF. The test
+The nodes take 7.84 fF each (2.23 fF at CO and 5.61 fF at the next CI) and
+10.20 fF at CO3, where the INV_1 takes 7.97 fF. The test
 ``ChainAgainstElmore`` in ``tests/benches/test_carry.py`` runs the chain in
 plain ngspice and fails when the ratio is outside 1/1.4 to 1.4, which
 catches a factor of two either way. The falling ripple agrees. The rising
-ripple does not, and that test stands as an expected failure. In a scratch
-copy of the deck with each XX2 replaced by a source holding FA18's B at VDD
-(run Q3), the rising ripple took 815.8 ps, 1.22 times the estimate. Most of
-the gap is therefore XX2's dip while B and SUB cross. With A0 = 0 the dip
-reaches H through XMPA and lowers the gate of each XMNK, so the gates
-conduct less while the carry rises. We chose the formula and the limit before
-computing the estimate, but after seeing the simulated delays.
+ripple does not, and that test stands as an expected failure. With module 3's
+PMOS at 0.6 um (run Q2) R was 11.55 and 11.20 kOhm and the ratios 1.745 and
+1.085, so the wider PMOS sped up the estimate more than the simulated rising
+ripple. In a scratch copy of Q2's deck with each XX2 replaced by a source
+holding FA18's B at VDD (run Q3, at 0.6 um), the rising ripple took
+815.8 ps, 1.22 times that estimate. Most of the gap is therefore XX2's dip
+while B and SUB cross. With A0 = 0 the dip reaches H through XMPA and lowers
+the gate of each XMNK, so the gates conduct less while the carry rises. We
+chose the formula and the limit before computing the estimate, but after
+seeing the simulated delays.
 
 The test file also holds the cases of the paths (the larger delay picked
 with the two transitions in either order, a transition outside the
@@ -1308,25 +1341,82 @@ Carry chains
 CI reaches CO through module 3's transmission gate with no restoring stage,
 so a rippling chain slows with the square of its length, while OpenSTA adds
 the stages' table delays (second review, S1). FA18's tables hold for at most
-two carries in a row. A deeper chain is timed with
+two carries in a row. A chain of up to four stages is timed with
 
 .. code-block:: tcl
 
-   set_timing_derate -late -cell_delay 1.6 [get_cells {chain instances}]
+   set_timing_derate -late -rise -cell_delay 2.3 [get_cells {chain instances}]
+   set_timing_derate -late -fall -cell_delay 1.6 [get_cells {chain instances}]
 
-on the FA18 instances of the chain, for up to four stages, from the
-schematic runs of the second review that gave 1.35 to 1.55 times the sum of
-the stages at four. The same words stand in a comment of FA18's Liberty
+on its FA18 instances. The same words stand in a comment of FA18's Liberty
 files (``cells/fa18_hv.notes``), and S and CO carry a max_capacitance of
-0.04 pF. The derate is not yet checked against the extracted chain. The bench
-that fails when OpenSTA's derated delay is below the simulated one comes with
-the carry chain.
+0.04 pF. OpenSTA warns of a derate above 2.0 and applies it all the same.
+
+The derates come from the extracted chain of ``rca4_carry``, whose
+simulated ripple took 2.09 (typ) and 1.93 (slow) times OpenSTA's plain sum
+for a rising carry and 1.45 and 1.42 times for a falling one (runs O3 and O4).
+We set each derate about 10 % above the larger of its two corners. The 1.6
+stated before came from the schematic runs of the second review, which gave
+1.35 to 1.55 at four stages. It held for the falling carry and fell short for
+the rising one, where the derated delay was 0.64 (typ) and 0.70 (slow) of the
+simulated one with module 3's PMOS at 0.6 um (run O1) and 0.77 and 0.83 at
+1.2 um (run O2).
+
+The ``rca4_sta`` bench (``benches/rca4_sta.py``, run by signoff at each
+corner as a command with the extracted INV_1, XX2 and FA18) checks the
+derates. It simulates the two full ripples of ``rca4_carry`` on the same
+chain (``benches/rca4_sta.toml``) and reads ``carry_rise_ps`` and
+``carry_fall_ps`` as ``benches/swing.py`` takes them. It then runs OpenSTA on
+the routed netlist ``build/block/rca4/6_final.v`` with the corner's Liberty,
+INV_1 as the driving cell of every input (a 60 ps input transition, 0.6 of
+the deck's 100 ps edge), 10 fF on every output and the derates read from
+FA18's Liberty comment. It reports the path from SUB through the four CI pins
+to add3/CO for each edge of add3/CO and takes the time from add0/CI to
+add3/CO. No parasitics are read, because the simulated chain has no wiring
+between the cells either. The unconnected ``tap_hv`` instances of the routed
+netlist are left out of a copy, since the tap has no Liberty.
+
+.. list-table:: ``rca4_sta`` (run O3)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+   * - ``sim_rise_ps``, ``sim_fall_ps``
+     - 959.1, 678.2
+     - 1524.8, 1107.5
+   * - ``sta_rise_ps``, ``sta_fall_ps`` (derated)
+     - 1055.4, 748.4
+     - 1821.6, 1247.7
+   * - ``rise_ratio``, ``fall_ratio``
+     - 1.100, 1.104
+     - 1.195, 1.127
+   * - ``derated_over_sim``
+     - 1.100
+     - 1.127
+
+The project's row ``carry_sta_bound`` in ``signoff/hvadders.toml`` requires
+``derated_over_sim``, the smaller of the two ratios, to be at least 1 at every
+corner. The bench fails on a missing or garbled derate, a derate stated for
+another depth than the chain's four, an OpenSTA error or warning (other than
+the one for a stated derate above 2.0), a black box, a missing report, a path
+line that cannot be read or a path that leaves the chain, and on an ngspice
+error or a missing waveform file. ``tests/benches/test_rca4_sta.py`` holds
+those cases and the ratios just under and just over the row's bound, with
+unequal edges in both orders.
+
+The derates were chosen from the same two runs that the bench repeats, so
+the row guards the Liberty and the cells against a change that makes
+OpenSTA faster than the chain. It is no independent proof of the numbers.
+The plain sums of run O4 equal the derated delays divided by their derates
+to 0.1 ps, which shows that OpenSTA applied both derates.
 
 Results of the characterisation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Signoff's logic, liberty and arcs checks pass on INV_1, XX2 and FA18 at typ
-and slow (run W3). The arcs check simulates each table again at one grid
+and slow (run W3, and run W4 with module 3's PMOS at 1.2 um, where arcs
+judged 432 items). The arcs check simulates each table again at one grid
 point and at its sharp bends, within 5 % or 2 ps, and the pin capacitance,
 three leakage states and each pin's rise plus fall energy within a factor of
 1.35.
@@ -1345,7 +1435,7 @@ when a Liberty file or an extracted netlist is missing or cannot be read,
 when the units or the corner are not the ones assumed here, and when ngspice
 does not print a figure.
 
-.. list-table:: Results at typ, slew 0.05 ns and load 0.02 pF (runs K1 and K2)
+.. list-table:: Results at typ, slew 0.05 ns and load 0.02 pF (runs K1 and K2, FA18 rows K3 and K4)
    :header-rows: 1
 
    * - Figure
@@ -1374,9 +1464,9 @@ does not print a figure.
      - 0.811, 0.811
      - 30 %
    * - FA18 A to S, ``!B & !CI``, ``rise_power`` + ``fall_power``
-     - 0.1456 pJ
-     - 0.1491 pJ
-     - 1.024
+     - 0.1583 pJ
+     - 0.1517 pJ
+     - 0.959
      - 35 %
    * - INV_1 leakage, ``!A``
      - 0.394 pW
@@ -1528,16 +1618,17 @@ supply or to an input's driver. Only charge from the supply is counted.
    * - fall
      - HN (through XMPC and XMPD, and through XMPL)
      - the supply
-     - HN, 13.37 fF
+     - HN, 14.53 fF
 
 The inner node nx holds its level and px stays at VDD, and CO stays at 0, so
 its load never switches. S is charged by A's driver, so the engine
-subtracts no load. HN carries 4.74 fF of device terms (the gates of XMNL,
+subtracts no load. HN carries 5.99 fF of device terms (the gates of XMNL,
 XMNT, XMNJ and XMPK, and the drains and sources of XMNC, XMND, XMPC, XMPL
-and XMNS) and 8.64 fF of wiring. Of the wiring, H to HN (1.76 fF), A to HN
+and XMNS) and 8.54 fF of wiring. Of the wiring, H to HN (1.73 fF), A to HN
 (0.68 fF) and S to HN (0.20 fF) count twice, because those nodes fall as HN
-rises. The hand value is 13.37 fF x (3.3 V)\ :sup:`2` = 0.1456 pJ against
-0.1491 pJ in the Liberty.
+rises. The hand value is 14.53 fF x (3.3 V)\ :sup:`2` = 0.1583 pJ against
+0.1517 pJ in the Liberty (run K4). With XMPK at 0.6 um (runs K1 and K2) HN
+took 13.37 fF, and the figures were 0.1456 and 0.1491 pJ, a ratio of 1.024.
 
 Capacitors to VDD give charge back to the supply on one edge and draw it on
 the other (8.03 fF each way here), so we compare the sum of rise and fall
@@ -1572,8 +1663,11 @@ Runs
 
 All runs were made on 2026-12-19 and 2026-12-20 on this machine. Runs S1 to
 W1 were made with XX2 as the newest cell, S2 to W2 after FA18 was added, W3,
-K1, K2 and G1 with the characterisation, and Q1 to Q3 with the carry chain
-bench, each on the sources of the commit that added its figures.
+K1, K2 and G1 with the characterisation, and Q1 to Q3 and O1 with the carry
+chain bench and module 3's PMOS at 0.6 um. S3, Q4 to Q5, C3, K3, K4, O2 to
+O4 and W4 were made with XMPK and XMPJ at 1.2 um. Each was made on the
+sources of the commit that added its figures, or for O1 and O2 on the
+commit before FA18's derates were raised.
 
 .. list-table::
    :header-rows: 1
@@ -1642,3 +1736,47 @@ bench, each on the sources of the commit that added its figures.
      - a scratch copy of Q2's chain deck with the four XX2 replaced by sources
        at VDD, run to 20 ns; the copy is not committed
      - extracted, plain ngspice, typ
+   * - S3
+     - ``python3 benches/fa18_sizing.py --jobs 2 carry_p_up
+       carry_p_up_a_little pass_small``
+     - schematics, plain ngspice, typ and slow
+   * - Q4
+     - ``signoff sim signoff/hvadders.toml rca4_carry --corner typ``, and
+       ``--corner slow --out build/signoff/carry_slow``
+     - extracted
+   * - Q4s
+     - scratch copies of Q1's slow deck whose extracted FA18 had XMPK and
+       XMPJ (and in one copy XMNK and XMNJ) scaled in W, AD, AS, PD and PS by
+       1.5 or 2, read with ``benches/swing.py``; the copies are not committed
+     - extracted and scaled, plain ngspice, slow
+   * - Q5
+     - ``python3 benches/carry_elmore.py --keep /tmp/runs/elmore``
+     - extracted, plain ngspice, typ
+   * - C3
+     - ``python3 benches/fa18_energy_check.py``
+     - schematics, plain ngspice, typ
+   * - K3
+     - ``make views`` (``udgrid char`` of both corners)
+     - extracted
+   * - K4
+     - ``python3 benches/char_hand.py``
+     - as K2
+   * - O1
+     - ``signoff sim signoff/hvadders.toml rca4_sta --corner typ`` and
+       ``--corner slow``, on the bench's first commit with a derate of 1.6
+       for both edges
+     - extracted
+   * - O2
+     - the same after module 3's PMOS was doubled, derate still 1.6
+     - extracted
+   * - O3
+     - the same with the derates 2.3 (rise) and 1.6 (fall),
+       ``--out build/signoff/sta_typ`` and ``sta_slow``
+     - extracted
+   * - O4
+     - O3's OpenSTA script and netlist copy, with both derates set to 1, run
+       with ``sta -no_init -no_splash -exit`` in a scratch folder
+     - none
+   * - W4
+     - ``signoff run signoff/hvadders.toml``, whole, ending SIGNOFF OPEN
+     - extracted

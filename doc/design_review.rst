@@ -222,8 +222,10 @@ schematics with the shortest simulation that shows them. The scripts are in
 the kit's models at typ and slow. Their XX2 is the trial topology of the
 architecture (10 devices, a series NMOS gated by B under the XOR pull-down,
 a series PMOS gated by B over the XNOR pull-up, and the two-device loop), and
-their modules 2 and 3 are eight pass devices. Both cases held for the plan,
-and both stand on ``signoff/pending`` until their parts exist.
+their modules 2 and 3 are eight pass devices. Both cases held for the plan.
+Their parts now exist, and the last column says what covers each. S1 is
+closed by the ``rca4_sta`` bench, and S2 is covered for a single cell, with
+the chain's case left on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +234,7 @@ and both stand on ``signoff/pending`` until their parts exist.
    * - Id
      - Case
      - What the schematic runs showed
-     - Rule for the part, still to be built
+     - Rule for the part, and what covers it
    * - S1
      - CI reaches CO through a pass device with no restoring stage, so the
        delay of a rippling chain grows with the square of its length, while
@@ -247,12 +249,17 @@ and both stand on ``signoff/pending`` until their parts exist.
        stages. Deeper chains, such as the four carries of ``rca4``, must be
        restored or carry a derate, and a block bench must fail CI when
        OpenSTA's derated delay is below the simulated delay at that depth.
-       FA18's Liberty now states the depth of two and a late cell derate of
-       1.6 for chains of up to four (``doc/cells.rst``, section Carry
-       chains). ``rca4_carry`` simulates the chain's first-carry-in to
-       carry-out delay (1163 and 701 ps at typ, 1916 and 1153 ps at slow,
-       run Q1), but the OpenSTA bench that checks the derate against it is
-       not built yet.
+       Covered. FA18's Liberty states the depth of two and late cell
+       derates for chains of up to four, 2.3 on a rising carry and 1.6 on a
+       falling one (``doc/cells.rst``, section Carry chains). ``rca4_carry``
+       simulates the extracted chain's first-carry-in to carry-out delay
+       (959 and 678 ps at typ, 1525 and 1108 ps at slow, run Q4), and
+       ``rca4_sta`` times the same path in OpenSTA on the routed netlist with
+       those derates. Its row ``carry_sta_bound`` requires the derated delay
+       to be at least the simulated one on both edges, and it is met at typ
+       (1.100) and slow (1.127, run O3). The 1.6 first stated for both edges
+       fell short on the rising carry (0.64 at typ, run O1), so the
+       characterisation's rising derate was raised.
    * - S2
      - B may be driven through pass devices (another adder's S) rather than
        by an inverter. Rising from A=B=0, it must overcome XX2's loop NMOS
@@ -279,10 +286,12 @@ and both stand on ``signoff/pending`` until their parts exist.
        corners, three levels included (``doc/cells.rst``, run E1).
        In ``fa18_swing`` the copy behind three levels settled within 4 % of
        the rails at slow, and the project's rows ``xx2_weak_*`` and
-       ``fa18_weak_*`` gate both. In the four-stage chain of ``rca4_carry``
-       it does not hold: with A and B behind three levels the carries
-       reached only 73 % of VDD at slow (``doc/cells.rst``, run Q1), so the
-       library asks for a library cell at every input of a chain.
+       ``fa18_weak_*`` gate both. Covered for one cell. In the four-stage
+       chain of ``rca4_carry`` it does not hold: with A and B behind three
+       levels the carries reached only 83 % of VDD at slow (``doc/cells.rst``,
+       run Q4, 73 % before module 3's PMOS was doubled), so the library asks
+       for a library cell at every input of a chain, and
+       ``plan:review:weak_input_chain`` stays on the pending list.
 
 The quadratic term of S1 was checked against a second simulation. The
 transmission gate of modules 2 and 3 has an on-resistance of 1.6 to 4.0 kOhm

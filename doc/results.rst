@@ -39,25 +39,52 @@ Carry chain delay
 The ``rca4_carry`` bench ripples a carry from SUB, the first carry in,
 through the four FA18 cells of the block's chain to CO3, with every stage
 propagating and the chain driven and loaded as in the block (``doc/cells.rst``,
-section "The carry chain bench"). The figures below are from ``signoff sim
-signoff/hvadders.toml rca4_carry`` at each corner on the extracted netlists,
-run Q1 of that document, without the block's routing.
+section "The carry chain bench"). The ``rca4_sta`` bench simulates the same
+two ripples and times the same path in OpenSTA on the routed netlist, from
+add0/CI to add3/CO, with the corner's Liberty and the derates that FA18's
+Liberty states for a chain of four (2.3 on a rising carry, 1.6 on a falling
+one). Neither side holds the block's routing. The figures are from ``signoff
+sim signoff/hvadders.toml rca4_sta --corner typ`` and ``--corner slow``
+(run O3 of ``doc/cells.rst``), on the extracted netlists. The Liberty sums
+come from O3's OpenSTA script run again with both derates at 1 (run O4).
 
-.. list-table:: First carry in to carry out, simulated (run Q1)
+.. list-table:: First carry in to carry out (run O3)
    :header-rows: 1
 
-   * - Edge of CO3
+   * - Figure
      - typ (ps)
      - slow (ps)
-   * - rise, ``carry_rise_ps``
-     - 1162.6
-     - 1915.6
-   * - fall, ``carry_fall_ps``
-     - 701.4
-     - 1152.9
+   * - simulated, rising carry
+     - 959.1
+     - 1524.8
+   * - simulated, falling carry
+     - 678.2
+     - 1107.5
+   * - OpenSTA, Liberty sum, rising (run O4)
+     - 458.8
+     - 792.0
+   * - OpenSTA, Liberty sum, falling (run O4)
+     - 467.8
+     - 779.9
+   * - OpenSTA, derated, rising
+     - 1055.4
+     - 1821.6
+   * - OpenSTA, derated, falling
+     - 748.4
+     - 1247.7
+   * - derated over simulated, the smaller edge
+     - 1.100 (rise)
+     - 1.127 (fall)
 
-OpenSTA's delay of the same path, derated as FA18's Liberty states, will be
-set beside these once the routed block is available.
+The plain Liberty sum misses the simulated rising ripple by a factor of 2.09
+at typ and 1.93 at slow, and the falling one by 1.45 and 1.42. The rising
+carry passes every stage through the PMOS of a transmission gate, and B flips
+with SUB in these ripples, so each stage's H dips while its XX2 settles. The
+``carry_sta_bound`` row of ``signoff/hvadders.toml`` requires the derated
+delay to be at least the simulated one on both edges, at both corners.
+OpenSTA warns of any derate above 2.0 (Warning 469) and applies it all the
+same, so the bench accepts that one warning where the Liberty states such a
+derate.
 
 CI budget
 ---------

@@ -20,7 +20,7 @@ CI runs `.ci/run`, which installs make, git and python3 with apt, stops if cargo
 
 ## State
 
-The library has INV_1, TAP, XX2 and FA18. On an 8-core machine, the whole `signoff run signoff/hvadders.toml` passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and lock on all four at typ and slow, the xor3t, xx2_swing and fa18_swing rows of the specification, and caught the five planted faults. It ended `SIGNOFF OPEN`, with routed and the carry rows of spec open through rows of `signoff/pending`, because the block was not built yet. The block `rca4` has since passed signoff's routed check on its own (`signoff run signoff/hvadders.toml --only routed`), and its row is gone from `signoff/pending`. The carry rows wait for the `rca4_carry` bench. `doc/cells.rst` describes XX2 and FA18, their sizing, their benches and the characterisation.
+The library has INV_1, TAP, XX2 and FA18. On an 8-core machine (2026-12-20), the whole `signoff run signoff/hvadders.toml` passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock and routed on all four cells and the block `rca4` at typ and slow, every row of the specification and the project's own rows, and caught the five planted faults. It ended `SIGNOFF PASS`. `signoff/pending` still lists cells, benches, faults and cases of the plan that are not built or not met yet under the project's own `plan:` keys, which signoff does not judge, so no release is cut. The carry chain benches are `rca4_carry`, which holds the four carries of the block to the swing limits, and `rca4_sta`, which fails when OpenSTA, with the derates that FA18's Liberty states, times the block's carry faster than the simulated chain. `doc/cells.rst` describes XX2 and FA18, their sizing, their benches and the characterisation.
 
 `make lib` extracts INV_1, XX2 and FA18 with `signoff extract` and characterises them with `udgrid char` at typ and slow, two processes with one ngspice session each, into `build/lib/` and `build/verilog/`. `make views` copies them, with the LEFs, over the committed `lib/` and `verilog/`, and signoff's rebuilt check compares the two.
 
@@ -60,7 +60,7 @@ These are the versions on the machine where the figures in `doc/` were made.
 | Netgen | 1.5.321 | LVS, run by signoff |
 | ngspice | 45 | signoff's logic and arcs checks, `udgrid char` and the benches |
 | Icarus Verilog | 13.0 | signoff's logic check, reading the written Verilog models in `cargo test` |
-| OpenSTA | 3.1.0 | reading the written Liberty files in `cargo test` |
+| OpenSTA | 3.1.0 | reading the written Liberty files in `cargo test`, and timing the block's carry in the `rca4_sta` bench |
 | Yosys | 0.69+post | reading the written Liberty files and Verilog models in `cargo test`, the netlist of the block `rca4` |
 | OpenROAD | 26Q2 | reading every committed LEF in `make check`, placing and routing the block `rca4` |
 | IHP SG13G2 kit | open-source PDK, latest changelog entry "Unreleased, 2024-10-14" | models, decks, layer properties, technology LEF |
