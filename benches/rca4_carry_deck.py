@@ -2,7 +2,6 @@
 
 import os
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import swing  # noqa: E402
@@ -50,24 +49,9 @@ def copy_lines(bench, stages, sum_load_ff, out_load_ff, copy):
 
 
 def deck(path, command, copies=None):
-    try:
-        with open(path, "rb") as handle:
-            settings = tomllib.load(handle)
-        bench = swing.Bench(settings)
-        if not isinstance(settings.get("deck"), dict):
-            raise swing.SwingError(f"{path} has no [deck] table")
-        options = settings["deck"]
-        title, stages = str(options["title"]), int(options["stages"])
-        sum_load_ff, out_load_ff = float(options["sum_load_ff"]), float(options["out_load_ff"])
-        edge_ps, step_ps = float(options["edge_ps"]), float(options["step_ps"])
-    except OSError as error:
-        raise swing.SwingError(f"cannot read the bench description {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise swing.SwingError(f"{path}: {error}") from None
-    except KeyError as error:
-        raise swing.SwingError(f"{path}: the deck table has no {error.args[0]}") from None
-    except (TypeError, ValueError) as error:
-        raise swing.SwingError(f"{path}: the deck table is malformed: {error}") from None
+    bench, (title, stages, sum_load_ff, out_load_ff, edge_ps, step_ps) = swing_deck.read(path, lambda options: (
+        str(options["title"]), int(options["stages"]), float(options["sum_load_ff"]),
+        float(options["out_load_ff"]), float(options["edge_ps"]), float(options["step_ps"])))
     wanted = [*(f"a{stage}" for stage in range(stages)), *(f"b{stage}" for stage in range(stages)), "sub"]
     if bench.inputs != wanted:
         raise swing.SwingError(f"{path}: the inputs must be {', '.join(wanted)} for {stages} stages")

@@ -85,16 +85,15 @@ def copy_lines(bench, cell, load_ff, copy):
     return lines
 
 
-def deck(path, command):
+def read(path, convert):
+    """The bench of a description, and what convert makes of its [deck] table."""
     try:
         with open(path, "rb") as handle:
             settings = tomllib.load(handle)
         bench = swing.Bench(settings)
         if not isinstance(settings.get("deck"), dict):
             raise swing.SwingError(f"{path} has no [deck] table")
-        options = settings["deck"]
-        title, cell = str(options["title"]), str(options["cell"])
-        load_ff, edge_ps, step_ps = float(options["load_ff"]), float(options["edge_ps"]), float(options["step_ps"])
+        return bench, convert(settings["deck"])
     except OSError as error:
         raise swing.SwingError(f"cannot read the bench description {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
@@ -103,6 +102,12 @@ def deck(path, command):
         raise swing.SwingError(f"{path}: the deck table has no {error.args[0]}") from None
     except (TypeError, ValueError) as error:
         raise swing.SwingError(f"{path}: the deck table is malformed: {error}") from None
+
+
+def deck(path, command):
+    bench, (title, cell, load_ff, edge_ps, step_ps) = read(path, lambda options: (
+        str(options["title"]), str(options["cell"]),
+        float(options["load_ff"]), float(options["edge_ps"]), float(options["step_ps"])))
     period_ns = bench.period * 1e9
     stop_ns = len(bench.vectors) * period_ns
     names = [name.upper() for name in bench.inputs]
