@@ -142,9 +142,11 @@ allows 5 minutes for the block.
      - 18.5
 
 A whole CI run of ``.ci/run`` on a clean clone with an empty HOME, with INV_1,
-TAP, XX2 and FA18, their benches, five faults and the characterisation at both
-corners, took 9 min 57 s pinned to two cores with ``taskset -c 4,5 bash
-.ci/run`` (2026-12-20), while other jobs shared the machine's other cores. It
+TAP, XX2 and FA18, their benches, five faults, the characterisation at both
+corners, the block and the carry benches ``rca4_carry`` and ``rca4_sta``, took
+13 min 20 s pinned to two cores with ``taskset -c 0,1`` (2026-12-20, on commit
+6b1422c), while other jobs shared the machine's other cores. Before the block
+and the carry benches it took 9 min 57 s in the same way. It
 includes the crate downloads, the cargo and bench-script tests, the router
 cases, the OpenROAD read of the LEFs, ``make lib`` and the whole ``signoff
 run``. With XX2 as the newest cell and no characterisation, the same run took
