@@ -1,8 +1,6 @@
 """The carry delay paths of swing.py, the rca4_carry deck writer, and the Elmore estimate of the chain."""
 
-import contextlib
 import importlib.util
-import io
 import math
 import os
 import sys
@@ -62,15 +60,7 @@ class PathRun:
             handle.write(test_swing.synthetic(self.bench, **options))
 
     def main(self):
-        out, err = io.StringIO(), io.StringIO()
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-            code = swing.main([self.description, "--dir", self.folder])
-        figures = {}
-        for line in out.getvalue().splitlines():
-            if " = " in line:
-                name, value = line.split(" = ")
-                figures[name] = float(value)
-        return code, figures, err.getvalue()
+        return test_swing.run_main(self.description, self.folder)
 
 
 def described(text):

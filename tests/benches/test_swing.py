@@ -77,6 +77,19 @@ def synthetic(bench, levels=None, delays=None, drop=(), stop=None):
     return "\n".join(lines) + "\n"
 
 
+def run_main(description, folder):
+    """swing.py's exit code, printed figures and error text for a run folder."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = swing.main([description, "--dir", folder])
+    figures = {}
+    for line in out.getvalue().splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return code, figures, err.getvalue()
+
+
 class Run:
     """A run folder holding the bench description and a waveform file."""
 
@@ -95,15 +108,7 @@ class Run:
                 handle.write(text)
 
     def main(self):
-        out, err = io.StringIO(), io.StringIO()
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-            code = swing.main([self.description, "--dir", self.folder])
-        figures = {}
-        for line in out.getvalue().splitlines():
-            if " = " in line:
-                name, value = line.split(" = ")
-                figures[name] = float(value)
-        return code, figures, err.getvalue()
+        return run_main(self.description, self.folder)
 
     def waves(self):
         return swing.Waveforms(os.path.join(self.folder, self.bench.data))
