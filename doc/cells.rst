@@ -1405,8 +1405,8 @@ error or a missing waveform file. ``tests/benches/test_rca4_sta.py`` holds
 those cases and the ratios just under and just over the row's bound, with
 unequal edges in both orders.
 
-The derates were chosen from the same two runs that the bench repeats, so
-the row guards the Liberty and the cells against a change that makes
+The derates were chosen from the same simulated ripples that the bench
+repeats, so the row guards the Liberty and the cells against a change that makes
 OpenSTA faster than the chain. It is no independent proof of the numbers.
 The plain sums of run O4 equal the derated delays divided by their derates
 to 0.1 ps, which shows that OpenSTA applied both derates.
