@@ -35,7 +35,7 @@ class Function:
     def check(self, node, inputs):
         if isinstance(node, ast.Name):
             if node.id not in inputs:
-                raise SwingError(f"function '{self.text}' names '{node.id}', which is no input")
+                raise SwingError(f"function '{self.text}' names '{node.id}', which is no input nor an output above it")
         elif isinstance(node, ast.Constant):
             if node.value not in (0, 1) or isinstance(node.value, float):
                 raise SwingError(f"function '{self.text}' holds the constant {node.value!r}")
@@ -112,7 +112,12 @@ class Bench:
             raise SwingError("the energy table names no supply")
         if not outputs:
             raise SwingError("the bench description names no output")
-        self.outputs = {str(name): Function(str(text), self.inputs) for name, text in outputs.items()}
+        # an output may name the outputs above it, as a carry names the one before
+        self.outputs = {}
+        for name, text in outputs.items():
+            if str(name) in self.inputs:
+                raise SwingError(f"output {name} has the name of an input")
+            self.outputs[str(name)] = Function(str(text), [*self.inputs, *self.outputs])
         for name in self.outputs:
             if len({self.expected(step)[name] for step in range(len(self.vectors))}) < 2:
                 raise SwingError(f"output {name} never changes over the sequence, so it has no delay")
@@ -137,7 +142,10 @@ class Bench:
         return {name: int(bit) for name, bit in zip(self.inputs, self.vectors[step])}
 
     def expected(self, step):
-        return {name: function(self.bits(step)) for name, function in self.outputs.items()}
+        values = self.bits(step)
+        for name, function in self.outputs.items():
+            values[name] = function(values)
+        return {name: values[name] for name in self.outputs}
 
 
 class Path:

@@ -1258,6 +1258,120 @@ inside and just past 1.4, the ladder's weights in both orders, and a
 missing netlist, a garbled sweep file and a failed ngspice run, each of
 which must fail).
 
+The long carry chain bench
+--------------------------
+
+``carry8`` (``benches/carry8.sp``) is a chain of eight extracted FA18 cells,
+the carry of a user's 8-bit ripple adder. A0 to A7, B0 to B7 and the first
+CI each come from their own INV_1, as in the swing benches, each S carries
+10 fF, and the last CO goes through two INV_1 to 10 fF, as in the block.
+There is no XX2 in front of B, so the carry is launched by CI alone. The deck
+holds two copies. The plain one passes each CO straight into the next CI. The
+copy ``r4`` puts two INV_1 in series between the fourth adder's CO and the
+fifth adder's CI, and its figures carry ``r4_`` in front.
+``benches/carry_chain_deck.py`` writes the deck from ``benches/carry8.toml``,
+and ``benches/swing.py`` reads it, so the figures have the meaning of the
+other swing benches. In that description each carry's function names the
+carry before it.
+
+The vectors are written A0..A7 B0..B7 CI and change every 10 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vectors
+     - Carries
+   * - ``00000000 00000000 0 -> 11111111 00000000 0``
+     - every stage turns from kill to propagate with CI at 0, so every A
+       rises and each CO follows its A until H selects CI
+   * - ``11111111 00000000 0 -> 1 -> 0``
+     - rise and fall through eight propagating stages
+   * - ``11111111 00000000 0 -> 11111111 10000000 0`` and back
+     - stage 0 generates, so CO0 to CO7 rise, and then fall again
+   * - ``-> 11111111 11111111 1 -> 00000000 11111111 1``
+     - every stage generates, then turns to propagate with CI at 1, so every
+       A falls and each CO follows it until H selects CI
+   * - ``00000000 11111111 1 -> 0 -> 1``
+     - fall and rise through eight propagating stages
+   * - ``-> 00000000 00000000 0``
+     - every stage kills
+
+The project's rows ``carry8_low`` and ``carry8_high`` hold the plain chain to
+the swing limits, and ``carry8_restored_low`` and ``carry8_restored_high``
+the restored one, at typ and slow. ``carry_rise_ps`` and ``carry_fall_ps``
+run from CI to CO7 and ``carry4_rise_ps`` and ``carry4_fall_ps`` from CI to
+CO3, over the two ripples of each edge.
+
+.. list-table:: ``carry8`` on the extracted netlists (run N1)
+   :header-rows: 1
+
+   * - Figure
+     - Plain, typ
+     - Plain, slow
+     - Restored, typ
+     - Restored, slow
+   * - ``low_max_pct``
+     - 8.50
+     - 35.45
+     - 0.032
+     - 4.02
+   * - ``high_min_pct``
+     - 90.28
+     - 64.56
+     - 99.964
+     - 96.74
+   * - ``carry_rise_ps``
+     - 2174.4
+     - 3523.9
+     - 1488.1
+     - 2442.5
+   * - ``carry_fall_ps``
+     - 2196.3
+     - 3622.6
+     - 1648.7
+     - 2630.6
+   * - ``carry4_rise_ps``
+     - 1209.4
+     - 1909.6
+     - 665.3
+     - 1080.1
+   * - ``carry4_fall_ps``
+     - 1325.0
+     - 2127.7
+     - 674.9
+     - 1104.8
+   * - ``delay_max_ps``
+     - 2475.2
+     - 3986.3
+     - 1944.3
+     - 3081.5
+
+The plain chain misses both levels at both corners, and its two rows stay on
+``signoff/pending`` as listed misses. Its worst figures come where stage 0
+starts or stops generating, with CO7 at 64.6 % and 35.4 % of VDD at slow
+5 ns after B0's edge. The ripples leave CO7 at 69.1 % (rising) and 28.4 %
+(falling) at slow, and at 91.6 % and 6.6 % at typ. When every stage turns
+from kill to propagate with CI at 0, each CO first follows its rising A,
+because H still selects A, and the chain then has to drain every carry
+through CI. CO7 is still at 30.8 % at slow and 7.0 % at typ when it is read.
+The opposite case, from generate to propagate with CI at 1, leaves CO7 at
+92.9 % at slow.
+
+The restored chain meets both levels at both corners. Its worst 0 is the
+kill-to-propagate case at slow (CO7 at 4.02 %), and its worst 1 comes where
+stage 0 starts to generate (96.74 %). The restoring pair gives the second
+half a fresh edge, so each half settles as a chain of four.
+
+The delay of eight plain stages is 3.25 to 3.28 times that of the first four
+stages of the restored chain, whose CO3 drives an INV_1 as the block's last
+carry does, at both corners and for both edges. A derate for four stages
+therefore cannot bound eight, and FA18's Liberty comment states the rule
+instead: a restoring cell (two INV_1 now) after at most four FA18 in a carry
+chain. The restored chain of eight takes 2.2 to 2.4 times as long as four,
+about twice the four stages plus the pair's own delay. Note that CO3 inside
+the plain chain (``carry4_*``) is 1.8 to 2.0 times slower than in the
+restored one, because the four later stages load it.
+
 Characterisation
 ----------------
 
@@ -1351,6 +1465,12 @@ two carries in a row. A chain of up to four stages is timed with
 on its FA18 instances. The same words stand in a comment of FA18's Liberty
 files (``cells/fa18_hv.notes``), and S and CO carry a max_capacitance of
 0.04 pF. OpenSTA warns of a derate above 2.0 and applies it all the same.
+
+A longer chain must be broken by a restoring cell, two INV_1 in series for
+now, after at most four FA18. Eight unrestored stages take about 3.3 times
+as long as four and miss the swing limits at both corners, so no derate
+bounds them (section "The long carry chain bench", run N1). The Liberty
+comment states this rule with the figures.
 
 The derates come from the extracted chain of ``rca4_carry``, whose
 simulated ripple took 2.09 (typ) and 1.93 (slow) times OpenSTA's plain sum
@@ -1665,7 +1785,7 @@ All runs were made on 2026-12-19 and 2026-12-20 on this machine. Runs S1 to
 W1 were made with XX2 as the newest cell, S2 to W2 after FA18 was added, W3,
 K1, K2 and G1 with the characterisation, and Q1 to Q3 and O1 with the carry
 chain bench and module 3's PMOS at 0.6 um. S3, Q4 to Q5, C3, K3, K4, O2 to
-O4 and W4 were made with XMPK and XMPJ at 1.2 um. Each was made on the
+O4, W4 and N1 were made with XMPK and XMPJ at 1.2 um. Each was made on the
 sources of the commit that added its figures, or for O1 and O2 on the
 commit before FA18's derates were raised.
 
@@ -1779,4 +1899,8 @@ commit before FA18's derates were raised.
      - none
    * - W4
      - ``signoff run signoff/hvadders.toml``, whole, ending SIGNOFF OPEN
+     - extracted
+   * - N1
+     - ``signoff sim signoff/hvadders.toml carry8 --corner typ`` and
+       ``--corner slow``
      - extracted

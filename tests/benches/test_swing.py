@@ -455,6 +455,31 @@ class Descriptions(unittest.TestCase):
             with self.subTest(text=text), self.assertRaises(swing.SwingError):
                 swing.Function(text, ["a", "b"])
 
+    def test_output_names_an_output_above_it(self):
+        bench = swing.Bench(dict(XX2, outputs={"x": "a ^ b", "xn": "not x"}))
+        for step, vector in enumerate(bench.vectors):
+            a, b = int(vector[0]), int(vector[1])
+            self.assertEqual(bench.expected(step), {"x": a ^ b, "xn": 1 - (a ^ b)})
+
+    def test_carry_names_the_carry_before(self):
+        bench = swing.Bench(dict(FA18, outputs={"co": "a & b | ci & (a ^ b)", "s": "a ^ b ^ ci",
+                                               "co2": "co & s | ci"}))
+        for step, vector in enumerate(bench.vectors):
+            a, b, ci = (int(bit) for bit in vector)
+            co, s = int(a + b + ci >= 2), a ^ b ^ ci
+            self.assertEqual(bench.expected(step)["co2"], co & s | ci)
+
+    def test_output_naming_an_output_below_or_itself_is_refused(self):
+        for outputs in ({"xn": "not x", "x": "a ^ b"}, {"x": "a ^ x", "xn": "not (a ^ b)"}):
+            with self.subTest(outputs=outputs), self.assertRaises(swing.SwingError) as caught:
+                swing.Bench(dict(XX2, outputs=outputs))
+            self.assertIn("no input nor an output above it", str(caught.exception))
+
+    def test_output_named_as_an_input_is_refused(self):
+        with self.assertRaises(swing.SwingError) as caught:
+            swing.Bench(dict(XX2, outputs={"a": "a ^ b", "xn": "not (a ^ b)"}))
+        self.assertIn("has the name of an input", str(caught.exception))
+
     def test_refused_sequences(self):
         for vectors in (["00", "00", "01"], ["00", "1"], ["00", "0x"], ["00"]):
             with self.subTest(vectors=vectors), self.assertRaises(swing.SwingError):
