@@ -45,7 +45,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice $(SIGNOFF_CONFIG)
 
 # both corners at once, each in one ngspice session of its own
 lib: build/lib/.done
-build/lib/.done: $(EXTRACTED) $(CHAR_CELLS:%=cells/%.v) $(CHAR_CELLS:%=lef/%.lef) $(UDGRID) signoff/hvadders.limits.toml
+build/lib/.done: $(EXTRACTED) $(CHAR_CELLS:%=cells/%.v) $(wildcard $(CHAR_CELLS:%=cells/%.notes)) $(CHAR_CELLS:%=lef/%.lef) $(UDGRID) signoff/hvadders.limits.toml
 	$(UDGRID) char --corner typ $(CHAR_CELLS) -o build/lib/typ --verilog build/verilog & typ=$$!; \
 	$(UDGRID) char --corner slow $(CHAR_CELLS) -o build/lib/slow; slow=$$?; \
 	wait $$typ && [ $$slow -eq 0 ]
