@@ -1258,6 +1258,192 @@ inside and just past 1.4, the ladder's weights in both orders, and a
 missing netlist, a garbled sweep file and a failed ngspice run, each of
 which must fail).
 
+The XX2 path bench
+------------------
+
+``xx2_path`` (``benches/xx2_path.sp``) holds three XX2 in series, as a
+parity tree strings them, so that we see what happens to an XX2 whose input
+is another XX2's X rather than a library cell. XX2 has no restoring stage,
+so in some states the first input of the path reaches the last X through
+pass devices in all three cells. Signoff runs the bench at typ and slow on the extracted
+netlists of XX2 and INV_1.
+
+.. list-table:: What the path is made of
+   :header-rows: 1
+
+   * - Part
+     - In the bench
+   * - i0 to i3
+     - each from its own INV_1, fed by an ideal source at the complement of
+       its level with 100 ps edges, as in the swing benches
+   * - stage 1
+     - an XX2 taking i0 and i1, with X on x1
+   * - stages 2 and 3
+     - an XX2 taking X of the stage before and i2 (or i3), with X on x2 (or x3)
+   * - y
+     - x3 into an INV_1, with 10 fF on its output
+   * - XN
+     - left open on every stage, because in a parity tree only X feeds the
+       next stage
+
+In a parity tree both inputs of an upper stage come from XX2 outputs, so
+the long path can enter a stage at either pin. The deck therefore holds two
+copies of the path. In the plain copy the path runs through the A pins, with
+i0 on A of stage 1 and X of each stage on A of the next. In copy ``b`` it
+runs through the B pins, with i0 on B of stage 1, i1 on its A, and X of each
+stage on B of the next. Figures of copy ``b`` carry ``b_`` in front. The
+bench covers each pin on its own. It does not drive both pins of a stage
+from XX2 outputs at once, as the upper stages of a balanced tree are driven.
+
+The vectors i0 i1 i2 i3 change every 10 ns and make each of the 240 ordered
+transitions of the 16 vectors once (``python3 benches/sequence.py 4``, with
+``every_transition = true``). ``benches/swing.py`` reads the waveforms, so
+levels are read 5 ns after the 50 % crossing of the last input to change, as
+in the swing benches. The x outputs have the functions i0 ^ i1,
+i0 ^ i1 ^ i2 and i0 ^ i1 ^ i2 ^ i3, and y is the inverse of x3. One
+``signoff sim`` of the 2410 ns transient, extraction included, took 71 s a
+corner (run T1).
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``low_max_pct``, ``high_min_pct``
+     - the highest 0 and the lowest 1 of x1, x2, x3 and y over every
+       transition, in % of VDD
+   * - ``x3_rise_ps``, ``x3_fall_ps``
+     - from i0's 50 % crossing to the last 50 % crossing of x3 as it rises
+       or falls, the longest over the transitions that change i0 and take x3
+       to that edge
+   * - ``delay_max_ps``, ``x1_delay_max_ps`` to ``y_delay_max_ps``
+     - the longest delay from the last input to change, over every output
+       and over each
+
+The bench has no ``[energy]`` table and no idle drivers, because it judges
+levels and delays only. XX2's energy is measured in ``xx2_swing``.
+
+``benches/xx2_path_deck.py`` writes the deck from ``benches/xx2_path.toml``
+with the deck writer's shared parts in ``benches/swing_deck.py``. It refuses
+a description whose inputs are not i0 to iN for N stages, whose outputs are
+not x1 to xN and y, whose output functions differ from what the wiring gives
+for any input vector, or whose copies are other than the plain copy and
+``b``. ``tests/benches/test_xx2_path.py`` compares the committed deck with
+the writer's output, checks the wiring of both copies and holds those
+refusals, along with a missing, cut-off or garbled description.
+
+Results
+~~~~~~~
+
+The project's rows ``xx2_path_low``, ``xx2_path_high``, ``xx2_path_b_low``
+and ``xx2_path_b_high`` in ``signoff/hvadders.toml`` hold both copies to the
+specification's swing levels at every corner. All four are met at typ and
+slow.
+
+.. list-table:: ``xx2_path`` on the extracted netlists (run T1)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - Limit
+   * - ``low_max_pct``
+     - 0.0023
+     - 0.0021
+     - at most 5
+   * - ``high_min_pct``
+     - 99.993
+     - 99.588
+     - at least 95
+   * - ``b_low_max_pct``
+     - 0.0017
+     - 0.0021
+     - at most 5
+   * - ``b_high_min_pct``
+     - 99.996
+     - 99.664
+     - at least 95
+   * - ``x3_rise_ps``
+     - 1313.8
+     - 2039.2
+     -
+   * - ``x3_fall_ps``
+     - 902.4
+     - 1431.7
+     -
+   * - ``b_x3_rise_ps``
+     - 1251.7
+     - 1937.2
+     -
+   * - ``b_x3_fall_ps``
+     - 904.0
+     - 1433.1
+     -
+   * - ``delay_max_ps`` (y)
+     - 1417.7
+     - 2223.8
+     -
+   * - ``b_delay_max_ps`` (y)
+     - 1365.0
+     - 2134.5
+     -
+
+.. list-table:: Where the worst figures were (run T1)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+   * - ``low_max_pct``
+     - x2 in 0110 -> 1011
+     - y in 0000 -> 1000
+   * - ``high_min_pct``
+     - x3 in 0001 -> 1000
+     - x3 in 0000 -> 1000
+   * - ``b_low_max_pct``
+     - x2 in 1010 -> 0111
+     - x3 in 0100 -> 1111
+   * - ``b_high_min_pct``
+     - x2 in 1101 -> 0100
+     - x3 in 0001 -> 0100
+   * - ``x3_rise_ps``
+     - 0000 -> 1000
+     - 0000 -> 1000
+   * - ``x3_fall_ps``
+     - 0001 -> 1001
+     - 0001 -> 1001
+   * - ``b_x3_rise_ps``
+     - 1100 -> 0100
+     - 1100 -> 0100
+   * - ``b_x3_fall_ps``
+     - 1101 -> 0101
+     - 1101 -> 0101
+   * - ``delay_max_ps``
+     - 0000 -> 1000
+     - 0000 -> 1000
+   * - ``b_delay_max_ps``
+     - 0000 -> 0100
+     - 0000 -> 0100
+
+Every 0 settled within 0.003 % of VDD, so the transitions where the highest
+0 fell tell us little. The depth shows in the 1s and the delays. The slowest
+transition of the A path, 0000 -> 1000, also gives its lowest 1 at slow.
+There i0 rises with the other inputs at 0, so every stage is in XX2's own
+worst case (X rises through XMPB while XMNL holds it until XN has fallen),
+and x3 is joined to i0's INV_1 through three XMPB in series. Each stage
+adds more delay than the one before. On that transition at typ x1 crosses
+50 % after 265.6 ps and x2 after 729.4 ps, so the second stage adds 464 ps
+and the third 584 ps. The B path behaves alike, with the pass PMOS XMPA of
+stages 2 and 3 in place of XMPB, and its rising x3 is a little faster.
+
+XX2's Liberty comment (``cells/xx2_hv.notes``) states an unrestored depth of
+three, because X held the swing limits with three XX2 in series between
+restoring cells, through either pin, at typ and slow in this bench. A fourth
+stage was not benched, so a longer series must be restored by a library
+cell. The comment also says that the delay of such a series was not
+compared with the sum of XX2's table delays. For FA18's carry chain that sum
+fell short of the simulated delay (section "Carry chains").
+
 Characterisation
 ----------------
 
@@ -1665,7 +1851,8 @@ All runs were made on 2026-12-19 and 2026-12-20 on this machine. Runs S1 to
 W1 were made with XX2 as the newest cell, S2 to W2 after FA18 was added, W3,
 K1, K2 and G1 with the characterisation, and Q1 to Q3 and O1 with the carry
 chain bench and module 3's PMOS at 0.6 um. S3, Q4 to Q5, C3, K3, K4, O2 to
-O4 and W4 were made with XMPK and XMPJ at 1.2 um. Each was made on the
+O4 and W4 were made with XMPK and XMPJ at 1.2 um, and T1 on 2026-12-20 with
+the XX2 path bench and the same cells. Each was made on the
 sources of the commit that added its figures, or for O1 and O2 on the
 commit before FA18's derates were raised.
 
@@ -1779,4 +1966,9 @@ commit before FA18's derates were raised.
      - none
    * - W4
      - ``signoff run signoff/hvadders.toml``, whole, ending SIGNOFF OPEN
+     - extracted
+   * - T1
+     - ``signoff sim signoff/hvadders.toml xx2_path --corner typ --out
+       build/sim_xx2path_typ`` and ``--corner slow --out
+       build/sim_xx2path_slow``, after ``make all``
      - extracted
