@@ -31,6 +31,10 @@ XMP Y VSS A VDD sg13_hv_pmos w=2.2u l=0.5u ng=1
 * No wiring is added between the cells. Each cell's own wiring is in its extracted netlist,
 * and the block's routing is not extracted yet.
 
+* Each copy starts from node sets at the first vector, because without them some legal
+* XX2 sizes failed the operating point.
+* .ic gave equal figures, but a node set only seeds the solver and holds no node.
+
 * block drive
 Vcell vdd_cell 0 {vdd}
 Vdrive vdd_drive 0 {vdd}
@@ -58,6 +62,13 @@ CS3 s3 0 10f
 XR0 co3 cout_n vdd_cell vss inv_1_hv
 XR1 cout_n cout vdd_cell vss inv_1_hv
 CCOUT cout 0 10f
+
+* start at the first vector
+.nodeset v(a0)=0 v(a1)=0 v(a2)=0 v(a3)=0 v(b0)={vdd} v(b1)={vdd}
++ v(b2)={vdd} v(b3)={vdd} v(sub)=0 v(co0)=0 v(co1)=0 v(co2)=0
++ v(co3)=0 v(bx0)={vdd} v(bxn0)=0 v(s0)={vdd} v(bx1)={vdd} v(bxn1)=0
++ v(s1)={vdd} v(bx2)={vdd} v(bxn2)=0 v(s2)={vdd} v(bx3)={vdd} v(bxn3)=0
++ v(s3)={vdd} v(cout_n)={vdd} v(cout)=0
 
 * block drive, A and B behind 3 transmission gate levels
 Vcell_tg3 vdd_cell_tg3 0 {vdd}
@@ -110,6 +121,17 @@ CS3_tg3 s3_tg3 0 10f
 XR0_tg3 co3_tg3 cout_n_tg3 vdd_cell_tg3 vss inv_1_hv
 XR1_tg3 cout_n_tg3 cout_tg3 vdd_cell_tg3 vss inv_1_hv
 CCOUT_tg3 cout_tg3 0 10f
+
+* start at the first vector
+.nodeset v(a0_tg3_0)=0 v(a0_tg3_1)=0 v(a0_tg3_2)=0 v(a0_tg3)=0 v(a1_tg3_0)=0 v(a1_tg3_1)=0
++ v(a1_tg3_2)=0 v(a1_tg3)=0 v(a2_tg3_0)=0 v(a2_tg3_1)=0 v(a2_tg3_2)=0 v(a2_tg3)=0
++ v(a3_tg3_0)=0 v(a3_tg3_1)=0 v(a3_tg3_2)=0 v(a3_tg3)=0 v(b0_tg3_0)={vdd} v(b0_tg3_1)={vdd}
++ v(b0_tg3_2)={vdd} v(b0_tg3)={vdd} v(b1_tg3_0)={vdd} v(b1_tg3_1)={vdd} v(b1_tg3_2)={vdd} v(b1_tg3)={vdd}
++ v(b2_tg3_0)={vdd} v(b2_tg3_1)={vdd} v(b2_tg3_2)={vdd} v(b2_tg3)={vdd} v(b3_tg3_0)={vdd} v(b3_tg3_1)={vdd}
++ v(b3_tg3_2)={vdd} v(b3_tg3)={vdd} v(sub_tg3)=0 v(co0_tg3)=0 v(co1_tg3)=0 v(co2_tg3)=0
++ v(co3_tg3)=0 v(bx0_tg3)={vdd} v(bxn0_tg3)=0 v(s0_tg3)={vdd} v(bx1_tg3)={vdd} v(bxn1_tg3)=0
++ v(s1_tg3)={vdd} v(bx2_tg3)={vdd} v(bxn2_tg3)=0 v(s2_tg3)={vdd} v(bx3_tg3)={vdd} v(bxn3_tg3)=0
++ v(s3_tg3)={vdd} v(cout_n_tg3)={vdd} v(cout_tg3)=0
 
 .options num_threads=1
 

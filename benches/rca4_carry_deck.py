@@ -13,12 +13,32 @@ SUPPLIES = ("cell", "drive")
 def driver_lines(bench, name, copy, count):
     """INV_1 from the source's complement, then count transmission gates, ending on the input's own node."""
     suffix = f"_{copy}" if copy else ""
-    end = bench.node(name, copy)
-    chain = [f"{end}_{level}" for level in range(count)] + [end]
-    lines = [f"XD{name.upper()}{suffix} s{name} {chain[0]} vdd_drive{suffix} vss inv_1_hv"]
+    nodes = swing_deck.chain(bench, name, copy, count)
+    lines = [f"XD{name.upper()}{suffix} s{name} {nodes[0]} vdd_drive{suffix} vss inv_1_hv"]
     for level in range(1, count + 1):
-        lines.append(f"XT{name.upper()}{level}{suffix} {chain[level - 1]} {chain[level]} vdd_drive{suffix} vss tg_on")
+        lines.append(f"XT{name.upper()}{level}{suffix} {nodes[level - 1]} {nodes[level]} vdd_drive{suffix} vss tg_on")
     return lines
+
+
+def start_levels(bench, stages):
+    """Every named node of a chain at the first vector. The inputs and carries come from the description, the
+    XX2 outputs, sums and the restored carry out follow from them."""
+    levels = swing_deck.first_levels(bench)
+    for stage in range(stages):
+        carry_in = levels["sub"] if stage == 0 else levels[f"co{stage - 1}"]
+        levels[f"bx{stage}"] = levels[f"b{stage}"] ^ levels["sub"]
+        levels[f"bxn{stage}"] = 1 - levels[f"bx{stage}"]
+        levels[f"s{stage}"] = levels[f"a{stage}"] ^ levels[f"bx{stage}"] ^ carry_in
+    last = levels[f"co{stages - 1}"]
+    levels["cout_n"], levels["cout"] = 1 - last, last
+    return levels
+
+
+def start_lines(bench, stages, copy):
+    """Node sets of one copy at the first vector. SUB has no transmission gates in any copy."""
+    count = swing_deck.levels(copy)
+    gates = {name: count for name in bench.inputs if name != "sub"}
+    return swing_deck.start_lines(bench, copy, start_levels(bench, stages), gates, ".nodeset")
 
 
 def copy_lines(bench, stages, sum_load_ff, out_load_ff, copy):
@@ -66,9 +86,13 @@ def deck(path, command, copies=None):
     lines += ["VSS vss 0 0", ""]
     lines += swing_deck.TRANSMISSION_GATE
     lines += ["* No wiring is added between the cells. Each cell's own wiring is in its extracted netlist,",
-              "* and the block's routing is not extracted yet.", ""]
+              "* and the block's routing is not extracted yet.", "",
+              "* Each copy starts from node sets at the first vector, because without them some legal",
+              "* XX2 sizes failed the operating point.",
+              "* .ic gave equal figures, but a node set only seeds the solver and holds no node.", ""]
     for copy in copies:
         lines += copy_lines(bench, stages, sum_load_ff, out_load_ff, copy) + [""]
+        lines += ["* start at the first vector", *start_lines(bench, stages, copy), ""]
 
     columns = []
     for copy in copies:

@@ -62,6 +62,49 @@ def control_lines(bench, columns):
             f"wrdata {bench.data} {' '.join(columns)}", "quit", ".endc", ".end"]
 
 
+def chain(bench, name, copy, count):
+    """The nodes from an input's INV_1 driver through count transmission gates to the input's own node."""
+    end = bench.node(name, copy)
+    return [f"{end}_{level}" for level in range(count)] + [end]
+
+
+# stated start
+
+NODE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def first_levels(bench):
+    """Every input and output of the description at its first vector."""
+    return {**bench.bits(0), **bench.expected(0)}
+
+
+def start_lines(bench, copy, node_levels, gates=None, keyword=".nodeset"):
+    """The .nodeset or .ic lines that start a copy's nodes at their levels, {vdd} for a 1 and 0 for a 0. An input
+    named in gates takes along the nodes of that many transmission gates ahead of it."""
+    gates = gates or {}
+    if keyword not in (".ic", ".nodeset"):
+        raise swing.SwingError(f"a start is written with .ic or .nodeset, not '{keyword}'")
+    if not node_levels:
+        raise swing.SwingError("a start needs the level of at least one node")
+    for name, count in gates.items():
+        if name not in bench.inputs:
+            raise swing.SwingError(f"{name} has transmission gates but is no input")
+        if name not in node_levels:
+            raise swing.SwingError(f"input {name} has transmission gates but no start level")
+        if not isinstance(count, int) or count < 0:
+            raise swing.SwingError(f"input {name} has {count!r} transmission gates")
+    items = []
+    for name, level in node_levels.items():
+        if not isinstance(name, str) or not NODE_NAME.fullmatch(name):
+            raise swing.SwingError(f"'{name}' is no node name for a start")
+        if not isinstance(level, int) or level not in (0, 1):
+            raise swing.SwingError(f"node {name} has the start level {level!r}, neither 0 nor 1")
+        value = "{vdd}" if level else "0"
+        items += [f"v({node})={value}" for node in chain(bench, name, copy, gates.get(name, 0))]
+    rows = [" ".join(items[first:first + 6]) for first in range(0, len(items), 6)]
+    return [f"{keyword} {rows[0]}", *(f"+ {row}" for row in rows[1:])]
+
+
 def copy_lines(bench, cell, load_ff, copy):
     """One copy of the cell with its loaded and idle drivers, each input behind INV_1 and the copy's gates."""
     suffix = f"_{copy}" if copy else ""
@@ -72,12 +115,11 @@ def copy_lines(bench, cell, load_ff, copy):
         lines.append(f"V{supply}{suffix} vdd_{supply}{suffix} 0 {{vdd}}")
     for name in bench.inputs:
         for driver, gate, prefix, supply in (("D", "T", "", "drive"), ("I", "IT", "idle_", "idle")):
-            end = bench.node(prefix + name, copy)
-            chain = [f"{end}_{level}" for level in range(count)] + [end]
+            nodes = chain(bench, prefix + name, copy, count)
             rail = f"vdd_{supply}{suffix}"
-            lines.append(f"X{driver}{name.upper()}{suffix} s{name} {chain[0]} {rail} vss inv_1_hv")
+            lines.append(f"X{driver}{name.upper()}{suffix} s{name} {nodes[0]} {rail} vss inv_1_hv")
             for level in range(1, count + 1):
-                lines.append(f"X{gate}{name.upper()}{level}{suffix} {chain[level - 1]} {chain[level]} {rail} vss tg_on")
+                lines.append(f"X{gate}{name.upper()}{level}{suffix} {nodes[level - 1]} {nodes[level]} {rail} vss tg_on")
     pins = [bench.node(name, copy) for name in [*bench.inputs, *bench.outputs]]
     lines.append(f"XDUT{suffix} {' '.join(pins)} vdd_cell{suffix} vss {cell}")
     for name in bench.outputs:
