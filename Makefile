@@ -68,8 +68,8 @@ views: all lib
 	cp $(CHAR_CELLS:%=build/lib/slow/%.lib) lib/slow/
 	cp $(VERILOG) verilog/
 
-# the bench scripts' hand checks read the extracted netlists
-test: $(EXTRACTED)
+# the bench scripts' hand checks read the extracted netlists, and the carry start cases draw their cells with udgrid
+test: $(UDGRID) $(EXTRACTED)
 	$(CARGO) test --locked
 	bash tests/lef_read_test.sh
 	python3 -m unittest discover -s tests/benches -t .
