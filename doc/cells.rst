@@ -1193,6 +1193,114 @@ keeps the figure. The weak-drive depth of "Driving XX2 and FA18" therefore
 holds for one cell, and not for an input that feeds a chain of four carries
 at slow.
 
+Start
+~~~~~
+
+Each copy of the chain starts from node sets at the levels of the first
+vector (``000011110``). They cover every input, the three nodes of its
+transmission gate chain in the ``tg3`` copy, XX2's outputs (B ^ SUB and its
+complement), every sum and carry, and both nodes of the restored carry out.
+``benches/rca4_carry_deck.py`` works the levels out from the description,
+the carries from its functions and the rest from the inputs and carries, so
+a new first vector brings its own start. The part that another deck writer
+can use, the levels at the first vector and the ``.nodeset`` or ``.ic`` lines
+of one copy, is ``first_levels`` and ``start_lines`` in
+``benches/swing_deck.py``.
+
+Without a start, ngspice has to find the operating point of both copies on
+its own. On the unchanged cells it needed dynamic gmin stepping at both
+corners. Two harmless resizes of XX2, each made alike in the symbolic source
+and the schematic, made every stepping method fail at typ, and the run
+stopped before its first step with "Transient op failed, timestep too small"
+(runs C9a0 and C9b0), so a legal sizing change read as a crash.
+
+.. list-table:: The two resized cases
+   :header-rows: 1
+
+   * - Runs
+     - Change to XX2
+     - Without a start
+   * - C9a0, C9a
+     - XMPC at 1.8 um (``A/36``, ``w=1.8u``) instead of 0.9 um
+     - failed at typ, ran at slow after gmin stepping
+   * - C9b0, C9b
+     - XMPB at 0.55 um (``B/11``, ``w=0.55u``) instead of 1.1 um
+     - failed at typ, ran at slow only through ngspice's transient
+       operating point, after gmin and source stepping had failed
+
+With the node sets, every run converged on the first solve, with no
+stepping. ``.ic`` without ``uic`` also converged at once and gave the same
+figures, but it holds the nodes while the operating point is found, whereas
+a node set only seeds the solver and leaves the operating point to the
+circuit. We kept node sets. On the unchanged cells the start moved no figure
+at either corner by more than 0.001 ps or 1e-8 % of VDD (run C9), so the
+figures of run Q4 stand. The resized cases hold carry_low and carry_high at
+both corners.
+
+.. list-table:: ``rca4_carry`` with XX2 resized, with the start (runs C9a and C9b)
+   :header-rows: 1
+
+   * - Figure
+     - C9a typ
+     - C9a slow
+     - C9b typ
+     - C9b slow
+   * - ``low_max_pct``
+     - 0.023
+     - 1.03
+     - 0.154
+     - 2.52
+   * - ``high_min_pct``
+     - 99.966
+     - 98.651
+     - 99.972
+     - 97.879
+   * - ``carry_rise_ps``
+     - 1007.2
+     - 1601.3
+     - 920.3
+     - 1468.9
+   * - ``carry_fall_ps``
+     - 681.5
+     - 1112.9
+     - 682.7
+     - 1114.8
+   * - ``delay_max_ps``
+     - 1402.9
+     - 2198.1
+     - 1441.0
+     - 2342.3
+   * - ``tg3_low_max_pct``
+     - 0.55
+     - 3.78
+     - 1.10
+     - 4.36
+   * - ``tg3_high_min_pct``
+     - 98.16
+     - 83.18
+     - 97.63
+     - 78.21
+
+At slow, runs C9a0 and C9b0 gave the same figures to the digits shown. The
+narrower XMPB lowers the ``tg3`` copy's worst 1 at slow from 83.1 % to
+78.2 %, on the same generate transition as in "Inputs behind transmission
+gates".
+
+``tests/benches/test_carry_start.py`` keeps both resizes as cases. Each case
+copies the project's tracked files to ``build/carry_start/`` under a folder
+of its own, replaces the device's width in ``cells/xx2_hv.sym`` and
+``cells/xx2_hv.spice`` (each replacement must match exactly once, so a later
+change of the cell fails the test instead of testing the old one), draws
+the cells with ``target/release/udgrid`` and runs
+``signoff sim signoff/hvadders.toml rca4_carry --corner typ`` there. It
+requires the run to complete, the carry figures to be printed, the levels to
+meet the limits of carry_low and carry_high, and the extracted XX2 to hold
+the new width. A missing signoff or udgrid fails the case. The cases took
+42 s and 44 s on two cores. On the deck without node sets, both cases fail.
+The same module checks the node sets of the committed deck against an
+addition of the first vector done in the test, and the refusals of
+``start_lines``.
+
 Elmore estimate of the carry delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1667,7 +1775,8 @@ K1, K2 and G1 with the characterisation, and Q1 to Q3 and O1 with the carry
 chain bench and module 3's PMOS at 0.6 um. S3, Q4 to Q5, C3, K3, K4, O2 to
 O4 and W4 were made with XMPK and XMPJ at 1.2 um. Each was made on the
 sources of the commit that added its figures, or for O1 and O2 on the
-commit before FA18's derates were raised.
+commit before FA18's derates were raised. C9, C9a, C9b, C9a0 and C9b0 were
+made on 2026-12-20 with signoff sim on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -1779,4 +1888,18 @@ commit before FA18's derates were raised.
      - none
    * - W4
      - ``signoff run signoff/hvadders.toml``, whole, ending SIGNOFF OPEN
+     - extracted
+   * - C9a0, C9b0
+     - ``signoff sim signoff/hvadders.toml rca4_carry --corner typ`` and
+       ``--corner slow``, each in a scratch copy of the project under
+       ``build/`` with XMPC at 1.8 um (C9a0) or XMPB at 0.55 um (C9b0) in
+       both sources of XX2, GDS drawn by ``udgrid cell``, deck without node
+       sets
+     - extracted
+   * - C9
+     - the same commands on the unchanged cells, with the deck before and
+       after the node sets
+     - extracted
+   * - C9a, C9b
+     - as C9a0 and C9b0, with the node sets
      - extracted

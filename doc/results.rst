@@ -151,3 +151,10 @@ includes the crate downloads, the cargo and bench-script tests, the router
 cases, the OpenROAD read of the LEFs, ``make lib`` and the whole ``signoff
 run``. With XX2 as the newest cell and no characterisation, the same run took
 118 s on eight cores and 4 min 17 s pinned to two (2026-12-19).
+
+The two start cases of the carry bench ("Cells", section "Start") each run
+``signoff sim`` on a resized copy of the project. They took 42 s and 44 s
+pinned to two cores with ``taskset -c 2,3`` (2026-12-20). With them,
+``python3 -m unittest discover -s tests/benches -t .`` took 158 s held in the
+same way, against 78 s for the other bench-script tests, so the CI run above
+grows by a little under 1.5 minutes.

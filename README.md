@@ -26,7 +26,7 @@ The library has INV_1, TAP, XX2 and FA18. On an 8-core machine (2026-12-20), the
 
 The Liberty and Verilog writers of `udgrid char` (`src/char/liberty.rs`, `src/char/verilog.rs`) are tested in `cargo test` on hand-made models of INV_1, XX2 and TAP. Those tests also write the views to a temporary folder and run `tests/liberty_read.sh` on them, which has OpenSTA and Yosys read each Liberty file and Icarus and Yosys each Verilog model, and fails on any warning, so `cargo test` needs `sta`, `yosys`, `iverilog` and `vvp`. The same script can be run on built views, for example `bash tests/liberty_read.sh lib/typ/*.lib verilog/*.v`.
 
-The bench scripts under `benches/` (`swing.py`, `sequence.py`, `swing_deck.py`, `sizing.py` and the cells' sizing and energy-check scripts, `xor3t_hand.py`, `char_hand.py`) use the Python 3 standard library only, and their tests in `tests/benches/` run in `make test`.
+The bench scripts under `benches/` (`swing.py`, `sequence.py`, `swing_deck.py`, `sizing.py` and the cells' sizing and energy-check scripts, `xor3t_hand.py`, `char_hand.py`) use the Python 3 standard library only, and their tests in `tests/benches/` run in `make test`. The carry bench's start cases copy the project's tracked files to `build/carry_start/`, resize one PMOS of XX2 there, draw the cells with `target/release/udgrid` and run `signoff sim` on `rca4_carry` at typ, so `make test` builds udgrid first and needs signoff and git.
 
 ## Layout of the repository
 
