@@ -25,6 +25,9 @@ VSS vss 0 0
 
 * No wiring is added between the cells. Each cell's own wiring is in its extracted netlist.
 
+* Each copy starts from node sets at the first vector, as rca4_carry does, so that the operating
+* point does not rest on gmin stepping.
+
 * chain of 8
 Vcell vdd_cell 0 {vdd}
 Vdrive vdd_drive 0 {vdd}
@@ -64,6 +67,14 @@ CS7 s7 0 10f
 XOUTA co7 cout_n vdd_cell vss inv_1_hv
 XOUTB cout_n cout vdd_cell vss inv_1_hv
 CCOUT cout 0 10f
+
+* start at the first vector
+.nodeset v(a0)=0 v(a1)=0 v(a2)=0 v(a3)=0 v(a4)=0 v(a5)=0
++ v(a6)=0 v(a7)=0 v(b0)=0 v(b1)=0 v(b2)=0 v(b3)=0
++ v(b4)=0 v(b5)=0 v(b6)=0 v(b7)=0 v(ci)=0 v(co0)=0
++ v(co1)=0 v(co2)=0 v(co3)=0 v(co4)=0 v(co5)=0 v(co6)=0
++ v(co7)=0 v(s0)=0 v(s1)=0 v(s2)=0 v(s3)=0 v(s4)=0
++ v(s5)=0 v(s6)=0 v(s7)=0 v(cout_n)={vdd} v(cout)=0
 
 * chain of 8, restored after adder 4
 Vcell_r4 vdd_cell_r4 0 {vdd}
@@ -106,6 +117,15 @@ CS7_r4 s7_r4 0 10f
 XOUTA_r4 co7_r4 cout_n_r4 vdd_cell_r4 vss inv_1_hv
 XOUTB_r4 cout_n_r4 cout_r4 vdd_cell_r4 vss inv_1_hv
 CCOUT_r4 cout_r4 0 10f
+
+* start at the first vector
+.nodeset v(a0_r4)=0 v(a1_r4)=0 v(a2_r4)=0 v(a3_r4)=0 v(a4_r4)=0 v(a5_r4)=0
++ v(a6_r4)=0 v(a7_r4)=0 v(b0_r4)=0 v(b1_r4)=0 v(b2_r4)=0 v(b3_r4)=0
++ v(b4_r4)=0 v(b5_r4)=0 v(b6_r4)=0 v(b7_r4)=0 v(ci_r4)=0 v(co0_r4)=0
++ v(co1_r4)=0 v(co2_r4)=0 v(co3_r4)=0 v(co4_r4)=0 v(co5_r4)=0 v(co6_r4)=0
++ v(co7_r4)=0 v(s0_r4)=0 v(s1_r4)=0 v(s2_r4)=0 v(s3_r4)=0 v(r3_n_r4)={vdd}
++ v(r3_r4)=0 v(s4_r4)=0 v(s5_r4)=0 v(s6_r4)=0 v(s7_r4)=0 v(cout_n_r4)={vdd}
++ v(cout_r4)=0
 
 .options num_threads=1
 

@@ -31,6 +31,20 @@ def restored_after(stages, copy):
     return [stage for stage in range(every - 1, stages - 1, every)]
 
 
+def start_levels(bench, stages, copy):
+    """Every named node of one chain at the first vector: the inputs and carries from the description, the sums,
+    the restoring pairs and the carry out from them."""
+    levels = swing_deck.first_levels(bench)
+    carry_in = levels["ci"]
+    for stage in range(stages):
+        levels[f"s{stage}"] = levels[f"a{stage}"] ^ levels[f"b{stage}"] ^ carry_in
+        carry_in = levels[f"co{stage}"]
+        if stage in restored_after(stages, copy):
+            levels[f"r{stage}_n"], levels[f"r{stage}"] = 1 - carry_in, carry_in
+    levels["cout_n"], levels["cout"] = 1 - carry_in, carry_in
+    return levels
+
+
 def copy_lines(bench, stages, sum_load_ff, out_load_ff, copy):
     """One chain: A, B and the first CI each from an INV_1, CO into the next CI, two INV_1 on the carry out."""
     suffix = f"_{copy}" if copy else ""
@@ -77,9 +91,13 @@ def deck(path, command, copies=None):
     lines.append("* complements of the inputs, inverted again by each copy's INV_1 drivers")
     lines += [swing_deck.pwl(bench, name, edge_ps * 1e-3) for name in bench.inputs]
     lines += ["VSS vss 0 0", ""]
-    lines += ["* No wiring is added between the cells. Each cell's own wiring is in its extracted netlist.", ""]
+    lines += ["* No wiring is added between the cells. Each cell's own wiring is in its extracted netlist.", "",
+              "* Each copy starts from node sets at the first vector, as rca4_carry does, so that the operating",
+              "* point does not rest on gmin stepping.", ""]
     for copy in copies:
         lines += copy_lines(bench, stages, sum_load_ff, out_load_ff, copy) + [""]
+        lines += ["* start at the first vector",
+                  *swing_deck.start_lines(bench, copy, start_levels(bench, stages, copy)), ""]
 
     columns = []
     for copy in copies:

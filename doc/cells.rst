@@ -1410,7 +1410,7 @@ the restored one, at typ and slow. ``carry_rise_ps`` and ``carry_fall_ps``
 run from CI to CO7 and ``carry4_rise_ps`` and ``carry4_fall_ps`` from CI to
 CO3, over the two ripples of each edge.
 
-.. list-table:: ``carry8`` on the extracted netlists (run N1)
+.. list-table:: ``carry8`` on the extracted netlists (run N2)
    :header-rows: 1
 
    * - Figure
@@ -1453,6 +1453,10 @@ CO3, over the two ripples of each edge.
      - 3986.3
      - 1944.3
      - 3081.5
+
+Each copy starts from node sets at the first vector, as ``rca4_carry`` does
+(section "Start"). Run N1, on the deck before the node sets, gave the same
+figures to the digits shown.
 
 The plain chain misses both levels at both corners, and its two rows stay on
 ``signoff/pending`` as listed misses. Its worst figures come where stage 0
@@ -1763,7 +1767,7 @@ files (``cells/fa18_hv.notes``), and S and CO carry a max_capacitance of
 A longer chain must be broken by a restoring cell, two INV_1 in series for
 now, after at most four FA18. Eight unrestored stages take about 3.3 times
 as long as four and miss the swing limits at both corners, so no derate
-bounds them (section "The long carry chain bench", run N1). The Liberty
+bounds them (section "The long carry chain bench", run N2). The Liberty
 comment states this rule with the figures.
 
 The derates come from the extracted chain of ``rca4_carry``, whose
@@ -2079,7 +2083,7 @@ All runs were made on 2026-12-19 and 2026-12-20 on this machine. Runs S1 to
 W1 were made with XX2 as the newest cell, S2 to W2 after FA18 was added, W3,
 K1, K2 and G1 with the characterisation, and Q1 to Q3 and O1 with the carry
 chain bench and module 3's PMOS at 0.6 um. S3, Q4 to Q5, C3, K3, K4, O2 to
-O4, W4 and N1 were made with XMPK and XMPJ at 1.2 um, and T1 on 2026-12-20 with
+O4, W4, N1 and N2 were made with XMPK and XMPJ at 1.2 um, and T1 on 2026-12-20 with
 the XX2 path bench and the same cells. Each was made on the
 sources of the commit that added its figures, or for O1 and O2 on the
 commit before FA18's derates were raised. V1 to V5 were
@@ -2198,7 +2202,10 @@ made on 2026-12-20 with signoff sim on this machine.
      - extracted
    * - N1
      - ``signoff sim signoff/hvadders.toml carry8 --corner typ`` and
-       ``--corner slow``
+       ``--corner slow``, deck without node sets
+     - extracted
+   * - N2
+     - the same with the node sets
      - extracted
    * - T1
      - ``signoff sim signoff/hvadders.toml xx2_path --corner typ --out

@@ -46,7 +46,8 @@ def written(text, copies=None):
 
 
 def instance_lines(text):
-    return [line for line in text.splitlines() if line.startswith(("X", "C"))]
+    """Subcircuit and capacitor lines, below the title line."""
+    return [line for line in text.splitlines()[1:] if line.startswith(("X", "C"))]
 
 
 # description of the 8-stage chain
@@ -103,6 +104,42 @@ class Deck(unittest.TestCase):
         self.assertIn("XR3B_r4 r3_n_r4 r3_r4 vdd_cell_r4 vss inv_1_hv", lines)
         self.assertIn("XFA4_r4 a4_r4 b4_r4 r3_r4 s4_r4 co4_r4 vdd_cell_r4 vss fa18_hv", lines)
         self.assertEqual(sum(line.startswith("XR") for line in lines), 2)
+
+    def test_start_sets_every_named_node_of_each_copy(self):
+        text = deck_writer.deck(DESCRIPTION, "test")
+        for copy in ("", "r4"):
+            suffix = f"_{copy}" if copy else ""
+            nodes = set()
+            for line in instance_lines(text):
+                fields = line.split()
+                if not fields[0].endswith(suffix) or (not copy and fields[0].endswith("_r4")):
+                    continue
+                ends = fields[1:-1] if line.startswith("X") else fields[1:2]
+                nodes |= {node for node in ends if not node.startswith(("vdd_", "vss", "s")) or
+                          node.startswith("s") and node[1:2].isdigit()}
+            start = set()
+            lines = text.splitlines()
+            first = lines.index("* start at the first vector", lines.index(f"* chain of 8{', restored after adder 4' if copy else ''}"))
+            for line in lines[first + 1:]:
+                if not line.startswith((".nodeset", "+")):
+                    break
+                start |= {item.split("=")[0][2:-1] for item in line.split()[1:]}
+            self.assertEqual(start, nodes, copy)
+
+    def test_start_follows_the_first_vector(self):
+        text = written(TWO_STAGES.replace('"00000", "11000"', '"10101", "11000"'), copies=["", "r1"])
+        items = {}
+        for line in text.splitlines():
+            if line.startswith((".nodeset", "+ v(")):
+                items.update(item.split("=") for item in line.split()[1:])
+        expected = {"a0": 1, "a1": 0, "b0": 1, "b1": 0, "ci": 1, "co0": 1, "co1": 0, "s0": 1, "s1": 1,
+                    "cout_n": 1, "cout": 0}
+        for name, level in expected.items():
+            self.assertEqual(items[f"v({name})"], "{vdd}" if level else "0", name)
+            self.assertEqual(items[f"v({name}_r1)"], "{vdd}" if level else "0", name)
+        self.assertEqual(items["v(r0_n_r1)"], "0")
+        self.assertEqual(items["v(r0_r1)"], "{vdd}")
+        self.assertNotIn("v(r0)", items)
 
     def test_restore_positions(self):
         self.assertEqual(deck_writer.restored_after(8, ""), [])
