@@ -482,3 +482,79 @@ shape is drawn that breaks a rule, but they show that a dense cell with
 split columns throughout can exceed what the router finds. The FA18 cell
 must be drawn so that it routes, and ``signoff/pending`` keeps this as
 ``plan:router:dense_drafts`` until it is.
+
+Review of the central stage
+---------------------------
+
+The central stage ended SIGNOFF PASS. Probes of what landed (a second block
+through the project's flow, long carry chains, a weak driver, a fast corner
+and two random draws) and a review of the plan of the second and third
+stages found ten cases, C1 to C10, and the architecture carries the fix of
+each. The repairs come in two parts ahead of the second stage's cells. The
+first part covers C1, C9 and a path of XX2 cells that the parity-tree probe
+routed but did not simulate, in the table below. C2, C3 and C10 belong to
+the second part, and C4 to C8 come with the cells and the block of the second
+and third stages. Run names refer to the runs list of ``doc/cells.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 25 35
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - A chain of eight extracted FA18 cells, every stage propagating and
+       every input behind INV_1, left its last carry at 69.7 % of VDD 5 ns
+       after a rising carry at slow (91.9 % at typ) and at 29.2 % after a
+       falling one. It took 3.2 to 3.3 times as long as four stages, so
+       FA18's derates for four do not bound it. Switching every stage from
+       kill to propagate with the first carry at 0 lifted the carries to
+       about 74 % of VDD for a moment.
+     - A restoring cell after at most four FA18 in a carry chain (two INV_1
+       now, BUF_4 once it exists), stated in FA18's Liberty comment and in
+       ``doc/cells.rst``, section "Carry chains".
+     - The ``carry8`` bench (``doc/cells.rst``, section "The long carry
+       chain bench", run N2) in signoff's spec check at typ and slow. The
+       plain chain leaves CO7 at 69.1 % after a rising ripple and 28.4 %
+       after a falling one at slow (91.6 % and 6.6 % at typ), and at 30.8 %
+       at slow after every stage turns from kill to propagate. Its rows
+       ``carry8_low`` and ``carry8_high`` (35.45 % and 64.56 % at slow,
+       where stage 0 stops or starts generating) stay on
+       ``signoff/pending`` as listed misses. The same chain with two INV_1
+       after the fourth adder meets ``carry8_restored_low`` and
+       ``carry8_restored_high`` at both corners (4.02 % and 96.74 % at
+       slow). Eight plain stages take 3.25 to 3.28 times as long as four.
+   * - XX2 path
+     - A parity tree of seven XX2 cells routed clean, but no bench measured
+       three XX2 in series between an input INV_1 and an output INV_1,
+       where the first input reaches the last X through pass devices in all
+       three cells.
+     - The ``xx2_path`` bench, and XX2's unrestored depth stated in its
+       Liberty comment as FA18's is.
+     - ``xx2_path`` (``doc/cells.rst``, section "The XX2 path bench", run
+       T1) over the 240 ordered transitions of its four inputs, with the
+       path through the A pins and, in a second copy, through the B pins.
+       Its rows ``xx2_path_low``, ``xx2_path_high``, ``xx2_path_b_low`` and
+       ``xx2_path_b_high`` are met at typ and slow (lowest 1 99.588 % at
+       slow, highest 0 0.0023 %), so XX2's Liberty states an unrestored
+       depth of three. No fourth stage was benched, and no stage had both
+       pins driven by XX2 outputs at once.
+   * - C9
+     - Two harmless resizes of XX2 (XMPC at 1.8 um, or XMPB at 0.55 um,
+       each made alike in the symbolic source and the schematic) made
+       ``rca4_carry`` stop at typ with "Transient op failed, timestep too
+       small", because every stepping method failed on the operating point
+       (runs V2 and V3). The unchanged cells already needed dynamic gmin
+       stepping.
+     - ``rca4_carry``'s deck sets every named node of both copies to its
+       level at the first vector with ``.nodeset``, worked out from the
+       bench's description. ``carry8`` starts the same way. The figures of
+       the unchanged cells moved by at most 0.0004 ps (run V1).
+     - ``XmpcWide`` and ``XmpbNarrow`` in
+       ``tests/benches/test_carry_start.py``, in ``make test``. Each draws
+       the resized XX2 in a copy of the project and runs ``signoff sim`` of
+       ``rca4_carry`` at typ there. Both failed on the deck before the fix
+       and pass with it, inside ``carry_low`` and ``carry_high``. The same
+       copies met both rows at slow as well (runs V4 and V5).
