@@ -85,7 +85,6 @@ def deck(path, command, copies=None):
     if list(bench.outputs) != [f"co{stage}" for stage in range(stages)]:
         raise swing.SwingError(f"{path}: the outputs must be the {stages} carries co0 to co{stages - 1}, in order")
     copies = bench.copies if copies is None else copies
-    stop_ns = len(bench.vectors) * bench.period * 1e9
 
     lines = [title, f"* Written by {command}, from the vectors and copies of that description.", ""]
     lines.append("* complements of the inputs, inverted again by each copy's INV_1 drivers")
@@ -104,10 +103,7 @@ def deck(path, command, copies=None):
         columns += [f"v({bench.node(name, copy)})" for name in [*bench.inputs, *bench.outputs]]
         columns += [f"v({bench.node(f'r{stage}', copy)})" for stage in restored_after(stages, copy)]
         columns += [f"v({bench.node('cout', copy)})", f"v({bench.node('vdd_cell', copy)})"]
-    lines += [".options num_threads=1", "",
-              f"* Steps of at most {swing_deck.number(step_ps)} ps, as in the swing benches.",
-              f".tran 10p {swing_deck.number(stop_ns)}n 0 {swing_deck.number(step_ps)}p", "",
-              *swing_deck.control_lines(bench, columns)]
+    lines += swing_deck.transient_lines(bench, columns, step_ps)
     return "\n".join(lines) + "\n"
 
 

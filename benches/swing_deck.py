@@ -62,6 +62,15 @@ def control_lines(bench, columns):
             f"wrdata {bench.data} {' '.join(columns)}", "quit", ".endc", ".end"]
 
 
+def transient_lines(bench, columns, step_ps):
+    """One thread, the transient over the whole sequence, and the control block, for the chain benches."""
+    stop_ns = len(bench.vectors) * bench.period * 1e9
+    return [".options num_threads=1", "",
+            f"* Steps of at most {number(step_ps)} ps, as in the swing benches.",
+            f".tran 10p {number(stop_ns)}n 0 {number(step_ps)}p", "",
+            *control_lines(bench, columns)]
+
+
 def chain(bench, name, copy, count):
     """The nodes from an input's INV_1 driver through count transmission gates to the input's own node."""
     end = bench.node(name, copy)

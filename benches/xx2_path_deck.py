@@ -77,7 +77,6 @@ def deck(path, command, copies=None):
     bench, (title, stages, out_load_ff, edge_ps, step_ps) = swing_deck.read(path, deck_options)
     check_description(path, bench, stages)
     copies = bench.copies if copies is None else copies
-    stop_ns = len(bench.vectors) * bench.period * 1e9
 
     lines = [title, f"* Written by {command}, from the vectors and copies of that description.", ""]
     lines.append("* complements of the inputs, inverted again by each copy's INV_1 drivers")
@@ -93,10 +92,7 @@ def deck(path, command, copies=None):
         columns += [f"v({bench.node(name, copy)})" for name in [*bench.inputs, *bench.outputs]]
         columns += [f"v({bench.node(f'xn{stage}', copy)})" for stage in range(1, stages + 1)]
         columns += [f"v({bench.node('vdd_cell', copy)})"]
-    lines += [".options num_threads=1", "",
-              f"* Steps of at most {swing_deck.number(step_ps)} ps, as in the swing benches.",
-              f".tran 10p {swing_deck.number(stop_ns)}n 0 {swing_deck.number(step_ps)}p", "",
-              *swing_deck.control_lines(bench, columns)]
+    lines += swing_deck.transient_lines(bench, columns, step_ps)
     return "\n".join(lines) + "\n"
 
 
