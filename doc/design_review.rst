@@ -7,13 +7,12 @@ test or run that must show the fix holds, and says how much of that exists
 now. The library is built in stages, so most rows wait for a part that is not
 built yet. Those parts also stand on ``signoff/pending``.
 
-The state below is that of INV_1, TAP, XX2 and FA18, from udgrid's cargo tests and
-``signoff run signoff/hvadders.toml`` on this machine. The whole run ended
-SIGNOFF OPEN, with routed, logic, liberty, arcs and spec open through rows of
-``signoff/pending``. Since then the block ``rca4`` has passed signoff's routed
-check in ``signoff run signoff/hvadders.toml --only routed``
-(``doc/block.rst``, run B2). The whole run has not been repeated with the
-block.
+The state below is that of INV_1, TAP, XX2 and FA18 and the block ``rca4``,
+from udgrid's cargo tests, the bench-script tests and the whole ``signoff
+run signoff/hvadders.toml`` in ``.ci/run`` on this machine (2026-12-20). That
+run ended SIGNOFF OPEN, with every check passed and spec open only through
+the two rows of the unrestored chain of eight FA18 (section "Review of the
+central stage", C1), which stand on ``signoff/pending`` as listed misses.
 
 Findings
 --------
