@@ -152,6 +152,14 @@ cases, the OpenROAD read of the LEFs, ``make lib`` and the whole ``signoff
 run``. With XX2 as the newest cell and no characterisation, the same run took
 118 s on eight cores and 4 min 17 s pinned to two (2026-12-19).
 
+With the long carry chain bench ``carry8``, the XX2 path bench ``xx2_path``
+and the two start cases below, the same run took 12 min 8 s pinned to two
+cores with ``taskset -c 0,1`` (2026-12-20, on commit eeb8d3d), with the
+machine's other cores idle. That is faster than the earlier run, which
+shared the machine. Its whole ``signoff run`` ended
+SIGNOFF OPEN on the two listed rows of the unrestored chain, and its spec
+check took 258 s of it.
+
 The two start cases of the carry bench ("Cells", section "Start") each run
 ``signoff sim`` on a resized copy of the project. They took 42 s and 44 s
 pinned to two cores with ``taskset -c 2,3`` (2026-12-20). With them,
