@@ -86,10 +86,7 @@ def deck(path, command, copies=None):
         raise swing.SwingError(f"{path}: the outputs must be the {stages} carries co0 to co{stages - 1}, in order")
     copies = bench.copies if copies is None else copies
 
-    lines = [title, f"* Written by {command}, from the vectors and copies of that description.", ""]
-    lines.append("* complements of the inputs, inverted again by each copy's INV_1 drivers")
-    lines += [swing_deck.pwl(bench, name, edge_ps * 1e-3) for name in bench.inputs]
-    lines += ["VSS vss 0 0", ""]
+    lines = swing_deck.source_lines(bench, title, command, edge_ps)
     lines += ["* No wiring is added between the cells. Each cell's own wiring is in its extracted netlist.", "",
               "* Each copy starts from node sets at the first vector, as rca4_carry does, so that the operating",
               "* point does not rest on gmin stepping.", ""]

@@ -62,6 +62,13 @@ def control_lines(bench, columns):
             f"wrdata {bench.data} {' '.join(columns)}", "quit", ".endc", ".end"]
 
 
+def source_lines(bench, title, command, edge_ps):
+    """Title, origin and the inputs' sources of a chain bench, each at the complement of its input."""
+    return [title, f"* Written by {command}, from the vectors and copies of that description.", "",
+            "* complements of the inputs, inverted again by each copy's INV_1 drivers",
+            *(pwl(bench, name, edge_ps * 1e-3) for name in bench.inputs), "VSS vss 0 0", ""]
+
+
 def transient_lines(bench, columns, step_ps):
     """One thread, the transient over the whole sequence, and the control block, for the chain benches."""
     stop_ns = len(bench.vectors) * bench.period * 1e9

@@ -78,10 +78,7 @@ def deck(path, command, copies=None):
     check_description(path, bench, stages)
     copies = bench.copies if copies is None else copies
 
-    lines = [title, f"* Written by {command}, from the vectors and copies of that description.", ""]
-    lines.append("* complements of the inputs, inverted again by each copy's INV_1 drivers")
-    lines += [swing_deck.pwl(bench, name, edge_ps * 1e-3) for name in bench.inputs]
-    lines += ["VSS vss 0 0", ""]
+    lines = swing_deck.source_lines(bench, title, command, edge_ps)
     lines += ["* XN of every stage is left open, as in a parity tree, where only X feeds the next stage.",
               "* No wiring is added between the cells. Each cell's own wiring is in its extracted netlist.", ""]
     for copy in copies:
