@@ -207,8 +207,8 @@ fn identifiers_are_read_and_others_named() {
     let rules = Rules::load(RULES).unwrap();
     let source = |nets: &str| {
         format!(
-            "cell _inv_1_hv\nsites 2\nports A Y VDD VSS\nnets {nets}\n\n\
-             nmos l=9  : VSS A/20 Y\npmos l=10 : VDD A/44 Y\n\n\
+            "cell _inv_1_hv\nsites 4\nports A Y VDD VSS\nnets {nets}\n\n\
+             nmos l=9  : VSS A/20 n_1 A/20 _n2 A/20 Y\npmos l=10 : VDD A/44 N_3_x A/44 Y\n\n\
              pin A 0.96 1.89 input\npin Y 1.44 2.31 output\n"
         )
     };
@@ -234,6 +234,67 @@ fn port_without_pin_names_the_ports_line() {
 #[test]
 fn route_to_unknown_net_names_its_line() {
     refused_at("route_unknown_net", 5, "route names unknown net 'Yb'");
+}
+
+// names that no device uses
+
+#[test]
+fn net_on_no_device_is_refused() {
+    refused_at("unused_net", 5, "no device uses net 'n1' as gate, source or drain");
+}
+
+#[test]
+fn net_on_one_terminal_is_accepted() {
+    accepted("tests/cases/net_on_one_terminal.sym", RULES, &scratch("net_on_one_terminal"));
+}
+
+#[test]
+fn port_on_no_device_is_refused() {
+    refused_at("unused_port", 4, "no device uses port 'Z' as gate, source or drain");
+}
+
+#[test]
+fn port_on_one_terminal_is_accepted() {
+    accepted("tests/cases/port_on_one_terminal.sym", RULES, &scratch("port_on_one_terminal"));
+}
+
+#[test]
+fn extra_net_in_xx2_is_refused() {
+    let rules = Rules::load(RULES).unwrap();
+    let text = std::fs::read_to_string("cells/xx2_hv.sym").unwrap();
+    assert_eq!(text.matches("\nnets nx px\n").count(), 1, "cells/xx2_hv.sym no longer declares 'nets nx px'");
+    let line = text.lines().position(|l| l == "nets nx px").unwrap() + 1;
+    let mutated = text.replace("\nnets nx px\n", "\nnets nx px input\n");
+    let error = SymCell::parse("xx2_hv.sym", &mutated, &rules).unwrap_err();
+    assert_eq!(error.line, Some(line), "{error}");
+    assert_eq!(error.message, "no device uses net 'input' as gate, source or drain");
+}
+
+/// Only a gate slot and the contact columns beside it are device terminals.
+#[test]
+fn route_pin_and_lone_node_are_no_use() {
+    let rules = Rules::load(RULES).unwrap();
+    let source = |ports: &str, nmos: &str, tail: &str| {
+        format!(
+            "cell probe_hv\nsites 3\nports {ports}\nnets n1\n\n\
+             nmos l=9  : {nmos}\npmos l=10 : VDD A/44 Y\n\n\
+             pin A 0.96 1.89 input\npin Y 1.44 2.31 output\n{tail}"
+        )
+    };
+    let cases = [
+        (source("A Y VDD VSS", "VSS A/20 Y", "route n1 Y\n"), 4, "net 'n1'"),
+        (source("A Y VDD VSS", "VSS A/20 Y . n1", ""), 4, "net 'n1'"),
+        (source("A Y Z VDD VSS", "VSS A/20 Y A/20 n1", "pin Z 1.92 1.89 input\n"), 3, "port 'Z'"),
+    ];
+    for (text, line, name) in cases {
+        let error = SymCell::parse("probe.sym", &text, &rules).unwrap_err();
+        assert_eq!(error.line, Some(line), "{text}\n{error}");
+        assert_eq!(error.message, format!("no device uses {name} as gate, source or drain"), "{text}");
+    }
+    for nmos in ["VSS A/20 Y A/20 n1", "VSS A/20 Y n1/20 VSS", "VSS A/20 n1 A/20 Y"] {
+        let text = source("A Y VDD VSS", nmos, "");
+        assert!(SymCell::parse("probe.sym", &text, &rules).is_ok(), "{text}");
+    }
 }
 
 // the shipped cells

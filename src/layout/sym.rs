@@ -250,7 +250,7 @@ impl SymCell {
                 return Err(at_line(&file, self.ports_line, format!("ports lack the supply {supply}")));
             }
         }
-        self.nets = self.ports.iter().cloned().chain(declared.into_keys()).collect();
+        self.nets = self.ports.iter().cloned().chain(declared.keys().cloned()).collect();
         let slots = 2 * self.sites - 1;
         let mut zones_seen = Vec::new();
         for row in &self.rows {
@@ -306,7 +306,41 @@ impl SymCell {
                 return Err(at_line(&file, self.route_line, format!("route names unknown net '{net}'")));
             }
         }
+
+        // names that no device uses
+        let used = self.device_nets();
+        for port in &self.ports {
+            if !SUPPLIES.contains(&port.as_str()) && !used.contains(port.as_str()) {
+                let message = format!("no device uses port '{port}' as gate, source or drain");
+                return Err(at_line(&file, self.ports_line, message));
+            }
+        }
+        let mut declared: Vec<(&String, &usize)> = declared.iter().collect();
+        declared.sort_by_key(|(_, line)| **line);
+        for (net, line) in declared {
+            if !used.contains(net.as_str()) {
+                return Err(Error::at(&file, *line, format!("no device uses net '{net}' as gate, source or drain")));
+            }
+        }
         Ok(())
+    }
+
+    /// Nets on a device terminal. Each gate slot is one transistor, whose source and drain are the
+    /// contact columns on either side of it, so a node beside no gate is on no device.
+    fn device_nets(&self) -> BTreeSet<&str> {
+        let mut nets = BTreeSet::new();
+        for row in &self.rows {
+            for (index, slot) in row.slots.iter().enumerate() {
+                let Slot::Gate { net, .. } = slot else { continue };
+                nets.insert(net.as_str());
+                for side in [index.wrapping_sub(1), index + 1] {
+                    if let Some(Slot::Node(node)) = row.slots.get(side) {
+                        nets.insert(node.as_str());
+                    }
+                }
+            }
+        }
+        nets
     }
 }
 
