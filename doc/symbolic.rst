@@ -63,11 +63,12 @@ coordinates are in um.
        once.
    * - ``ports NAME ...``
      - The ports, in the order the LEF lists its pins, each named once. VDD
-       and VSS must be among them. At most once.
+       and VSS must be among them, and a device must use every other port.
+       At most once.
    * - ``nets NAME ...``
-     - Internal nets. A net is declared once and is not also a port. Every
-       net named in a row or tie must be a port or be declared here. This
-       statement may be repeated.
+     - Internal nets. A net is declared once and is not also a port, and a
+       device must use it. Every net named in a row or tie must be a port or
+       be declared here. This statement may be repeated.
    * - ``route NAME ...``
      - Nets to route first, in this order, each named once. The others
        follow in the order their terminals are met. At most once.
@@ -154,6 +155,23 @@ NMOS row of a two-input NAND (``n1`` must be declared with ``nets n1``):
 
 A node used more than once, or one that is a port, is always contacted and
 routed.
+
+Device terminals
+----------------
+
+Each gate slot is one transistor. Its gate is the slot's net, and its source
+and drain are the nodes in the contact columns on either side. A declared net
+and a signal port must each sit on at least one of these terminals, or the
+cell is refused. One terminal is enough, so the rule catches a name that was
+declared and forgotten (``nets nx px input`` in XX2) but not a net that
+connects too little.
+
+A ``route`` or ``pin`` line alone does not count, because neither draws a
+device, and a pin on a port that reaches no transistor would put a floating
+pin in the LEF. A node in a run without a gate does not count either (the
+placer refuses such a run anyway). A tie is not a device terminal, but ties
+only carry VDD and VSS, and the supplies are exempt. Their rails are drawn in
+every cell, and TAP uses them through its ties alone.
 
 Gate columns
 ------------
@@ -324,6 +342,8 @@ lengths and are exempt.
      - ``CELL.sym:5: net '.' is not an identifier ([A-Za-z_][A-Za-z0-9_]*)``
    * - Net that is also a port
      - ``CELL.sym:5: net 'VDD' is already a port``
+   * - Declared net on no device
+     - ``CELL.sym:5: no device uses net 'n1' as gate, source or drain``
    * - Missing key in the rules
      - ``rules/hv.toml: missing key 'zone.p_top'``
    * - Key without its rule
@@ -352,8 +372,9 @@ wrong kind, too many slots for the sites, a second row for one zone, a tie on
 the wrong net or an even column, a pin on a supply, a port listed twice, a net
 declared twice or a net named twice in the route. So do the placer's (a run
 that starts on a gate column, diffusion too close to the cell side). A port
-without a pin line is reported on the line of the ``ports`` statement, and an
-unknown net in the route on the line of the ``route`` statement. The router's
-errors (a net with no free path, two nets on one track crossing, a piece with
-no room to grow) and the failures of the final measurement name the file
-only. A pin with no reachable crossing is reported on its own ``pin`` line.
+without a pin line, or one that no device uses, is reported on the line of
+the ``ports`` statement, and an unknown net in the route on the line of the
+``route`` statement. A declared net that no device uses is reported on its
+own ``nets`` line. The router's errors (a net with no free path, two nets on
+one track crossing, a piece with no room to grow) and the failures of the
+final measurement name the file only. A pin with no reachable crossing is reported on its own ``pin`` line.
