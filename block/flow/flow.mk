@@ -21,7 +21,7 @@ $(RESULTS_DIR)/1_synth.v: $(VERILOG_FILES) $(CELL_MODELS) block/flow/synth.tcl $
 	$(YOSYS) -q -l $(RESULTS_DIR)/1_synth.log -c block/flow/synth.tcl
 
 # the DEF and the final netlist are written in the same run
-$(RESULTS_DIR)/6_final.odb: $(RESULTS_DIR)/1_synth.v $(SC_LEF) $(LIB_FILES) $(PLATFORM_SCRIPTS) block/flow/pnr.tcl $(DESIGN_CONFIG)
+$(RESULTS_DIR)/6_final.odb: $(RESULTS_DIR)/1_synth.v $(SC_LEF) $(LIB_FILES) $(PLATFORM_SCRIPTS) block/flow/pnr.tcl block/flow/floorplan_grid.tcl $(DESIGN_CONFIG)
 	$(OPENROAD) -exit -no_init -threads $(THREADS) -log $(RESULTS_DIR)/pnr.log block/flow/pnr.tcl
 
 $(RESULTS_DIR)/6_final.gds: $(RESULTS_DIR)/6_final.odb $(GDS_FILES) block/flow/merge_gds.py

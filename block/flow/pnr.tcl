@@ -29,8 +29,10 @@ foreach lib $::env(LIB_FILES) {
 read_verilog $results/1_synth.v
 link_design $design
 
-# floorplan
+# floorplan, refused off the row and track grids
 stage floorplan
+source block/flow/floorplan_grid.tcl
+check_floorplan_grid
 initialize_floorplan -site $::env(PLACE_SITE) -die_area $::env(DIE_AREA) -core_area $::env(CORE_AREA)
 source $::env(MAKE_TRACKS)
 
