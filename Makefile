@@ -24,7 +24,7 @@ BLOCK_VERILOG := block/rca4/rca4.v $(CHAR_CELLS:%=cells/%.v)
 CASES := split_column metal2_jumper split_cross via_on_landing zone_edge negotiation stepped_wide_narrow stepped_narrow_wide step_long_gate
 CASE_VIEWS := $(CASES:%=build/cases/%_hv.gds) $(CASES:%=build/cases/%_hv.lef)
 
-.PHONY: all lib views check test cases lef-read drc lvs budget block block-png block-sim clean
+.PHONY: all lib views check test cases lef-read drc lvs budget block block-png block-sim block-test clean
 
 all: $(GDS) $(LEF)
 
@@ -78,7 +78,7 @@ test: $(UDGRID) $(EXTRACTED)
 lef-read: all
 	bash tests/lef_read.sh lef/site.lef $(CELLS:%=lef/%.lef)
 
-check: test cases lef-read lib block-sim block
+check: test cases lef-read lib block-sim block block-test
 	signoff run $(SIGNOFF_CONFIG)
 
 block: all
@@ -94,6 +94,10 @@ block-sim: build/block/rca4_tb.vvp
 build/block/rca4_tb.vvp: block/rca4/rca4_tb.v $(BLOCK_VERILOG)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# the small block parity3 and floorplans off the grids, each run in build/block_tests/
+block-test: all
+	bash tests/block_flow_test.sh
 
 # one signoff run serves both targets
 lvs: drc
