@@ -69,8 +69,9 @@ result goes to ``build/block/rca4/``.
    * - Netlist
      - ``block/flow/synth.tcl`` (Yosys)
      - ``1_synth.v``
-   * - Floorplan, taps, power grid, placement, filler, routing
-     - ``block/flow/pnr.tcl`` (OpenROAD)
+   * - Grid check, floorplan, taps, power grid, placement, filler, routing
+     - ``block/flow/pnr.tcl`` with ``block/flow/floorplan_grid.tcl``
+       (OpenROAD)
      - ``3_place.odb``, ``6_final.odb``, ``6_final.def``, ``6_final.v``,
        ``pnr.log``
    * - GDS merge
@@ -115,7 +116,8 @@ once tie, buffer and filler cells exist. The technology LEF is read from
      - ``tapcell -distance 15`` with ``tap_hv`` as tap and end cap
    * - ``pdn.tcl``
      - Metal1 follow-pins 0.48 um wide on the rails, Metal4 straps 0.96 um
-       wide at a pitch of 24 um, supply pins on Metal4, no ring
+       wide in VSS and VDD pairs placed from the core width, supply pins on
+       Metal4, no ring
    * - ``paths.mk``
      - views, routing layers Metal2 to Metal4, pins on Metal2 (vertical)
        and Metal3 (horizontal), ``tap_hv`` as filler
@@ -125,12 +127,53 @@ Metal2 track and a strap over a row would cover pins. The kit's ring wants a
 core of 100 um or more, so the straps run the full height of the die and end
 in the supply pins at its top and bottom edges.
 
+Power grid
+~~~~~~~~~~
+
+``pdn.tcl`` works out the Metal4 straps from the core width once the tracks
+are laid. The straps come in pairs of one VSS and one VDD strap, one pair for
+every 24 um of core width (rounded) and never fewer than one. The pitch is
+the core width divided by the number of pairs, rounded down to an even number
+of Metal4 tracks, and the pairs are centred in the core. pdngen measures its
+offset from the core edge to the centre of a strap, so with the core edge on
+a track every strap is centred on a Metal4 track. A strap of 0.96 um then
+covers its own track and one on each side, and the next tracks are 0.38 um
+away, which is clear of Metal4's wide-line spacing of 0.24 um.
+
+.. list-table:: Metal4 straps
+   :header-rows: 1
+
+   * - Block
+     - Core width
+     - Pairs
+     - Pitch
+     - Strap centres
+   * - rca4
+     - 48.00 um
+     - 2
+     - 24.00 um
+     - VSS at x = 10.56 and 34.56 um, VDD at 22.56 and 46.56 um
+   * - parity3, the small block of the flow tests
+     - 14.40 um
+     - 1
+     - 14.40 um
+     - VSS at x = 8.16 um, VDD at 15.36 um
+
+The straps used to sit at a fixed offset of 6 um and a pitch of 24 um. A core
+narrower than about 19 um then stopped in pdngen with PDN-0185, and the
+straps of rca4 lay halfway between two tracks (x = 10.80 um and so on),
+where each kept four tracks from the router instead of three.
+``pdn.tcl`` stops with an error of its own when the core edge is off the
+Metal4 tracks, or when the core is too narrow for a pair, which needs three
+tracks between the two centres (0.48 um between the straps).
+
 Floorplan
 ---------
 
 The core is sized for the registered block of the third stage, which adds
 about fourteen flip-flops, rather than for the ten cells of today. Its origin
-and its margins are multiples of 0.48 um in x and 0.42 um in y, so the rows
+is a whole number of sites (0.96 um) in x and of rows (5.04 um) in y, and its
+margins are whole track pitches (0.48 um in x, 0.42 um in y), so the rows
 sit on both track grids and every cell pin falls on a track crossing. With
 the core starting at y = 5.04 um, a cell's Metal1 pin track at 0.21 + 0.42 j
 lands at 5.25 + 0.42 j, which is again on the y grid of the tracks.
@@ -157,15 +200,16 @@ lands at 5.25 + 0.42 j, which is again on the y grid of the tracks.
    * - Pins
      - 14 signal pins on Metal2 and Metal3, VDD and VSS on Metal4
    * - Supply straps
-     - VSS at x = 10.80 and 34.80 um, VDD at x = 22.80 and 46.80 um
+     - VSS at x = 10.56 and 34.56 um, VDD at x = 22.56 and 46.56 um
    * - Global route
      - 835 um estimated, no overflow
    * - Pin access
      - all 40 connected cell pins, none without an access point
    * - Wire length
-     - 553 um (Metal2 172 um, Metal3 374 um, Metal4 7 um), 76 vias
+     - 552 um (Metal2 171 um, Metal3 373 um, Metal4 7 um), 80 vias
    * - TritonRoute violations
-     - 0 (one Metal3 short after the first pass, repaired in the second)
+     - 0 (a Metal2 spacing and a Metal3 short after the first pass,
+       repaired in the second)
 
 The ten cells take 76 of the 600 sites and the taps another 45. That leaves
 479 sites for the flip-flops, output buffers, ties and the half adder of the
@@ -178,6 +222,55 @@ placed.
    The routed block from its merged GDS, drawn by KLayout with the kit's
    layer properties. The rows are full of ``tap_hv``, the four vertical
    straps are Metal4, and the signal wires are mostly Metal3.
+
+The grid check
+~~~~~~~~~~~~~~
+
+``initialize_floorplan`` starts the rows at whole sites from the database
+origin, not from the die. It moves a core origin that is not there up to the
+next site with only a warning (IFP-0028), and a column of sites or a whole
+row is lost. The tracks, on the other hand, are laid from the die origin, so
+a die origin off the track pitch leaves every pin between two tracks with no
+message at all (run B6). ``pnr.tcl`` therefore runs the check of
+``block/flow/floorplan_grid.tcl`` on ``DIE_AREA`` and ``CORE_AREA`` right
+after reading the views. It prints a line starting with ``floorplan grid:``
+for each fault and stops the flow before ``initialize_floorplan`` if there
+is any.
+
+.. list-table:: Rules of the grid check
+   :header-rows: 1
+
+   * - Rule
+     - Grid
+   * - Every coordinate is on the manufacturing grid
+     - 0.005 um, from the technology LEF
+   * - The core lies inside the die
+     - none
+   * - The core origin is a whole number of sites from (0, 0)
+     - 0.96 um in x and 5.04 um in y (``HvSite``)
+   * - The core is a whole number of sites wide and of rows high
+     - 0.96 um and 5.04 um
+   * - The core origin, the core's far corner and the die's far corner are
+       whole track pitches from the die origin
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal4
+       (``make_tracks.tcl``)
+
+The site is read from the site LEF through OpenROAD's database. The pitches
+are read from ``make_tracks.tcl`` itself, whose ``make_tracks`` lines are
+recorded in a safe interpreter rather than run, for every layer up to
+``MAX_ROUTING_LAYER``. The top metals carry no signals and are left out.
+
+Note that an origin on the track grids alone is not enough. At x = 5.28 um a
+core is on the 0.48 um tracks but between two columns of sites, and at
+y = 5.46 um it is on the 0.42 um tracks but between two rows. The second one
+stops with
+
+.. code-block:: text
+
+   floorplan grid: CORE_AREA origin y = 5.460 um is not a multiple of the HvSite height 5.040 um, so initialize_floorplan would snap it (IFP-0028) and lose a row
+
+Without the check, OpenROAD moved that core to y = 10.08 um and made two
+rows instead of three (run B6).
 
 Sign-off
 --------
@@ -222,11 +315,110 @@ kit's deck in the routed check does. The row
 earlier try without the Liberty gave ORD-2011 for INV_1, XX2 and FA18, which
 reading the Liberty mended.
 
+Flow tests
+----------
+
+``parity3`` (``block/parity3/``) is a small block that takes the flow
+through a core narrower than one strap pitch of rca4. Two XX2 in series form
+A ^ B ^ C, and two INV_1 restore it before the port, as the ``xx2_path``
+bench strings the cells. XN of both XX2 is left open.
+
+.. list-table:: Ports of parity3
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A, B, C
+     - input
+     - operands
+   * - P
+     - output
+     - A ^ B ^ C
+   * - VDD, VSS
+     - supply
+     - Metal4 straps, 3.3 V
+
+.. list-table:: Floorplan and routing of parity3 (run B4)
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Die
+     - 24.00 x 25.20 um
+   * - Core
+     - 14.40 x 15.12 um, margins 4.80 um in x and 5.04 um in y
+   * - Rows
+     - 3 rows of 15 sites
+   * - Cells
+     - 2 ``xx2_hv``, 2 ``inv_1_hv``
+   * - Taps
+     - 6 end caps, no tap inside a row
+   * - Filler
+     - 21 ``tap_hv``
+   * - Supply straps
+     - VSS at x = 8.16 um, VDD at x = 15.36 um
+   * - Wire length
+     - 65 um (Metal2 32 um, Metal3 33 um), 17 vias
+   * - TritonRoute violations
+     - 0
+
+``make block-test`` runs ``tests/block_flow_test.sh`` after ``make all``,
+and ``make check`` includes it. Each case runs ``block/flow/flow.mk`` into a
+folder of its own under ``build/block_tests/``. The variants in
+``tests/block/`` include parity3's ``config.mk`` and change only the die or
+the core.
+
+.. list-table:: Cases of make block-test
+   :header-rows: 1
+
+   * - Case
+     - Floorplan
+     - Expected
+   * - ``parity3``
+     - ``block/parity3/config.mk``
+     - routed
+   * - ``parity3_shifted``
+     - core one site right and one row up, at (5.76, 10.08) um, in a die of
+       24.96 x 30.24 um
+     - routed
+   * - ``parity3_origin_x``
+     - core origin at x = 5.28 um
+     - stopped, 1 fault
+   * - ``parity3_origin_y``
+     - core origin at y = 5.46 um
+     - stopped, 1 fault
+   * - ``parity3_die_x``
+     - die origin at x = 0.24 um
+     - stopped, 2 faults (the core's origin and far edge off the x tracks)
+   * - ``parity3_height``
+     - core 14.28 um high
+     - stopped, 1 fault
+
+A routed case passes when the flow writes a non-empty ``6_final.gds``,
+TritonRoute's last count of violations is 0 and its report is empty, the
+log holds no warning or error apart from DRT-0349, the core and its rows are
+as expected, and the DEF holds at least one VSS and one VDD strap on Metal4,
+each centred on a track inside the core. A stopped case passes when the flow
+fails after Yosys with exactly the expected ``floorplan grid:`` lines and
+their count, and has made no rows (neither IFP-0001 nor IFP-0028) and no
+ODB. The script fails, and never skips, when make, openroad, yosys, KLayout's
+Python module, the kit's technology LEF or one of the views is missing.
+
+We checked that the cases catch what they are meant to catch (run B5). With
+the old fixed straps both routed cases failed on PDN-0185, and with the
+straps moved by half a track both failed on their strap positions. With the
+call of the check taken out of ``pnr.tcl`` all four stopped cases failed.
+Three ran through, and ``parity3_die_x`` stopped in ``pdn.tcl`` on its own
+track guard instead of printing the expected lines.
+
 Runs
 ----
 
 All runs were made on this machine on 2026-12-20, held to two cores with
 ``taskset -c 6,7``, with the cells and LEFs already built by ``make all``.
+B1 and B2 were run again once the straps were placed from the core width.
+B3 ran with the earlier fixed straps.
 
 .. list-table::
    :header-rows: 1
@@ -236,16 +428,43 @@ All runs were made on this machine on 2026-12-20, held to two cores with
      - Outcome
    * - B1
      - ``make block``, from an empty ``build/block/rca4``
-     - 10.0 s wall. A second run, and one in a clean clone of the branch
+     - 8.3 s wall. A second run, and one in a clean clone of the branch
        after ``make all``, gave the same DEF apart from its header, and the
        routed check passed on the clone too.
    * - B2
      - ``signoff run signoff/hvadders.toml --only routed``
-     - PASS, 18.5 s wall
+     - PASS, 16.3 s wall
    * - B3
      - ``block/flow/pnr.tcl`` without ``filler_placement``, merged and
        judged by the routed check with ``[routed]`` pointing at it
      - FAIL, as R1 predicts
+   * - B4
+     - ``make block-test``
+     - 6 passed, 0 failed, 5.6 s wall. The same in the clean clone, with
+       the same parity3 DEF.
+   * - B5
+     - ``make block-test`` with one fault at a time in a scratch edit: the
+       old ``pdn.tcl``, ``pnr.tcl`` without the check, the straps half a
+       track off. Also with openroad and yosys off the path, and with
+       ``PDK_ROOT`` at a folder without the kit (``nokit``).
+     - FAIL each time, as described under "Flow tests". The last two
+       stopped before any case.
+   * - B6
+     - ``pnr.tcl`` without the check on the four stopped variants, in a
+       scratch folder
+     - ``parity3_origin_x`` moved to x = 5.76 um with IFP-0028, 3 rows of
+       14 sites. ``parity3_origin_y`` moved to y = 10.08 um with IFP-0028,
+       2 rows. ``parity3_height`` got 2 rows with no warning.
+       ``parity3_die_x`` got no floorplan message and stopped in
+       ``pdn.tcl``'s guard. With that guard also removed it routed with 0
+       violations and no word about the tracks.
+   * - B7
+     - signoff's routed check in a scratch configuration with ``[routed]``
+       pointing at parity3
+     - drc/KLayout no violation, lvs 24 devices match, ``inv_1_hv``,
+       ``tap_hv`` and ``xx2_hv`` as now drawn. FAIL as a whole, because
+       parity3 has no ``fa18_hv``.
 
 Not checked here: the block's timing, antennas and density (signoff's routed
-check notes the same), and a whole ``signoff run`` with the block.
+check notes the same), and a whole ``signoff run`` with the block. parity3
+has no testbench and is not part of signoff's routed check.
