@@ -9,6 +9,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ngspice_run  # noqa: E402
 import rca4_carry_deck  # noqa: E402
 import swing  # noqa: E402
 
@@ -312,28 +313,11 @@ def timed(settings, corner, folder, log):
 
 # ngspice
 
-def ngspice_errors(log):
-    return [line for line in log.splitlines()
-            if re.match(r"\s*(error|fatal)", line, re.I)
-            or re.search(r"simulation\(s\) aborted|timestep too small", line, re.I)]
-
-
 def run_ngspice(folder, deck):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(kit):
-        raise StaError(f"the kit's {kit} is missing")
-    shutil.copy(kit, folder)
     try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                                env={**os.environ, "PDK": "ihp-sg13g2"})
-    except OSError as error:
-        raise StaError(f"ngspice did not run: {error}") from None
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "rca4_sta_ngspice.log"), "w") as handle:
-        handle.write(log)
-    errors = ngspice_errors(log)
-    if result.returncode != 0 or errors:
-        raise StaError(f"ngspice failed on {deck} in {folder}: {errors[0] if errors else f'exit {result.returncode}'}")
+        ngspice_run.run(folder, deck, "rca4_sta_ngspice.log")
+    except ngspice_run.NgspiceError as error:
+        raise StaError(str(error)) from None
 
 
 def simulated(folder, header, netlist, path=DESCRIPTION):
