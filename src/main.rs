@@ -5,7 +5,7 @@ use udgrid::layout::lef::{write_lef, write_site_lef};
 use udgrid::layout::sym::SymCell;
 use udgrid::layout::build_cell;
 use udgrid::layout::route::DEFAULT_PASSES;
-use udgrid::char::engine::{lef_area, CellSource};
+use udgrid::char::engine::{entry, lef_area, CellSource, SPECIFY_AT};
 use udgrid::char::function::Logic;
 use udgrid::char::liberty::write_liberty;
 use udgrid::char::verilog::write_verilog;
@@ -68,8 +68,6 @@ fn write_text(path: &str, text: &str) -> Result<(), Error> {
     std::fs::write(path, text).map_err(|e| Error::in_file(path, format!("cannot write: {e}")))
 }
 
-/// The table entry of the Verilog path delays: slew 0.15 ns, load 0.01 pF.
-const SPECIFY_ENTRY: (usize, usize) = (1, 2);
 
 fn characterise(arguments: &Arguments) -> Result<(), Error> {
     let wanted = arguments.corner.as_deref().unwrap_or_default();
@@ -125,7 +123,7 @@ fn characterise(arguments: &Arguments) -> Result<(), Error> {
         let path = format!("{folder}/{}.lib", model.name);
         views.push((path.clone(), write_liberty(model, &corner, &library)?));
         if let Some(verilog) = &arguments.verilog {
-            views.push((format!("{verilog}/{}.v", model.name), write_verilog(model, &path, SPECIFY_ENTRY)?));
+            views.push((format!("{verilog}/{}.v", model.name), write_verilog(model, &path, entry(SPECIFY_AT)?)?));
         }
     }
     for (path, text) in views {

@@ -10,9 +10,24 @@ use crate::char::model::{Arc, CellModel, Corner, InputPin, Leakage, OutputPin, S
 use crate::char::plan::{arcs, PlannedArc};
 use crate::error::{Error, Result};
 
-/// Input slews (ns, 20 % to 80 %) and output loads (pF) of every table.
-pub const SLEWS: [f64; 5] = [0.05, 0.15, 0.4, 1.0, 2.5];
-pub const LOADS: [f64; 5] = [0.002, 0.005, 0.01, 0.02, 0.04];
+/// Input slews (ns, 20 % to 80 %) and output loads (pF) of every table. Steps of about 1.4 keep
+/// a timer's linear reading between points within 5 % or 2 ps, because delay and slew bend
+/// sharply in the input slew where a pass device follows its input.
+pub const SLEWS: [f64; 14] = [0.05, 0.07, 0.1, 0.15, 0.2, 0.25, 0.35, 0.5, 0.7, 0.95, 1.3, 1.65, 2.0, 2.5];
+pub const LOADS: [f64; 9] = [0.002, 0.003, 0.0045, 0.0067, 0.01, 0.014, 0.02, 0.028, 0.04];
+
+/// The table entry of the Verilog path delays: slew 0.15 ns and load 0.01 pF.
+pub const SPECIFY_AT: (f64, f64) = (0.15, 0.01);
+
+/// Row and column of a slew and a load that lie on the grid.
+pub fn entry((slew, load): (f64, f64)) -> Result<(usize, usize)> {
+    let row = SLEWS.iter().position(|value| *value == slew);
+    let column = LOADS.iter().position(|value| *value == load);
+    match (row, column) {
+        (Some(row), Some(column)) => Ok((row, column)),
+        _ => Err(Error::in_file("udgrid char", format!("slew {slew} ns and load {load} pF are not a table entry"))),
+    }
+}
 
 /// Time from the start of a run to the first input edge, and the settling time allowed after
 /// each ramp (s). The window must hold the slowest output of the slow corner at the largest load.
@@ -406,6 +421,21 @@ pub fn printed_values(log: &str) -> BTreeMap<String, f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_specify_entry_is_on_the_grid() {
+        let (row, column) = entry(SPECIFY_AT).unwrap();
+        assert_eq!((SLEWS[row], LOADS[column]), SPECIFY_AT);
+        assert!(entry((0.16, 0.01)).is_err());
+        assert!(entry((0.15, 0.011)).is_err());
+    }
+
+    #[test]
+    fn the_grid_rises_in_steps_of_at_most_one_and_a_half() {
+        for axis in [&SLEWS[..], &LOADS[..]] {
+            assert!(axis.windows(2).all(|pair| pair[1] > pair[0] && pair[1] / pair[0] <= 1.5 + 1e-9));
+        }
+    }
 
     /// One instance's waveforms: the input rises at 1 ns over 0.1 ns, the output falls
     /// from 1.2 ns to 1.4 ns and ends at `end` V; currents are constant.

@@ -301,7 +301,9 @@ class Command(unittest.TestCase):
     def test_garbled_liberty_fails(self):
         with open(os.path.join(hand.LIBRARY, "typ", "inv_1_hv.lib")) as handle:
             text = handle.read()
-        folder = library_folder(self, re.sub(r"cell_fall \(delay_5x5\) \{", "cell_fall (delay_5x5) ", text))
+        garbled, count = re.subn(r"cell_fall \((delay_\d+x\d+)\) \{", r"cell_fall (\1) ", text)
+        self.assertGreater(count, 0)
+        folder = library_folder(self, garbled)
         shutil.copy(os.path.join(hand.LIBRARY, "typ", "fa18_hv.lib"), os.path.join(folder, "typ"))
         code, _, err = self.run_main(["--lib", folder])
         self.assertEqual(code, 1)
