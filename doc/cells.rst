@@ -1691,9 +1691,11 @@ committed files.
    * - Item
      - Choice
    * - Input slews
-     - 0.05, 0.15, 0.4, 1.0 and 2.5 ns, 20 % to 80 % of a straight ramp
+     - 0.05, 0.07, 0.1, 0.15, 0.2, 0.25, 0.35, 0.5, 0.7, 0.95, 1.3, 1.65,
+       2.0 and 2.5 ns, 20 % to 80 % of a straight ramp
    * - Loads
-     - 0.002, 0.005, 0.01, 0.02 and 0.04 pF on every output at once
+     - 0.002, 0.003, 0.0045, 0.0067, 0.01, 0.014, 0.02, 0.028 and 0.04 pF
+       on every output at once
    * - Delay
      - 50 % of the input to the last 50 % crossing of the output
    * - Slew
@@ -1813,6 +1815,11 @@ netlist are left out of a copy, since the tap has no Liberty.
      - 1.100
      - 1.127
 
+On the tables of 14 slews and 9 loads (run L5) the
+derated delays rose to 1066.3 ps rising and 753.4 ps falling at typ and to
+1850.8 and 1275.7 ps at slow, and the smaller ratio to 1.111 (typ) and 1.152
+(slow). The simulated ripples did not change.
+
 The project's row ``carry_sta_bound`` in ``signoff/hvadders.toml`` requires
 ``derated_over_sim``, the smaller of the two ratios, to be at least 1 at every
 corner. The bench fails on a missing or garbled derate, a derate stated for
@@ -1838,6 +1845,113 @@ judged 432 items). The arcs check simulates each table again at one grid
 point and at its sharp bends, within 5 % or 2 ps, and the pin capacitance,
 three leakage states and each pin's rise plus fall energy within a factor of
 1.35.
+
+Between grid points
+~~~~~~~~~~~~~~~~~~~
+
+Signoff's arcs check simulates each table at one grid point, but a timer
+reads most delays between points, by linear interpolation in slew and load.
+``benches/lib_centres.py`` checks that reading. For each table cell of a
+timing group it simulates the centre of the cell, halfway between two slews
+and two loads, on the extracted netlist with the characteriser's deck (the
+same ramp, side inputs, loads on every output, window, step limit and
+integration options) and reads delay and slew as ``udgrid char`` reads them.
+It then asks OpenSTA for the same point with ``report_dcalc``, after
+``set_input_transition`` and ``set_load`` on a netlist of one instance.
+``report_dcalc`` prints every timing group between two pins, neither in the
+Liberty's order nor with its ``when``, so the bench picks the group by its
+sense and by the four table values that OpenSTA shows it interpolating from,
+which must be the Liberty's own. A centre agrees when it is within 5 % or
+within 2 ps of ngspice, as signoff's arcs check takes a grid point. The
+bench prints the worst share of that tolerance for each cell, where 1 is
+the limit.
+
+Signoff runs the bench at typ and slow (``signoff/hvadders.toml``, rows
+``liberty_centres_inv_1``, ``liberty_centres_xx2`` and
+``liberty_centres_fa18``) on one timing group of each cell, named in
+``benches/lib_centres.toml``: INV_1 A to Y, XX2 B to XN under A, and FA18 A
+to CO under B & !CI. These were the groups of each cell with the worst
+centres on the first tables. With ``--all`` the bench judges every group of
+every cell, which takes about 25 times as long. With ``--grid`` it simulates
+the grid points instead and compares the tables as they stand, which tests
+the bench against the characteriser. ``tests/benches/test_lib_centres.py``
+holds the tolerance just inside and just past 5 % and 2 ps, the worst of
+unequal records in both orders, garbled and missing Liberty tables,
+conditions, waveforms and ``report_dcalc`` lines, groups printed in either
+order, and one run of OpenSTA on a made-up cell whose tables are bilinear,
+where the centre read equals the hand calculation of the surface.
+
+On the first tables (five slews from 0.05 to 2.5 ns and five loads from 2 to
+40 fF), every group judged gave 89 of 1728 figures past the tolerance at typ
+and 52 at slow (run L1). The worst was 6.07 times the tolerance (FA18 A to CO
+under B & !CI, a falling delay at 0.1 ns and 3.5 fF, 30 ps or 30 % high at
+slow). 603 of 864 centre delays at typ were read too small, because delay is
+concave in the input slew and the slew steps were 2.5 to 3 times wide. At the
+grid points the bench agreed with the tables within 0.39 ps or 0.36 % (run
+L2), so the errors were those of the interpolation.
+
+``benches/grid_study.py`` chose the new grid. It simulates every timing
+group of the three cells on a fine grid of 13 slews and 9 loads in geometric
+steps (run L3). It then grows a grid from the four corner points, each time
+by the one slew or load that lowers the worst share most, and judges each
+step by linear interpolation at every fine point between the grid's points.
+Without the one group discussed below, the study came within the tolerance
+at 12 slews and 8 loads, and needed all 13 slews for a margin of 0.8 of it.
+We took 13 slews and 9 loads in rounded steps of 1.4 to 1.5 (run L4). On
+those tables two slew figures of FA18 (A to CO under !B & CI, at 2.15 ns)
+and one delay (B to S under A & !CI, 2.03 ps) were just past the tolerance
+at typ, all in the last slew step from 1.8 to 2.5 ns, so the grid took a
+14th slew and now steps by 1.2 to 1.3 above 1.3 ns.
+
+.. list-table:: The centres of every timing group (runs L1 and L5)
+   :header-rows: 1
+
+   * - Figure
+     - 5 x 5, typ
+     - 5 x 5, slow
+     - 14 x 9, typ
+     - 14 x 9, slow
+   * - Figures past 5 % and 2 ps
+     - 89 of 1728
+     - 52 of 1728
+     - 14 of 11232
+     - 16 of 11232
+   * - Worst share, FA18 A to CO under B & !CI
+     - 3.82
+     - 6.07
+     - 6.02
+     - 4.97
+   * - Worst share, every other group
+     - 5.17
+     - 2.31
+     - 0.71
+     - 0.69
+   * - Centre delays read too small
+     - 603 of 864
+     - 588 of 864
+     - 4137 of 5616
+     - 4151 of 5616
+
+The one group that no grid serves is FA18's A to CO under B & !CI, when A
+falls. CO first follows A down through module 3's transmission gate. As A
+passes the switching point of module 1, H and HN turn that gate off before
+the gate from CI has turned on, and CO rests within about 10 mV of 1.65 V,
+half of VDD, for about 0.2 ns. The 50 % crossing then falls before or after
+the rest, depending on a few millivolts. At typ, with a 1.3 ns input slew,
+the delay runs smoothly from 116 ps at 4 fF to 294 ps at 8.5 fF and jumps to
+425 ps at 9 fF, while the 20 % to 80 % slew of about 1.27 ns changes by less
+than 1 % (run L7). A table cell that holds the jump is read up to 136 ps (20 %)
+wrong at typ and 113 ps (25 %) at slow (run L5), however narrow it is, so
+``liberty_centres_fa18`` stands on ``signoff/pending`` as a listed miss with
+these figures. Every other group of the three cells meets the tolerance at every centre,
+at both corners, with at most 0.71 of it.
+Only the mid-rail delay of this one edge is ill-conditioned, and its plateau
+is a property of module 3's hand-over, which a change of the circuit would
+have to remove.
+
+``udgrid char`` of both corners took 933.5 s on the 14 by 9 tables against
+157.4 s on the first tables, each held to two cores at the same time (run
+L6, ``doc/results.rst``).
 
 Hand checks of the Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2087,7 +2201,8 @@ O4, W4, N1 and N2 were made with XMPK and XMPJ at 1.2 um, and T1 on 2026-12-20 w
 the XX2 path bench and the same cells. Each was made on the
 sources of the commit that added its figures, or for O1 and O2 on the
 commit before FA18's derates were raised. V1 to V5 were
-made on 2026-12-20 with signoff sim on this machine.
+made on 2026-12-20 with signoff sim on this machine, and L1 to L7 on
+2026-12-20 with the same cells.
 
 .. list-table::
    :header-rows: 1
@@ -2226,3 +2341,37 @@ made on 2026-12-20 with signoff sim on this machine.
    * - V4, V5
      - as V2 and V3, with the node sets
      - extracted
+   * - L1
+     - ``signoff sim signoff/hvadders.toml lib_centres --corner typ`` and
+       ``--corner slow`` on the tables of five slews and five loads, with the
+       bench's first description, which judged every timing group
+     - extracted
+   * - L2
+     - ``python3 benches/lib_centres.py --grid`` at typ on the same tables,
+       with the ``SIGNOFF_`` variables set by hand to L1's header and
+       netlist
+     - extracted
+   * - L3
+     - ``python3 benches/grid_study.py --sweep --workers 3`` at typ and at
+       slow, set up as L2, then ``--choose`` on both sweeps
+     - extracted
+   * - L4
+     - ``udgrid char`` of both corners on 13 slews and 9 loads, then
+       ``python3 benches/lib_centres.py --all`` at typ and slow, set up as L2
+     - extracted
+   * - L5
+     - the same on the committed tables of 14 slews and 9 loads, and
+       ``signoff sim signoff/hvadders.toml lib_centres`` and ``rca4_sta``
+       at typ and slow
+     - extracted
+   * - L6
+     - ``udgrid char`` of both corners as ``make lib`` runs it, held to two
+       cores with ``taskset``, with the binaries before and after the new
+       grid
+     - extracted
+   * - L7
+     - a scratch script that called ``lib_centres.simulate`` on FA18 A to CO
+       under B & !CI at a 1.3 ns slew and loads from 4 to 12 fF in steps of
+       0.5 fF, and printed CO's waveform at 8, 8.5 and 9 fF; the script is
+       not committed
+     - extracted, typ

@@ -12,7 +12,8 @@ from udgrid's cargo tests, the bench-script tests and the whole ``signoff
 run signoff/hvadders.toml`` in ``.ci/run`` on this machine (2026-12-20). That
 run ended SIGNOFF OPEN, with every check passed and spec open only through
 the two rows of the unrestored chain of eight FA18 (section "Review of the
-central stage", C1), which stand on ``signoff/pending`` as listed misses.
+central stage", C1) and FA18's row of the table centres (C10), which stand
+on ``signoff/pending`` as listed misses.
 
 Findings
 --------
@@ -489,11 +490,12 @@ The central stage ended SIGNOFF PASS. Probes of what landed (a second block
 through the project's flow, long carry chains, a weak driver, a fast corner
 and two random draws) and a review of the plan of the second and third
 stages found ten cases, C1 to C10, and the architecture carries the fix of
-each. The repairs come in two parts ahead of the second stage's cells. The
-first part covers C1, C9 and a path of XX2 cells that the parity-tree probe
-routed but did not simulate, in the table below. C2, C3 and C10 belong to
-the second part, and C4 to C8 come with the cells and the block of the second
-and third stages. Run names refer to the runs list of ``doc/cells.rst``.
+each. The repairs came in two parts ahead of the second stage's cells. The
+first part covered C1, C9 and a path of XX2 cells that the parity-tree probe
+routed but did not simulate, and the second part C2, C3 and C10, all in the
+table below. C4 to C8 come with the cells and the block of the second and
+third stages. Run names refer to the runs lists of ``doc/cells.rst`` and,
+for B, ``doc/block.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -557,3 +559,60 @@ and third stages. Run names refer to the runs list of ``doc/cells.rst``.
        ``rca4_carry`` at typ there. Both failed on the deck before the fix
        and pass with it, inside ``carry_low`` and ``carry_high``. The same
        copies met both rows at slow as well (runs V4 and V5).
+   * - C2
+     - A core narrower than about 19 um stopped in the power grid with
+       PDN-0185, because the platform placed its Metal4 straps at a fixed
+       6 um offset and 24 um pitch. A core origin off the track grids was
+       snapped by OpenROAD with only a warning (IFP-0028) and lost a row.
+     - ``block/platform/pdn.tcl`` places one VSS and VDD pair for every
+       24 um of core width, at least one, centred in the core and on the
+       Metal4 tracks. ``block/flow/floorplan_grid.tcl`` stops the flow
+       before the floorplan with a message when the core origin is off whole
+       sites, the core is not whole sites and rows, or a die or core edge is
+       off the track pitches (``doc/block.rst``, section "The grid check").
+     - ``tests/block_flow_test.sh`` in ``make check`` (``make
+       block-test``). The small block ``parity3``, a core 14.40 um wide,
+       routes with no TritonRoute violation, as does a copy one site and
+       one row over. Four off-grid copies each stop with their message
+       (``doc/block.rst``, runs B4 and B6). The old ``pdn.tcl`` gave
+       PDN-0185 on both small cases (run B5). ``rca4`` still passes
+       signoff's routed check with its straps moved onto the tracks (run
+       B2).
+   * - C3
+     - A random draw of 400 mutations of the ``.sym`` files accepted a net
+       declared in ``nets`` that no device uses (``nets nx px input`` in
+       XX2) without a word.
+     - ``udgrid cell`` refuses a declared net, or a port other than VDD and
+       VSS, that is on no gate, source or drain, and names the file and the
+       line of its declaration (``doc/symbolic.rst``, section "Device
+       terminals").
+     - ``tests/cases/unused_net.sym`` and ``unused_port.sym``, refused in
+       the reader tests of ``cargo test``, beside ``net_on_one_terminal.sym``
+       and ``port_on_one_terminal.sym``, accepted with the name on exactly one
+       terminal. XX2 with ``nets nx px input`` is refused on its ``nets``
+       line. The four cells and every router case draw byte-identical GDS
+       with the rule.
+   * - C10
+     - OpenSTA's ``report_dcalc`` of the committed tables at the centres of
+       table cells was off by up to 6.5 % and 55 ps on a delay at typ, and
+       62 of 80 centre delays were too small, because delay is concave in
+       the input slew and the slew steps were 2.5 to 3 times wide. The
+       grid points agreed within 1.1 %.
+     - Tables of 14 input slews and 9 loads in steps of 1.2 to 1.5, chosen
+       by ``benches/grid_study.py`` from a fine sweep of every timing group
+       at typ and slow (``doc/cells.rst``, section "Between grid points",
+       runs L3 to L5).
+     - The ``lib_centres`` bench in signoff's spec check at typ and slow,
+       which simulates the centre of every table cell of one timing group
+       of each cell and compares OpenSTA's ``report_dcalc`` there, with the
+       rows ``liberty_centres_inv_1``, ``liberty_centres_xx2`` and
+       ``liberty_centres_fa18``, and its tests in
+       ``tests/benches/test_lib_centres.py``. On the old tables every group
+       gave 89 of 1728 figures past 5 % and 2 ps at typ and 52 at slow (run
+       L1). On the new ones every centre of every group of the three cells
+       is within 0.71 of the tolerance (run L5), except FA18's A to CO under
+       B & !CI with A falling. There CO rests at half of VDD while module 3
+       hands over, so the 50 % delay jumps between two loads and no grid
+       serves it (up to 136 ps, 20 %, at typ). ``liberty_centres_fa18``
+       stands on ``signoff/pending`` as a listed miss. The characterisation
+       of both corners takes about five times as long.

@@ -76,6 +76,11 @@ come from O3's OpenSTA script run again with both derates at 1 (run O4).
      - 1.100 (rise)
      - 1.127 (fall)
 
+On the tables of 14 slews and 9 loads (run L5 of ``doc/cells.rst``) the
+derated delays rose to 1066.3 ps rising and 753.4 ps falling at typ and to
+1850.8 and 1275.7 ps at slow, and the smaller ratio to 1.111 (typ) and 1.152
+(slow). The simulated ripples did not change.
+
 The plain Liberty sum misses the simulated rising ripple by a factor of 2.09
 at typ and 1.93 at slow, and the falling one by 1.45 and 1.42. The rising
 carry passes every stage through the PMOS of a transmission gate, and B flips
@@ -125,6 +130,34 @@ timed run on two cores before the central cells are characterised.
 it (two processes, one ngspice session each), took 195 s when held to two
 cores with ``taskset -c 2,3 make lib`` on 2026-12-20, with the netlists
 already extracted.
+
+The tables then grew from 5 slews by 5 loads to 14 by 9, so that a timer's
+reading between grid points holds ("Cells", section "Between grid points").
+Both binaries ran the same command at the same time on this machine
+(2026-12-20, run L6), the old one held to cores 0 and 1 and the new one to
+cores 2 and 3, with the netlists already extracted.
+
+.. list-table:: ``udgrid char`` of both corners, two cores (run L6)
+   :header-rows: 1
+
+   * - Tables
+     - Points per arc
+     - Wall time (s)
+   * - 5 slews by 5 loads
+     - 25
+     - 157.4
+   * - 14 slews by 9 loads
+     - 126
+     - 933.5
+
+The old binary finished first, and the bench-script tests shared the
+machine's other cores for part of the new one's run. The same new run alone,
+held to cores 2 and 3, took 788.4 s. Either way the time grows about as the
+count of points, five times. The architecture's budget of 15
+minutes for the characterisation of both corners will not hold the second
+and third stages' cells at this grid, so those stages must make it cheaper,
+for example with fewer points in the arcs whose tables are smooth. The
+``lib_centres`` bench adds about 40 s a corner to ``signoff run`` (run L5).
 
 The block ``rca4`` and its routed check were timed on 2026-12-20, each held
 to two cores, with the cells already built (``doc/block.rst``, runs B1 and
