@@ -4,10 +4,18 @@ export PLATFORM = udgrid-hv
 export PLATFORM_DIR ?= block/platform
 
 export TECH_LEF ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-export SC_LEF ?= lef/site.lef lef/inv_1_hv.lef lef/tap_hv.lef lef/xx2_hv.lef lef/fa18_hv.lef
-export LIB_FILES ?= lib/typ/inv_1_hv.lib lib/typ/xx2_hv.lib lib/typ/fa18_hv.lib
-export GDS_FILES ?= build/gds/inv_1_hv.gds build/gds/tap_hv.gds build/gds/xx2_hv.gds build/gds/fa18_hv.gds
-export CELL_MODELS ?= cells/inv_1_hv.v cells/tap_hv.v cells/xx2_hv.v cells/fa18_hv.v
+export SC_LEF ?= lef/site.lef lef/inv_1_hv.lef lef/tap_hv.lef lef/tie_hv.lef lef/xx2_hv.lef lef/ha_1_hv.lef \
+    lef/fa18_hv.lef
+export LIB_FILES ?= lib/typ/inv_1_hv.lib lib/typ/tie_hv.lib lib/typ/xx2_hv.lib lib/typ/ha_1_hv.lib \
+    lib/typ/fa18_hv.lib
+export GDS_FILES ?= build/gds/inv_1_hv.gds build/gds/tap_hv.gds build/gds/tie_hv.gds build/gds/xx2_hv.gds \
+    build/gds/ha_1_hv.gds build/gds/fa18_hv.gds
+export CELL_MODELS ?= cells/inv_1_hv.v cells/tap_hv.v cells/tie_hv.v cells/xx2_hv.v cells/ha_1_hv.v \
+    cells/fa18_hv.v
+
+# the constant of the increment lane
+export TIEHI_CELL_AND_PORT = tie_hv HI
+export TIELO_CELL_AND_PORT = tie_hv LO
 export GDS_LAYER_MAP ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 export KLAYOUT_LAYER_PROPERTIES ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 

@@ -1,16 +1,20 @@
-// 4-bit ripple-carry adder-subtractor from the library's central cells
+// 4-bit ripple-carry adder-subtractor and incrementer from the library's cells
 `timescale 1ns / 1ps
 module rca4 (
     input  wire [3:0] A,
     input  wire [3:0] B,
     input  wire       SUB,
     output wire [3:0] S,
-    output wire       CO
+    output wire       CO,
+    output wire [3:0] INC,
+    output wire       INC_CO
 );
     wire [3:0] operand;
     wire [3:0] operand_n;
     wire [4:1] carry;
     wire       carry_n;
+    wire [4:1] inc_carry;
+    wire       inc_carry_n;
 
     // operand B ^ SUB
     xx2_hv xor0 (.A(B[0]), .B(SUB), .X(operand[0]), .XN(operand_n[0]));
@@ -27,4 +31,14 @@ module rca4 (
     // The last carry leaves through a pass device, so two inverters restore it before the port.
     inv_1_hv restore0 (.A(carry[4]), .Y(carry_n));
     inv_1_hv restore1 (.A(carry_n), .Y(CO));
+
+    // increment lane A + 1, whose constant synthesis ties to tie_hv's HI
+    ha_1_hv inc0 (.A(A[0]), .B(1'b1), .S(INC[0]), .CO(inc_carry[1]));
+    ha_1_hv inc1 (.A(A[1]), .B(inc_carry[1]), .S(INC[1]), .CO(inc_carry[2]));
+    ha_1_hv inc2 (.A(A[2]), .B(inc_carry[2]), .S(INC[2]), .CO(inc_carry[3]));
+    ha_1_hv inc3 (.A(A[3]), .B(inc_carry[3]), .S(INC[3]), .CO(inc_carry[4]));
+
+    // The lane's carry out also leaves through a pass device.
+    inv_1_hv inc_restore0 (.A(inc_carry[4]), .Y(inc_carry_n));
+    inv_1_hv inc_restore1 (.A(inc_carry_n), .Y(INC_CO));
 endmodule
