@@ -157,7 +157,10 @@ pub fn batches(source: &CellSource, corner: &Corner, ports: &[String]) -> Batche
     let mut files = Vec::new();
     let mut control = String::new();
     let cell = &source.name;
-    for (s, slew) in SLEWS.iter().enumerate() {
+
+    // Skip the transient decks of a cell without arcs, such as a tie, because they would hold no instance.
+    let timed = if planned.is_empty() { &SLEWS[..0] } else { &SLEWS[..] };
+    for (s, slew) in timed.iter().enumerate() {
         let mut deck = header(&format!("{cell} at {} with a {slew} ns slew", corner.name), corner, &source.netlist);
         let _ = writeln!(deck, "VHI hi 0 {}", corner.vdd);
         let mut saved = Vec::new();
@@ -311,7 +314,7 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
     for s in 0..states.len() {
         let key = format!("{cell}_leak_{s}").to_lowercase();
         let current = printed.get(&key).ok_or_else(|| Error::in_file("ngspice", format!("no leakage printed for {key}")))?;
-        currents.push(-current);
+        currents.push(resting_current(*current));
     }
     let leakage: Vec<Leakage> = states
         .iter()
@@ -397,6 +400,20 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
         .collect();
 
     Ok(CellModel { name: cell.clone(), area: source.area, inputs, outputs, arcs: model_arcs, leakage, notes: Vec::new() })
+}
+
+/// Supply currents below 1 fA are taken as zero. Where every device rests at Vds = 0, as in a tie,
+/// the operating point leaves a residual of about 1e-18 A of either sign, while the least
+/// leakage of a logic cell here is about 1e-13 A.
+pub const LEAKAGE_FLOOR: f64 = 1e-15;
+
+/// The current that the cell draws from its supply, from the value that ngspice prints for the source.
+pub fn resting_current(printed: f64) -> f64 {
+    if printed.abs() < LEAKAGE_FLOOR {
+        0.0
+    } else {
+        -printed
+    }
 }
 
 /// The greatest of the values, for the worst side state of a pin.
@@ -517,10 +534,71 @@ mod tests {
     }
 
     #[test]
+    fn residual_below_the_floor_is_zero() {
+        assert_eq!(resting_current(-0.99e-15), 0.0);
+        assert_eq!(resting_current(0.99e-15), 0.0);
+        assert_eq!(resting_current(-1.01e-15), 1.01e-15);
+        assert_eq!(resting_current(1.01e-15), -1.01e-15);
+        assert_eq!(resting_current(-1.2e-13), 1.2e-13);
+    }
+
+    #[test]
     fn printed_values_skip_what_does_not_parse() {
         let printed = printed_values("inv_leak_0 = -1.5e-12\ninv_leak_1 = garbled\nCircuit: x = y\n");
         assert_eq!(printed.get("inv_leak_0"), Some(&-1.5e-12));
         assert!(!printed.contains_key("inv_leak_1"));
+    }
+
+    fn source(name: &str, model: &str) -> CellSource {
+        CellSource {
+            name: name.to_string(),
+            netlist: PathBuf::from(format!("build/extracted/{name}.spice")),
+            logic: Logic::parse(&format!("{name}.v"), model).unwrap(),
+            area: 14.5152,
+        }
+    }
+
+    const TIE: &str = "module tie_hv (\n output wire HI,\n output wire LO,\n inout wire VDD,\n inout wire VSS\n);\n assign HI = 1'b1;\n assign LO = 1'b0;\nendmodule\n";
+    const INVERTER: &str = "module inv_1_hv (\n input wire A,\n output wire Y,\n inout wire VDD,\n inout wire VSS\n);\n assign Y = ~A;\nendmodule\n";
+
+    fn corner() -> Corner {
+        Corner { name: "typ".to_string(), process: "tt".to_string(), vdd: 3.3, temp: 25.0 }
+    }
+
+    #[test]
+    fn tie_gets_its_leakage_deck_alone() {
+        let ports: Vec<String> = ["HI", "LO", "VDD", "VSS"].iter().map(|port| port.to_string()).collect();
+        let batch = batches(&source("tie_hv", TIE), &corner(), &ports);
+        assert!(batch.planned.is_empty());
+        let names: Vec<&str> = batch.files.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(names, ["tie_hv_leak.cir"]);
+        assert!(batch.files[0].1.contains("XL0 m0_HI m0_LO l0 0 tie_hv\n"));
+        assert!(!batch.control.contains("tran ") && batch.control.contains("print tie_hv_leak_0\n"));
+    }
+
+    #[test]
+    fn inverter_keeps_every_slew_deck() {
+        let ports: Vec<String> = ["A", "Y", "VDD", "VSS"].iter().map(|port| port.to_string()).collect();
+        let batch = batches(&source("inv_1_hv", INVERTER), &corner(), &ports);
+        assert_eq!(batch.files.len(), SLEWS.len() + 1);
+        assert_eq!(batch.control.matches("tran ").count(), SLEWS.len());
+    }
+
+    #[test]
+    fn tie_model_has_constant_outputs_and_one_leakage_state() {
+        let tie = source("tie_hv", TIE);
+        let folder = std::env::temp_dir().join("udgrid_char_tie_collect");
+        let residual = collect(&tie, &corner(), &[], &folder, "tie_hv_leak_0 = -7.9e-18\n").unwrap();
+        assert_eq!(residual.leakage[0].power, 0.0);
+        let model = collect(&tie, &corner(), &[], &folder, "tie_hv_leak_0 = -2.0e-12\n").unwrap();
+        assert!(model.inputs.is_empty() && model.arcs.is_empty());
+        let functions: Vec<(&str, &str)> = model.outputs.iter().map(|pin| (pin.name.as_str(), pin.function.as_str())).collect();
+        assert_eq!(functions, [("HI", "1"), ("LO", "0")]);
+        assert_eq!(model.leakage.len(), 1);
+        assert_eq!(model.leakage[0].when, "");
+        assert!((model.leakage[0].power - 2.0e-12 * 3.3 * 1e9).abs() < 1e-12);
+        let error = collect(&tie, &corner(), &[], &folder, "tie_hv_leak_1 = -2.0e-12\n").unwrap_err();
+        assert!(error.to_string().contains("no leakage printed for tie_hv_leak_0"), "{error}");
     }
 
     #[test]

@@ -6,6 +6,7 @@ use crate::error::{Error, Result};
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Expr {
+    Constant(bool),
     Input(String),
     Not(Box<Expr>),
     And(Box<Expr>, Box<Expr>),
@@ -16,6 +17,7 @@ pub enum Expr {
 impl Expr {
     pub fn eval(&self, values: &BTreeMap<String, bool>) -> bool {
         match self {
+            Expr::Constant(level) => *level,
             Expr::Input(name) => values[name],
             Expr::Not(a) => !a.eval(values),
             Expr::And(a, b) => a.eval(values) && b.eval(values),
@@ -27,6 +29,7 @@ impl Expr {
     /// The function in Liberty syntax, fully bracketed.
     pub fn liberty(&self) -> String {
         match self {
+            Expr::Constant(level) => if *level { "1" } else { "0" }.to_string(),
             Expr::Input(name) => name.clone(),
             Expr::Not(a) => format!("!{}", a.liberty()),
             Expr::And(a, b) => format!("({}&{})", a.liberty(), b.liberty()),
@@ -37,6 +40,7 @@ impl Expr {
 
     fn inputs(&self, found: &mut Vec<String>) {
         match self {
+            Expr::Constant(_) => {}
             Expr::Input(name) => {
                 if !found.contains(name) {
                     found.push(name.clone());
@@ -162,10 +166,27 @@ struct Parser<'a> {
     position: usize,
 }
 
+/// One-bit constants of a tie cell's model.
+const CONSTANTS: [(&str, bool); 2] = [("1'b0", false), ("1'b1", true)];
+
 fn tokens(text: &str) -> std::result::Result<Vec<&str>, String> {
     let mut found = Vec::new();
     let mut start = None;
+    let mut skip_to = 0;
     for (index, c) in text.char_indices() {
+        if index < skip_to {
+            continue;
+        }
+        if start.is_none() {
+            if let Some((constant, _)) = CONSTANTS.iter().find(|(constant, _)| text[index..].starts_with(constant)) {
+                let end = index + constant.len();
+                if !text[end..].starts_with(|c: char| c.is_ascii_alphanumeric() || c == '_') {
+                    found.push(&text[index..end]);
+                    skip_to = end;
+                    continue;
+                }
+            }
+        }
         let in_name = c.is_ascii_alphanumeric() || c == '_';
         match (start, in_name) {
             (None, true) => start = Some(index),
@@ -245,6 +266,11 @@ impl<'a> Parser<'a> {
                 self.position += 1;
                 Ok(inner)
             }
+            Some(token) if token.contains('\'') => {
+                let (_, level) = CONSTANTS.iter().find(|(constant, _)| *constant == token).expect("only constants hold a quote");
+                self.position += 1;
+                Ok(Expr::Constant(*level))
+            }
             Some(token) if token.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') => {
                 self.position += 1;
                 Ok(Expr::Input(token.to_string()))
@@ -289,6 +315,35 @@ mod tests {
         let state = &logic.states()[5];
         assert_eq!(logic.condition(state, None), "A & !B & CI");
         assert_eq!(logic.condition(state, Some("B")), "A & CI");
+    }
+
+    const TIE: &str = "module tie (\n output wire HI,\n output wire LO,\n inout wire VDD,\n inout wire VSS\n);\n assign HI = 1'b1;\n assign LO = 1'b0;\nendmodule\n";
+
+    #[test]
+    fn tie_has_no_inputs_and_constant_outputs() {
+        let logic = Logic::parse("tie.v", TIE).unwrap();
+        assert!(logic.inputs.is_empty());
+        let states = logic.states();
+        assert_eq!(states.len(), 1);
+        assert!(states[0].is_empty());
+        assert_eq!(logic.condition(&states[0], None), "");
+        let outputs: Vec<(&str, bool, String)> =
+            logic.outputs.iter().map(|(name, expr)| (name.as_str(), expr.eval(&states[0]), expr.liberty())).collect();
+        assert_eq!(outputs, [("HI", true, "1".to_string()), ("LO", false, "0".to_string())]);
+    }
+
+    #[test]
+    fn constants_mix_with_inputs() {
+        assert_eq!(parse_expression("A & 1'b1").unwrap().liberty(), "(A&1)");
+        assert_eq!(parse_expression("~1'b0|B").unwrap().liberty(), "(!0|B)");
+        assert_eq!(parse_expression("(1'b0)").unwrap(), Expr::Constant(false));
+    }
+
+    #[test]
+    fn garbled_constants_are_refused() {
+        for text in ["1'b2", "1'bx", "2'b11", "1'b10", "1'b", "A1'b1", "'b1"] {
+            assert!(parse_expression(text).is_err(), "'{text}' was read");
+        }
     }
 
     #[test]

@@ -457,7 +457,7 @@ pub(crate) fn verilog_text(source: &str) -> String {
 
 #[cfg(test)]
 mod tests {
-    use super::super::samples::{inverter, tap, typical, xx2};
+    use super::super::samples::{inverter, tap, tie, typical, xx2};
     use super::*;
 
     fn count(text: &str, needle: &str) -> usize {
@@ -691,6 +691,30 @@ mod tests {
         assert_eq!(count(&text, "pin ("), 2);
         assert!(!text.contains("_template (") && !text.contains("leakage_power ("));
         assert!(text.ends_with("    }\n  }\n}\n"));
+    }
+
+    #[test]
+    fn tie_has_constant_functions_and_no_arcs() {
+        let text = write_liberty(&tie(), &typical(), "hvadders_typ").unwrap();
+        assert!(!text.contains("_template (") && !text.contains("timing ()") && !text.contains("internal_power ()"));
+        assert!(!text.contains("direction : input;") && !text.contains("when :"));
+        assert!(text.contains("    cell_leakage_power : 0.000400000;\n"));
+        assert!(text.contains("    leakage_power () {\n      value : 0.000400000;\n    }\n"));
+        for (pin, function) in [("HI", "1"), ("LO", "0")] {
+            let group = groups(&text, &format!("pin ({pin})"))[0];
+            assert!(group.contains("direction : output;"), "{pin}");
+            assert!(group.contains(&format!("function : \"{function}\";")), "{pin}");
+        }
+    }
+
+    #[test]
+    fn tie_function_that_names_a_pin_is_refused() {
+        let mut cell = tie();
+        cell.outputs[0].function = "A".to_string();
+        refused_with(&cell, "the function of HI names A, which is no input");
+        let mut cell = tie();
+        cell.leakage[0].when = "HI".to_string();
+        refused_with(&cell, "leakage when 'HI' names HI, which is no input");
     }
 
     #[test]

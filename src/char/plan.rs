@@ -74,6 +74,17 @@ mod tests {
     }
 
     #[test]
+    fn tie_and_constant_outputs_have_no_arcs() {
+        let tie = logic("module tie (\n output wire HI,\n output wire LO\n);\n assign HI = 1'b1;\n assign LO = 1'b0;\nendmodule");
+        assert!(arcs(&tie).is_empty());
+        let found = arcs(&logic(
+            "module half (\n input wire A,\n output wire Y,\n output wire K\n);\n assign Y = ~A;\n assign K = 1'b1;\nendmodule",
+        ));
+        assert_eq!(found.len(), 1);
+        assert_eq!(found[0].output, "Y");
+    }
+
+    #[test]
     fn carry_depends_on_an_input_only_where_the_others_differ() {
         let found = arcs(&logic(
             "module fa (\n input wire A,\n input wire B,\n input wire CI,\n output wire CO\n);\n assign CO = (A & B) | (A & CI) | (B & CI);\nendmodule",

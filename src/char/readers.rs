@@ -6,7 +6,7 @@ use std::process::{Command, Output};
 
 use super::liberty::write_liberty;
 use super::model::Corner;
-use super::samples::{inverter, tap, typical, xx2};
+use super::samples::{inverter, tap, tie, typical, xx2};
 use super::verilog::write_verilog;
 
 const ENTRY: (usize, usize) = (2, 2);
@@ -68,6 +68,24 @@ fn tools_read_the_views_cleanly() {
     let output = read(&files);
     assert!(output.status.success(), "{}", said(&output));
     assert!(said(&output).contains("liberty_read: 6 Liberty and 3 Verilog files read cleanly"), "{}", said(&output));
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn tools_read_the_tie_cleanly() {
+    let folder = scratch("tie");
+    let mut files = Vec::new();
+    for corner in [typical(), slow()] {
+        let path = folder.join(format!("tie_hv_{}.lib", corner.name));
+        std::fs::write(&path, write_liberty(&tie(), &corner, &format!("hvadders_{}", corner.name)).unwrap()).unwrap();
+        files.push(path.to_str().unwrap().to_string());
+    }
+    let path = folder.join("tie_hv.v");
+    std::fs::write(&path, write_verilog(&tie(), "typ/tie_hv.lib", ENTRY).unwrap()).unwrap();
+    files.push(path.to_str().unwrap().to_string());
+    let output = read(&files);
+    assert!(output.status.success(), "{}", said(&output));
+    assert!(said(&output).contains("liberty_read: 2 Liberty and 1 Verilog files read cleanly"), "{}", said(&output));
     std::fs::remove_dir_all(&folder).unwrap();
 }
 

@@ -96,3 +96,16 @@ pub fn tap() -> CellModel {
         notes: Vec::new(),
     }
 }
+
+/// Constant outputs and one leakage state with no condition.
+pub fn tie() -> CellModel {
+    CellModel {
+        name: "tie_hv".to_string(),
+        area: 3.0 * SITE_AREA,
+        inputs: Vec::new(),
+        outputs: vec![output("HI", "1"), output("LO", "0")],
+        arcs: Vec::new(),
+        leakage: vec![leakage("", 0.0004)],
+        notes: Vec::new(),
+    }
+}
