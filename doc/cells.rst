@@ -3,7 +3,7 @@ Cells
 
 INV_1 and TAP are described with the row template in ``doc/template.rst``.
 This document covers the cells that carry the energy-aware adder's idea,
-starting with XX2. Every figure names the run that made it, and the runs are
+starting with XX2, and the tie cell TIE. Every figure names the run that made it, and the runs are
 listed at the end.
 
 XX2
@@ -673,6 +673,221 @@ window (run Q4, below), so inputs of a chain must come from a library cell.
 A driver that passes its level through NMOS or PMOS devices alone is not
 supported, because with both inputs behind two or three NMOS levels the
 second review found XX2's loop latching the wrong state on schematics.
+
+TIE
+---
+
+TIE (``tie_hv``) gives a constant 1 on HI and a constant 0 on LO, so that no
+gate of a block sits on a rail. The block's synthesis will put its constants
+on one TIE, which holds the B input of the first HA_1 of the increment lane
+at 1 with HI and leaves LO open.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - HI
+     - output
+     - 1
+   * - LO
+     - output
+     - 0
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground rails
+
+Circuit
+~~~~~~~
+
+Each output sits on the drain of a device whose gate the other output holds,
+and on a diode-connected device of the same type.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Drain, gate, source
+     - W / L (um)
+     - Role
+   * - XMPH
+     - HI, LO, VDD
+     - 2.2 / 0.50
+     - holds HI at VDD while LO is low
+   * - XMPS
+     - HI, HI, VDD
+     - 2.2 / 0.50
+     - starts HI, off once HI is within a threshold of VDD
+   * - XMNL
+     - LO, HI, VSS
+     - 1.0 / 0.45
+     - holds LO at VSS while HI is high
+   * - XMNS
+     - LO, LO, VSS
+     - 1.0 / 0.45
+     - starts LO, off once LO is within a threshold of VSS
+
+Apart from gates, HI touches only PMOS drains whose sources are on VDD, and
+LO only NMOS drains whose sources are on VSS. HI can therefore only be pulled up and LO only
+down, and the one DC state is HI = VDD and LO = VSS. The argument uses no
+device parameter, so it holds at typ and slow alike. The diodes make the
+cell reach that state quickly from any start. XMPS conducts whenever HI is
+more than a PMOS threshold below VDD, and XMNS whenever LO is more than an
+NMOS threshold above VSS, whatever the other output does. Once HI passes an
+NMOS threshold, XMNL pulls LO to VSS, which turns XMPH fully on, and XMPH
+takes HI the last threshold to VDD, where XMPS cuts off. In the settled cell
+every device has VDS = 0.
+
+Without the diodes the cell still comes up from a supply ramp that starts
+with every node at 0 V (LO of an open copy then peaks at 28 % of VDD at typ
+and 30 % at slow, against 17 % and 18 % with them, run P5). A cell left the wrong way round (HI at 0 V, LO at VDD), as
+a supply glitch can leave it, then stays there, because XMPH and XMNL are
+both off and only their subthreshold current at VGS = 0 could turn it over.
+It was still there 2 us later at both corners (run P5), and the fault
+``tie_no_diodes`` plants that cell and must fail ``tie_hi_min``. The patched
+project copy missed ``tie_hi_min`` (HI at 0.0005 % of VDD) and
+``tie_lo_max`` (LO at 99.9997 %) at typ (run P6). The faults check itself
+was not run.
+
+Sizes
+~~~~~
+
+The rule is that HI's pull-up XMPH is INV_1's PMOS and LO's pull-down XMNL is
+INV_1's NMOS. A tied input then sees the same source as the INV_1 that drives
+every cell input on the benches, so the benches' figures hold for it. The
+diodes take the same widths. Each shares its output's drain column with the
+pull device, and a column takes only as many contacts as its narrower gate
+allows, so a narrower diode would leave XMPH fewer drain contacts than
+INV_1's PMOS. The cell is three sites wide either way. Note that the source
+of HI differs from INV_1's only when HI is pulled more than a threshold below
+VDD, where XMPS adds its current to XMPH's. No simulation gave a reason to
+size the devices otherwise.
+
+Layout
+~~~~~~
+
+``cells/tie_hv.sym`` places the four devices in 3 sites (2.88 x 5.04 um,
+14.515 um2). The two devices of each output share its drain in column 3, and
+each gate column carries one net in both rows, so no column is split and the
+cell is routed in Metal1 alone.
+
+.. code-block:: text
+
+   nmos l=9  : VSS HI/20 LO LO/20 VSS
+   pmos l=10 : VDD HI/44 HI LO/44 VDD
+
+Signoff's drc, abutment, lvs, lef and original checks pass on it (run P2).
+
+Liberty
+~~~~~~~
+
+``udgrid char`` reads ``assign HI = 1'b1`` and ``assign LO = 1'b0`` as
+constant functions. A cell with no input has no arc, so it gets no transient
+decks and one leakage state without a condition. Its Liberty holds the
+pins' directions, the functions "1" and "0", and the leakage. The supply
+current of the settled TIE is the operating point's residual, 2.4e-18 A at
+typ and 1.3e-17 A at slow (run P3). ``udgrid char`` writes 0 nW for any
+supply current below 1 fA, because such a residual can take either sign,
+and the least leakage of the logic cells is about 1e-13 A, so their Liberty
+files are unchanged (run P3). Signoff's logic check finds HI and LO within
+the swing limits at both corners (run P3), with the levels that
+``signoff/hvadders.toml`` holds for them until the locked specification
+takes them over. Its arcs check has no arc of TIE to simulate and does not
+compare the leakage, so the bench's ``tie_standing`` row holds it.
+
+The power-up bench
+~~~~~~~~~~~~~~~~~~
+
+``benches/tie_powerup.sp`` ramps the supply from 0 V to the corner's VDD and
+judges seven copies of the extracted TIE from 10 ns after the ramp ends to
+1 us later. A 1 us ramp stands for a slow supply at power-on, and a 10 ns
+ramp is the case where the outputs couple most to the rising rail. Both
+ramps end at 1 us. The 10 ns limit is short against the time any block
+waits after its supply settles, so a TIE that meets it is settled before any
+logic reads it.
+
+.. list-table:: Copies
+   :header-rows: 1
+
+   * - Copy
+     - Supply
+     - HI
+     - LO
+   * - ``XC_SLOW``, ``XC_FAST``
+     - 1 us and 10 ns ramps
+     - 10 fF
+     - 10 fF
+   * - ``XT0_*``
+     - both ramps
+     - B of an XX2 whose A an INV_1 holds at 0, X and XN at 10 fF
+     - open
+   * - ``XT1_*``
+     - both ramps
+     - the same with A at 1
+     - open
+   * - ``XW``
+     - steady, started with HI at 0 V and LO at VDD
+     - 10 fF
+     - 10 fF
+
+HA_1 is not on this branch, so 10 fF stands in for one HA_1 B pin. The XX2
+copies load HI as the block will, because HA_1's B pin takes the XX2 module
+of the same widths, and with A at 0 HI feeds X through the pass PMOS. LO is
+open there as in the block, and the 10 fF copies load it for a later user.
+An eighth copy on a supply of its own gives the standing current.
+
+.. list-table:: Results (run P4)
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - typ
+     - slow
+   * - lowest HI (``tie_hi_min_pct``, % of VDD)
+     - at least 95
+     - 99.9995
+     - 99.9999
+   * - highest LO (``tie_lo_max_pct``, % of VDD)
+     - at most 5
+     - 0.0022
+     - 0.0008
+   * - standing supply current (``tie_standing_fa``, fA)
+     - at most 1
+     - 0.015
+     - 0.0090
+   * - highest LO during the ramps (``tie_lo_peak_pct``, % of final VDD)
+     -
+     - 17.1
+     - 17.8
+   * - HI below VDD at mid-ramp, 1 us ramp (``tie_hi_lag_mid_mv``, mV)
+     -
+     - 0.23
+     - 0.32
+   * - time the wrong-way copy keeps HI below 95 % (``tie_wrong_ns``, ns)
+     -
+     - 0.29
+     - 0.47
+
+LO peaks while VDD is below about 1 V, where the devices conduct little. The
+open LO of an XX2 copy then couples up through XMPH's gate, and it falls as
+soon as HI turns XMNL on. From VDD = 1 V on, HI follows the slow ramp within
+a millivolt.
+
+The same deck with a time step ten times finer at typ (run P7) gave
+99.99999 % for HI, 4e-12 % for LO after the ramp, 17.6 % for LO's peak, the
+same lag and 0.27 ns for the wrong-way copy. The 0.0022 % above is therefore
+the integration error of LO's decaying tail. The standing current is the second simulation of the Liberty's
+0 nW: signoff's operating point gives 0.015 fA at typ against the 2.4e-18 A
+of ``udgrid char``, both far below the 1 fA that ``udgrid char`` writes as
+zero.
+
+``tests/benches/test_tie_powerup.py`` runs the deck in plain ngspice with
+sources in place of the cells. It sets each copy's HI just under 95 % and
+each copy's LO just over 5 % in turn, two unequal copies in both orders, an
+edge 1 ns on either side of the window's start, and a wrong-way copy that
+turns after 3 ns. A dropped copy leaves its HI at 0 V, so the row misses, and
+a garbled source line fails the run.
 
 The 3T XOR bench
 ----------------
@@ -2202,7 +2417,8 @@ the XX2 path bench and the same cells. Each was made on the
 sources of the commit that added its figures, or for O1 and O2 on the
 commit before FA18's derates were raised. V1 to V5 were
 made on 2026-12-20 with signoff sim on this machine, and L1 to L7 on
-2026-12-20 with the same cells.
+2026-12-20 with the same cells. P2 to P7 were made on 2026-12-20 with TIE
+added, on the sources of the commit that added their figures.
 
 .. list-table::
    :header-rows: 1
@@ -2374,4 +2590,34 @@ made on 2026-12-20 with signoff sim on this machine, and L1 to L7 on
        under B & !CI at a 1.3 ns slew and loads from 4 to 12 fF in steps of
        0.5 fF, and printed CO's waveform at 8, 8.5 and 9 fF; the script is
        not committed
+     - extracted, typ
+   * - P2
+     - ``make all``, then ``signoff run signoff/hvadders.toml --only
+       drc,abutment,lvs,lef,original -v``
+     - drawn and extracted
+   * - P3
+     - ``signoff extract signoff/hvadders.toml tie_hv inv_1_hv``, ``udgrid
+       char --corner typ tie_hv -o build/lib/typ --verilog build/verilog``
+       and ``--corner slow tie_hv -o build/lib/slow``, ``udgrid char`` of
+       ``inv_1_hv`` at typ and slow into a scratch folder compared byte for
+       byte with ``lib/``, then ``signoff run signoff/hvadders.toml -j 3
+       --only logic,liberty,arcs,rebuilt -v`` with the other cells' committed
+       views copied into ``build/``
+     - extracted
+   * - P4
+     - ``signoff sim signoff/hvadders.toml tie_powerup --corner typ --out
+       build/sim_tie_typ`` and ``--corner slow --out build/sim_tie_slow``
+     - extracted
+   * - P5
+     - P4's decks run again in plain ngspice in scratch folders, with XMPS
+       and XMNS deleted from the extracted TIE; the copies are not committed
+     - extracted less two devices, typ and slow
+   * - P6
+     - a scratch copy of the project's tracked files under ``build/`` with
+       ``tests/faults/tie_no_diodes.patch`` applied, ``make all`` there, then
+       ``signoff sim signoff/hvadders.toml tie_powerup --corner typ``
+     - extracted
+   * - P7
+     - P4's typ deck run again in plain ngspice with ``tran 0.01n 2u 0
+       0.05n``; the copy is not committed
      - extracted, typ

@@ -1,7 +1,7 @@
 Results
 =======
 
-The library has INV_1, TAP, XX2 and FA18 so far. The delay and energy of XX2
+The library has INV_1, TAP, XX2, FA18 and TIE so far. The delay and energy of XX2
 and FA18 on their swing benches are in ``doc/cells.rst``. The comparison with
 the kit's ``sg13g2_xor2_1`` and ``sg13g2_xnor2_1`` comes with the
 characterisation.
@@ -12,7 +12,9 @@ Area
 ----
 
 Areas are those of signoff's lvs check (``signoff run
-signoff/hvadders.toml`` on this machine, 2026-12-19).
+signoff/hvadders.toml`` on this machine, 2026-12-19, and for TIE ``signoff
+run signoff/hvadders.toml --only drc,abutment,lvs,lef,original`` on
+2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +34,9 @@ signoff/hvadders.toml`` on this machine, 2026-12-19).
    * - ``fa18_hv``
      - 10.56 x 5.04
      - 53.222
+   * - ``tie_hv``
+     - 2.88 x 5.04
+     - 14.515
 
 Carry chain delay
 -----------------
