@@ -674,6 +674,359 @@ A driver that passes its level through NMOS or PMOS devices alone is not
 supported, because with both inputs behind two or three NMOS levels the
 second review found XX2's loop latching the wrong state on schematics.
 
+HA_1
+----
+
+HA_1 (``ha_1_hv``) is a half adder of 13 thick-oxide devices. XX2's circuit
+gives S = A ^ B at its X output, and its XN stays inside the cell. Three more
+devices take the carry from A, with S and XN as select lines.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A, B
+     - input
+     - operands
+   * - S
+     - output
+     - A ^ B
+   * - CO
+     - output
+     - A & B
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground rails
+
+Circuit
+~~~~~~~
+
+The XX2 module is XX2's ten-device circuit with XX2's device names and
+sizes, S in place of X. The carry devices are listed below.
+
+.. list-table:: Carry devices (W and L in um)
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - W / L
+     - Role
+   * - XMNT, XMPT
+     - NMOS, PMOS
+     - XN, S
+     - CO, A
+     - 0.3 / 0.45, 0.6 / 0.50
+     - transmission gate, passes A to CO when A = B
+   * - XMNP
+     - NMOS
+     - S
+     - CO, VSS
+     - 0.7 / 0.45
+     - pulls CO to VSS when A != B
+
+With A = B, CO follows A, which then equals A & B. With A != B the gate is
+off and XMNP holds CO at 0. Exactly one of the two paths conducts in each
+settled state, so no level depends on a width ratio, and the gate passes
+both levels whole.
+
+.. list-table:: What drives CO
+   :header-rows: 1
+
+   * - AB
+     - S, XN
+     - CO
+     - Driven by
+   * - 00
+     - 0, 1
+     - 0
+     - the gate passes A = 0, whole through XMNT
+   * - 01
+     - 1, 0
+     - 0
+     - XMNP
+   * - 10
+     - 1, 0
+     - 0
+     - XMNP
+   * - 11
+     - 0, 1
+     - 1
+     - the gate passes A = 1, whole through XMPT
+
+CO does not change cleanly on every transition. After 00 -> 10, A rises
+while the gate is still on, so CO follows A until S has risen, which turns
+the gate off and XMNP on. On the extracted cell CO rose there to 49 % of
+VDD at typ and 48 % at slow before it fell back, and to 70 % and 69 % with
+the inputs behind three transmission gates (run H4). The Liberty comment
+states this. After 00 -> 01 CO stays low, because the gate then passes A's 0.
+
+Sizes
+~~~~~
+
+The carry devices load the module: XMPT and XMNP put their gates on S, XMNT
+its gate on XN, and the gate's diffusion sits on A. So we swept the three
+carry widths, the gate's NMOS (Wnt), its PMOS (Wpt) and the pull-down (Wnp),
+from 0.3 um, the loop devices' width, to the full zones (1.0 um NMOS,
+2.2 um PMOS), one at a time and together, and then in smaller steps around
+the best set. Five more sets moved the module's four groups of XX2 (Wp, Wns,
+Wn and Wps) to larger, full and smaller sizes, to see whether the new load
+gives a reason to change them. ``benches/ha1_sizing.py`` runs ``ha1_swing``
+on copies of the schematic in plain ngspice at typ and slow, as
+``xx2_sizing.py`` does for XX2, and the energy-delay product (EDP) is again
+the worst delay of either output times the energy per transition.
+
+.. list-table:: Sizes tried on the schematic (run H2)
+   :header-rows: 1
+
+   * - Wp / Wns / Wn / Wps (um)
+     - Wnt / Wpt / Wnp (um)
+     - Worst delay typ / slow (ps)
+     - Energy typ / slow (fJ)
+     - EDP typ / slow (fJ ns)
+   * - XX2's
+     - 0.3 / 0.3 / 0.3
+     - 396.8 / 624.1
+     - 177.7 / 145.3
+     - 70.5 / 90.7
+   * - XX2's
+     - 0.3 / 0.6 / 0.3
+     - 407.3 / 637.5
+     - 182.6 / 149.3
+     - 74.4 / 95.2
+   * - XX2's
+     - 0.5 / 1.1 / 0.5
+     - 385.3 / 606.6
+     - 199.1 / 162.2
+     - 76.7 / 98.4
+   * - XX2's
+     - 1.0 / 2.2 / 1.0
+     - 380.5 / 603.0
+     - 238.4 / 192.5
+     - 90.7 / 116.1
+   * - XX2's
+     - 0.5 / 0.6 / 0.3
+     - 409.3 / 640.8
+     - 186.8 / 152.5
+     - 76.4 / 97.7
+   * - XX2's
+     - 0.3 / 1.1 / 0.3
+     - 428.1 / 668.2
+     - 190.7 / 155.8
+     - 81.6 / 104.1
+   * - XX2's
+     - 0.3 / 2.2 / 0.3
+     - 478.0 / 741.5
+     - 207.5 / 169.5
+     - 99.2 / 125.6
+   * - XX2's
+     - 0.3 / 0.6 / 0.5
+     - 364.5 / 575.2
+     - 186.3 / 152.0
+     - 67.9 / 87.4
+   * - XX2's
+     - 0.3 / 0.6 / 1.0
+     - 344.5 / 559.9
+     - 194.6 / 158.3
+     - 67.0 / 88.7
+   * - XX2's
+     - 0.5 / 1.1 / 0.3
+     - 430.4 / 671.8
+     - 194.9 / 159.1
+     - 83.9 / 106.9
+   * - **XX2's**
+     - **0.3 / 0.6 / 0.7**
+     - **338.3 / 538.4**
+     - **189.8 / 154.6**
+     - **64.2 / 83.3**
+   * - XX2's
+     - 0.3 / 0.75 / 0.7
+     - 343.7 / 545.9
+     - 192.3 / 156.7
+     - 66.1 / 85.5
+   * - XX2's
+     - 0.3 / 0.45 / 0.7
+     - 339.4 / 557.7
+     - 187.2 / 152.6
+     - 63.5 / 85.1
+   * - XX2's
+     - 0.3 / 0.6 / 0.85
+     - 337.3 / 549.3
+     - 192.2 / 156.5
+     - 64.8 / 86.0
+   * - 1.5 / 0.7 / 0.7 / 1.2
+     - 0.3 / 0.6 / 0.7
+     - 315.3 / 507.9
+     - 214.7 / 175.0
+     - 67.7 / 88.9
+   * - 0.9 / 0.4 / 0.4 / 0.75
+     - 0.3 / 0.6 / 0.7
+     - 360.9 / 575.7
+     - 178.2 / 145.1
+     - 64.3 / 83.6
+   * - XX2's
+     - 0.3 / 0.3 / 0.5
+     - 355.2 / 570.7
+     - 181.3 / 148.0
+     - 64.4 / 84.5
+   * - XX2's
+     - 0.3 / 0.3 / 0.7
+     - 353.4 / 585.7
+     - 184.7 / 150.6
+     - 65.3 / 88.2
+   * - XX2's
+     - 0.3 / 0.3 / 1.0
+     - 367.3 / 607.6
+     - 189.5 / 154.2
+     - 69.6 / 93.7
+   * - 1.5 / 0.7 / 0.7 / 1.2
+     - 0.3 / 0.6 / 0.3
+     - 380.0 / 591.9
+     - 207.8 / 169.9
+     - 79.0 / 100.5
+   * - 2.2 / 1.0 / 1.0 / 2.2
+     - 0.3 / 0.6 / 0.3
+     - 365.9 / 565.1
+     - 262.9 / 214.5
+     - 96.2 / 121.2
+   * - 0.9 / 0.4 / 0.4 / 0.75
+     - 0.3 / 0.6 / 0.3
+     - 431.5 / 679.0
+     - 170.9 / 139.6
+     - 73.7 / 94.8
+
+CO was the slower output in every set. Its worst case is 11 -> 10 or
+10 -> 11, where B moves with A held at 1. After 11 -> 10, CO has to wait
+for S to rise before XMNP pulls it down, and XMPT, still partly on while S
+rises, passes A's 1 against XMNP. A wider pull-down shortens that case most,
+up to about 0.7 um. Beyond that its gate slows S, and a narrow gate PMOS makes
+CO's rise through the gate after 10 -> 11 the worst case instead. A wide
+gate PMOS costs twice, because it loads S and holds CO up longer.
+
+We took 0.3 / 0.6 / 0.7 um, in bold. It has the least EDP at slow (83.3 fJ
+ns) and is within 1.1 % of the least at typ (63.5 fJ ns, with the gate's
+PMOS at 0.45 um, which is 2.2 % worse at slow). The module gave no reason to
+move from XX2's sizes. Larger devices cut the delay but cost more energy,
+5 % to 29 % more EDP than XX2's sizes with the same carry. Smaller ones came
+within 1 % of XX2's sizes with the same carry, and 0.2 % and 0.4 % above the
+chosen set at typ and slow. Keeping XX2's sizes also keeps its rows in the layout.
+Every set met both swing rows with a wide margin (the highest 0 was at most
+0.0007 % of VDD and the lowest 1 at least 99.99 %, and behind three gates at
+most 0.006 % and at least 99.5 %), so the rows did not constrain the choice.
+
+Layout
+~~~~~~
+
+``cells/ha_1_hv.sym`` places the 13 devices in eight sites (7.68 x 5.04 um,
+38.71 um2), one site more than XX2.
+
+.. code-block:: text
+
+   nmos l=9  : B A/10 XN B/10 A XN/6 CO S/14 VSS B/10 nx A/10 S XN/6 VSS
+   pmos l=10 : B A/22 S B/22 A S/12 CO . VDD B/18 px A/18 XN S/6 VDD
+
+The NMOS row is one run of XMNC, XMND, XMNT, XMNP, XMNB, XMNA and XMNL.
+The PMOS row holds two runs, XMPA, XMPB and XMPT, then XMPD, XMPC and XMPL. Column 8 carries the pull-down alone,
+below the break in the PMOS row. Columns 6 and 14 are split (XN on the NMOS,
+S on the PMOS), one for the gate and one for the loop, and every other gate
+column carries one net in both zones. The router took the first placement and
+pin choice, with five pieces of Metal2 (2.6 um2) and 12 Via1, so no other
+placement was tried. Signoff's drc, abutment, lvs, pex, lef and original
+checks pass on it (run H3). Its wiring is 12.5 fF (``ha_1_hv.wiring_fF``).
+
+Results
+~~~~~~~
+
+The figures below are from the extracted netlists of HA_1 and INV_1, as
+signoff's spec check simulates them (run H4).
+
+.. list-table:: ``ha1_swing`` on the extracted netlists (run H4)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - Limit
+   * - ``low_max_pct`` (CO after 01 -> 00)
+     - 0.000062
+     - 0.000060
+     - at most 5
+   * - ``high_min_pct`` (S)
+     - 99.999
+     - 99.998
+     - at least 95
+   * - ``s_delay_max_ps`` (00 -> 10)
+     - 363.4
+     - 563.1
+     -
+   * - ``co_delay_max_ps`` (typ 11 -> 10, slow 01 -> 11)
+     - 412.6
+     - 678.7
+     -
+   * - ``energy_fj``
+     - 238.2
+     - 193.4
+     -
+
+The worst transition is CO's, 412.6 ps after 11 -> 10 at typ and 678.7 ps
+after 01 -> 11 at slow. At typ 01 -> 11 and 10 -> 11 follow within 1.7 ps,
+and at slow 10 -> 11 is 1.3 ps and 11 -> 10 is 20.5 ps behind, so the three
+cases where CO changes while S changes are all near the worst. S is slowest after 00 -> 10, XX2's own worst
+case, and comes within 3 % of XX2's extracted figures, although XN carries
+no 10 fF load here. The energy is 238.2 fJ per transition at typ and
+193.4 fJ at slow. The extracted cell is 22 % slower and 25 % more costly in
+energy than its schematic (338.3 ps and 189.8 fJ at typ, run H2), mostly
+from the wiring.
+
+.. list-table:: Inputs through transmission gates, extracted (run H4)
+   :header-rows: 1
+
+   * - Levels
+     - ``low_max_pct`` typ / slow
+     - ``high_min_pct`` typ / slow
+     - ``delay_max_ps`` typ / slow
+     - ``energy_fj`` typ / slow
+   * - 1
+     - 0.00026 / 0.00017
+     - 99.999 / 99.996
+     - 555.5 / 862.5
+     - 246.9 / 198.9
+   * - 2
+     - 0.00016 / 0.00046
+     - 99.998 / 99.937
+     - 776.4 / 1198.3
+     - 261.5 / 209.9
+   * - 3
+     - 0.000063 / 0.0034
+     - 99.986 / 99.402
+     - 1040.6 / 1602.1
+     - 281.0 / 224.4
+
+Behind one or more gates S after 00 -> 10 becomes the slowest output, and
+behind three gates at slow it also gives the lowest 1, 99.4 %. The rows
+``ha1_low``, ``ha1_high``, ``ha1_weak_low`` and ``ha1_weak_high`` of
+``signoff/hvadders.toml`` hold the plain copy and the copy behind three
+gates to the specification's 5 % and 95 %, at both corners. The
+specification's own levels of S and CO are also held by signoff's logic
+check, which found both within 5 % of the rails on every input vector at
+both corners (run H7).
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+``udgrid char`` characterises HA_1 as it does XX2, with arcs from A and B to
+S under each level of the other input, and to CO from A under B and from B
+under A (run H5). One corner took 3.1 to 3.4 minutes. The Liberty comment
+(``cells/ha_1_hv.notes``) says that both inputs reach the outputs through
+pass devices and gives CO's glitch. We have simulated HA_1 only with its
+inputs from an INV_1, directly or through transmission gates, and not behind
+the unrestored outputs of XX2, FA18 or another HA_1, so the comment asks for
+a restoring cell at A and B rather than stating a depth. Signoff's logic,
+liberty, arcs and rebuilt checks pass on HA_1 at both corners (run H7).
+
 The 3T XOR bench
 ----------------
 
@@ -992,6 +1345,56 @@ The hand count gives 195.8 fJ per transition and the schematic's plain
 ngspice run 212.2 fJ, a ratio of 1.08 (run C3). With XMPK and XMPJ at 0.6 um
 (run C2) the figures were 182.0 and 196.3 fJ, also a ratio of 1.08. The test
 ``tests/benches/test_fa18_energy.py`` fails past 30 %.
+
+The HA_1 swing bench
+--------------------
+
+``ha1_swing`` (``benches/ha1_swing.sp``) does for HA_1 what ``xx2_swing``
+does for XX2, with the same 12 ordered transitions of AB, drivers, supplies,
+period, window and weak-drive copies, and 10 fF on S and on CO. XN is inside
+the cell and has no load. The deck is written by ``python3
+benches/swing_deck.py benches/ha1_swing.toml -o benches/ha1_swing.sp``, and
+``tests/benches/test_ha1_swing.py`` fails when the committed deck differs
+from the program's output, when the description's functions leave the truth
+table of S and CO, or when a row is missing from ``signoff/hvadders.toml``.
+One ``signoff sim`` of the 130 ns transient, extraction included, took 8 s a
+corner (run H4). ``swing.py`` prints the figures of ``xx2_swing`` over S and
+CO, with ``s_delay_max_ps`` and ``co_delay_max_ps``.
+
+Energy hand check
+~~~~~~~~~~~~~~~~~
+
+``benches/ha1_energy_check.py`` runs the count of ``xx2_energy_check.py`` on
+HA_1, with XN as an internal net of function !(A ^ B). CO rises three times
+over the sequence, at each entry into 11. Its glitch after 00 -> 10 is not
+counted, nor is the short-circuit current.
+
+.. list-table:: Hand count at typ (run H6)
+   :header-rows: 1
+
+   * - Node
+     - C (fF)
+     - Rises
+   * - A, B
+     - 9.92, 9.43
+     - 4
+   * - S (10 fF load included)
+     - 16.14
+     - 4
+   * - CO (10 fF load included)
+     - 10.98
+     - 3
+   * - XN
+     - 3.01
+     - 4
+   * - nx, px
+     - 0.70, 0.81
+     - 3
+
+The hand count gives 173.7 fJ per transition and the schematic's plain
+ngspice run 189.8 fJ, a ratio of 1.09 (run H6). The test
+``tests/benches/test_ha1_energy.py`` fails past 30 %, and holds that limit
+just inside and just past it on both sides.
 
 The carry chain bench
 ---------------------
@@ -1728,8 +2131,8 @@ ngspice error, a missing waveform, a crossing that is not found or a line
 that does not parse stops ``udgrid char`` with a message, and no Liberty is
 written.
 
-Pass inputs shape two of the definitions. A and B of XX2, and A, B and CI
-of FA18, reach an output through a pass device in some states, so the charge
+Pass inputs shape two of the definitions. A and B of XX2 and HA_1, and A, B
+and CI of FA18, reach an output through a pass device in some states, so the charge
 at an input includes the output's load in those states. The lightest table
 load keeps that part small, as design review R4 asks. The supply also does
 not charge an output that a pass device takes from an input, so its CV2 is
@@ -2202,7 +2605,8 @@ the XX2 path bench and the same cells. Each was made on the
 sources of the commit that added its figures, or for O1 and O2 on the
 commit before FA18's derates were raised. V1 to V5 were
 made on 2026-12-20 with signoff sim on this machine, and L1 to L7 on
-2026-12-20 with the same cells.
+2026-12-20 with the same cells. H2 to H7 were made on 2026-12-20 with HA_1
+added, on the sources of the commit that added their figures.
 
 .. list-table::
    :header-rows: 1
@@ -2375,3 +2779,28 @@ made on 2026-12-20 with signoff sim on this machine, and L1 to L7 on
        0.5 fF, and printed CO's waveform at 8, 8.5 and 9 fF; the script is
        not committed
      - extracted, typ
+   * - H2
+     - ``python3 benches/ha1_sizing.py --jobs 3``
+     - schematics, plain ngspice, typ and slow
+   * - H3
+     - ``make all``, then ``signoff run signoff/hvadders.toml --only
+       drc,abutment,lvs,lef,original`` and ``--only pex``
+     - extracted
+   * - H4
+     - ``signoff sim signoff/hvadders.toml ha1_swing --corner typ --out
+       build/sim_ha1_typ`` and ``--corner slow --out build/sim_ha1_slow``
+     - extracted
+   * - H5
+     - ``signoff extract signoff/hvadders.toml ha_1_hv``, then
+       ``target/release/udgrid char --corner typ ha_1_hv -o build/lib/typ
+       --verilog build/verilog`` and ``--corner slow ha_1_hv -o
+       build/lib/slow`` as two processes
+     - extracted
+   * - H6
+     - ``python3 benches/ha1_energy_check.py --keep build/h6``
+     - schematics, plain ngspice, typ
+   * - H7
+     - ``signoff run signoff/hvadders.toml --only
+       logic,liberty,arcs,rebuilt``, with the committed views of the other
+       cells copied into ``build/lib`` and ``build/verilog``
+     - extracted

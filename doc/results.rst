@@ -1,8 +1,8 @@
 Results
 =======
 
-The library has INV_1, TAP, XX2 and FA18 so far. The delay and energy of XX2
-and FA18 on their swing benches are in ``doc/cells.rst``. The comparison with
+The library has INV_1, TAP, XX2, FA18 and HA_1 so far. The delay and energy
+of XX2, FA18 and HA_1 on their swing benches are in ``doc/cells.rst``. The comparison with
 the kit's ``sg13g2_xor2_1`` and ``sg13g2_xnor2_1`` comes with the
 characterisation.
 The kit has no full-adder cell, so the adders will be compared with our own
@@ -12,7 +12,8 @@ Area
 ----
 
 Areas are those of signoff's lvs check (``signoff run
-signoff/hvadders.toml`` on this machine, 2026-12-19).
+signoff/hvadders.toml`` on this machine, 2026-12-19, and for HA_1 run H3 of
+"Cells", section "Runs").
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +33,9 @@ signoff/hvadders.toml`` on this machine, 2026-12-19).
    * - ``fa18_hv``
      - 10.56 x 5.04
      - 53.222
+   * - ``ha_1_hv``
+     - 7.68 x 5.04
+     - 38.707
 
 Carry chain delay
 -----------------

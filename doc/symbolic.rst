@@ -307,6 +307,9 @@ Metal2 in the cells
    * - ``fa18_hv``
      - 4.5 um2 with 20 Via1. H and HN gate four split columns and reach
        both runs of both rows.
+   * - ``ha_1_hv``
+     - 2.6 um2 in five pieces with 12 Via1. S and XN hold a drain on the
+       left of one row and on the right of the other, as X and XN do in XX2.
 
 Errors
 ------
