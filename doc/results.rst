@@ -1,9 +1,9 @@
 Results
 =======
 
-The library has INV_1, TAP, XX2, FA18 and TIE so far. The delay and energy of XX2
-and FA18 on their swing benches are in ``doc/cells.rst``. The comparison with
-the kit's ``sg13g2_xor2_1`` and ``sg13g2_xnor2_1`` comes with the
+The library has INV_1, TAP, TIE, XX2, HA_1 and FA18 so far. The delay and
+energy of XX2, FA18 and HA_1 on their swing benches are in ``doc/cells.rst``.
+The comparison with the kit's ``sg13g2_xor2_1`` and ``sg13g2_xnor2_1`` comes with the
 characterisation.
 The kit has no full-adder cell, so the adders will be compared with our own
 FA28.
@@ -12,9 +12,9 @@ Area
 ----
 
 Areas are those of signoff's lvs check (``signoff run
-signoff/hvadders.toml`` on this machine, 2026-12-19, and for TIE ``signoff
+signoff/hvadders.toml`` on this machine, 2026-12-19, for TIE ``signoff
 run signoff/hvadders.toml --only drc,abutment,lvs,lef,original`` on
-2026-12-20).
+2026-12-20, and for HA_1 run H3 of "Cells", section "Runs").
 
 .. list-table::
    :header-rows: 1
@@ -37,6 +37,9 @@ run signoff/hvadders.toml --only drc,abutment,lvs,lef,original`` on
    * - ``tie_hv``
      - 2.88 x 5.04
      - 14.515
+   * - ``ha_1_hv``
+     - 7.68 x 5.04
+     - 38.707
 
 Carry chain delay
 -----------------
