@@ -2348,7 +2348,7 @@ made on 2026-12-20 with signoff sim on this machine, and L1 to L7 on
      - extracted
    * - L2
      - ``python3 benches/lib_centres.py --grid`` at typ on the same tables,
-       with the ``SIGNOFF_`` variables set by hand to L1's header and
+       with the ``SIGNOFF_`` variables pointing at L1's header and
        netlist
      - extracted
    * - L3

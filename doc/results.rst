@@ -193,6 +193,14 @@ shared the machine. Its whole ``signoff run`` ended
 SIGNOFF OPEN on the two listed rows of the unrestored chain, and its spec
 check took 258 s of it.
 
+With the tables of 14 slews and 9 loads, the ``lib_centres`` bench, the flow
+tests and ``udgrid cell``'s refusal of unused names, the same run took 23 min
+1 s pinned to two cores with ``taskset -c 0,1`` (2026-12-20, on commit
+066f5a2), with helper jobs on some of the machine's other cores. It ended
+SIGNOFF OPEN on the three listed rows (``carry8_low``, ``carry8_high`` and
+``liberty_centres_fa18``), and its spec check took 235 s of it. The
+characterisation of both corners is now about 13 minutes of the 23.
+
 The two start cases of the carry bench ("Cells", section "Start") each run
 ``signoff sim`` on a resized copy of the project. They took 42 s and 44 s
 pinned to two cores with ``taskset -c 2,3`` (2026-12-20). With them,

@@ -292,7 +292,7 @@ class OpenSta(unittest.TestCase):
             script, verilog = centres.sta_script("xo", path, ["A", "B"], ["X"], arcs)
             found = centres.parse_dcalc(centres.run_sta(folder, script, verilog), arcs, "OpenSTA")
         self.assertEqual(len(found), 8)
-        # centre of row 1, column 1: 1.0 ns and 25 fF, by hand from the surface of cell_fall under B
+        # centre of row 1, column 1: 1.0 ns and 25 fF, worked out from the surface of cell_fall under B
         by_hand = 0.04 + 0.01 + 0.15 * 1.0 + 8.0 * 0.025 + 2.0 * 1.0 * 0.025
         self.assertAlmostEqual(by_hand, 0.45)
         self.assertAlmostEqual(found[(1, 1, 1)]["cell_fall"], by_hand, places=5)
