@@ -2968,7 +2968,7 @@ added its figures.
      - extracted
    * - L2
      - ``python3 benches/lib_centres.py --grid`` at typ on the same tables,
-       with the ``SIGNOFF_`` variables set by hand to L1's header and
+       with the ``SIGNOFF_`` variables pointing at L1's header and
        netlist
      - extracted
    * - L3
