@@ -1,11 +1,12 @@
 The block rca4
 ==============
 
-``rca4`` is a combinational 4-bit ripple-carry adder-subtractor built only
-from our central cells and taken through Yosys and OpenROAD on our own
-platform files. It exists to show that INV_1, TAP, XX2 and FA18 abut, take
-their ties and power, and route in a real block, and it is the block that
-signoff's routed check judges. Every figure below names the run that made it,
+``rca4`` is a combinational 4-bit ripple-carry adder-subtractor with an
+increment lane, built only from our cells and taken through Yosys and
+OpenROAD on our own platform files. It exists to show that INV_1, TAP, TIE,
+XX2, HA_1 and FA18 abut, take their ties and power, and route in a real
+block, and it is the block that signoff's routed check judges, which wants
+every listed row cell in it. Every figure below names the run that made it,
 and the runs are listed at the end.
 
 Design
@@ -17,6 +18,16 @@ cells. The block therefore gives ``{CO, S} = A + (B ^ {4{SUB}}) + SUB``, which
 is A - B in two's complement with ``SUB`` asserted. CO is the carry out, not a
 borrow. The last carry leaves FA18 through a pass device, so two INV_1 cells
 in series restore it before the port. XN of the four XX2 cells is left open.
+
+The increment lane gives ``{INC_CO, INC} = A + 1`` from four HA_1 in a
+ripple, each CO into the next stage's B, with the first B tied high. The
+Verilog writes that constant as ``1'b1``. Yosys maps it onto the HI output of
+one ``tie_hv`` with ``hilomap``, because OpenROAD would turn a literal 1 into
+a power net that TritonRoute refuses. LO of the tie is left open. The lane's
+last carry also leaves through a pass device, so two more INV_1 restore it
+before ``INC_CO``. The ``inc_carry`` bench ("Cells", section "The increment
+lane bench") holds every carry and sum of the lane, with the extracted tie
+in it, to the swing limits at typ and slow.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -36,6 +47,12 @@ in series restore it before the port. XN of the four XX2 cells is left open.
    * - CO
      - output
      - carry out of bit 3
+   * - INC[3:0]
+     - output
+     - A + 1
+   * - INC_CO
+     - output
+     - carry out of the increment, 1 for A = 15
    * - VDD, VSS
      - supply
      - Metal4 straps, 3.3 V
@@ -43,7 +60,7 @@ in series restore it before the port. XN of the four XX2 cells is left open.
 The structural Verilog is ``block/rca4/rca4.v``. Its testbench
 ``block/rca4/rca4_tb.v`` applies all 512 input vectors to it with the cells'
 functional models from ``cells/`` and compares each result with the sum
-above. ``make block-sim`` runs it with Icarus, and ``make check`` includes it.
+above and the increment with A + 1. ``make block-sim`` runs it with Icarus, and ``make check`` includes it.
 It stops with ``$fatal`` and a non-zero exit on any mismatch. With XX2's B
 input of bit 2 tied to 0 in a scratch copy of the Verilog, it reported 256 of
 512 vectors wrong and exited with 1.
@@ -82,9 +99,12 @@ result goes to ``build/block/rca4/``.
      - ``doc/rca4.png``
 
 Yosys reads the cells' functional models as blackboxes, checks the
-hierarchy and writes the netlist unchanged, because the block is written in
-library cells already. OpenROAD reads the kit's technology LEF, our site and
-cell LEFs and the typical Liberty of INV_1, XX2 and FA18. The Liberty is read
+hierarchy, puts every constant on a ``tie_hv`` (``hilomap -singleton``, with
+the cell and port from ``TIEHI_CELL_AND_PORT`` and ``TIELO_CELL_AND_PORT`` in
+``paths.mk``) and writes the netlist otherwise unchanged, because the block
+is written in library cells already. OpenROAD reads the kit's technology LEF,
+our site and cell LEFs and the typical Liberty of INV_1, TIE, XX2, HA_1 and
+FA18. The Liberty is read
 only so that every LEF master has a Liberty cell (OpenROAD warns with
 ORD-2011 otherwise). No SDC is read and no timing step runs.
 
@@ -171,14 +191,14 @@ Floorplan
 ---------
 
 The core is sized for the registered block of the third stage, which adds
-about fourteen flip-flops, rather than for the ten cells of today. Its origin
+about fourteen flip-flops, rather than for the seventeen cells of today. Its origin
 is a whole number of sites (0.96 um) in x and of rows (5.04 um) in y, and its
 margins are whole track pitches (0.48 um in x, 0.42 um in y), so the rows
 sit on both track grids and every cell pin falls on a track crossing. With
 the core starting at y = 5.04 um, a cell's Metal1 pin track at 0.21 + 0.42 j
 lands at 5.25 + 0.42 j, which is again on the y grid of the tracks.
 
-.. list-table:: Floorplan and routing of rca4 (run B1)
+.. list-table:: Floorplan and routing of rca4 (run B8)
    :header-rows: 1
 
    * - Item
@@ -190,31 +210,28 @@ lands at 5.25 + 0.42 j, which is again on the y grid of the tracks.
    * - Rows
      - 12 rows of 50 sites
    * - Cells
-     - 4 ``xx2_hv``, 4 ``fa18_hv``, 2 ``inv_1_hv``, 367.72 um2
+     - 4 ``xx2_hv``, 4 ``fa18_hv``, 4 ``ha_1_hv``, 4 ``inv_1_hv``, 1
+       ``tie_hv``, 556.41 um2 in 115 sites
    * - Taps
      - 45 ``tap_hv`` (24 end caps, 21 taps), 217.73 um2
    * - Utilisation
-     - 12.7 % with the cells alone, 20 % with taps and end caps
+     - 19.2 % with the cells alone, 27 % with taps and end caps
    * - Filler
-     - 479 ``tap_hv``, so every site is taken
+     - 440 ``tap_hv``, so every site is taken
    * - Pins
-     - 14 signal pins on Metal2 and Metal3, VDD and VSS on Metal4
+     - 19 signal pins on Metal2 and Metal3, VDD and VSS on Metal4
    * - Supply straps
      - VSS at x = 10.56 and 34.56 um, VDD at x = 22.56 and 46.56 um
    * - Global route
-     - 835 um estimated, no overflow
-   * - Pin access
-     - all 40 connected cell pins, none without an access point
+     - 856 um estimated, no overflow
    * - Wire length
-     - 552 um (Metal2 171 um, Metal3 373 um, Metal4 7 um), 80 vias
+     - 589 um (Metal2 331 um, Metal3 257 um), 108 vias
    * - TritonRoute violations
-     - 0 (a Metal2 spacing and a Metal3 short after the first pass,
-       repaired in the second)
+     - 0 (11 after the first pass, repaired in the second)
 
-The ten cells take 76 of the 600 sites and the taps another 45. That leaves
-479 sites for the flip-flops, output buffers, ties and the half adder of the
-later stages, so the core need not grow before the registered block is
-placed.
+The seventeen cells take 115 of the 600 sites and the taps another 45. That
+leaves 440 sites for the output drivers, the FA28 lane and the flip-flops of
+the later stages.
 
 .. figure:: rca4.png
    :width: 480px
@@ -282,19 +299,21 @@ each identical to its current drawing, ran the kit's DRC deck with its main
 and extra rules, the latch-up rules LU.a and LU.b included, and matched the
 merged GDS against the netlist of the cells' schematics (run B2).
 
-.. list-table:: signoff's routed check on rca4 (run B2)
+.. list-table:: signoff's routed check on rca4 (run B2, and B9 with the lane)
    :header-rows: 1
 
    * - Item
-     - Result
-   * - uses/inv_1_hv, uses/tap_hv, uses/xx2_hv, uses/fa18_hv
-     - pass, as now drawn
+     - B2
+     - B9
+   * - uses/ of each listed cell
+     - pass for INV_1, TAP, XX2 and FA18, as now drawn
+     - pass for INV_1, TAP, TIE, XX2, HA_1 and FA18, as now drawn
    * - drc/KLayout
      - pass, no violation (LU.a and LU.b each 0)
+     - pass, no violation
    * - lvs
      - pass, 116 devices match
-   * - routed_instances
-     - 534
+     - pass, 176 devices match
 
 To show that the check sees R1 of the design review, we ran the same flow
 once more without ``filler_placement`` in a scratch copy and judged it with
@@ -418,7 +437,8 @@ Runs
 All runs were made on this machine on 2026-12-20, held to two cores with
 ``taskset -c 6,7``, with the cells and LEFs already built by ``make all``.
 B1 and B2 were run again once the straps were placed from the core width.
-B3 ran with the earlier fixed straps.
+B3 ran with the earlier fixed straps. B8 and B9 ran with the increment lane,
+on all eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -464,6 +484,13 @@ B3 ran with the earlier fixed straps.
      - drc/KLayout no violation, lvs 24 devices match, ``inv_1_hv``,
        ``tap_hv`` and ``xx2_hv`` as now drawn. FAIL as a whole, because
        parity3 has no ``fa18_hv``.
+   * - B8
+     - ``make block``, from an empty ``build/block/rca4``, with the
+       increment lane and its tie
+     - 8.1 s wall, 0 violations
+   * - B9
+     - ``signoff run signoff/hvadders.toml --only routed``
+     - PASS, 8 of 8 items, with TIE and HA_1 in the library list
 
 Not checked here: the block's timing, antennas and density (signoff's routed
 check notes the same), and a whole ``signoff run`` with the block. parity3

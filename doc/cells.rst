@@ -1611,6 +1611,54 @@ ngspice run 189.8 fJ, a ratio of 1.09 (run H6). The test
 ``tests/benches/test_ha1_energy.py`` fails past 30 %, and holds that limit
 just inside and just past it on both sides.
 
+The increment lane bench
+------------------------
+
+``inc_carry`` (``benches/inc_carry.sp``, written by
+``benches/inc_carry_deck.py`` from ``benches/inc_carry.toml``) holds the
+block's increment lane to the swing limits. Four extracted HA_1 ripple, each
+CO into the next stage's B, with the first B on the HI output of an
+extracted TIE and its LO open, as in the block. A0 to A3 each come from
+their own INV_1, every S carries 10 fF, and two INV_1 restore the last carry
+into 10 fF, as before the block's ``INC_CO``. The inputs step through all 240
+ordered transitions of A (``benches/sequence.py 4``), 10 ns apart, and the
+lane starts from node sets at the first vector as ``rca4_carry`` does. The
+bench judges every carry, every sum and the restored carry out. The rows
+``inc_carry_low`` and ``inc_carry_high`` of ``signoff/hvadders.toml`` hold
+them at 5 % and 95 % of VDD at typ and slow.
+
+.. list-table:: ``inc_carry`` (run I1)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+   * - ``low_max_pct`` (highest 0, % of VDD)
+     - 0.0038
+     - 0.036
+   * - ``high_min_pct`` (lowest 1, % of VDD)
+     - 99.964
+     - 95.219
+   * - ``carry_rise_ps``, ``carry_fall_ps`` (A0 to the restored carry out)
+     - 1964.9, 1896.6
+     - 3265.6, 2976.3
+
+Both rows are met, but the lowest 1 at slow, S3 after A goes from 0111 to
+1110 (a0 first), has only 0.22 % of VDD in hand. The lane's carry reaches
+each next stage through B, which feeds pass devices of the XX2 module, so
+every stage adds a pass input to the path, and S3 settles within the 5 ns
+window only just. The rising carry takes 1.96 ns at typ from A0 to the
+restored carry out, against 0.96 ns from SUB to the fourth carry of the FA18
+chain in ``rca4_carry``, which has no restoring pair in its figure. A longer lane needs a
+restoring cell, and HA_1's Liberty comment says that this lane of four is the
+only unrestored chain of HA_1 that was simulated.
+
+``tests/benches/test_inc_carry_deck.py`` holds the committed deck to the
+writer's output, the lane's wiring, the levels worked out for A = 0111 and
+A = 1111, the node sets, and the refusals of a wrong function, a missing
+output, reordered inputs, a second copy, a single stage and a missing
+description.
+
 The carry chain bench
 ---------------------
 
@@ -2821,8 +2869,8 @@ sources of the commit that added its figures, or for O1 and O2 on the
 commit before FA18's derates were raised. V1 to V5 were
 made on 2026-12-20 with signoff sim on this machine, and L1 to L7 on
 2026-12-20 with the same cells. P2 to P7 were made on 2026-12-20 with TIE
-added, and H2 to H7 with HA_1 added, each on the sources of the commit that
-added its figures.
+added, H2 to H7 with HA_1 added and I1 with the increment lane, each on the
+sources of the commit that added its figures.
 
 .. list-table::
    :header-rows: 1
@@ -3049,4 +3097,9 @@ added its figures.
      - ``signoff run signoff/hvadders.toml --only
        logic,liberty,arcs,rebuilt``, with the committed views of the other
        cells copied into ``build/lib`` and ``build/verilog``
+     - extracted
+   * - I1
+     - ``signoff sim signoff/hvadders.toml inc_carry --corner typ`` and
+       ``--corner slow``, with TIE and HA_1 drawn, in the branch that added
+       the lane
      - extracted

@@ -616,3 +616,25 @@ for B, ``doc/block.rst``.
        serves it (up to 136 ps, 20 %, at typ). ``liberty_centres_fa18``
        stands on ``signoff/pending`` as a listed miss. The characterisation
        of both corners takes about five times as long.
+   * - C4
+     - The block's synthesis wrote its netlist unmapped, so a constant of
+       the increment lane would reach OpenROAD as a literal 1, which becomes
+       a power net that TritonRoute refuses. HA_1's B feeds pass devices, so
+       the tie drives the first S through a pass PMOS.
+     - Yosys maps every constant onto ``tie_hv`` with ``hilomap -singleton``
+       (``block/flow/synth.tcl``). TIE's HI pull-up has INV_1's width
+       (2.2 um), so the tied B sees the same source as the benches give
+       every input (``doc/cells.rst``, section "TIE").
+     - signoff's routed check on ``rca4`` with the lane, the tie placed and
+       LVS matched (``doc/block.rst``, run B9), and the ``inc_carry`` bench
+       with the extracted tie in it, whose rows ``inc_carry_low`` and
+       ``inc_carry_high`` are met at typ and slow (``doc/cells.rst``, run
+       I1; the lowest 1 is 95.22 % at slow).
+   * - C5
+     - FA28 and DFFR_1 were planned to enter the library in one step and the
+       block in a later one, but signoff's routed check fails on a listed
+       row cell that the block does not use.
+     - Each cell enters the block in the change that adds it. TIE and HA_1
+       came with the increment lane in one change.
+     - The routed check with TIE and HA_1 in ``[library] cells`` and in the
+       block (run B9). FA28 and DFFR_1 are not built yet.
