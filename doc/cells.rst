@@ -2615,6 +2615,15 @@ Only the mid-rail delay of this one edge is ill-conditioned, and its plateau
 is a property of module 3's hand-over, which a change of the circuit would
 have to remove.
 
+HA_1 came after the grid was chosen. Judged on every group at typ and slow
+(run I2), its tables meet the tolerance at every centre, with at most 0.47
+of it, except A to CO under B when A falls. That edge has FA18's fault: CO
+follows A through the transmission gate until S rises and hands CO to the
+pull-down, so its 50 % delay jumps between loads, and OpenSTA reads it up to
+74 ps (21 %) wrong at typ and 86 ps (12 %) at slow. The bench judges that
+group for HA_1 in CI, and ``liberty_centres_ha1`` stands on
+``signoff/pending`` as a listed miss beside FA18's.
+
 ``udgrid char`` of both corners took 933.5 s on the 14 by 9 tables against
 157.4 s on the first tables, each held to two cores at the same time (run
 L6, ``doc/results.rst``).
@@ -3102,4 +3111,10 @@ sources of the commit that added its figures.
      - ``signoff sim signoff/hvadders.toml inc_carry --corner typ`` and
        ``--corner slow``, with TIE and HA_1 drawn, in the branch that added
        the lane
+     - extracted
+   * - I2
+     - ``python3 benches/lib_centres.py --all`` at typ and slow on HA_1
+       alone, with a copy of ``benches/lib_centres.toml`` that names only
+       HA_1 and the ``SIGNOFF_`` variables pointing at the header and
+       netlist of a ``signoff sim`` run of ``lib_centres``
      - extracted

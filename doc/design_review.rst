@@ -614,8 +614,10 @@ for B, ``doc/block.rst``.
        B & !CI with A falling. There CO rests at half of VDD while module 3
        hands over, so the 50 % delay jumps between two loads and no grid
        serves it (up to 136 ps, 20 %, at typ). ``liberty_centres_fa18``
-       stands on ``signoff/pending`` as a listed miss. The characterisation
-       of both corners takes about five times as long.
+       stands on ``signoff/pending`` as a listed miss. HA_1, added later,
+       has the same fault on A to CO under B (``liberty_centres_ha1``, run
+       I2, also listed). The characterisation of both corners takes about
+       five times as long.
    * - C4
      - The block's synthesis wrote its netlist unmapped, so a constant of
        the increment lane would reach OpenROAD as a literal 1, which becomes
