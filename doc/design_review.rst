@@ -7,13 +7,13 @@ test or run that must show the fix holds, and says how much of that exists
 now. The library is built in stages, so most rows wait for a part that is not
 built yet. Those parts also stand on ``signoff/pending``.
 
-The state below is that of INV_1, TAP, XX2 and FA18 and the block ``rca4``,
+The state below is that of INV_1, TAP, TIE, XX2, HA_1 and FA18 and the block ``rca4`` with its increment lane,
 from udgrid's cargo tests, the bench-script tests and the whole ``signoff
 run signoff/hvadders.toml`` in ``.ci/run`` on this machine (2026-12-20). That
 run ended SIGNOFF OPEN, with every check passed and spec open only through
 the two rows of the unrestored chain of eight FA18 (section "Review of the
-central stage", C1) and FA18's row of the table centres (C10), which stand
-on ``signoff/pending`` as listed misses.
+central stage", C1) and the table-centre rows of FA18 and HA_1 (C10), which
+stand on ``signoff/pending`` as listed misses.
 
 Findings
 --------

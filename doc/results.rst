@@ -209,6 +209,14 @@ SIGNOFF OPEN on the three listed rows (``carry8_low``, ``carry8_high`` and
 ``liberty_centres_fa18``), and its spec check took 235 s of it. The
 characterisation of both corners is now about 13 minutes of the 23.
 
+With TIE, HA_1 and the block's increment lane, with their benches and TIE's
+planted fault, the same run took 31 min 43 s pinned to two cores with
+``taskset -c 0,1`` (2026-12-20, on commit b95b4c0), while helper jobs used
+some of the machine's other cores. Its whole ``signoff run`` ended SIGNOFF
+OPEN on four listed rows, with spec taking 356 s and arcs 197 s of it. That
+leaves less than 10 minutes below the 40 at which the architecture asks a
+stage to make CI faster before it adds cells, and INV_4 and BUF_4 come next.
+
 The two start cases of the carry bench ("Cells", section "Start") each run
 ``signoff sim`` on a resized copy of the project. They took 42 s and 44 s
 pinned to two cores with ``taskset -c 2,3`` (2026-12-20). With them,

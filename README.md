@@ -20,9 +20,9 @@ CI runs `.ci/run`, which installs make, git and python3 with apt, stops if cargo
 
 ## State
 
-The library has INV_1, TAP, XX2 and FA18. On an 8-core machine (2026-12-20), in `.ci/run` on a clean clone, the whole `signoff run signoff/hvadders.toml` passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock, routed and faults on all four cells and the block `rca4` at typ and slow, and every row of the specification. It ended `SIGNOFF OPEN`, because three of the project's own rows are listed misses. `carry8_low` and `carry8_high` hold a chain of eight FA18 carries with no restoring cell, which FA18's rule of at most four carries between restoring cells forbids, and they stand on `signoff/pending` with their figures beside the restored chain's rows, which are met. `liberty_centres_fa18` is the third (below). `signoff/pending` also lists cells, benches, faults and cases of the plan that are not built or not met yet under the project's own `plan:` keys, so no release is cut. The carry chain benches are `rca4_carry`, which holds the four carries of the block to the swing limits and starts from node sets at its first vector, `rca4_sta`, which fails when OpenSTA, with the derates that FA18's Liberty states, times the block's carry faster than the simulated chain, and `carry8`, the chain of eight, plain and restored after the fourth adder. `xx2_path` holds three XX2 in series to the swing limits, which sets XX2's stated unrestored depth of three. `lib_centres` has OpenSTA read one timing group of each cell at the centre of every table cell with `report_dcalc` and compares it with ngspice there, within 5 % or 2 ps; INV_1 and XX2 meet it, and FA18's row is a listed miss, because CO rests at half of VDD for a moment in one state, so its 50 % delay jumps between two loads. `doc/cells.rst` describes XX2, FA18 and HA_1, their sizing, their benches and the characterisation.
+The library has INV_1, TAP, TIE, XX2, HA_1 and FA18. On an 8-core machine (2026-12-20), in `.ci/run` on a clean clone held to two cores, the whole `signoff run signoff/hvadders.toml` passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock, routed and faults on all six cells and the block `rca4` at typ and slow. It ended `SIGNOFF OPEN`, because four of the project's own rows are listed misses. `carry8_low` and `carry8_high` hold a chain of eight FA18 carries with no restoring cell, which FA18's rule of at most four carries between restoring cells forbids, and they stand on `signoff/pending` with their figures beside the restored chain's rows, which are met. `liberty_centres_fa18` and `liberty_centres_ha1` are the other two (below). `signoff/pending` also lists cells, benches, faults and cases of the plan that are not built or not met yet under the project's own `plan:` keys, so no release is cut.
 
-TIE (`tie_hv`) and HA_1 (`ha_1_hv`) were added after that run, together with the block's increment lane, which uses both. On each, signoff's drc, abutment, lvs, lef, original, logic, liberty, arcs and rebuilt checks pass, TIE's power-up bench `tie_powerup` and HA_1's swing rows `ha1_low`, `ha1_high`, `ha1_weak_low` and `ha1_weak_high` are met at typ and slow, and the lane's bench `inc_carry` holds every carry and sum of the lane to the swing limits.
+The carry chain benches are `rca4_carry`, which holds the four carries of the block to the swing limits and starts from node sets at its first vector, `rca4_sta`, which fails when OpenSTA, with the derates that FA18's Liberty states, times the block's carry faster than the simulated chain, and `carry8`, the chain of eight, plain and restored after the fourth adder. `xx2_path` holds three XX2 in series to the swing limits, which sets XX2's stated unrestored depth of three. `inc_carry` holds the block's increment lane (four HA_1 with the first B on TIE's HI) to the swing limits, and `tie_powerup` TIE's outputs after power-up. `lib_centres` has OpenSTA read one timing group of each cell at the centre of every table cell with `report_dcalc` and compares it with ngspice there, within 5 % or 2 ps. INV_1 and XX2 meet it. The rows of FA18 and HA_1 are listed misses, because in one state each of them lets CO follow A through a transmission gate until the select lines turn, so the 50 % delay of that edge jumps between two loads. `doc/cells.rst` describes the cells, their sizing, their benches and the characterisation.
 
 `make lib` extracts INV_1, TIE, XX2, HA_1 and FA18 with `signoff extract` and characterises them with `udgrid char` at typ and slow, two processes with one ngspice session each, into `build/lib/` and `build/verilog/`. `make views` copies them, with the LEFs, over the committed `lib/` and `verilog/`, and signoff's rebuilt check compares the two.
 
