@@ -239,6 +239,8 @@ def instance_lines(k, arc, ports, outputs, slew_ns, load_pf, settings):
     t1 = t0 + window(slew_ns, settings)
     lines = [f"VI{k} i{k} 0 PWL(0 0 {t0:.6e} 0 {t0 + rise:.6e} {{vdd}} {t1:.6e} {{vdd}} {t1 + rise:.6e} 0)",
              f"VH{k} h{k} 0 {{vdd}}"]
+    side = {pin.upper(): level for pin, level in arc["side"].items()}
+    loaded = {pin.upper() for pin in outputs}
     nodes = []
     for port in ports:
         name = port.upper()
@@ -250,10 +252,9 @@ def instance_lines(k, arc, ports, outputs, slew_ns, load_pf, settings):
             nodes.append("vdd")
         elif name == "VSS":
             nodes.append("0")
-        elif name in {pin.upper(): level for pin, level in arc["side"].items()}:
-            level = {pin.upper(): level for pin, level in arc["side"].items()}[name]
-            nodes.append(f"h{k}" if level else "0")
-        elif name in {pin.upper() for pin in outputs}:
+        elif name in side:
+            nodes.append(f"h{k}" if side[name] else "0")
+        elif name in loaded:
             nodes.append(f"n{k}_{port}")
             lines.append(f"Cn{k}_{port} n{k}_{port} 0 {load_pf * 1e-12:.6e}")
         else:

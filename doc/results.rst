@@ -204,14 +204,14 @@ check took 258 s of it.
 With the tables of 14 slews and 9 loads, the ``lib_centres`` bench, the flow
 tests and ``udgrid cell``'s refusal of unused names, the same run took 23 min
 1 s pinned to two cores with ``taskset -c 0,1`` (2026-12-20, on commit
-066f5a2), with helper jobs on some of the machine's other cores. It ended
+066f5a2), with other jobs on some of the machine's other cores. It ended
 SIGNOFF OPEN on the three listed rows (``carry8_low``, ``carry8_high`` and
 ``liberty_centres_fa18``), and its spec check took 235 s of it. The
 characterisation of both corners is now about 13 minutes of the 23.
 
 With TIE, HA_1 and the block's increment lane, with their benches and TIE's
 planted fault, the same run took 31 min 43 s pinned to two cores with
-``taskset -c 0,1`` (2026-12-20, on commit b95b4c0), while helper jobs used
+``taskset -c 0,1`` (2026-12-20, on commit b95b4c0), while other jobs used
 some of the machine's other cores. Its whole ``signoff run`` ended SIGNOFF
 OPEN on four listed rows, with spec taking 356 s and arcs 197 s of it. That
 leaves less than 10 minutes below the 40 at which the architecture asks a
