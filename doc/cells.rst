@@ -3,7 +3,7 @@ Cells
 
 INV_1 and TAP are described with the row template in ``doc/template.rst``.
 This document covers the cells that carry the energy-aware adder's idea,
-starting with XX2. Every figure names the run that made it, and the runs are
+starting with XX2, and the drivers INV_4 and BUF_4. Every figure names the run that made it, and the runs are
 listed at the end.
 
 XX2
@@ -673,6 +673,283 @@ window (run Q4, below), so inputs of a chain must come from a library cell.
 A driver that passes its level through NMOS or PMOS devices alone is not
 supported, because with both inputs behind two or three NMOS levels the
 second review found XX2's loop latching the wrong state on schematics.
+
+INV_4
+-----
+
+INV_4 (``inv_4_hv``) gives Y = !A with four times the drive of INV_1. It is
+the library's strong restoring inverter, meant for a heavily loaded output
+such as the block's carry out. It is drawn and signed off as a layout, and
+not characterised yet, so it has no Liberty and no Verilog with delays.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A
+     - input
+     - operand
+   * - Y
+     - output
+     - !A
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground rails
+
+Circuit
+~~~~~~~
+
+Four fingers of INV_1's devices are placed in parallel, XMN1 to XMN4 with
+W / L 1.0 / 0.45 um each and XMP1 to XMP4 with 2.2 / 0.50 um each. That is
+4.0 um of NMOS and 8.8 um of PMOS in all, and four INV_1 loads on A.
+
+Layout
+~~~~~~
+
+``cells/inv_4_hv.sym`` places the eight devices in five sites (4.80 x 5.04 um,
+24.19 um2) with one diffusion run in each row.
+
+.. code-block:: text
+
+   nmos l=9  : VSS A/20 Y A/20 VSS A/20 Y A/20 VSS
+   pmos l=10 : VDD A/44 Y A/44 VDD A/44 Y A/44 VDD
+
+Neighbouring fingers share their contact columns, so the supply is in
+columns 1, 5 and 9 and Y in columns 3 and 7. The four gate columns carry A in
+both zones, and their poly contacts are joined by a Metal1 line on track 4.
+That line separates Y's NMOS straps from its PMOS straps, and the supply
+straps of column 5 separate the two Y columns, so Y needs Metal2. The router
+joins it with one piece of 0.65 um2 and four Via1 between columns 4 and 6.
+Pin A is on column 2 and pin Y on column 3, one track above A, as in INV_1.
+
+Signoff's drc, abutment (with the other five cells, every pair and flip),
+lvs, lef, original and pex checks pass on it, with 4.50 fF of wiring
+capacitance (run D4).
+
+BUF_4
+-----
+
+BUF_4 (``buf_4_hv``) gives X = A. A one-finger inverter drives four fingers,
+so the input is a single INV_1 load while the output has INV_4's drive. The
+block is to use it on its SUB net, which drives four XX2 B pins and a carry in
+(79.3 fF in OpenSTA's count). Like INV_4 it is drawn and not characterised
+yet.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A
+     - input
+     - operand
+   * - X
+     - output
+     - A
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground rails
+
+Circuit
+~~~~~~~
+
+.. list-table:: Devices (W and L in um)
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - W / L
+     - Role
+   * - XMNA
+     - NMOS
+     - A
+     - an, VSS
+     - 1.0 / 0.45
+     - first stage pull-down
+   * - XMPA
+     - PMOS
+     - A
+     - an, VDD
+     - 2.2 / 0.50
+     - first stage pull-up
+   * - XMN1 to XMN4
+     - NMOS
+     - an
+     - X, VSS
+     - 1.0 / 0.45 each
+     - output pull-down
+   * - XMP1 to XMP4
+     - PMOS
+     - an
+     - X, VDD
+     - 2.2 / 0.50 each
+     - output pull-up
+
+Sizes
+~~~~~
+
+The output fingers are INV_1's, as in INV_4. The first stage's widths were
+chosen on the schematic by ``benches/buf_4_sizing.py``, which writes each
+pair of widths into a copy of the schematic and runs
+``benches/buf_4_sizing.sp`` in plain ngspice at typ and slow. In the deck an
+INV_1, driven by an ideal step of 0.1 ns, drives A, and X drives 80 fF in one
+copy and 160 fF in the other. The input steps 0, 1, 0, so each copy makes
+one rising and one falling transition.
+
+We take the delay from the INV_1's input to X, the worse of the two edges,
+so that a wider first stage also pays for the load it puts on its driver.
+The energy per transition counts BUF_4 and the driving INV_1, less an idle
+INV_1 that switches with it, as in the swing benches. The EDP is the product
+of the two. For each of the four cases (two corners, two loads) the script
+divides every size's EDP by the least EDP of that case, and it chooses the
+size whose largest ratio is the smallest. Sizes wider than one finger
+(1.00 um of NMOS or 2.20 um of PMOS) are run for reference only and cannot be
+chosen, but they count as the best of a case. The last column of the table is
+that largest ratio.
+
+.. list-table:: First-stage sizes on the schematic (run D1)
+   :header-rows: 1
+
+   * - Wn / Wp (um)
+     - Delay, 80 fF, typ / slow (ps)
+     - Delay, 160 fF, typ / slow (ps)
+     - BUF_4 alone, A to X, 80 fF (ps)
+     - Energy, 80 fF (fJ)
+     - Energy, 160 fF (fJ)
+     - Worst EDP ratio
+   * - **1.0 / 2.2**
+     - **354.1 / 526.3**
+     - **435.2 / 641.9**
+     - **301.4 / 456.5**
+     - **770.8 / 625.5**
+     - **1205.9 / 986.8**
+     - **1.022**
+   * - 0.8 / 1.75
+     - 386.3 / 578.1
+     - 461.5 / 687.9
+     - 337.5 / 514.0
+     - 768.2 / 621.1
+     - 1199.4 / 979.9
+     - 1.115
+   * - 0.7 / 1.55
+     - 406.8 / 611.3
+     - 484.1 / 724.3
+     - 360.2 / 549.7
+     - 769.9 / 620.8
+     - 1198.4 / 977.8
+     - 1.178
+   * - 0.6 / 1.3
+     - 442.9 / 669.3
+     - 523.7 / 787.8
+     - 398.8 / 610.7
+     - 776.0 / 623.2
+     - 1200.2 / 977.4
+     - 1.295
+   * - 0.5 / 1.1
+     - 483.8 / 735.3
+     - 568.1 / 859.6
+     - 442.1 / 679.4
+     - 787.6 / 629.4
+     - 1206.3 / 979.8
+     - 1.437
+   * - 0.4 / 0.9
+     - 540.9 / 827.8
+     - 629.5 / 959.5
+     - 501.5 / 774.5
+     - 808.9 / 641.9
+     - 1219.6 / 986.8
+     - 1.650
+   * - 0.3 / 0.65
+     - 658.9 / 1021.0
+     - 755.2 / 1165.9
+     - 622.3 / 970.7
+     - 857.0 / 673.6
+     - 1253.5 / 1008.2
+     - 2.136
+   * - 1.0 / 1.5
+     - 421.0 / 633.4
+     - 499.1 / 747.6
+     - 371.8 / 568.7
+     - 770.9 / 623.6
+     - 1201.7 / 981.8
+     - 1.227
+   * - 0.6 / 2.2
+     - 436.7 / 627.8
+     - 526.8 / 768.2
+     - 370.4 / 538.3
+     - 772.7 / 623.6
+     - 1203.3 / 982.3
+     - 1.264
+   * - 2.0 / 4.4 (reference)
+     - 325.7 / 482.2
+     - 410.6 / 614.2
+     - 232.8 / 347.3
+     - 820.1 / 667.9
+     - 1260.9 / 1032.5
+     - 1.001
+
+Every size reached the rails (the lowest 1 was above 99.999 % of VDD and the
+highest 0 below 0.001 %). The energy hardly depends on the first stage down to
+0.6 / 1.3 um (within 1 % at typ into 80 fF), because the 80 fF and the four
+fingers' own capacitance dominate it. Below that it rises again, by 11 % at
+the minimum width, because the slow edge on ``an`` leaves both halves of the
+output stage conducting for longer. The delay falls steadily with the width,
+since the first stage drives four INV_1 loads. So the full finger of
+1.0 / 2.2 um, INV_1's own devices, has the least EDP of the one-finger sizes
+in every case, and we chose it. The two-finger reference gains at most 2.2 %
+of EDP (slow, 80 fF) and loses 0.1 % at slow into 160 fF, so the optimum is
+flat past one finger. It would cost a site and slow the driving INV_1 by
+44 % (99.8 ps against 69.4 ps at typ). The two uneven pairs (1.0 / 1.5 and
+0.6 / 2.2 um) fall between the even ones, so we kept INV_1's ratio of 2.2.
+
+The figures of the study are checked at one point (run D2,
+``python3 benches/buf_4_sizing.py --check``, which the test
+``tests/benches/test_buf_4_sizing.py`` also runs). With the full first stage
+at typ, the energy step from 80 to 160 fF is 435.05 fJ, against 435.60 fJ
+for 80 fF x (3.3 V)\ :sup:`2` / 2 by hand. BUF_4's delay into 80 fF is
+301.36 ps as ``swing.py`` reads it, and 301.36 ps by ngspice's own ``meas``
+on a second run of the same deck. Both must agree within 1 %.
+
+As a preview, the same deck on BUF_4 as extracted by ``signoff extract``
+(run D3) gives a delay from A to X of 269.7 / 409.8 ps into 80 fF and
+342.8 / 515.6 ps into 160 fF at typ / slow, and 724.6 / 590.0 fJ and
+1159.7 / 950.9 fJ per transition. The extracted cell is 8 to 11 % faster and
+4 to 6 % lower in energy than the schematic. The schematic gives no junction
+areas, so the model works them out for every finger as a device of its own,
+while the layout shares the diffusion between neighbouring fingers.
+
+Layout
+~~~~~~
+
+``cells/buf_4_hv.sym`` places the ten devices in six sites (5.76 x 5.04 um,
+29.03 um2) with one diffusion run in each row.
+
+.. code-block:: text
+
+   nmos l=9  : an A/20 VSS an/20 X an/20 VSS an/20 X an/20 VSS
+   pmos l=10 : an A/44 VDD an/44 X an/44 VDD an/44 X an/44 VDD
+
+The first stage's drain ``an`` is in column 1 and its gate in column 2, and
+it shares the supply column 3 with the first output finger. ``an`` gates
+columns 4, 6, 8 and 10, and X is in columns 5 and 9. Column 1 is strapped in
+Metal1 from the NMOS to the PMOS, and a Metal2 piece takes ``an`` over A's
+poly contact to the Metal1 line that joins its four gates on track 4. Two
+more pieces take X across that line and join its two columns, which makes
+1.22 um2 of Metal2 and seven Via1 in all.
+
+We drew 200 variants of the cell to choose the placement and the X pin
+(run D5): the first stage at either end, X's pin on every track of both
+output columns, and four route orders. The route order changed nothing. The
+least Metal2 was 1.12 um2, in four pieces with eight Via1, so we kept the pin
+on column 5, track 5, where the Metal2 is three pieces.
+
+Signoff's drc, abutment, lvs, lef, original and pex checks pass on it, with
+6.05 fF of wiring capacitance (run D4).
 
 The 3T XOR bench
 ----------------
@@ -2202,7 +2479,8 @@ the XX2 path bench and the same cells. Each was made on the
 sources of the commit that added its figures, or for O1 and O2 on the
 commit before FA18's derates were raised. V1 to V5 were
 made on 2026-12-20 with signoff sim on this machine, and L1 to L7 on
-2026-12-20 with the same cells.
+2026-12-20 with the same cells. D1 to D6 were made on 2026-12-20 with INV_4
+and BUF_4 as the newest cells, on the sources of the commit that added them.
 
 .. list-table::
    :header-rows: 1
@@ -2375,3 +2653,26 @@ made on 2026-12-20 with signoff sim on this machine, and L1 to L7 on
        0.5 fF, and printed CO's waveform at 8, 8.5 and 9 fF; the script is
        not committed
      - extracted, typ
+   * - D1
+     - ``python3 benches/buf_4_sizing.py --jobs 2``
+     - schematics, plain ngspice, typ and slow
+   * - D2
+     - ``python3 benches/buf_4_sizing.py --check``
+     - schematics, plain ngspice, typ
+   * - D3
+     - a scratch script that ran D1's deck with ``sizing.run`` on
+       ``build/extracted/buf_4_hv.spice`` from ``signoff extract
+       signoff/hvadders.toml buf_4_hv inv_4_hv``; the script is not
+       committed
+     - extracted BUF_4, INV_1 as schematic, plain ngspice, typ and slow
+   * - D4
+     - ``signoff run signoff/hvadders.toml --only
+       drc,abutment,lvs,lef,original,pex`` after ``make all``
+     - extracted
+   * - D5
+     - a scratch script that wrote 200 variants of ``buf_4_hv.sym`` and ran
+       ``udgrid cell`` on each; the script is not committed
+     - none
+   * - D6
+     - ``signoff run signoff/hvadders.toml --only logic,liberty``
+     - extracted

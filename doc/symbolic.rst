@@ -307,6 +307,13 @@ Metal2 in the cells
    * - ``fa18_hv``
      - 4.5 um2 with 20 Via1. H and HN gate four split columns and reach
        both runs of both rows.
+   * - ``inv_4_hv``
+     - One piece of 0.65 um2 with four Via1. It carries Y across A's
+       Metal1 line on track 4 and the supply straps of column 5.
+   * - ``buf_4_hv``
+     - Three pieces, 1.22 um2 with seven Via1. One carries the inner net
+       ``an`` over A's poly contact, and two carry X across ``an``'s line on
+       track 4 and join its two output columns.
 
 Errors
 ------

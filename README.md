@@ -1,6 +1,6 @@
 # udgrid-hvadders
 
-A 3.3 V standard-cell library for IHP SG13G2, built only from the kit's thick-oxide transistors (`sg13_hv_nmos`, `sg13_hv_pmos`) on a row template of our own. Its centre is a hybrid full adder, made of a 10-transistor XOR-XNOR cell (XX2) and an 18-transistor adder (FA18). So far INV_1, TAP, XX2 and FA18 exist. Cells are written as symbolic sources, drawn by our Rust tool `udgrid` and judged by `signoff`.
+A 3.3 V standard-cell library for IHP SG13G2, built only from the kit's thick-oxide transistors (`sg13_hv_nmos`, `sg13_hv_pmos`) on a row template of our own. Its centre is a hybrid full adder, made of a 10-transistor XOR-XNOR cell (XX2) and an 18-transistor adder (FA18). So far INV_1, TAP, XX2 and FA18 exist, and the drivers INV_4 and BUF_4 are drawn but not yet characterised. Cells are written as symbolic sources, drawn by our Rust tool `udgrid` and judged by `signoff`.
 
 ## Building and checking
 
@@ -20,7 +20,7 @@ CI runs `.ci/run`, which installs make, git and python3 with apt, stops if cargo
 
 ## State
 
-The library has INV_1, TAP, XX2 and FA18. On an 8-core machine (2026-12-20), in `.ci/run` on a clean clone, the whole `signoff run signoff/hvadders.toml` passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock, routed and faults on all four cells and the block `rca4` at typ and slow, and every row of the specification. It ended `SIGNOFF OPEN`, because three of the project's own rows are listed misses. `carry8_low` and `carry8_high` hold a chain of eight FA18 carries with no restoring cell, which FA18's rule of at most four carries between restoring cells forbids, and they stand on `signoff/pending` with their figures beside the restored chain's rows, which are met. `liberty_centres_fa18` is the third (below). `signoff/pending` also lists cells, benches, faults and cases of the plan that are not built or not met yet under the project's own `plan:` keys, so no release is cut. The carry chain benches are `rca4_carry`, which holds the four carries of the block to the swing limits and starts from node sets at its first vector, `rca4_sta`, which fails when OpenSTA, with the derates that FA18's Liberty states, times the block's carry faster than the simulated chain, and `carry8`, the chain of eight, plain and restored after the fourth adder. `xx2_path` holds three XX2 in series to the swing limits, which sets XX2's stated unrestored depth of three. `lib_centres` has OpenSTA read one timing group of each cell at the centre of every table cell with `report_dcalc` and compares it with ngspice there, within 5 % or 2 ps; INV_1 and XX2 meet it, and FA18's row is a listed miss, because CO rests at half of VDD for a moment in one state, so its 50 % delay jumps between two loads. `doc/cells.rst` describes XX2 and FA18, their sizing, their benches and the characterisation.
+The library has INV_1, TAP, XX2 and FA18, which are characterised, and INV_4 and BUF_4, which are drawn and not yet characterised. On an 8-core machine (2026-12-20), in `.ci/run` on a clean clone, the whole `signoff run signoff/hvadders.toml` passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock, routed and faults on all four cells and the block `rca4` at typ and slow, and every row of the specification. It ended `SIGNOFF OPEN`, because three of the project's own rows are listed misses. `carry8_low` and `carry8_high` hold a chain of eight FA18 carries with no restoring cell, which FA18's rule of at most four carries between restoring cells forbids, and they stand on `signoff/pending` with their figures beside the restored chain's rows, which are met. `liberty_centres_fa18` is the third (below). `signoff/pending` also lists cells, benches, faults and cases of the plan that are not built or not met yet under the project's own `plan:` keys, so no release is cut. The carry chain benches are `rca4_carry`, which holds the four carries of the block to the swing limits and starts from node sets at its first vector, `rca4_sta`, which fails when OpenSTA, with the derates that FA18's Liberty states, times the block's carry faster than the simulated chain, and `carry8`, the chain of eight, plain and restored after the fourth adder. `xx2_path` holds three XX2 in series to the swing limits, which sets XX2's stated unrestored depth of three. `lib_centres` has OpenSTA read one timing group of each cell at the centre of every table cell with `report_dcalc` and compares it with ngspice there, within 5 % or 2 ps; INV_1 and XX2 meet it, and FA18's row is a listed miss, because CO rests at half of VDD for a moment in one state, so its 50 % delay jumps between two loads. `doc/cells.rst` describes XX2 and FA18, their sizing, their benches and the characterisation. INV_4 and BUF_4 came after that run. They pass signoff's drc, abutment, lvs, lef, original, pex and logic checks, but they have no Liberty yet, so the liberty check fails on them, and the routed check fails until the block uses them.
 
 `make lib` extracts INV_1, XX2 and FA18 with `signoff extract` and characterises them with `udgrid char` at typ and slow, two processes with one ngspice session each, into `build/lib/` and `build/verilog/`. `make views` copies them, with the LEFs, over the committed `lib/` and `verilog/`, and signoff's rebuilt check compares the two.
 
@@ -41,7 +41,7 @@ The bench scripts under `benches/` (`swing.py`, `sequence.py`, the deck writers 
 | `lib/`, `verilog/` | committed Liberty at typ and slow and Verilog models with path delays, generated by `udgrid char` |
 | `block/` | the block `rca4` (`rca4/`: structural Verilog, testbench, floorplan in `config.mk`), the small block `parity3` of the flow tests (`parity3/`), the platform files (`platform/`) and the flow scripts (`flow/`) |
 | `signoff/` | `hvadders.toml`, the locked specification `hvadders.limits.toml`, and `pending` |
-| `doc/` | `template.rst` (the row template), `symbolic.rst` (the `.sym` format), `cells.rst` (XX2, FA18 and their benches), `block.rst` (the block `rca4`, with `rca4.png`), `design_review.rst`, `results.rst` |
+| `doc/` | `template.rst` (the row template), `symbolic.rst` (the `.sym` format), `cells.rst` (XX2, FA18, INV_4, BUF_4 and their benches), `block.rst` (the block `rca4`, with `rca4.png`), `design_review.rst`, `results.rst` |
 | `.ci/run` | the CI entry point |
 
 GDS, extracted netlists, the block's ODB and DEF, and logs stay in `build/` and are never committed.
