@@ -310,6 +310,13 @@ Metal2 in the cells
    * - ``ha_1_hv``
      - 2.6 um2 in five pieces with 12 Via1. S and XN hold a drain on the
        left of one row and on the right of the other, as X and XN do in XX2.
+   * - ``inv_4_hv``
+     - One piece of 0.65 um2 with four Via1. It carries Y across A's
+       Metal1 line on track 4 and the supply straps of column 5.
+   * - ``buf_4_hv``
+     - Three pieces, 1.22 um2 with seven Via1. One carries the inner net
+       ``an`` over A's poly contact, and two carry X across ``an``'s line on
+       track 4 and join its two output columns.
 
 Errors
 ------
