@@ -3158,7 +3158,8 @@ made on 2026-12-20 with signoff sim on this machine, and L1 to L7 on
 added, H2 to H7 with HA_1 added and I1 with the increment lane, each on the
 sources of the commit that added its figures. D1 to D6 were made on
 2026-12-20 with INV_4 and BUF_4 as the newest cells, on the sources of the
-commit that added them.
+commit that added them, and K5 on the same day with the same cells, on the
+sources of the commit that added its figures.
 
 .. list-table::
    :header-rows: 1
@@ -3420,3 +3421,9 @@ commit that added them.
    * - D6
      - ``signoff run signoff/hvadders.toml --only logic,liberty``
      - extracted
+   * - K5
+     - ``make all``, ``signoff extract signoff/hvadders.toml inv_1_hv
+       inv_4_hv buf_4_hv sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_4``, then
+       ``python3 benches/kit_drivers.py``
+     - extracted, ours and the kit's, plain ngspice, the kit's typical
+       corner

@@ -99,6 +99,101 @@ OpenSTA warns of any derate above 2.0 (Warning 469) and applies it all the
 same, so the bench accepts that one warning where the Liberty states such a
 derate.
 
+Drivers against the kit
+-----------------------
+
+INV_4 and BUF_4 are compared with the kit's ``sg13g2_inv_4`` and
+``sg13g2_buf_4`` at the kit's typical corner, which is the ``mos_tt``
+section of both MOS model libraries at 25 C. Each library runs at its own
+nominal supply: 1.2 V for the kit's core cells, as the name and the
+``nom_voltage`` of the kit's typical Liberty (``sg13g2_stdcell_typ_1p20V_25C``)
+give it, and 3.3 V for ours, as at our typ corner. The kit's cells are thin-oxide
+devices at 1.2 V and ours thick-oxide devices at 3.3 V, so the table shows the
+cost of the thick-oxide devices and their supply for a driver of four times
+each library's INV_1, not the merit of either layout.
+
+``benches/kit_drivers.py`` writes one deck for each cell and runs it in plain
+ngspice. An ideal ramp of 100 ps from 0 to 100 % of the supply drives the
+library's own INV_1, which shapes the edge into the cell under test. The
+cell drives four of its library's INV_1, whose outputs are left open. The
+shaping INV_1, the cell and the four loads each have a supply source of
+their own. Every netlist is the one that ``signoff extract`` writes, ours
+from our layouts and the kit's from the kit's layout (the project's
+configuration accepts the kit's cell names). The delay runs from the cell's
+input to its output at 50 % of the supply, and the slew from 20 % to 80 %.
+The energy of an edge is the power of the cell's own supply integrated over
+the 5 ns after the ramp starts, less the leakage read over the last 1 ns of
+that window, and the energy per transition is the mean of the two edges.
+Each output must be within 1 % of its rail at the start and the end of that
+last nanosecond. The subtracted leakage is below 0.01 % of every energy in
+the table. Areas are the ``SIZE`` of each cell's LEF. The figures are from
+run K5 ("Cells", section "Runs").
+
+.. list-table:: Drivers at a fanout of four of their own library's INV_1, typical corner (run K5)
+   :header-rows: 1
+
+   * - Cell
+     - Library
+     - Supply (V)
+     - Area (um2)
+     - Delay rise / fall (ps)
+     - Slew rise / fall (ps)
+     - Energy per transition (fJ)
+   * - ``inv_4_hv``
+     - hvadders
+     - 3.3
+     - 24.19
+     - 82.9 / 61.1
+     - 76.7 / 68.6
+     - 232.9
+   * - ``sg13g2_inv_4``
+     - kit
+     - 1.2
+     - 10.89
+     - 31.7 / 36.3
+     - 29.1 / 29.7
+     - 14.24
+   * - ``buf_4_hv``
+     - hvadders
+     - 3.3
+     - 29.03
+     - 192.1 / 205.5
+     - 77.9 / 69.8
+     - 401.9
+   * - ``sg13g2_buf_4``
+     - kit
+     - 1.2
+     - 14.52
+     - 76.7 / 64.0
+     - 29.7 / 22.8
+     - 24.96
+
+Our INV_4 takes 2.22 times the area of the kit's, its mean delay is 2.12
+times as long (72.0 against 34.0 ps) and it draws 16.3 times the energy.
+For BUF_4 the factors are 2.00, 2.83 (198.8 against 70.3 ps) and 16.1. The
+supplies alone give a factor of 7.56 in energy. The rest is capacitance,
+since 2E / VDD\ :sup:`2` is 42.8 fF for our INV_4 and 19.8 fF for the
+kit's. Each cell sees the edge that its own library's INV_1 makes, 114 ps
+(falling) and 191 ps (rising) at our INV_4's input against 41 and 68 ps at
+the kit's, because INV_4's input is four INV_1 loads.
+
+The two edges' energies are not meaningful one by one. The gates of the
+cell's own PMOS couple its input to its supply, so the supply takes charge
+back while the input rises. Our INV_4 draws 516.6 fJ on its rising output
+and returns 50.8 fJ on its falling one.
+
+As a hand calculation, our INV_4's energy per transition is half of
+C VDD\ :sup:`2`, where C is what Y takes over a cycle. That is four INV_1
+pins of 7.97 fF each, from the count in "Cells", section "INV_1 pin
+capacitance", and 9.06 fF of INV_4's own: 3.36 fF of drain junctions,
+2.94 fF of drain overlaps counted twice because A falls as Y rises, and
+2.76 fF of extracted wiring with the capacitor to A counted twice. The
+40.96 fF give 223.0 fJ against 232.9 fJ simulated, a ratio of 1.044. The
+count leaves out the current that flows through both devices while the
+input passes. The script requires the ratio to lie between 1 / 1.35
+and 1.35, which catches a factor of 2, and
+``tests/benches/test_kit_drivers.py`` runs this check.
+
 CI budget
 ---------
 
