@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 
 # characterised cells: netlists from signoff extract, Liberty at both corners, Verilog with delays
-CHAR_CELLS := inv_1_hv tie_hv xx2_hv ha_1_hv fa18_hv
+CHAR_CELLS := inv_1_hv tie_hv xx2_hv ha_1_hv fa18_hv inv_4_hv buf_4_hv
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB := $(CHAR_CELLS:%=build/lib/typ/%.lib) $(CHAR_CELLS:%=build/lib/slow/%.lib)
 VERILOG := $(CHAR_CELLS:%=build/verilog/%.v)
@@ -45,7 +45,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice $(SIGNOFF_CONFIG)
 
 # both corners at once, each in one ngspice session of its own
 lib: build/lib/.done
-build/lib/.done: $(EXTRACTED) $(CHAR_CELLS:%=cells/%.v) $(wildcard $(CHAR_CELLS:%=cells/%.notes)) $(CHAR_CELLS:%=lef/%.lef) $(UDGRID) signoff/hvadders.limits.toml
+build/lib/.done: $(EXTRACTED) cells/max_capacitance.toml $(CHAR_CELLS:%=cells/%.v) $(wildcard $(CHAR_CELLS:%=cells/%.notes)) $(CHAR_CELLS:%=lef/%.lef) $(UDGRID) signoff/hvadders.limits.toml
 	$(UDGRID) char --corner typ $(CHAR_CELLS) -o build/lib/typ --verilog build/verilog & typ=$$!; \
 	$(UDGRID) char --corner slow $(CHAR_CELLS) -o build/lib/slow; slow=$$?; \
 	wait $$typ && [ $$slow -eq 0 ]

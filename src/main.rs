@@ -5,7 +5,7 @@ use udgrid::layout::lef::{write_lef, write_site_lef};
 use udgrid::layout::sym::SymCell;
 use udgrid::layout::build_cell;
 use udgrid::layout::route::DEFAULT_PASSES;
-use udgrid::char::engine::{entry, lef_area, CellSource, SPECIFY_AT};
+use udgrid::char::engine::{entry, lef_area, load_axis, read_max_capacitance, CellSource, SPECIFY_AT};
 use udgrid::char::function::Logic;
 use udgrid::char::liberty::write_liberty;
 use udgrid::char::verilog::write_verilog;
@@ -18,9 +18,10 @@ const USAGE: &str = "usage:
   udgrid cell CELL.sym [--rules RULES.toml] [--passes N] [-o OUT.gds]
   udgrid lef CELL.gds... [--rules RULES.toml] [-o FOLDER]
   udgrid site [--rules RULES.toml] [-o OUT.lef]
-  udgrid char --corner NAME CELL... [--limits LIMITS.toml] [-o FOLDER] [--verilog FOLDER] [--dump]
+  udgrid char --corner NAME CELL... [--limits LIMITS.toml] [--loads LOADS.toml] [-o FOLDER] [--verilog FOLDER] [--dump]
 defaults: --rules rules/hv.toml, --passes 40 (routing passes), -o build/gds/CELL.gds, build/lef
-and build/lef/site.lef; char reads cells/CELL.v (and cells/CELL.notes), lef/CELL.lef and build/extracted/CELL.spice,
+and build/lef/site.lef; char reads cells/CELL.v (and cells/CELL.notes), lef/CELL.lef, build/extracted/CELL.spice
+and each output's max_capacitance from --loads (default cells/max_capacitance.toml), which ends its load axis,
 works in build/char/NAME and writes lib/NAME/CELL.lib, and with --verilog FOLDER/CELL.v with
 the delays of that corner's tables at the entry of slew 0.15 ns and load 0.01 pF";
 
@@ -33,6 +34,7 @@ struct Arguments {
     limits: String,
     dump: bool,
     verilog: Option<String>,
+    loads: String,
 }
 
 fn parse_arguments(words: &[String]) -> Option<Arguments> {
@@ -44,11 +46,13 @@ fn parse_arguments(words: &[String]) -> Option<Arguments> {
     let mut limits = "signoff/hvadders.limits.toml".to_string();
     let mut dump = false;
     let mut verilog = None;
+    let mut loads = "cells/max_capacitance.toml".to_string();
     let mut iter = words.iter();
     while let Some(word) = iter.next() {
         match word.as_str() {
             "--corner" => corner = Some(iter.next()?.clone()),
             "--limits" => limits = iter.next()?.clone(),
+            "--loads" => loads = iter.next()?.clone(),
             "--dump" => dump = true,
             "--verilog" => verilog = Some(iter.next()?.clone()),
             "--rules" => rules = Some(iter.next()?.clone()),
@@ -58,7 +62,7 @@ fn parse_arguments(words: &[String]) -> Option<Arguments> {
             _ => inputs.push(word.clone()),
         }
     }
-    Some(Arguments { inputs, rules: rules.unwrap_or_else(|| "rules/hv.toml".to_string()), output, passes, corner, limits, dump, verilog })
+    Some(Arguments { inputs, rules: rules.unwrap_or_else(|| "rules/hv.toml".to_string()), output, passes, corner, limits, dump, verilog, loads })
 }
 
 fn write_text(path: &str, text: &str) -> Result<(), Error> {
@@ -75,13 +79,20 @@ fn characterise(arguments: &Arguments) -> Result<(), Error> {
         .into_iter()
         .find(|corner| corner.name == wanted)
         .ok_or_else(|| Error::in_file(&arguments.limits, format!("no corner '{wanted}'")))?;
+    let limits_text = std::fs::read_to_string(&arguments.loads).map_err(|e| Error::in_file(&arguments.loads, format!("cannot read: {e}")))?;
     let mut sources = Vec::new();
     for cell in &arguments.inputs {
+        let logic = Logic::load(&format!("cells/{cell}.v"))?;
+        let outputs: Vec<String> = logic.outputs.iter().map(|(name, _)| name.clone()).collect();
+        let max_capacitance = read_max_capacitance(&arguments.loads, &limits_text, cell, &outputs)?;
+        let limits: Vec<f64> = max_capacitance.values().copied().collect();
         sources.push(CellSource {
             name: cell.clone(),
             netlist: std::path::PathBuf::from(format!("build/extracted/{cell}.spice")),
-            logic: Logic::load(&format!("cells/{cell}.v"))?,
+            logic,
             area: lef_area(&format!("lef/{cell}.lef"))?,
+            loads: load_axis(&limits)?,
+            max_capacitance,
         });
     }
     for source in &sources {
@@ -123,7 +134,8 @@ fn characterise(arguments: &Arguments) -> Result<(), Error> {
         let path = format!("{folder}/{}.lib", model.name);
         views.push((path.clone(), write_liberty(model, &corner, &library)?));
         if let Some(verilog) = &arguments.verilog {
-            views.push((format!("{verilog}/{}.v", model.name), write_verilog(model, &path, entry(SPECIFY_AT)?)?));
+            let loads = &sources.iter().find(|source| source.name == model.name).expect("a model of every source").loads;
+            views.push((format!("{verilog}/{}.v", model.name), write_verilog(model, &path, entry(SPECIFY_AT, loads)?)?));
         }
     }
     for (path, text) in views {

@@ -12,6 +12,7 @@ fn project(name: &str, netlist: Option<&str>) -> PathBuf {
     std::fs::copy(root.join("cells/inv_1_hv.v"), folder.join("cells/inv_1_hv.v")).unwrap();
     std::fs::copy(root.join("lef/inv_1_hv.lef"), folder.join("lef/inv_1_hv.lef")).unwrap();
     std::fs::copy(root.join("signoff/hvadders.limits.toml"), folder.join("signoff/hvadders.limits.toml")).unwrap();
+    std::fs::copy(root.join("cells/max_capacitance.toml"), folder.join("cells/max_capacitance.toml")).unwrap();
     if let Some(text) = netlist {
         std::fs::write(folder.join("build/extracted/inv_1_hv.spice"), text).unwrap();
     }
@@ -38,6 +39,17 @@ fn refused(folder: &Path, corner: &str, words: &str) {
 #[test]
 fn missing_netlist_stops_char() {
     refused(&project("char_missing_netlist", None), "typ", "no extracted netlist");
+}
+
+#[test]
+fn missing_max_capacitance_stops_char() {
+    let folder = project("char_missing_loads", Some(""));
+    std::fs::remove_file(folder.join("cells/max_capacitance.toml")).unwrap();
+    refused(&folder, "typ", "cells/max_capacitance.toml");
+
+    let folder = project("char_unlisted_cell", Some(""));
+    std::fs::write(folder.join("cells/max_capacitance.toml"), "[max_capacitance]\nxx2_hv = {X = 0.048, XN = 0.048}\n").unwrap();
+    refused(&folder, "typ", "no max_capacitance for inv_1_hv");
 }
 
 #[test]

@@ -10,29 +10,100 @@ use crate::char::model::{Arc, CellModel, Corner, InputPin, Leakage, OutputPin, S
 use crate::char::plan::{arcs, PlannedArc};
 use crate::error::{Error, Result};
 
-/// Input slews (ns, 20 % to 80 %) and output loads (pF) of every table. Steps of about 1.4 keep
-/// a timer's linear reading between points within 5 % or 2 ps, because delay and slew bend
-/// sharply in the input slew where a pass device follows its input.
+/// Input slews (ns, 20 % to 80 %) of every table and the loads (pF) that every cell's load axis
+/// starts from. Steps of about 1.4 keep a timer's linear reading between points within 5 % or
+/// 2 ps, because delay and slew bend sharply in the input slew where a pass device follows its input.
 pub const SLEWS: [f64; 14] = [0.05, 0.07, 0.1, 0.15, 0.2, 0.25, 0.35, 0.5, 0.7, 0.95, 1.3, 1.65, 2.0, 2.5];
-pub const LOADS: [f64; 9] = [0.002, 0.003, 0.0045, 0.0067, 0.01, 0.014, 0.02, 0.028, 0.04];
+pub const BASE_LOADS: [f64; 9] = [0.002, 0.003, 0.0045, 0.0067, 0.01, 0.014, 0.02, 0.028, 0.04];
+
+/// The widest step that an axis keeps as it is, the step that a wider one is split into, and the
+/// least ratio between a base load and an output's max_capacitance below which the base load
+/// gives way to it.
+const LOAD_WIDEST: f64 = 1.5 + 1e-9;
+const LOAD_STEP: f64 = 1.45;
+const LOAD_GAP: f64 = 1.15;
 
 /// The table entry of the Verilog path delays: slew 0.15 ns and load 0.01 pF.
 pub const SPECIFY_AT: (f64, f64) = (0.15, 0.01);
 
-/// Row and column of a slew and a load that lie on the grid.
-pub fn entry((slew, load): (f64, f64)) -> Result<(usize, usize)> {
+/// Row and column of a slew and a load that lie on the grid of a cell's load axis.
+pub fn entry((slew, load): (f64, f64), loads: &[f64]) -> Result<(usize, usize)> {
     let row = SLEWS.iter().position(|value| *value == slew);
-    let column = LOADS.iter().position(|value| *value == load);
+    let column = loads.iter().position(|value| *value == load);
     match (row, column) {
         (Some(row), Some(column)) => Ok((row, column)),
         _ => Err(Error::in_file("udgrid char", format!("slew {slew} ns and load {load} pF are not a table entry"))),
     }
 }
 
+/// A cell's load axis: the base loads, every output's max_capacitance as a point of its own, and
+/// geometric steps of at most LOAD_STEP where a step is wider than 1.5. A base load within LOAD_GAP of a
+/// max_capacitance gives way to it, and the axis ends at the largest max_capacitance.
+pub fn load_axis(limits: &[f64]) -> Result<Vec<f64>> {
+    let refuse = |message: String| Error::in_file("udgrid char", message);
+    if limits.is_empty() || limits.iter().any(|limit| !(limit.is_finite() && *limit > 0.0)) {
+        return Err(refuse(format!("the max_capacitance values {limits:?} must be positive")));
+    }
+    let largest = limits.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+    let mut axis: Vec<f64> = BASE_LOADS
+        .iter()
+        .cloned()
+        .filter(|load| *load < largest && limits.iter().all(|limit| (load / limit).max(limit / load) >= LOAD_GAP))
+        .collect();
+    axis.extend_from_slice(limits);
+    axis.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    axis.dedup();
+
+    // fill every wide step with equal ratios, on a 0.1 fF grid
+    let mut filled = vec![axis[0]];
+    for pair in axis.windows(2) {
+        let ratio = pair[1] / pair[0];
+        let steps = if ratio <= LOAD_WIDEST { 1 } else { (ratio.ln() / LOAD_STEP.ln()).ceil() as i32 };
+        for k in 1..steps {
+            let point = (pair[0] * ratio.powf(k as f64 / steps as f64) * 1e4).round() / 1e4;
+            filled.push(point);
+        }
+        filled.push(pair[1]);
+    }
+    if !filled.contains(&SPECIFY_AT.1) {
+        return Err(refuse(format!("a max_capacitance within {LOAD_GAP} of {} pF takes the Verilog's table entry", SPECIFY_AT.1)));
+    }
+    Ok(filled)
+}
+
+/// Each output's max_capacitance (pF) from the [max_capacitance] table of a TOML file, where every
+/// cell is an inline table of its outputs. Every output must be there, and no other.
+pub fn read_max_capacitance(path: &str, text: &str, cell: &str, outputs: &[String]) -> Result<BTreeMap<String, f64>> {
+    let refuse = |message: String| Error::in_file(path, message);
+    let value: toml::Value = text.parse().map_err(|e| refuse(format!("{e}")))?;
+    let table = value
+        .get("max_capacitance")
+        .and_then(|table| table.get(cell))
+        .and_then(|entry| entry.as_table())
+        .ok_or_else(|| refuse(format!("no max_capacitance for {cell}")))?;
+    let mut found = BTreeMap::new();
+    for (name, value) in table {
+        if !outputs.contains(name) {
+            return Err(refuse(format!("{cell} has no output {name}")));
+        }
+        let load = value
+            .as_float()
+            .filter(|load| load.is_finite() && *load > 0.0)
+            .ok_or_else(|| refuse(format!("the max_capacitance of {cell}/{name} must be a positive number of pF")))?;
+        found.insert(name.clone(), load);
+    }
+    if let Some(missing) = outputs.iter().find(|output| !found.contains_key(*output)) {
+        return Err(refuse(format!("no max_capacitance for {cell}/{missing}")));
+    }
+    Ok(found)
+}
+
 /// Time from the start of a run to the first input edge, and the settling time allowed after
-/// each ramp (s). The window must hold the slowest output of the slow corner at the largest load.
+/// each ramp (s). The window must hold the slowest output of the slow corner at the largest load,
+/// where a sharp input gives an output slew of 2.5 ns, which settles within 5 % of the rail after
+/// about 5.4 ns.
 const START: f64 = 0.1e-9;
-const SETTLE: f64 = 5e-9;
+const SETTLE: f64 = 7e-9;
 
 /// The longest transient step (s). On FA18 at typ, 50 ps moved a delay by 0.4 ps against 10 ps
 /// and took a third of the time, because the PSP devices dominate the run.
@@ -45,6 +116,9 @@ pub struct CellSource {
     pub netlist: PathBuf,
     pub logic: Logic,
     pub area: f64,
+    /// max_capacitance of each output (pF), and the load axis built from them
+    pub max_capacitance: BTreeMap<String, f64>,
+    pub loads: Vec<f64>,
 }
 
 /// The ramp's full duration for a 20 % to 80 % slew.
@@ -165,8 +239,8 @@ pub fn batches(source: &CellSource, corner: &Corner, ports: &[String]) -> Batche
         let _ = writeln!(deck, "VHI hi 0 {}", corner.vdd);
         let mut saved = Vec::new();
         for (a, arc) in planned.iter().enumerate() {
-            for (l, load) in LOADS.iter().enumerate() {
-                let k = a * LOADS.len() + l;
+            for (l, load) in source.loads.iter().enumerate() {
+                let k = a * source.loads.len() + l;
                 instance(&mut deck, k, arc, ports, cell, corner.vdd, *slew, *load);
                 saved.push(format!("v(i{k}) v(o{k}) i(vd{k}) i(vi{k}) i(vh{k})"));
             }
@@ -179,7 +253,7 @@ pub fn batches(source: &CellSource, corner: &Corner, ports: &[String]) -> Batche
         let stop = START + 2.0 * window(*slew);
         let step_limit = (ramp(*slew) / 5.0).clamp(10e-12, STEP_LIMIT);
         let _ = writeln!(control, "source {name}.cir\ntran 1p {stop:.6e} 0 {step_limit:.3e}");
-        for k in 0..planned.len() * LOADS.len() {
+        for k in 0..planned.len() * source.loads.len() {
             let _ = writeln!(control, "wrdata {name}_{k}.txt v(i{k}) v(o{k}) i(vd{k}) i(vi{k}) i(vh{k})");
         }
         control.push_str("remcirc\n");
@@ -297,8 +371,8 @@ pub fn internal_energy(edge: &EdgeResult, output_edge: Edge, load: f64, vdd: f64
     }
 }
 
-fn table(values: Vec<Vec<f64>>) -> Table {
-    Table { slews: SLEWS.to_vec(), loads: LOADS.to_vec(), values }
+fn table(values: Vec<Vec<f64>>, loads: &[f64]) -> Table {
+    Table { slews: SLEWS.to_vec(), loads: loads.to_vec(), values }
 }
 
 /// Reads back what the session wrote for one cell and builds its model.
@@ -341,8 +415,8 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
                 Sense::Positive => (Edge::Rise, Edge::Fall),
                 Sense::Negative => (Edge::Fall, Edge::Rise),
             };
-            for l in 0..LOADS.len() {
-                let k = a * LOADS.len() + l;
+            for l in 0..source.loads.len() {
+                let k = a * source.loads.len() + l;
                 let path = folder.join(format!("{cell}_s{s}_{k}.txt"));
                 let waves = Waveforms::load(&path.display().to_string())?;
                 rising[a][s].push(measure_edge(&waves, k, Edge::Rise, out_up, START, span, vdd, state_current(arc, true))?);
@@ -359,22 +433,23 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
             Sense::Positive => (&rising[a], &falling[a]),
             Sense::Negative => (&falling[a], &rising[a]),
         };
-        let heaviest = LOADS.len() - 1;
-        let charged = supply_charges(&up[0][heaviest], LOADS[heaviest] * 1e-12, vdd);
+        let loads = &source.loads;
+        let heaviest = loads.len() - 1;
+        let charged = supply_charges(&up[0][heaviest], loads[heaviest] * 1e-12, vdd);
         let grid = |edges: &Vec<Vec<EdgeResult>>, pick: &dyn Fn(&EdgeResult, f64) -> f64| -> Vec<Vec<f64>> {
-            edges.iter().map(|row| row.iter().zip(LOADS).map(|(edge, load)| pick(edge, load)).collect()).collect()
+            edges.iter().map(|row| row.iter().zip(loads).map(|(edge, load)| pick(edge, *load)).collect()).collect()
         };
         model_arcs.push(Arc {
             input: arc.input.clone(),
             output: arc.output.clone(),
             when: arc.when.clone(),
             sense: arc.sense,
-            cell_rise: table(grid(up, &|edge, _| edge.delay * 1e9)),
-            cell_fall: table(grid(down, &|edge, _| edge.delay * 1e9)),
-            rise_transition: table(grid(up, &|edge, _| edge.slew * 1e9)),
-            fall_transition: table(grid(down, &|edge, _| edge.slew * 1e9)),
-            rise_power: table(grid(up, &|edge, load| internal_energy(edge, Edge::Rise, load * 1e-12, vdd, outputs_count, charged) * 1e12)),
-            fall_power: table(grid(down, &|edge, load| internal_energy(edge, Edge::Fall, load * 1e-12, vdd, outputs_count, false) * 1e12)),
+            cell_rise: table(grid(up, &|edge, _| edge.delay * 1e9), loads),
+            cell_fall: table(grid(down, &|edge, _| edge.delay * 1e9), loads),
+            rise_transition: table(grid(up, &|edge, _| edge.slew * 1e9), loads),
+            fall_transition: table(grid(down, &|edge, _| edge.slew * 1e9), loads),
+            rise_power: table(grid(up, &|edge, load| internal_energy(edge, Edge::Rise, load * 1e-12, vdd, outputs_count, charged) * 1e12), loads),
+            fall_power: table(grid(down, &|edge, load| internal_energy(edge, Edge::Fall, load * 1e-12, vdd, outputs_count, false) * 1e12), loads),
         });
     }
 
@@ -396,8 +471,15 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
         .logic
         .outputs
         .iter()
-        .map(|(name, expr)| OutputPin { name: name.clone(), function: expr.liberty(), max_capacitance: LOADS[LOADS.len() - 1] })
-        .collect();
+        .map(|(name, expr)| {
+            let max_capacitance = source
+                .max_capacitance
+                .get(name)
+                .copied()
+                .ok_or_else(|| Error::in_file("udgrid char", format!("{cell}: no max_capacitance for output {name}")))?;
+            Ok(OutputPin { name: name.clone(), function: expr.liberty(), max_capacitance })
+        })
+        .collect::<Result<Vec<_>>>()?;
 
     Ok(CellModel { name: cell.clone(), area: source.area, inputs, outputs, arcs: model_arcs, leakage, notes: Vec::new() })
 }
@@ -441,17 +523,67 @@ mod tests {
 
     #[test]
     fn the_specify_entry_is_on_the_grid() {
-        let (row, column) = entry(SPECIFY_AT).unwrap();
-        assert_eq!((SLEWS[row], LOADS[column]), SPECIFY_AT);
-        assert!(entry((0.16, 0.01)).is_err());
-        assert!(entry((0.15, 0.011)).is_err());
+        let loads = load_axis(&[0.2685]).unwrap();
+        let (row, column) = entry(SPECIFY_AT, &loads).unwrap();
+        assert_eq!((SLEWS[row], loads[column]), SPECIFY_AT);
+        assert!(entry((0.16, 0.01), &loads).is_err());
+        assert!(entry((0.15, 0.011), &loads).is_err());
     }
 
     #[test]
     fn the_grid_rises_in_steps_of_at_most_one_and_a_half() {
-        for axis in [&SLEWS[..], &LOADS[..]] {
-            assert!(axis.windows(2).all(|pair| pair[1] > pair[0] && pair[1] / pair[0] <= 1.5 + 1e-9));
+        for axis in [&SLEWS[..], &BASE_LOADS[..], &load_axis(&[1.069]).unwrap()[..], &load_axis(&[0.0485, 0.114]).unwrap()[..]] {
+            assert!(axis.windows(2).all(|pair| pair[1] > pair[0] && pair[1] / pair[0] <= 1.5 + 1e-9), "{axis:?}");
         }
+    }
+
+    #[test]
+    fn the_load_axis_ends_at_the_largest_max_capacitance_and_holds_each() {
+        let axis = load_axis(&[0.114, 0.0485]).unwrap();
+        assert_eq!(axis.last(), Some(&0.114));
+        assert!(axis.contains(&0.0485));
+        assert_eq!(&axis[..8], &BASE_LOADS[..8]);
+        // 0.04 lies 1.21 below 0.0485, just past the gap, so it stays
+        assert!(axis.contains(&0.04));
+
+        // a base load just within the gap gives way
+        let axis = load_axis(&[0.0459]).unwrap();
+        assert!(!axis.contains(&0.04) && axis.last() == Some(&0.0459));
+        let axis = load_axis(&[0.0461]).unwrap();
+        assert!(axis.contains(&0.04));
+
+        // below the base axis's end the axis stops early
+        let axis = load_axis(&[0.03]).unwrap();
+        assert_eq!(axis, vec![0.002, 0.003, 0.0045, 0.0067, 0.01, 0.014, 0.02, 0.03]);
+    }
+
+    #[test]
+    fn max_capacitance_is_read_for_every_output() {
+        let outputs = vec!["S".to_string(), "CO".to_string()];
+        let text = "[max_capacitance]\nfa18_hv = {CO = 0.114, S = 0.0485}\n";
+        let found = read_max_capacitance("loads.toml", text, "fa18_hv", &outputs).unwrap();
+        assert_eq!(found["CO"], 0.114);
+        assert_eq!(found["S"], 0.0485);
+        for (text, message) in [
+            ("[max_capacitance]\nfa18_hv = {CO = 0.114}\n", "no max_capacitance for fa18_hv/S"),
+            ("[max_capacitance]\nfa18_hv = {CO = 0.114, S = 0.0485, X = 0.1}\n", "has no output X"),
+            ("[max_capacitance]\nfa18_hv = {CO = 0.114, S = -0.1}\n", "positive number"),
+            ("[max_capacitance]\nfa18_hv = {CO = 0.114, S = \"big\"}\n", "positive number"),
+            ("[max_capacitance]\ninv_1_hv = {Y = 0.2}\n", "no max_capacitance for fa18_hv"),
+            ("[max_capacitance\nfa18_hv = 1\n", "loads.toml"),
+        ] {
+            let error = read_max_capacitance("loads.toml", text, "fa18_hv", &outputs).unwrap_err().to_string();
+            assert!(error.contains(message), "{error}");
+        }
+    }
+
+    #[test]
+    fn a_bad_max_capacitance_is_refused() {
+        for limits in [&[][..], &[0.0][..], &[-0.1][..], &[f64::NAN][..], &[0.04, f64::INFINITY][..]] {
+            assert!(load_axis(limits).is_err(), "{limits:?}");
+        }
+        // one that displaces the Verilog's entry
+        assert!(load_axis(&[0.0105]).is_err());
     }
 
     /// One instance's waveforms: the input rises at 1 ns over 0.1 ns, the output falls
@@ -555,6 +687,8 @@ mod tests {
             netlist: PathBuf::from(format!("build/extracted/{name}.spice")),
             logic: Logic::parse(&format!("{name}.v"), model).unwrap(),
             area: 14.5152,
+            max_capacitance: [("Y".to_string(), 0.2685), ("HI".to_string(), 0.04), ("LO".to_string(), 0.04)].into_iter().collect(),
+            loads: load_axis(&[0.2685]).unwrap(),
         }
     }
 
