@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 
 # characterised cells: netlists from signoff extract, Liberty at both corners, Verilog with delays
-CHAR_CELLS := inv_1_hv tie_hv xx2_hv ha_1_hv fa18_hv
+CHAR_CELLS := inv_1_hv tie_hv xx2_hv ha_1_hv fa18_hv inv_4_hv buf_4_hv
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB := $(CHAR_CELLS:%=build/lib/typ/%.lib) $(CHAR_CELLS:%=build/lib/slow/%.lib)
 VERILOG := $(CHAR_CELLS:%=build/verilog/%.v)

@@ -68,6 +68,13 @@ expect_routed() {
         miss "$name" "expected '$core', the log says '$(grep '^core ' "$log")'"
         return
     fi
+    local corner
+    for corner in typ slow; do
+        if [ ! -e "$dir/limits_$corner.pass" ] || ! grep -q "^limits $corner: [0-9]* driver pins, no violation$" "$dir/limits_$corner.log"; then
+            miss "$name" "the limits at $corner did not pass (see $dir/limits_$corner.log)"
+            return
+        fi
+    done
 
     # One VSS and one VDD strap at least, each centred on a Metal4 track inside the core.
     local straps
@@ -130,6 +137,36 @@ expect_stopped() {
     echo "block_flow case '$name': stopped, $# fault(s)"
 }
 
+# Routed, and then stopped by the limit check at one corner with the expected lines.
+expect_limit_failure() {
+    local name=$1 config=$2 corner=$3
+    shift 3
+    local dir=$root/$name status
+    status=$(run_flow "$name" "$config")
+    local out=$dir/flow.out
+    if [ "$status" = 0 ]; then
+        miss "$name" "the flow ran through"
+        return
+    fi
+    if [ ! -s "$dir/6_final.gds" ] || [ ! -s "$dir/6_final.spef" ]; then
+        miss "$name" "the flow stopped before the limit check (see $out)"
+        return
+    fi
+    if [ -e "$dir/limits_$corner.pass" ]; then
+        miss "$name" "the limits at $corner passed"
+        return
+    fi
+    local line
+    for line in "$@"; do
+        if ! grep -qF "$line" "$out"; then
+            miss "$name" "no line '$line' (see $out)"
+            return
+        fi
+    done
+    passed=$((passed + 1))
+    echo "block_flow case '$name': stopped by the limits at $corner"
+}
+
 expect_routed parity3 block/parity3/config.mk "core 14.40 x 15.12 um in 3 rows"
 expect_routed parity3_shifted tests/block/parity3_shifted.mk "core 14.40 x 15.12 um in 3 rows"
 expect_stopped parity3_origin_x tests/block/parity3_origin_x.mk \
@@ -142,5 +179,11 @@ expect_stopped parity3_die_x tests/block/parity3_die_x.mk \
 expect_stopped parity3_height tests/block/parity3_height.mk \
     "CORE_AREA height 14.280 um is not a whole number of rows (5.040 um)"
 
+expect_limit_failure parity3_over_limit tests/block/parity3_over_limit.mk typ \
+    "limits typ: max capacitance of P, driven by restore1/Y: 0.0" \
+    "limits typ: 1 violation(s), see $root/parity3_over_limit/limits_typ.rpt"
+expect_limit_failure parity3_truncated_lib tests/block/parity3_truncated_lib.mk slow \
+    "limits typ: 9 driver pins, no violation" "[ERROR STA-0164] tests/block/truncated.lib line 5, syntax error"
+
 echo "block_flow: $passed passed, $failed failed"
-[ "$failed" = 0 ] && [ "$passed" = 6 ]
+[ "$failed" = 0 ] && [ "$passed" = 8 ]

@@ -67,6 +67,12 @@ write_db $results/6_final.odb
 write_def $results/6_final.def
 write_verilog $results/6_final.v
 
+# parasitics of the routed wires
+stage extraction
+define_process_corner -ext_model_index 0 nominal
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+write_spef $results/6_final.spef
+
 # figures for the block's documentation
 stage report
 count_masters

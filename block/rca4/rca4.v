@@ -9,6 +9,7 @@ module rca4 (
     output wire [3:0] INC,
     output wire       INC_CO
 );
+    wire       sub_buffered;
     wire [3:0] operand;
     wire [3:0] operand_n;
     wire [4:1] carry;
@@ -16,21 +17,24 @@ module rca4 (
     wire [4:1] inc_carry;
     wire       inc_carry_n;
 
-    // operand B ^ SUB
-    xx2_hv xor0 (.A(B[0]), .B(SUB), .X(operand[0]), .XN(operand_n[0]));
-    xx2_hv xor1 (.A(B[1]), .B(SUB), .X(operand[1]), .XN(operand_n[1]));
-    xx2_hv xor2 (.A(B[2]), .B(SUB), .X(operand[2]), .XN(operand_n[2]));
-    xx2_hv xor3 (.A(B[3]), .B(SUB), .X(operand[3]), .XN(operand_n[3]));
+    // SUB drives four XX2 B pins and the first carry in, more than INV_1's limit, so BUF_4 takes them.
+    buf_4_hv sub_buffer (.A(SUB), .X(sub_buffered));
 
-    // carry chain, with SUB as the first carry in
-    fa18_hv add0 (.A(A[0]), .B(operand[0]), .CI(SUB), .S(S[0]), .CO(carry[1]));
+    // operand B ^ SUB
+    xx2_hv xor0 (.A(B[0]), .B(sub_buffered), .X(operand[0]), .XN(operand_n[0]));
+    xx2_hv xor1 (.A(B[1]), .B(sub_buffered), .X(operand[1]), .XN(operand_n[1]));
+    xx2_hv xor2 (.A(B[2]), .B(sub_buffered), .X(operand[2]), .XN(operand_n[2]));
+    xx2_hv xor3 (.A(B[3]), .B(sub_buffered), .X(operand[3]), .XN(operand_n[3]));
+
+    // carry chain, with the buffered SUB as the first carry in
+    fa18_hv add0 (.A(A[0]), .B(operand[0]), .CI(sub_buffered), .S(S[0]), .CO(carry[1]));
     fa18_hv add1 (.A(A[1]), .B(operand[1]), .CI(carry[1]), .S(S[1]), .CO(carry[2]));
     fa18_hv add2 (.A(A[2]), .B(operand[2]), .CI(carry[2]), .S(S[2]), .CO(carry[3]));
     fa18_hv add3 (.A(A[3]), .B(operand[3]), .CI(carry[3]), .S(S[3]), .CO(carry[4]));
 
-    // The last carry leaves through a pass device, so two inverters restore it before the port.
+    // The last carry leaves through a pass device, so INV_1 restores it and INV_4 drives the port.
     inv_1_hv restore0 (.A(carry[4]), .Y(carry_n));
-    inv_1_hv restore1 (.A(carry_n), .Y(CO));
+    inv_4_hv co_driver (.A(carry_n), .Y(CO));
 
     // increment lane A + 1, whose constant synthesis ties to tie_hv's HI
     ha_1_hv inc0 (.A(A[0]), .B(1'b1), .S(INC[0]), .CO(inc_carry[1]));
