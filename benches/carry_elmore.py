@@ -172,10 +172,12 @@ def elmore(resistance, capacitances):
 # simulated chain
 
 def simulated_delays(folder, extracted=char_hand.EXTRACTED):
-    """carry_rise_ps and carry_fall_ps of the chain's block-driven copy, in plain ngspice at typ."""
+    """chain_rise_ps and chain_fall_ps of the chain's block-driven copy, from the first carry in, in plain ngspice
+    at typ."""
     bench = swing.Bench.load(BENCH)
     deck = rca4_carry_deck.deck(BENCH, "python3 benches/carry_elmore.py", copies=[""]).split("\n")
-    includes = [f".include {char_hand.extracted_path(cell, extracted)}" for cell in ("inv_1_hv", "xx2_hv", "fa18_hv")]
+    cells = ("inv_1_hv", "xx2_hv", "fa18_hv", rca4_carry_deck.SUB_BUFFER, rca4_carry_deck.CARRY_OUT_DRIVER)
+    includes = [f".include {char_hand.extracted_path(cell, extracted)}" for cell in cells]
     header = [f".lib cornerMOShv.lib {char_hand.SECTION}", f".temp {char_hand.TEMP}", f".param vdd={VDD}"]
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     if not os.path.isfile(kit):
@@ -188,7 +190,7 @@ def simulated_delays(folder, extracted=char_hand.EXTRACTED):
     printed = {}
     swing.figures(bench, waves, "", report=lambda line: printed.update([line.split(" = ")] if " = " in line else []))
     try:
-        return {edge: float(printed[f"carry_{edge}_ps"]) for edge in ("rise", "fall")}
+        return {edge: float(printed[f"chain_{edge}_ps"]) for edge in ("rise", "fall")}
     except KeyError as error:
         raise ElmoreError(f"the chain run gave no {error.args[0]}") from None
 

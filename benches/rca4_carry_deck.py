@@ -9,6 +9,10 @@ import swing_deck  # noqa: E402
 
 SUPPLIES = ("cell", "drive")
 
+# the block's drivers of SUB's loads and of the carry out port
+SUB_BUFFER = "buf_4_hv"
+CARRY_OUT_DRIVER = "inv_4_hv"
+
 
 def driver_lines(bench, name, copy, count):
     """INV_1 from the source's complement, then count transmission gates, ending on the input's own node."""
@@ -22,8 +26,9 @@ def driver_lines(bench, name, copy, count):
 
 def start_levels(bench, stages):
     """Every named node of a chain at the first vector. The inputs and carries come from the description, the
-    XX2 outputs, sums and the restored carry out follow from them."""
+    buffered SUB, XX2 outputs, sums and the restored carry out follow from them."""
     levels = swing_deck.first_levels(bench)
+    levels["sub_buffered"] = levels["sub"]
     for stage in range(stages):
         carry_in = levels["sub"] if stage == 0 else levels[f"co{stage - 1}"]
         levels[f"bx{stage}"] = levels[f"b{stage}"] ^ levels["sub"]
@@ -42,7 +47,8 @@ def start_lines(bench, stages, copy):
 
 
 def copy_lines(bench, stages, sum_load_ff, out_load_ff, copy):
-    """One chain as the block builds it: XX2 forms B ^ SUB, SUB is the first carry, two INV_1 restore the carry out."""
+    """One chain as the block builds it: BUF_4 takes SUB to the four XX2, which form B ^ SUB, and to the first
+    carry in, and INV_1 and INV_4 restore the carry out."""
     suffix = f"_{copy}" if copy else ""
     count = swing_deck.levels(copy)
     node = lambda name: bench.node(name, copy)  # noqa: E731
@@ -54,16 +60,17 @@ def copy_lines(bench, stages, sum_load_ff, out_load_ff, copy):
         lines += driver_lines(bench, f"b{stage}", copy, count)
     lines += driver_lines(bench, "sub", copy, 0)
     cell = f"vdd_cell{suffix} vss"
+    lines.append(f"XBSUB{suffix} {node('sub')} {node('sub_buffered')} {cell} {SUB_BUFFER}")
     for stage in range(stages):
-        carry_in = node("sub") if stage == 0 else node(f"co{stage - 1}")
-        lines.append(f"XOR{stage}{suffix} {node(f'b{stage}')} {node('sub')} {node(f'bx{stage}')} "
+        carry_in = node("sub_buffered") if stage == 0 else node(f"co{stage - 1}")
+        lines.append(f"XOR{stage}{suffix} {node(f'b{stage}')} {node('sub_buffered')} {node(f'bx{stage}')} "
                      f"{node(f'bxn{stage}')} {cell} xx2_hv")
         lines.append(f"XFA{stage}{suffix} {node(f'a{stage}')} {node(f'bx{stage}')} {carry_in} {node(f's{stage}')} "
                      f"{node(f'co{stage}')} {cell} fa18_hv")
         lines.append(f"CS{stage}{suffix} {node(f's{stage}')} 0 {swing_deck.number(sum_load_ff)}f")
     last = node(f"co{stages - 1}")
     lines += [f"XR0{suffix} {last} {node('cout_n')} {cell} inv_1_hv",
-              f"XR1{suffix} {node('cout_n')} {node('cout')} {cell} inv_1_hv",
+              f"XR1{suffix} {node('cout_n')} {node('cout')} {cell} {CARRY_OUT_DRIVER}",
               f"CCOUT{suffix} {node('cout')} 0 {swing_deck.number(out_load_ff)}f"]
     return lines
 
@@ -82,7 +89,7 @@ def deck(path, command, copies=None):
     lines = swing_deck.source_lines(bench, title, command, edge_ps)
     lines += swing_deck.TRANSMISSION_GATE
     lines += ["* No wiring is added between the cells. Each cell's own wiring is in its extracted netlist,",
-              "* and the block's routing is not extracted yet.", "",
+              "* and the wires of the routed block are left out.", "",
               "* Each copy starts from node sets at the first vector, because without them some legal",
               "* XX2 sizes failed the operating point.",
               "* .ic gave equal figures, but a node set only seeds the solver and holds no node.", ""]
@@ -93,6 +100,7 @@ def deck(path, command, copies=None):
     columns = []
     for copy in copies:
         columns += [f"v({bench.node(name, copy)})" for name in [*bench.inputs, *bench.outputs]]
+        columns.append(f"v({bench.node('sub_buffered', copy)})")
         columns += [f"v({bench.node(f'bx{stage}', copy)})" for stage in range(stages)]
         columns += [f"v({bench.node('cout', copy)})", f"v({bench.node('vdd_cell', copy)})"]
     lines += swing_deck.transient_lines(bench, columns, step_ps)

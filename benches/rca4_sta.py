@@ -22,6 +22,9 @@ EDGES = {"rise": "^", "fall": "v"}
 # Liberty slews run from 20 % to 80 % of the swing, so a full-swing ramp has 0.6 of its edge.
 SLEW_SHARE = 0.6
 
+# input and output of the buffer between SUB and the first carry in
+BUFFER_PINS = ("A", "X")
+
 
 class StaError(Exception):
     pass
@@ -44,7 +47,8 @@ def description(path=DESCRIPTION):
             "design": str(timing["design"]), "netlist": str(timing["netlist"]),
             "cells": [str(cell) for cell in timing["cells"]], "driver": str(timing["driver"]),
             "driver_pin": str(timing["driver_pin"]),
-            "carry_in": str(timing["carry_in"]), "carry_out": str(timing["carry_out"]),
+            "carry_in": str(timing["carry_in"]), "buffer": str(timing["buffer"]),
+            "carry_out": str(timing["carry_out"]),
             "chain": [str(name) for name in timing["chain"]], "chain_cell": str(timing["chain_cell"]),
             "sum_load_ff": float(deck["sum_load_ff"]), "out_load_ff": float(deck["out_load_ff"]),
             "edge_ps": float(deck["edge_ps"]),
@@ -166,7 +170,8 @@ def strip_physical(text, cells):
 
 def sta_script(settings, libraries, netlist, derates):
     chain = settings["chain"]
-    through = " ".join(f"-through [get_pins {name}/CI]" for name in chain)
+    through = " ".join([f"-through [get_pins {settings['buffer']}/{BUFFER_PINS[1]}]",
+                        *(f"-through [get_pins {name}/CI]" for name in chain)])
     last = f"{chain[-1]}/CO"
     slew_ns = SLEW_SHARE * settings["edge_ps"] * 1e-3
     driver = f"-lib_cell {settings['driver']} -pin {settings['driver_pin']}"
@@ -218,16 +223,25 @@ def parse_path(text, where="the report"):
     return rows
 
 
-def chain_delay(rows, chain, cell, edge, where="the report"):
-    """From the first CI's arrival to the last CO's, in ps, with every carry pin of the chain in order."""
+def chain_delay(rows, chain, cell, edge, where="the report", lead=()):
+    """From the first CI's arrival to the last CO's, in ps, with every carry pin of the chain in order.
+
+    lead holds the (pin, cell) pairs that must come right before the first CI, such as SUB's port and its buffer,
+    so that the first carry in is driven as in the simulation."""
     wanted = [f"{name}/{pin}" for name in chain for pin in ("CI", "CO")]
     pins = [row["pin"] for row in rows]
-    missing = [pin for pin in wanted if pin not in pins]
+    missing = [pin for pin in [*(pin for pin, _ in lead), *wanted] if pin not in pins]
     if missing:
         raise StaError(f"{where} has no line for {missing[0]}")
     start = pins.index(wanted[0])
     if pins[start:start + len(wanted)] != wanted:
         raise StaError(f"{where} does not pass {' -> '.join(wanted)} in that order")
+    if lead:
+        before = rows[start - len(lead):start] if start >= len(lead) else []
+        if [(row["pin"], row["cell"]) for row in before] != list(lead):
+            found = " -> ".join(f"{row['pin']} ({row['cell']})" for row in before) or "nothing"
+            wanted_lead = " -> ".join(f"{pin} ({owner})" for pin, owner in lead)
+            raise StaError(f"{where} reaches {wanted[0]} through {found}, not through {wanted_lead}")
     carries = rows[start:start + len(wanted)]
     for row in carries:
         if row["cell"] != cell:
@@ -306,12 +320,33 @@ def timed(settings, corner, folder, log):
     delays = {}
     for edge, text in reports.items():
         where = os.path.join(folder, f"{edge}.rpt")
-        delays[edge] = chain_delay(parse_path(text, where), settings["chain"], settings["chain_cell"], edge, where)
+        delays[edge] = chain_delay(parse_path(text, where), settings["chain"], settings["chain_cell"], edge, where,
+                                   lead(settings))
         log.append(f"{edge}: derated {delays[edge]:.2f} ps, Liberty sum {delays[edge] / derates[edge]:.2f} ps")
     return delays, derates
 
 
+def lead(settings):
+    """SUB's port and the buffer's pins, as the path must pass them before the first carry in."""
+    buffer = settings["buffer"]
+    return [(settings["carry_in"], "in"), *((f"{buffer}/{pin}", rca4_carry_deck.SUB_BUFFER) for pin in BUFFER_PINS)]
+
+
 # ngspice
+
+def missing_cells(deck, netlist):
+    """Subcircuits that the deck instantiates at its top level and neither it nor the cells' netlist defines."""
+    defined = set()
+    for text in (deck, netlist):
+        defined.update(name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text))
+    body = re.sub(r"(?ims)^\s*\.(subckt|control)\b.*?^\s*\.(ends|endc)\b[^\n]*", "", deck)
+    used = set()
+    for line in body.replace("\n+", " ").splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0].lower() == "x":
+            used.add(words[-1].lower())
+    return sorted(used - defined)
+
 
 def run_ngspice(folder, deck):
     try:
@@ -323,7 +358,17 @@ def run_ngspice(folder, deck):
 def simulated(folder, header, netlist, path=DESCRIPTION):
     """carry_rise_ps and carry_fall_ps of the chain, as swing.py takes them from the waveforms."""
     bench = swing.Bench.load(path)
-    deck = rca4_carry_deck.deck(path, "python3 benches/rca4_sta.py").split("\n")
+    text = rca4_carry_deck.deck(path, "python3 benches/rca4_sta.py")
+    try:
+        with open(netlist) as handle:
+            cells = handle.read()
+    except OSError as error:
+        raise StaError(f"cannot read the cells' netlist {netlist}: {error.strerror}") from None
+    missing = missing_cells(text, cells)
+    if missing:
+        raise StaError(f"{netlist} defines no {', '.join(missing)}; the bench's cell list in signoff's "
+                       "configuration must name every cell of the chain")
+    deck = text.split("\n")
     includes = [f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}"]
     with open(os.path.join(folder, "rca4_sta.sp"), "w") as handle:
         handle.write("\n".join([*deck[:2], *includes, *deck[2:]]))

@@ -6,6 +6,7 @@ import bisect
 import csv
 import math
 import os
+import re
 import sys
 import tomllib
 
@@ -150,7 +151,8 @@ class Bench:
 
 class Path:
     """A delay from one input to one output edge, over the transitions where the input changes, the output
-    takes that edge, and the condition holds before and after."""
+    takes that edge, and the condition holds before and after. With start, the delay runs from a node that
+    follows the input without inversion, such as a buffer's output, instead of from the input itself."""
 
     edges = {"rise": 1, "fall": 0}
 
@@ -164,6 +166,12 @@ class Path:
             raise SwingError(f"path {name} has no {error.args[0]}") from None
         if self.source not in bench.inputs:
             raise SwingError(f"path {name} starts at {self.source}, which is no input")
+        self.start = settings.get("start", self.source)
+        if not isinstance(self.start, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", self.start):
+            raise SwingError(f"path {name} has the start {self.start!r}, which is no node name")
+        if self.start != self.source and (self.start in bench.inputs or self.start in bench.outputs):
+            raise SwingError(f"path {name} starts at {self.start}, another input or an output, not a node behind "
+                             f"{self.source}")
         if self.target not in bench.outputs:
             raise SwingError(f"path {name} ends at {self.target}, which is no output")
         if edge not in self.edges:
@@ -368,7 +376,8 @@ def delays(bench, waves, copy, settled):
 
 
 def path_delays(bench, waves, copy, settled, path):
-    """From the path's input's last 50 % crossing to its output's last 50 % crossing, on every transition it takes."""
+    """From the last 50 % crossing of the path's input, or of its start node, to its output's last 50 % crossing,
+    on every transition it takes."""
     rows = []
     for step, edge, sample in settled:
         if step not in path.steps:
@@ -376,7 +385,7 @@ def path_delays(bench, waves, copy, settled, path):
         start, stop = step * bench.period, (step + 1) * bench.period
         half = 0.5 * supply(bench, waves, copy, start)
         times = []
-        for name, want, end in ((path.source, 1 if bench.bits(step)[path.source] else -1, stop),
+        for name, want, end in ((path.start, 1 if bench.bits(step)[path.source] else -1, stop),
                                 (path.target, 1 if path.level else -1, sample)):
             node = bench.node(name, copy)
             found = waves.crossings(waves.voltage(node), half, start, end)

@@ -47,8 +47,27 @@ when = "a ^ b"
 """
 
 
+# The same paths timed from cib, a node that follows ci, as a buffer's output does.
+START_BENCH = PATH_BENCH.replace('from = "ci"\n', 'from = "ci"\nstart = "cib"\n')
+
+
+def lagged(text, lags):
+    """A waveform file with a column v(cib) that follows v(ci), lags[step] later after the edge of that step.
+
+    Lags in whole steps of 50 ps keep the lagged edge's corners on the file's sample times."""
+    lines = text.splitlines()
+    column = lines[0].split().index("v(ci)")
+    rows = [[float(value) for value in line.split()] for line in lines[1:]]
+    points = [(row[0], row[column]) for row in rows]
+    out = [lines[0] + " v(cib)"]
+    for line, row in zip(lines[1:], rows):
+        step = int((row[0] + 1e-15) // test_swing.PERIOD)
+        out.append(f"{line} {test_swing.piecewise(points, row[0] - lags.get(step, 0.0)):.10e}")
+    return "\n".join(out) + "\n"
+
+
 class PathRun:
-    def __init__(self, test, text=PATH_BENCH, **options):
+    def __init__(self, test, text=PATH_BENCH, lags=None, **options):
         folder = tempfile.TemporaryDirectory()
         test.addCleanup(folder.cleanup)
         self.folder = folder.name
@@ -56,8 +75,9 @@ class PathRun:
         with open(self.description, "w") as handle:
             handle.write(text)
         self.bench = swing.Bench.load(self.description)
+        waves = test_swing.synthetic(self.bench, **options)
         with open(os.path.join(self.folder, "wave.txt"), "w") as handle:
-            handle.write(test_swing.synthetic(self.bench, **options))
+            handle.write(waves if lags is None else lagged(waves, lags))
 
     def main(self):
         return test_swing.run_main(self.description, self.folder)
@@ -141,6 +161,54 @@ class Paths(unittest.TestCase):
             described(PATH_BENCH.replace("[outputs]", "[energy]\nplus = []\n[outputs]"))
 
 
+class PathStart(unittest.TestCase):
+    def test_delay_runs_from_the_start_node(self):
+        code, figures, err = PathRun(self, START_BENCH, lags={1: 150e-12, 2: 50e-12, 3: 150e-12, 4: 50e-12},
+                                     delays={(1, "co"): 400e-12, (3, "co"): 400e-12}).main()
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(figures["carry_rise_ps"], 250.0, places=3)
+        self.assertAlmostEqual(figures["carry_fall_ps"], 150.0, places=3)
+
+    def test_the_larger_from_the_start_is_picked_in_both_orders(self):
+        for lags, delays in (({1: 150e-12}, {(1, "co"): 500e-12, (3, "co"): 450e-12}),
+                             ({3: 150e-12}, {(1, "co"): 450e-12, (3, "co"): 500e-12})):
+            with self.subTest(lags=lags):
+                code, figures, err = PathRun(self, START_BENCH, lags=lags, delays=delays).main()
+                self.assertEqual(code, 0, err)
+                self.assertAlmostEqual(figures["carry_rise_ps"], 450.0, places=3)
+
+    def test_input_and_start_pick_other_transitions(self):
+        delays = {(1, "co"): 500e-12, (3, "co"): 450e-12}
+        code, plain, err = PathRun(self, lags={1: 150e-12}, delays=delays).main()
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(plain["carry_rise_ps"], 500.0, places=3)
+        code, started, err = PathRun(self, START_BENCH, lags={1: 150e-12}, delays=delays).main()
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(started["carry_rise_ps"], 450.0, places=3)
+
+    def test_a_missing_start_column_fails(self):
+        code, figures, err = PathRun(self, START_BENCH).main()
+        self.assertNotEqual(code, 0)
+        self.assertIn("no column v(cib)", err)
+
+    def test_a_start_that_never_crosses_fails(self):
+        code, figures, err = PathRun(self, START_BENCH, lags={step: 11e-9 for step in range(7)}).main()
+        self.assertNotEqual(code, 0)
+        self.assertIn("cib has no rising 50 % crossing", err)
+
+    def test_garbled_starts_are_refused(self):
+        for start, message in (('"co"', "another input or an output"), ('"a"', "another input or an output"),
+                               ('"1cib"', "no node name"), ('"ci b"', "no node name"), ("3", "no node name")):
+            with self.subTest(start=start):
+                with self.assertRaises(swing.SwingError) as caught:
+                    described(PATH_BENCH.replace('from = "ci"\n', f'from = "ci"\nstart = {start}\n', 1))
+                self.assertIn(message, str(caught.exception))
+
+    def test_the_start_may_name_its_own_input(self):
+        bench = described(PATH_BENCH.replace('from = "ci"\n', 'from = "ci"\nstart = "ci"\n', 1))
+        self.assertEqual(bench.paths[0].start, "ci")
+
+
 # deck writer
 
 class Deck(unittest.TestCase):
@@ -154,11 +222,33 @@ class Deck(unittest.TestCase):
     def test_chain_is_wired_as_the_block(self):
         text = deck_writer.deck(os.path.join(ROOT, "benches", "rca4_carry.toml"), "test", copies=[""])
         lines = text.splitlines()
-        self.assertIn("XOR0 b0 sub bx0 bxn0 vdd_cell vss xx2_hv", lines)
-        self.assertIn("XFA0 a0 bx0 sub s0 co0 vdd_cell vss fa18_hv", lines)
+        self.assertIn("XBSUB sub sub_buffered vdd_cell vss buf_4_hv", lines)
+        self.assertIn("XOR0 b0 sub_buffered bx0 bxn0 vdd_cell vss xx2_hv", lines)
+        self.assertIn("XFA0 a0 bx0 sub_buffered s0 co0 vdd_cell vss fa18_hv", lines)
         self.assertIn("XFA3 a3 bx3 co2 s3 co3 vdd_cell vss fa18_hv", lines)
         self.assertIn("XR0 co3 cout_n vdd_cell vss inv_1_hv", lines)
+        self.assertIn("XR1 cout_n cout vdd_cell vss inv_4_hv", lines)
         self.assertNotIn("tg_on", "\n".join(line for line in lines if line.startswith("X")))
+
+    def test_sub_drives_only_its_buffer(self):
+        text = deck_writer.deck(os.path.join(ROOT, "benches", "rca4_carry.toml"), "test", copies=["", "tg3"])
+        for node in ("sub", "sub_tg3"):
+            with self.subTest(node=node):
+                users = [line.split()[0] for line in text.splitlines()
+                         if line.startswith("X") and node in line.split()[1:-1]]
+                self.assertEqual(users, [f"XDSUB{node[3:]}", f"XBSUB{node[3:]}"])
+
+    def test_ripples_are_timed_from_sub_and_from_the_first_carry_in(self):
+        bench = swing.Bench.load(os.path.join(ROOT, "benches", "rca4_carry.toml"))
+        starts = {path.name: (path.source, path.start) for path in bench.paths}
+        self.assertEqual(starts, {"carry_rise_ps": ("sub", "sub"), "carry_fall_ps": ("sub", "sub"),
+                                  "chain_rise_ps": ("sub", "sub_buffered"), "chain_fall_ps": ("sub", "sub_buffered")})
+
+    def test_buffered_sub_is_written_for_every_copy(self):
+        text = deck_writer.deck(os.path.join(ROOT, "benches", "rca4_carry.toml"), "test")
+        columns = [line for line in text.splitlines() if line.startswith("wrdata ")][0].split()
+        self.assertIn("v(sub_buffered)", columns)
+        self.assertIn("v(sub_buffered_tg3)", columns)
 
     def test_inputs_out_of_order_are_refused(self):
         with open(os.path.join(ROOT, "benches", "rca4_carry.toml")) as handle:
@@ -264,7 +354,7 @@ class ChainAgainstElmore(unittest.TestCase):
     def test_fall_within_the_limit(self):
         self.within("fall")
 
-    @unittest.expectedFailure  # the rising ripple is held by the XX2 outputs' dip while B and SUB cross (1.75 times)
+    @unittest.expectedFailure  # the rising ripple is held by the XX2 outputs' dip while B and SUB cross (1.56 times)
     def test_rise_within_the_limit(self):
         self.within("rise")
 

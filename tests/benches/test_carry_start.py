@@ -57,7 +57,7 @@ def ripple(vector):
     bits = [int(bit) for bit in vector]
     a, b, sub = bits[0:STAGES], bits[STAGES:2 * STAGES], bits[2 * STAGES]
     levels = {f"a{stage}": a[stage] for stage in range(STAGES)}
-    levels.update({f"b{stage}": b[stage] for stage in range(STAGES)}, sub=sub)
+    levels.update({f"b{stage}": b[stage] for stage in range(STAGES)}, sub=sub, sub_buffered=sub)
     carry = sub
     for stage in range(STAGES):
         flipped = b[stage] ^ sub
@@ -122,7 +122,7 @@ class Start(unittest.TestCase):
         found = node_sets(deck_writer.deck(path, "test"))
         self.assertEqual(found, expected_start("111100001"))
         before = expected_start("000011110")
-        for node in ("a0", "b3_tg3_1", "sub_tg3", "co3", "co0_tg3", "cout", "cout_n_tg3"):
+        for node in ("a0", "b3_tg3_1", "sub_tg3", "sub_buffered", "co3", "co0_tg3", "cout", "cout_n_tg3"):
             with self.subTest(node=node):
                 self.assertNotEqual(found[node], before[node])
 

@@ -73,6 +73,38 @@ Path Type: max
 (Path is unconstrained)
 """
 
+# OpenSTA 3.1.0 on the routed rca4 with BUF_4 on SUB and INV_4 on CO, at typ
+BUFFERED_REPORT = """Startpoint: SUB (input port)
+Endpoint: CO (output port)
+Path Group: unconstrained
+Path Type: max
+
+      Cap      Slew     Delay      Time   Description
+-------------------------------------------------------------------------------
+                       0.0000    0.0000 ^ input external delay
+   0.0067    0.0551    0.0307    0.0307 ^ SUB (in)
+             0.0551    0.0000    0.0307 ^ sub_buffer/A (buf_4_hv)
+   0.0793    0.1400    0.2543    0.2850 ^ sub_buffer/X (buf_4_hv)
+             0.1400    0.0000    0.2850 ^ add0/CI (fa18_hv)
+   0.0108    0.3969    0.2345    0.5195 ^ add0/CO (fa18_hv)
+             0.3969    0.0000    0.5195 ^ add1/CI (fa18_hv)
+   0.0108    0.4396    0.2823    0.8018 ^ add1/CO (fa18_hv)
+             0.4396    0.0000    0.8018 ^ add2/CI (fa18_hv)
+   0.0108    0.4818    0.2849    1.0867 ^ add2/CO (fa18_hv)
+             0.4818    0.0000    1.0867 ^ add3/CI (fa18_hv)
+   0.0065    0.5107    0.1968    1.2834 ^ add3/CO (fa18_hv)
+             0.5107    0.0000    1.2834 ^ restore0/A (inv_1_hv)
+   0.0261    0.2091    0.1968    1.4802 v restore0/Y (inv_1_hv)
+             0.2091    0.0000    1.4802 v co_driver/A (inv_4_hv)
+   0.0100    0.0559    0.0793    1.5595 ^ co_driver/Y (inv_4_hv)
+             0.0559    0.0000    1.5595 ^ CO (out)
+                                 1.5595   data arrival time
+-------------------------------------------------------------------------------
+(Path is unconstrained)
+"""
+
+LEAD = [("SUB", "in"), ("sub_buffer/A", "buf_4_hv"), ("sub_buffer/X", "buf_4_hv")]
+
 LIBERTY = """library (fa18_hv_typ) {
   cell (fa18_hv) {
     /*
@@ -281,6 +313,97 @@ class Netlist(unittest.TestCase):
         self.assertIn("inv_1_hv restore1", text)
 
 
+class Buffer(unittest.TestCase):
+    def led(self, text):
+        return sta.chain_delay(sta.parse_path(text), CHAIN, "fa18_hv", "rise", lead=LEAD)
+
+    def test_the_lead_is_read_from_the_description(self):
+        self.assertEqual(sta.lead(sta.description()), LEAD)
+
+    def test_the_chain_behind_the_buffer_is_timed_from_the_first_carry_in(self):
+        self.assertAlmostEqual(self.led(BUFFERED_REPORT), 998.4, places=6)
+
+    def test_a_path_without_the_buffer_fails(self):
+        with self.assertRaises(sta.StaError) as caught:
+            self.led(RISE_REPORT)
+        self.assertIn("sub_buffer/A", str(caught.exception))
+
+    def test_a_buffer_of_another_cell_fails(self):
+        with self.assertRaises(sta.StaError) as caught:
+            self.led(BUFFERED_REPORT.replace("sub_buffer/X (buf_4_hv)", "sub_buffer/X (inv_4_hv)"))
+        self.assertIn("not through", str(caught.exception))
+
+    def test_a_cell_between_the_buffer_and_the_first_carry_in_fails(self):
+        line = "             0.1400    0.0000    0.2850 ^ add0/CI (fa18_hv)\n"
+        extra = ("             0.1400    0.0000    0.2850 ^ extra/A (buf_4_hv)\n"
+                 "   0.0793    0.1400    0.0500    0.3350 ^ extra/X (buf_4_hv)\n")
+        with self.assertRaises(sta.StaError):
+            self.led(BUFFERED_REPORT.replace(line, extra + line))
+
+    def test_a_path_from_another_port_fails(self):
+        with self.assertRaises(sta.StaError):
+            self.led(BUFFERED_REPORT.replace("^ SUB (in)", "^ B[0] (in)"))
+
+    def test_the_script_passes_the_buffer(self):
+        script = sta.sta_script(sta.description(), ["a.lib"], "n.v", {"rise": 2.3, "fall": 1.6})
+        self.assertIn("-from [get_ports SUB] -through [get_pins sub_buffer/X] -through [get_pins add0/CI]", script)
+
+    def test_a_description_without_the_buffer_fails(self):
+        with open(sta.DESCRIPTION) as handle:
+            text = handle.read()
+        self.assertEqual(text.count('buffer = "sub_buffer"\n'), 1)
+        with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as handle:
+            handle.write(text.replace('buffer = "sub_buffer"\n', ""))
+        self.addCleanup(os.unlink, handle.name)
+        with self.assertRaises(sta.StaError) as caught:
+            sta.description(handle.name)
+        self.assertIn("buffer", str(caught.exception))
+
+    def test_both_sides_start_at_the_buffer_output(self):
+        bench = sta.swing.Bench.load(sta.DESCRIPTION)
+        self.assertEqual({path.name: path.start for path in bench.paths},
+                         {"carry_rise_ps": "sub_buffered", "carry_fall_ps": "sub_buffered"})
+        deck = sta.rca4_carry_deck.deck(sta.DESCRIPTION, "test").splitlines()
+        self.assertIn("XBSUB sub sub_buffered vdd_cell vss buf_4_hv", deck)
+        self.assertIn("XFA0 a0 bx0 sub_buffered s0 co0 vdd_cell vss fa18_hv", deck)
+
+
+CELLS = "".join(f".subckt {cell} A B\n.ends\n" for cell in ("inv_1_hv", "xx2_hv", "fa18_hv", "buf_4_hv", "inv_4_hv"))
+
+
+class Cells(unittest.TestCase):
+    def setUp(self):
+        self.deck = sta.rca4_carry_deck.deck(sta.DESCRIPTION, "test")
+
+    def test_a_netlist_of_every_cell_misses_none(self):
+        self.assertEqual(sta.missing_cells(self.deck, CELLS), [])
+
+    def test_each_absent_cell_is_named(self):
+        for cell in ("buf_4_hv", "inv_4_hv", "fa18_hv"):
+            with self.subTest(cell=cell):
+                text = CELLS.replace(f".subckt {cell} A B\n", "")
+                self.assertEqual(sta.missing_cells(self.deck, text), [cell])
+
+    def test_devices_inside_a_subcircuit_are_no_cells(self):
+        self.assertIn("sg13_hv_nmos w=1.0u", self.deck)
+        self.assertNotIn("sg13_hv_nmos", sta.missing_cells(self.deck, ""))
+
+    def test_the_simulation_stops_on_a_missing_cell(self):
+        folder = Folder(self)
+        tool(folder.bin, "ngspice", "exit 0")
+        netlist = os.path.join(folder.run, "cells.spice")
+        with open(netlist, "w") as handle:
+            handle.write(CELLS.replace(".subckt buf_4_hv A B\n", ""))
+        with self.assertRaises(sta.StaError) as caught:
+            sta.simulated(folder.run, "header.spice", netlist)
+        self.assertIn("buf_4_hv", str(caught.exception))
+
+    def test_a_missing_netlist_fails(self):
+        folder = Folder(self)
+        with self.assertRaises(sta.StaError):
+            sta.simulated(folder.run, "header.spice", os.path.join(folder.run, "none.spice"))
+
+
 # tool runs
 
 class OpenSta(unittest.TestCase):
@@ -352,8 +475,11 @@ class Ngspice(unittest.TestCase):
     def test_a_missing_data_file_fails(self):
         folder = Folder(self)
         tool(folder.bin, "ngspice", "exit 0")
+        netlist = os.path.join(folder.run, "cells.spice")
+        with open(netlist, "w") as handle:
+            handle.write(CELLS)
         with self.assertRaises(sta.swing.SwingError):
-            sta.simulated(folder.run, "header.spice", "cells.spice")
+            sta.simulated(folder.run, "header.spice", netlist)
 
 
 class Main(unittest.TestCase):
