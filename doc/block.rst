@@ -3,11 +3,11 @@ The block rca4
 
 ``rca4`` is a combinational 4-bit ripple-carry adder-subtractor with an
 increment lane, built only from our cells and taken through Yosys and
-OpenROAD on our own platform files. It exists to show that INV_1, TAP, TIE,
-XX2, HA_1 and FA18 abut, take their ties and power, and route in a real
-block, and it is the block that signoff's routed check judges, which wants
-every listed row cell in it. Every figure below names the run that made it,
-and the runs are listed at the end.
+OpenROAD on our own platform files. It exists to show that INV_1, INV_4,
+BUF_4, TAP, TIE, XX2, HA_1 and FA18 abut, take their ties and power, and
+route in a real block, and it is the block that signoff's routed check
+judges, which wants every listed row cell in it. Every figure below names
+the run that made it, and the runs are listed at the end.
 
 Design
 ------
@@ -16,8 +16,19 @@ Four XX2 cells form ``B ^ SUB``, so that ``SUB`` = 1 inverts the second
 operand, and ``SUB`` is also the carry into the first of four rippling FA18
 cells. The block therefore gives ``{CO, S} = A + (B ^ {4{SUB}}) + SUB``, which
 is A - B in two's complement with ``SUB`` asserted. CO is the carry out, not a
-borrow. The last carry leaves FA18 through a pass device, so two INV_1 cells
-in series restore it before the port. XN of the four XX2 cells is left open.
+borrow. XN of the four XX2 cells is left open.
+
+``SUB`` goes through one BUF_4 (``sub_buffer``) before it reaches its loads.
+The net ``sub_buffered`` behind it carries four XX2 B pins and the first CI,
+79.3 fF of pin capacitance for a rising edge at typ and 88.2 fF with the
+routed wires. That is more than twice INV_1's max_capacitance of 0.04 pF,
+and INV_1 is the cell that drives every input in our benches. The port
+itself now sees BUF_4's A pin of 6.7 fF and its wire.
+
+The last carry leaves FA18 through a pass device, so INV_1 (``restore0``)
+restores it and INV_4 (``co_driver``) drives the port. The two inversions
+keep CO in phase with the carry. INV_1 drives INV_4's A pin of 26.1 fF,
+which is inside its own limit, and INV_4 drives the load on the port.
 
 The increment lane gives ``{INC_CO, INC} = A + 1`` from four HA_1 in a
 ripple, each CO into the next stage's B, with the first B tied high. The
@@ -65,10 +76,10 @@ It stops with ``$fatal`` and a non-zero exit on any mismatch. With XX2's B
 input of bit 2 tied to 0 in a scratch copy of the Verilog, it reported 256 of
 512 vectors wrong and exited with 1.
 
-The S1 finding of the second review (``doc/design_review.rst``) asks for a
-block bench that fails when OpenSTA's derated carry delay is below the
-simulated one. That bench is not part of this block yet and stays on
-``signoff/pending`` as ``plan:review:pass_chain_depth``.
+The S1 finding of the second review asks for a bench that fails when
+OpenSTA's derated carry delay is below the simulated one. That is
+``rca4_sta``, and section "The carry benches" below gives how it and
+``rca4_carry`` follow the block.
 
 Flow
 ----
@@ -86,11 +97,16 @@ result goes to ``build/block/rca4/``.
    * - Netlist
      - ``block/flow/synth.tcl`` (Yosys)
      - ``1_synth.v``
-   * - Grid check, floorplan, taps, power grid, placement, filler, routing
+   * - Grid check, floorplan, taps, power grid, placement, filler, routing,
+       extraction
      - ``block/flow/pnr.tcl`` with ``block/flow/floorplan_grid.tcl``
        (OpenROAD)
      - ``3_place.odb``, ``6_final.odb``, ``6_final.def``, ``6_final.v``,
-       ``pnr.log``
+       ``6_final.spef``, ``pnr.log``
+   * - Limits at typ and slow
+     - ``block/flow/limits.tcl`` (OpenSTA in OpenROAD)
+     - ``limits_typ.rpt``, ``limits_slow.rpt``, their logs, and
+       ``limits_typ.pass`` and ``limits_slow.pass`` when they pass
    * - GDS merge
      - ``block/flow/merge_gds.py`` (KLayout)
      - ``6_final.gds``
@@ -103,10 +119,14 @@ hierarchy, puts every constant on a ``tie_hv`` (``hilomap -singleton``, with
 the cell and port from ``TIEHI_CELL_AND_PORT`` and ``TIELO_CELL_AND_PORT`` in
 ``paths.mk``) and writes the netlist otherwise unchanged, because the block
 is written in library cells already. OpenROAD reads the kit's technology LEF,
-our site and cell LEFs and the typical Liberty of INV_1, TIE, XX2, HA_1 and
-FA18. The Liberty is read
-only so that every LEF master has a Liberty cell (OpenROAD warns with
-ORD-2011 otherwise). No SDC is read and no timing step runs.
+our site and cell LEFs and the typical Liberty of every cell with a function.
+The Liberty is read there only so that every LEF master has a Liberty cell
+(OpenROAD warns with ORD-2011 otherwise). No SDC is read, no timing step
+runs, and nothing in ``pnr.tcl`` repairs, buffers or resizes, so BUF_4 and
+INV_4 stay as the Verilog places them. After routing, OpenRCX extracts the
+wires with the kit's rule file (``IHP_rcx_patterns.rules``, named by
+``RCX_RULES``) into ``6_final.spef``. The kit gives one rule file, so both
+corners use the same parasitics.
 
 The KLayout script reads the DEF with the LEFs and the kit's layer map,
 empties every cell abstract, reads the cells' own GDS from ``build/gds/`` in
@@ -139,8 +159,10 @@ once tie, buffer and filler cells exist. The technology LEF is read from
        wide in VSS and VDD pairs placed from the core width, supply pins on
        Metal4, no ring
    * - ``paths.mk``
-     - views, routing layers Metal2 to Metal4, pins on Metal2 (vertical)
-       and Metal3 (horizontal), ``tap_hv`` as filler
+     - views, with the Liberty of each corner in ``TYP_LIB_FILES`` and
+       ``SLOW_LIB_FILES``, routing layers Metal2 to Metal4, pins on Metal2
+       (vertical) and Metal3 (horizontal), ``tap_hv`` as filler, the
+       extraction rules, and the port drive and load of the limit check
 
 A Metal2 strap is never used, because every cell pin sits under a single
 Metal2 track and a strap over a row would cover pins. The kit's ring wants a
@@ -191,14 +213,14 @@ Floorplan
 ---------
 
 The core is sized for the registered block of the third stage, which adds
-about fourteen flip-flops, rather than for the seventeen cells of today. Its origin
+about fourteen flip-flops, rather than for the eighteen cells of today. Its origin
 is a whole number of sites (0.96 um) in x and of rows (5.04 um) in y, and its
 margins are whole track pitches (0.48 um in x, 0.42 um in y), so the rows
 sit on both track grids and every cell pin falls on a track crossing. With
 the core starting at y = 5.04 um, a cell's Metal1 pin track at 0.21 + 0.42 j
 lands at 5.25 + 0.42 j, which is again on the y grid of the tracks.
 
-.. list-table:: Floorplan and routing of rca4 (run B8)
+.. list-table:: Floorplan and routing of rca4 (run B10)
    :header-rows: 1
 
    * - Item
@@ -210,28 +232,29 @@ lands at 5.25 + 0.42 j, which is again on the y grid of the tracks.
    * - Rows
      - 12 rows of 50 sites
    * - Cells
-     - 4 ``xx2_hv``, 4 ``fa18_hv``, 4 ``ha_1_hv``, 4 ``inv_1_hv``, 1
-       ``tie_hv``, 556.41 um2 in 115 sites
+     - 4 ``xx2_hv``, 4 ``fa18_hv``, 4 ``ha_1_hv``, 3 ``inv_1_hv``, 1
+       ``inv_4_hv``, 1 ``buf_4_hv``, 1 ``tie_hv``, 599.96 um2 in 124 sites
    * - Taps
      - 45 ``tap_hv`` (24 end caps, 21 taps), 217.73 um2
    * - Utilisation
-     - 19.2 % with the cells alone, 27 % with taps and end caps
+     - 20.7 % with the cells alone, 28 % with taps and end caps
    * - Filler
-     - 440 ``tap_hv``, so every site is taken
+     - 431 ``tap_hv``, so every site is taken
    * - Pins
      - 19 signal pins on Metal2 and Metal3, VDD and VSS on Metal4
    * - Supply straps
      - VSS at x = 10.56 and 34.56 um, VDD at x = 22.56 and 46.56 um
    * - Global route
-     - 856 um estimated, no overflow
+     - 914 um estimated, no overflow
    * - Wire length
-     - 589 um (Metal2 331 um, Metal3 257 um), 108 vias
+     - 642 um (Metal2 404 um, Metal3 204 um, Metal4 33 um), 126 vias
    * - TritonRoute violations
-     - 0 (11 after the first pass, repaired in the second)
+     - 0 (11 after the first pass, repaired in the fourth)
 
-The seventeen cells take 115 of the 600 sites and the taps another 45. That
-leaves 440 sites for the output drivers, the FA28 lane and the flip-flops of
-the later stages.
+The eighteen cells take 124 of the 600 sites and the taps another 45. That
+leaves 431 sites for the FA28 lane and the flip-flops of the later stages.
+Before BUF_4 and INV_4 (run B8) the block had seventeen cells in 115 sites,
+two INV_1 in front of CO, and 589 um of wire.
 
 .. figure:: rca4.png
    :width: 480px
@@ -299,27 +322,155 @@ each identical to its current drawing, ran the kit's DRC deck with its main
 and extra rules, the latch-up rules LU.a and LU.b included, and matched the
 merged GDS against the netlist of the cells' schematics (run B2).
 
-.. list-table:: signoff's routed check on rca4 (run B2, and B9 with the lane)
+.. list-table:: signoff's routed check on rca4 (run B2, B9 with the lane, B11 with the drivers)
    :header-rows: 1
 
    * - Item
      - B2
      - B9
+     - B11
    * - uses/ of each listed cell
      - pass for INV_1, TAP, XX2 and FA18, as now drawn
      - pass for INV_1, TAP, TIE, XX2, HA_1 and FA18, as now drawn
+     - pass for INV_1, INV_4, BUF_4, TAP, TIE, XX2, HA_1 and FA18, as now
+       drawn
    * - drc/KLayout
      - pass, no violation (LU.a and LU.b each 0)
+     - pass, no violation
      - pass, no violation
    * - lvs
      - pass, 116 devices match
      - pass, 176 devices match
+     - pass, 192 devices match
 
 To show that the check sees R1 of the design review, we ran the same flow
 once more without ``filler_placement`` in a scratch copy and judged it with
 the routed check in a scratch configuration (run B3). The check failed. The
 deck reported NW.a, TGO.e, pSD.a and pSD.b at the gaps, and LVS found two
 NWell islands whose PMOS bodies reach no VDD.
+
+Capacitance and slew limits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make block`` ends with ``block/flow/limits.tcl``, once for each corner.
+OpenROAD reads ``6_final.odb``, the corner's Liberty and ``6_final.spef``,
+and its OpenSTA runs ``report_check_types -max_capacitance -max_slew`` on
+every driver pin. We use OpenROAD rather than the plain ``sta`` because the
+database knows the taps from their LEF, so the routed netlist needs no
+copy without them. The ports are driven and loaded as the carry benches
+drive and load them.
+
+.. list-table:: Port model of the limit check (``paths.mk``)
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Use
+   * - ``INPUT_DRIVER_CELL_AND_PIN``
+     - ``inv_1_hv Y``
+     - ``set_driving_cell`` on every input, so that an input port is held
+       to INV_1's max_capacitance
+   * - ``OUTPUT_LOAD_PF``
+     - 0.01
+     - ``set_load`` on every output
+
+The script writes ``limits_typ.rpt`` or ``limits_slow.rpt``, a table of
+every driven net with its driver pin, load, limit and slack, followed by
+OpenSTA's own report. It then reads OpenSTA's report back line by line and
+stops with an error, which fails ``make block`` and so ``make check``, when
+
+* a net violates its limit (one line for each, naming the net and its
+  driver),
+* a line of the report cannot be read, or the report holds no driver pin,
+* OpenSTA's own count of violations differs from the lines read,
+* an instance with signal pins has no Liberty cell at the corner, whose
+  pins would otherwise go unchecked,
+* the database, the SPEF or a Liberty file is missing or cannot be read.
+
+A passing corner leaves ``limits_typ.pass`` or ``limits_slow.pass`` beside
+its report. The Liberty carries no max_transition yet, so the slew part
+reports nothing today.
+
+The limits of INV_4 and BUF_4 are provisional. Their Liberty was
+characterised with a max_capacitance of 0.04 pF on the outputs, the same as
+INV_1's, and the committed files will have larger limits, so the check must
+be run again with them. With the provisional files the check fails at both
+corners (run B10).
+
+.. list-table:: Limit check of rca4 with the provisional INV_4 and BUF_4 Liberty (runs B10 and B12)
+   :header-rows: 1
+
+   * - Net
+     - Driver
+     - Load typ (pF)
+     - Load slow (pF)
+     - Limit (pF)
+     - Slack typ (pF)
+     - Slack slow (pF)
+   * - ``SUB`` before BUF_4 (B12)
+     - port, INV_1
+     - 0.0883
+     - 0.0869
+     - 0.0400
+     - -0.0483
+     - -0.0469
+   * - ``CO`` before INV_4 (B12)
+     - ``restore1/Y``, INV_1
+     - 0.0120
+     - 0.0120
+     - 0.0400
+     - 0.0280
+     - 0.0280
+   * - ``SUB``
+     - port, INV_1
+     - 0.0086
+     - 0.0084
+     - 0.0400
+     - 0.0314
+     - 0.0316
+   * - ``sub_buffered``
+     - ``sub_buffer/X``, BUF_4
+     - 0.0882
+     - 0.0868
+     - 0.0400
+     - -0.0482
+     - -0.0468
+   * - ``carry_n``
+     - ``restore0/Y``, INV_1
+     - 0.0270
+     - 0.0259
+     - 0.0400
+     - 0.0130
+     - 0.0141
+   * - ``CO``
+     - ``co_driver/Y``, INV_4
+     - 0.0121
+     - 0.0121
+     - 0.0400
+     - 0.0279
+     - 0.0279
+   * - ``A[0]`` to ``A[3]``
+     - port, INV_1
+     - 0.0628 to 0.0642
+     - 0.0617 to 0.0631
+     - 0.0400
+     - -0.0228 to -0.0242
+     - -0.0217 to -0.0231
+
+BUF_4 takes SUB's load off the port, and ``sub_buffered`` will pass once
+BUF_4's limit is at least 0.0882 pF. CO passes with either driver at the
+benches' load of 10 fF. Each of A[0] to A[3] fails as it did before BUF_4
+(0.0620 to 0.0633 pF at typ in run B12). The port drives FA18's A, 34.7 fF,
+and HA_1's A of the increment lane, 25.3 fF, which together exceed what
+INV_1 may drive. This is not changed by BUF_4 or INV_4, so the check stays
+red at both corners until A is buffered or INV_1's limit is raised above
+0.0642 pF. Every net that a cell of the block drives is otherwise
+within 0.04 pF.
+
+Two parity3 cases of ``make block-test`` (section "Flow tests") show that
+the check fails as it should. One loads P with 50 fF, past INV_1's limit,
+and the other gives the slow corner a Liberty file that ends inside its
+first cell.
 
 Warnings
 ~~~~~~~~
@@ -413,12 +564,24 @@ the core.
    * - ``parity3_height``
      - core 14.28 um high
      - stopped, 1 fault
+   * - ``parity3_over_limit``
+     - as ``parity3``, with 50 fF on P (``OUTPUT_LOAD_PF``)
+     - routed, then stopped by the limit check at typ with one violation,
+       P driven by ``restore1/Y``
+   * - ``parity3_truncated_lib``
+     - as ``parity3``, with ``SLOW_LIB_FILES`` naming a Liberty file that
+       ends inside its first cell (``tests/block/truncated.lib``)
+     - routed, passed at typ, then stopped at slow on OpenSTA's syntax
+       error (STA-0164)
 
 A routed case passes when the flow writes a non-empty ``6_final.gds``,
 TritonRoute's last count of violations is 0 and its report is empty, the
 log holds no warning or error apart from DRT-0349, the core and its rows are
-as expected, and the DEF holds at least one VSS and one VDD strap on Metal4,
-each centred on a track inside the core. A stopped case passes when the flow
+as expected, both corners of the limit check pass, and the DEF holds at
+least one VSS and one VDD strap on Metal4, each centred on a track inside
+the core. A case of the limit check passes when the flow fails after
+writing the GDS and the SPEF, leaves no mark of a pass at the named corner
+and prints the expected lines. A stopped case passes when the flow
 fails after Yosys with exactly the expected ``floorplan grid:`` lines and
 their count, and has made no rows (neither IFP-0001 nor IFP-0028) and no
 ODB. The script fails, and never skips, when make, openroad, yosys, KLayout's
@@ -431,6 +594,139 @@ call of the check taken out of ``pnr.tcl`` all four stopped cases failed.
 Three ran through, and ``parity3_die_x`` stopped in ``pdn.tcl`` on its own
 track guard instead of printing the expected lines.
 
+The carry benches
+-----------------
+
+``rca4_carry`` and ``rca4_sta`` ("Cells", sections "The carry chain bench"
+and "Carry chains") simulate the block's carry chain from the extracted
+cells, and both follow the block. In every copy of the deck, SUB's INV_1
+drives one BUF_4, whose output ``sub_buffered`` drives the four XX2 B pins
+and the first CI, and the last carry goes through INV_1 and INV_4 into
+10 fF. ``benches/rca4_carry_deck.py`` writes both decks, and the test of the
+committed deck and the wiring tests in ``tests/benches/test_carry.py`` hold
+it to the block. signoff finds BUF_4 and INV_4 in the ``rca4_carry`` deck by
+itself.
+
+A path of ``benches/swing.py`` may now name a ``start``, a node that follows
+its input without inversion. The transitions are still chosen by the input,
+and the delay then runs from the start node's 50 % crossing.
+``rca4_carry`` keeps ``carry_rise_ps`` and ``carry_fall_ps`` from SUB,
+which now include BUF_4, and adds ``chain_rise_ps`` and ``chain_fall_ps``
+from ``sub_buffered``, the first carry in. The Elmore estimate ("Cells",
+section "Elmore estimate of the carry delay") is compared with the chain
+figures, since its ladder starts at CI.
+
+``rca4_sta`` times the same circuit on both sides, from the first adder's
+CI to the last CO. Its simulated paths start at ``sub_buffered``, and the
+OpenSTA path must pass ``SUB``, ``sub_buffer/A`` and ``sub_buffer/X`` of a
+``buf_4_hv`` right before ``add0/CI``, or the bench fails. The CI edge thus
+comes from the same BUF_4 in both, and BUF_4's delay is in neither figure.
+Timing from SUB instead would have added BUF_4 to both sides, undereated in
+OpenSTA, and the provisional tables of BUF_4 end at 0.04 pF, so OpenSTA
+extrapolates them to SUB's 79.3 fF. At typ it gives BUF_4 254.3 ps on the
+rising edge, where the simulation takes 206.7 ps (``carry_rise_ps`` less
+``chain_rise_ps``), and those 48 ps would have counted as margin of the
+derate.
+
+signoff hands a command bench only the extracted netlists of the cells in
+its ``cell`` list, so the ``rca4_sta`` entry of ``signoff/hvadders.toml``
+must name ``buf_4_hv`` and ``inv_4_hv`` as well. The bench compares the
+subcircuits that its deck instantiates with the netlist before ngspice runs,
+and stops with the missing names otherwise.
+
+.. list-table:: Rows of the carry benches before (run B13) and after (run B14) BUF_4 and INV_4
+   :header-rows: 1
+
+   * - Row (figure)
+     - typ before
+     - typ after
+     - slow before
+     - slow after
+     - Limit
+   * - carry_low (``rca4_carry.low_max_pct``)
+     - 0.0258
+     - 0.0144
+     - 1.1005
+     - 0.7464
+     - at most 5
+   * - carry_high (``rca4_carry.high_min_pct``)
+     - 99.969
+     - 99.982
+     - 98.651
+     - 98.668
+     - at least 95
+   * - carry_sta_bound (``rca4_sta.derated_over_sim``)
+     - 1.1117 (rise)
+     - 1.1488 (fall)
+     - 1.1653 (fall)
+     - 1.1965 (fall)
+     - at least 1
+
+All three rows are met at both corners before and after. The highest 0 at
+typ still comes after every stage kills (``000011111 -> 000011110``). At
+slow it came where stage 0 stops generating (``111110000 -> 111100000``,
+1.10 %, now 0.71 %), and now comes after every stage kills (1.00 %, now
+0.75 %). In both transitions the carries drain through the chain into the
+first CI, which BUF_4 holds at 0 more firmly than the INV_1 that also drove
+the four XX2. The lowest 1 at slow still comes where stage 0 starts to
+generate, and hardly moved.
+
+.. list-table:: Delays of the carry benches, in ps (runs B13 and B14)
+   :header-rows: 1
+
+   * - Figure
+     - typ before
+     - typ after
+     - slow before
+     - slow after
+   * - ``rca4_carry.carry_rise_ps``, from SUB
+     - 959.1
+     - 933.5
+     - 1524.8
+     - 1454.6
+   * - ``rca4_carry.carry_fall_ps``, from SUB
+     - 678.2
+     - 835.2
+     - 1107.9
+     - 1336.2
+   * - ``rca4_carry.chain_rise_ps``, from the first CI
+     - 959.1
+     - 726.8
+     - 1524.8
+     - 1158.8
+   * - ``rca4_carry.chain_fall_ps``, from the first CI
+     - 678.2
+     - 629.3
+     - 1107.9
+     - 1019.5
+   * - ``rca4_sta.sim_rise_ps``, ``sim_fall_ps``
+     - 959.1, 678.2
+     - 726.8, 629.8
+     - 1524.8, 1107.5
+     - 1158.8, 1019.2
+   * - ``rca4_sta.sta_rise_ps``, ``sta_fall_ps`` (derated)
+     - 1066.3, 756.0
+     - 998.4, 723.6
+     - 1850.8, 1290.5
+     - 1673.9, 1219.5
+   * - ``rca4_sta.rise_ratio``, ``fall_ratio``
+     - 1.1117, 1.1147
+     - 1.3737, 1.1488
+     - 1.2138, 1.1653
+     - 1.4445, 1.1965
+
+Before BUF_4, SUB was the first CI, so the two kinds of figure were one. The
+chain from the first CI became faster on both edges, most of all the rising
+ripple (232 ps at typ), because the edge on CI and on the four XX2 B pins
+is now sharp. OpenSTA gives it a slew of 140 ps at typ, against 482 ps
+when INV_1 drove the net. The simulated rising ripple lost more than
+OpenSTA's derated one (68 ps), so its ratio grew to 1.37 and the falling
+edge now sets carry_sta_bound at both corners. Timed from SUB, the block's
+carry takes BUF_4's delay on top and is 26 ps faster rising and 157 ps
+slower falling at typ. The copy with A and B behind three transmission gates
+moved little (``tg3_high_min_pct`` at slow from 83.12 % to 83.32 %, still
+short of 95 %).
+
 Runs
 ----
 
@@ -438,7 +734,10 @@ All runs were made on this machine on 2026-12-20, held to two cores with
 ``taskset -c 6,7``, with the cells and LEFs already built by ``make all``.
 B1 and B2 were run again once the straps were placed from the core width.
 B3 ran with the earlier fixed straps. B8 and B9 ran with the increment lane,
-on all eight cores.
+on all eight cores. B10 to B17 ran on three cores (``taskset -c 4-6``) with
+the provisional Liberty and Verilog of INV_4 and BUF_4 copied into ``lib/``
+and ``verilog/`` but not committed, and with the extracted netlists of
+``signoff extract``.
 
 .. list-table::
    :header-rows: 1
@@ -491,7 +790,48 @@ on all eight cores.
    * - B9
      - ``signoff run signoff/hvadders.toml --only routed``
      - PASS, 8 of 8 items, with TIE and HA_1 in the library list
+   * - B10
+     - ``make block``, from an empty ``build/block/rca4``, with BUF_4 on
+       SUB and INV_4 on CO
+     - routed with 0 violations in about 11 s wall, then FAIL in the limit
+       check with 5 violations at each corner (``sub_buffered`` and A[0]
+       to A[3]). A second run gave the same DEF apart from its header.
+   * - B11
+     - ``signoff run signoff/hvadders.toml --only routed``
+     - PASS, 10 of 10 items, with INV_4 and BUF_4 in the library list and
+       the block
+   * - B12
+     - ``make -k -f block/flow/flow.mk DESIGN_CONFIG=block/rca4/config.mk
+       block`` in a scratch copy with the block's Verilog before BUF_4 and
+       INV_4 and the flow and limit check of B10
+     - FAIL in the limit check at both corners, SUB and A[0] to A[3]
+   * - B13
+     - ``signoff sim signoff/hvadders.toml rca4_carry rca4_sta --corner
+       typ,slow``, on the benches and the block before BUF_4 and INV_4
+     - carry_low, carry_high and carry_sta_bound met, 37 s wall
+   * - B14
+     - the same with BUF_4 and INV_4 in the block and the benches, in a
+       scratch copy of the configuration whose ``rca4_sta`` entry also
+       names ``buf_4_hv`` and ``inv_4_hv``
+     - carry_low, carry_high and carry_sta_bound met. With the committed
+       configuration ``rca4_sta`` stops, because the netlist that signoff
+       hands it holds no BUF_4 or INV_4.
+   * - B15
+     - ``bash tests/block_flow_test.sh`` (``make block-test``)
+     - 8 passed, 0 failed, 11 s wall
+   * - B16
+     - ``signoff run --only spec`` on the scratch configuration of B14
+     - OPEN, 30 of 34 items. carry_low, carry_high, carry_sta_bound,
+       inc_carry_low and inc_carry_high met. The four fails are the listed
+       misses carry8_low, carry8_high, liberty_centres_fa18 and
+       liberty_centres_ha1.
+   * - B17
+     - ``signoff run signoff/hvadders.toml --only spec``
+     - FAIL, 29 of 34 items. carry_sta_bound gave no value at either
+       corner, because the ``rca4_sta`` entry does not name ``buf_4_hv``
+       and ``inv_4_hv``. The other rows as in B16.
 
-Not checked here: the block's timing, antennas and density (signoff's routed
-check notes the same), and a whole ``signoff run`` with the block. parity3
-has no testbench and is not part of signoff's routed check.
+Not checked here: the block's timing against an SDC, antennas and density
+(signoff's routed check notes the same), the limit check with the committed
+Liberty of INV_4 and BUF_4, and a whole ``signoff run`` with the block.
+parity3 has no testbench and is not part of signoff's routed check.

@@ -6,13 +6,13 @@ A 3.3 V standard-cell library for IHP SG13G2, built only from the kit's thick-ox
 
 ```sh
 make          # builds every view: build/gds/*.gds, build/lef/*.lef and build/lef/site.lef
-make block    # the routed block rca4 in build/block/rca4/: netlist, ODB, DEF and the merged GDS
+make block    # the routed block rca4 in build/block/rca4/: netlist, ODB, DEF, SPEF, merged GDS and limit check
 make check    # cargo test, the characterisation, the block and the flow tests, then signoff run signoff/hvadders.toml on what was just built
 ```
 
 `make check` also draws the router's own test cells from `tests/cases` and runs signoff's drc, lvs and lef checks on them with `signoff/router_cases.toml` (`make cases`). It also has OpenROAD read every committed LEF (`make lef-read`), because signoff's lef check accepted a LEF that OpenROAD's reader refuses (see `signoff/pending`). While working on cells, `make drc lvs` runs `signoff run signoff/hvadders.toml --only drc,abutment,lvs` once for both targets. signoff reads the committed LEFs in `lef/`, and its rebuilt check compares them with `build/lef/`, so after a change to a cell run `make views`, which copies the built LEFs over the committed ones, and commit them with the change.
 
-`make check` also runs the testbench of the block's Verilog over all 512 input vectors with Icarus (`make block-sim`) and builds the block before `signoff run`, whose routed check judges it. It runs the flow tests as well (`make block-test`, `tests/block_flow_test.sh`), each case in its own folder under `build/block_tests/`: the small block `parity3`, 14.40 um wide, and a copy moved by one site and one row must route to a GDS with no TritonRoute violation and Metal4 straps on the tracks, and four floorplans off the row or track grids must stop with the grid check's message before the floorplan is made. `doc/block.rst` describes the block, its flow and its platform files in `block/platform/`. `make block-png` redraws `doc/rca4.png` from the block's GDS.
+`make check` also runs the testbench of the block's Verilog over all 512 input vectors with Icarus (`make block-sim`) and builds the block before `signoff run`, whose routed check judges it. It runs the flow tests as well (`make block-test`, `tests/block_flow_test.sh`), each case in its own folder under `build/block_tests/`: the small block `parity3`, 14.40 um wide, and a copy moved by one site and one row must route to a GDS with no TritonRoute violation and Metal4 straps on the tracks, and four floorplans off the row or track grids must stop with the grid check's message before the floorplan is made. Two more cases must be stopped by the block's capacitance limit check, which `make block` runs with OpenSTA at typ and slow on the routed block and its SPEF: one with a load past INV_1's limit, one with a truncated Liberty file. `doc/block.rst` describes the block, its flow and its platform files in `block/platform/`. `make block-png` redraws `doc/rca4.png` from the block's GDS.
 
 `signoff` is a tool that the project needs and does not contain. It comes with the machine, at `/usr/local/bin/signoff`, and the project never edits it. It runs the kit's KLayout deck for DRC, Magic for extraction, Netgen for LVS, and ngspice with Icarus Verilog for the logic check. Its report is `build/signoff/hvadders/report.json`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, with the reason.
 
@@ -64,7 +64,7 @@ These are the versions on the machine where the figures in `doc/` were made.
 | Icarus Verilog | 13.0 | signoff's logic check, reading the written Verilog models in `cargo test` |
 | OpenSTA | 3.1.0 | reading the written Liberty files in `cargo test`, and timing the block's carry in the `rca4_sta` bench |
 | Yosys | 0.69+post | reading the written Liberty files and Verilog models in `cargo test`, the netlist of the block `rca4` |
-| OpenROAD | 26Q2 | reading every committed LEF in `make check`, placing and routing the block `rca4` |
+| OpenROAD | 26Q2 | reading every committed LEF in `make check`, placing, routing and extracting the block `rca4`, and its capacitance limit check |
 | IHP SG13G2 kit | open-source PDK, latest changelog entry "Unreleased, 2024-10-14" | models, decks, layer properties, technology LEF |
 
 The SG13G2 layout rules are cited at Rev. 0.4. The kit's own list of tool versions names older releases (ngspice 43, KLayout 0.30.3, Magic 8.3.589) than those above.
