@@ -1247,8 +1247,12 @@ INV_4
 
 INV_4 (``inv_4_hv``) gives Y = !A with four times the drive of INV_1. It is
 the library's strong restoring inverter, meant for a heavily loaded output
-such as the block's carry out. It is drawn and signed off as a layout, and
-not characterised yet, so it has no Liberty and no Verilog with delays.
+such as the block's carry out, where it drives the CO port behind the INV_1
+that restores the last carry. Its Liberty at typ and slow comes from
+``udgrid char`` as for the other cells, and its Y carries a max_capacitance
+of 1069 fF (section "Load axes and max_capacitance"). The section "Drivers
+against the kit" of ``doc/results.rst`` compares it with the kit's
+``sg13g2_inv_4``.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1301,9 +1305,9 @@ BUF_4
 
 BUF_4 (``buf_4_hv``) gives X = A. A one-finger inverter drives four fingers,
 so the input is a single INV_1 load while the output has INV_4's drive. The
-block is to use it on its SUB net, which drives four XX2 B pins and a carry in
-(79.3 fF in OpenSTA's count). Like INV_4 it is drawn and not characterised
-yet.
+block uses it on its SUB net, which drives four XX2 B pins and the first
+carry in (88.2 fF in OpenSTA's count on the routed block). Its X carries a
+max_capacitance of 1071.5 fF.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1479,7 +1483,7 @@ The figures of the study are checked at one point (run D2,
 ``python3 benches/buf_4_sizing.py --check``, which the test
 ``tests/benches/test_buf_4_sizing.py`` also runs). With the full first stage
 at typ, the energy step from 80 to 160 fF is 435.05 fJ, against 435.60 fJ
-for 80 fF x (3.3 V)\ :sup:`2` / 2 by hand. BUF_4's delay into 80 fF is
+for 80 fF x (3.3 V)\ :sup:`2` / 2 in a hand calculation. BUF_4's delay into 80 fF is
 301.36 ps as ``swing.py`` reads it, and 301.36 ps by ngspice's own ``meas``
 on a second run of the same deck. Both must agree within 1 %.
 
@@ -2637,8 +2641,9 @@ committed files.
      - 0.05, 0.07, 0.1, 0.15, 0.2, 0.25, 0.35, 0.5, 0.7, 0.95, 1.3, 1.65,
        2.0 and 2.5 ns, 20 % to 80 % of a straight ramp
    * - Loads
-     - 0.002, 0.003, 0.0045, 0.0067, 0.01, 0.014, 0.02, 0.028 and 0.04 pF
-       on every output at once
+     - 0.002, 0.003, 0.0045, 0.0067, 0.01, 0.014, 0.02, 0.028 and 0.04 pF,
+       extended to each output's max_capacitance (below), on every output
+       at once
    * - Delay
      - 50 % of the input to the last 50 % crossing of the output
    * - Slew
@@ -2656,12 +2661,13 @@ committed files.
      - VDD times the supply current in a DC operating point, in every input
        state
    * - max_capacitance
-     - 0.04 pF, the largest load of the tables
+     - the load at which the output's worst arc, driven by a 0.05 ns slew,
+       gives a 2.5 ns slew at the slow corner (below)
 
 Each corner runs in one ngspice session. For each cell and input slew, one
 transient holds an instance for every arc and load, each with its own supply
 and its own source for the side inputs held high. The input rises and falls
-once in each instance, with 5 ns of settling after each ramp, and the
+once in each instance, with 7 ns of settling after each ramp, and the
 measure stops with an error if an output has not come within 5 % of its rail
 by the end of its window. The session integrates with Gear and a tight
 truncation tolerance, because the trapezoidal rule rang in the supply current
@@ -2692,6 +2698,111 @@ power tool that adds the groups of both outputs counts that energy twice.
 We have not split it, and the power figures of a block built from these
 cells will be high by up to that share until we do.
 
+Load axes and max_capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every output's ``max_capacitance`` follows one rule. At the slow corner, the
+output's worst arc, driven by the smallest input slew of the tables
+(0.05 ns), may load the output until its own 20 % to 80 % slew reaches the
+largest input slew of the tables (2.5 ns). Up to that load, a sharp input
+gives an output that the next cell's tables still hold, so a timer never
+extrapolates past the slew axis on an edge that the driver itself made slow.
+The sharp input is chosen because the output slew then measures the cell's
+own drive. With a slow input, a pass arc's output follows the input, and
+an arc that passes its input reaches 2.5 ns at no load at all.
+
+``benches/max_cap.py --study`` finds each load with ngspice on the extracted
+cell at the slow corner (run M1). It simulates every arc into the output at
+10 and 40 fF, steps the load by the secant of the worst slew until it is
+within 1 % of 2.5 ns, rounds the load down to 0.5 fF, and steps down by
+0.5 fF until no arc is over 2.5 ns. The study writes ``cells/max_capacitance.toml``, which says in its
+first line that it is generated. TIE has no arc, so the rule has nothing to
+measure, and HI and LO keep the base axis's largest load, 0.04 pF.
+
+.. list-table:: max_capacitance at the slow corner (run M1)
+   :header-rows: 1
+
+   * - Output
+     - max_capacitance (fF)
+     - Worst arc at that load
+     - Slew (ns)
+     - Loads in the tables
+   * - INV_1 Y
+     - 268.5
+     - A to Y, Y rising
+     - 2.4999
+     - 15
+   * - INV_4 Y
+     - 1069.0
+     - A to Y, Y rising
+     - 2.4838
+     - 18
+   * - BUF_4 X
+     - 1071.5
+     - A to X, X rising
+     - 2.4979
+     - 18
+   * - XX2 X
+     - 48.0
+     - A to X under !B, X falling
+     - 2.4798
+     - 10
+   * - XX2 XN
+     - 49.0
+     - B to XN under A, XN rising
+     - 2.4839
+     - 10
+   * - HA_1 S
+     - 127.5
+     - B to S under A, S rising
+     - 2.4805
+     - 13
+   * - HA_1 CO
+     - 85.5
+     - A to CO under B, CO rising
+     - 2.4868
+     - 12
+   * - FA18 S
+     - 48.5
+     - CI to S under !A & B, S rising
+     - 2.4890
+     - 10
+   * - FA18 CO
+     - 114.0
+     - A to CO under B & !CI, CO falling
+     - 2.4862
+     - 12
+
+``udgrid char`` reads the file and builds each output's load axis from the
+nine base loads of 2 to 40 fF. The axis ends at the output's
+max_capacitance, a base load within a ratio of 1.15 below it gives way to
+it, and a step wider than 1.5 is split into equal ratios of at most 1.45, on
+a 0.1 fF grid. Every arc's tables take the axis of its own output, and
+0.01 pF, the Verilog's table entry, stays on every axis in the same column.
+The other outputs of an instance carry the same load as the timed one, as
+before. A first run with one axis for the whole cell, ending at its largest
+max_capacitance, stopped at both corners, because HA_1's CO at S's 127.5 fF
+and FA18's outputs at CO's 114 fF had not come within 5 % of the rail by the
+end of their windows. The heaviest loads need a longer
+window, because a 2.5 ns slew comes within 5 % of its rail only about
+5.4 ns after it starts, so every ramp is now followed by 7 ns of settling
+(5 ns before).
+
+The ``max_cap`` bench checks the rule on the committed Liberty at each
+corner. It reads every output's ``max_capacitance`` and simulates every arc
+into it at the smallest table slew and that load, with the characteriser's
+deck. The rows ``max_cap_within`` (the highest slew at most 2.5 ns) and
+``max_cap_reached`` (the lowest at least 95 % of it) hold at the slow corner,
+where the rule is stated. The bench also prints how far the Liberty's own
+transition at that point is from its ngspice figure, which is a second
+simulation of those table entries. ``tests/benches/test_max_cap.py`` holds
+the cases just past both bounds, the highest and lowest picked in both
+orders, the worst arc of an output picked in both orders, the search on a
+straight line whose crossing is known, and a missing, zero or garbled
+``max_capacitance``, tables on two slew axes, a load that is no column, a
+failed or garbled ngspice run and missing signoff variables, each of which
+must fail.
+
 Carry chains
 ~~~~~~~~~~~~
 
@@ -2706,8 +2817,7 @@ two carries in a row. A chain of up to four stages is timed with
    set_timing_derate -late -fall -cell_delay 1.6 [get_cells {chain instances}]
 
 on its FA18 instances. The same words stand in a comment of FA18's Liberty
-files (``cells/fa18_hv.notes``), and S and CO carry a max_capacitance of
-0.04 pF. OpenSTA warns of a derate above 2.0 and applies it all the same.
+files (``cells/fa18_hv.notes``). OpenSTA warns of a derate above 2.0 and applies it all the same.
 
 A longer chain must be broken by a restoring cell, two INV_1 in series for
 now, after at most four FA18. Eight unrestored stages take about 3.3 times

@@ -640,3 +640,22 @@ for B, ``doc/block.rst``.
        came with the increment lane in one change.
      - The routed check with TIE and HA_1 in ``[library] cells`` and in the
        block (run B9). FA28 and DFFR_1 are not built yet.
+   * - C6
+     - Once BUF_4 drives SUB, ``rca4_sta`` would time OpenSTA from the SUB
+       port through BUF_4 while the simulated chain was still driven by
+       INV_1, so the derate's margin could absorb BUF_4's delay and
+       ``carry_sta_bound`` pass with too small a derate. The flow of
+       OpenROAD-flow-scripts also removes buffers before timing-driven
+       placement and buffers every port by default.
+     - Both carry decks drive SUB through the same BUF_4 as the block, and
+       ``rca4_sta`` times both sides from the first adder's CI, with the
+       OpenSTA path required to pass through ``sub_buffer``, a ``buf_4_hv``,
+       right before ``add0/CI`` (``doc/block.rst``, section "The carry
+       benches"). The project's own ``pnr.tcl`` has no repair, buffering or
+       resizing step, so the drivers stay as the Verilog places them.
+     - ``rca4_sta`` and ``rca4_carry`` in signoff's spec check at typ and
+       slow (``doc/block.rst``, run B14, and the whole run of the closing
+       CI). ``carry_sta_bound`` is now set by the falling edge. The platform
+       folder of OpenROAD-flow-scripts, with ``DONT_BUFFER_PORTS`` and
+       ``set_dont_touch`` on the drivers, is not built yet
+       (``plan:block:orfs_platform`` on ``signoff/pending``).

@@ -85,13 +85,16 @@ fn characterise(arguments: &Arguments) -> Result<(), Error> {
         let logic = Logic::load(&format!("cells/{cell}.v"))?;
         let outputs: Vec<String> = logic.outputs.iter().map(|(name, _)| name.clone()).collect();
         let max_capacitance = read_max_capacitance(&arguments.loads, &limits_text, cell, &outputs)?;
-        let limits: Vec<f64> = max_capacitance.values().copied().collect();
+        let mut loads = std::collections::BTreeMap::new();
+        for (output, limit) in &max_capacitance {
+            loads.insert(output.clone(), load_axis(&[*limit])?);
+        }
         sources.push(CellSource {
             name: cell.clone(),
             netlist: std::path::PathBuf::from(format!("build/extracted/{cell}.spice")),
             logic,
             area: lef_area(&format!("lef/{cell}.lef"))?,
-            loads: load_axis(&limits)?,
+            loads,
             max_capacitance,
         });
     }
@@ -134,8 +137,14 @@ fn characterise(arguments: &Arguments) -> Result<(), Error> {
         let path = format!("{folder}/{}.lib", model.name);
         views.push((path.clone(), write_liberty(model, &corner, &library)?));
         if let Some(verilog) = &arguments.verilog {
-            let loads = &sources.iter().find(|source| source.name == model.name).expect("a model of every source").loads;
-            views.push((format!("{verilog}/{}.v", model.name), write_verilog(model, &path, entry(SPECIFY_AT, loads)?)?));
+            // the Verilog reads one table entry of every arc, so it must be the same on every output's axis
+            let source = sources.iter().find(|source| source.name == model.name).expect("a model of every source");
+            let entries = source.loads.values().map(|axis| entry(SPECIFY_AT, axis)).collect::<Result<Vec<_>, Error>>()?;
+            let at = entries.first().copied().unwrap_or((0, 0));
+            if entries.iter().any(|other| *other != at) {
+                return Err(Error::in_file(&arguments.loads, format!("{}: the outputs' load axes hold {} pF in different columns", model.name, SPECIFY_AT.1)));
+            }
+            views.push((format!("{verilog}/{}.v", model.name), write_verilog(model, &path, at)?));
         }
     }
     for (path, text) in views {

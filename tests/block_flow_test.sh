@@ -180,7 +180,7 @@ expect_stopped parity3_height tests/block/parity3_height.mk \
     "CORE_AREA height 14.280 um is not a whole number of rows (5.040 um)"
 
 expect_limit_failure parity3_over_limit tests/block/parity3_over_limit.mk typ \
-    "limits typ: max capacitance of P, driven by restore1/Y: 0.0" \
+    "limits typ: max capacitance of P, driven by restore1/Y: 0.27" \
     "limits typ: 1 violation(s), see $root/parity3_over_limit/limits_typ.rpt"
 expect_limit_failure parity3_truncated_lib tests/block/parity3_truncated_lib.mk slow \
     "limits typ: 9 driver pins, no violation" "[ERROR STA-0164] tests/block/truncated.lib line 5, syntax error"

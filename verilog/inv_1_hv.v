@@ -10,7 +10,7 @@ module inv_1_hv (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.112387, 0.082301);
+        (A => Y) = (0.112407, 0.082305);
     endspecify
 endmodule
 `endcelldefine

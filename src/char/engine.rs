@@ -116,9 +116,28 @@ pub struct CellSource {
     pub netlist: PathBuf,
     pub logic: Logic,
     pub area: f64,
-    /// max_capacitance of each output (pF), and the load axis built from them
+    /// max_capacitance of each output (pF), and each output's load axis, which ends there
     pub max_capacitance: BTreeMap<String, f64>,
-    pub loads: Vec<f64>,
+    pub loads: BTreeMap<String, Vec<f64>>,
+}
+
+impl CellSource {
+    /// The load axis of an arc's output.
+    pub fn axis(&self, arc: &PlannedArc) -> &[f64] {
+        self.loads.get(&arc.output).map(Vec::as_slice).unwrap_or(&[])
+    }
+
+    /// The first instance of each arc in a batch, where every arc has one instance for each load
+    /// of its own axis, and the count of all instances.
+    pub fn instances(&self, planned: &[PlannedArc]) -> (Vec<usize>, usize) {
+        let mut first = Vec::new();
+        let mut count = 0;
+        for arc in planned {
+            first.push(count);
+            count += self.axis(arc).len();
+        }
+        (first, count)
+    }
 }
 
 /// The ramp's full duration for a 20 % to 80 % slew.
@@ -232,6 +251,8 @@ pub fn batches(source: &CellSource, corner: &Corner, ports: &[String]) -> Batche
     let mut control = String::new();
     let cell = &source.name;
 
+    let (first, count) = source.instances(&planned);
+
     // Skip the transient decks of a cell without arcs, such as a tie, because they would hold no instance.
     let timed = if planned.is_empty() { &SLEWS[..0] } else { &SLEWS[..] };
     for (s, slew) in timed.iter().enumerate() {
@@ -239,8 +260,8 @@ pub fn batches(source: &CellSource, corner: &Corner, ports: &[String]) -> Batche
         let _ = writeln!(deck, "VHI hi 0 {}", corner.vdd);
         let mut saved = Vec::new();
         for (a, arc) in planned.iter().enumerate() {
-            for (l, load) in source.loads.iter().enumerate() {
-                let k = a * source.loads.len() + l;
+            for (l, load) in source.axis(arc).iter().enumerate() {
+                let k = first[a] + l;
                 instance(&mut deck, k, arc, ports, cell, corner.vdd, *slew, *load);
                 saved.push(format!("v(i{k}) v(o{k}) i(vd{k}) i(vi{k}) i(vh{k})"));
             }
@@ -253,7 +274,7 @@ pub fn batches(source: &CellSource, corner: &Corner, ports: &[String]) -> Batche
         let stop = START + 2.0 * window(*slew);
         let step_limit = (ramp(*slew) / 5.0).clamp(10e-12, STEP_LIMIT);
         let _ = writeln!(control, "source {name}.cir\ntran 1p {stop:.6e} 0 {step_limit:.3e}");
-        for k in 0..planned.len() * source.loads.len() {
+        for k in 0..count {
             let _ = writeln!(control, "wrdata {name}_{k}.txt v(i{k}) v(o{k}) i(vd{k}) i(vi{k}) i(vh{k})");
         }
         control.push_str("remcirc\n");
@@ -381,6 +402,11 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
     let vdd = corner.vdd;
     let count = planned.len();
 
+    let (first, _) = source.instances(planned);
+    if let Some(arc) = planned.iter().find(|arc| source.axis(arc).is_empty()) {
+        return Err(Error::in_file("udgrid char", format!("{cell}: no load axis for output {}", arc.output)));
+    }
+
     // supply current in every input state, from the DC runs
     let printed = printed_values(log);
     let states = source.logic.states();
@@ -415,8 +441,8 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
                 Sense::Positive => (Edge::Rise, Edge::Fall),
                 Sense::Negative => (Edge::Fall, Edge::Rise),
             };
-            for l in 0..source.loads.len() {
-                let k = a * source.loads.len() + l;
+            for l in 0..source.axis(arc).len() {
+                let k = first[a] + l;
                 let path = folder.join(format!("{cell}_s{s}_{k}.txt"));
                 let waves = Waveforms::load(&path.display().to_string())?;
                 rising[a][s].push(measure_edge(&waves, k, Edge::Rise, out_up, START, span, vdd, state_current(arc, true))?);
@@ -433,7 +459,7 @@ pub fn collect(source: &CellSource, corner: &Corner, planned: &[PlannedArc], fol
             Sense::Positive => (&rising[a], &falling[a]),
             Sense::Negative => (&falling[a], &rising[a]),
         };
-        let loads = &source.loads;
+        let loads = source.axis(arc);
         let heaviest = loads.len() - 1;
         let charged = supply_charges(&up[0][heaviest], loads[heaviest] * 1e-12, vdd);
         let grid = |edges: &Vec<Vec<EdgeResult>>, pick: &dyn Fn(&EdgeResult, f64) -> f64| -> Vec<Vec<f64>> {
@@ -688,7 +714,7 @@ mod tests {
             logic: Logic::parse(&format!("{name}.v"), model).unwrap(),
             area: 14.5152,
             max_capacitance: [("Y".to_string(), 0.2685), ("HI".to_string(), 0.04), ("LO".to_string(), 0.04)].into_iter().collect(),
-            loads: load_axis(&[0.2685]).unwrap(),
+            loads: [("Y".to_string(), load_axis(&[0.2685]).unwrap()), ("HI".to_string(), load_axis(&[0.04]).unwrap()), ("LO".to_string(), load_axis(&[0.04]).unwrap())].into_iter().collect(),
         }
     }
 
@@ -708,6 +734,34 @@ mod tests {
         assert_eq!(names, ["tie_hv_leak.cir"]);
         assert!(batch.files[0].1.contains("XL0 m0_HI m0_LO l0 0 tie_hv\n"));
         assert!(!batch.control.contains("tran ") && batch.control.contains("print tie_hv_leak_0\n"));
+    }
+
+    const HALF_ADDER: &str = "module ha_1_hv (\n input wire A,\n input wire B,\n output wire S,\n output wire CO,\n inout wire VDD,\n inout wire VSS\n);\n assign S = A ^ B;\n assign CO = A & B;\nendmodule\n";
+
+    #[test]
+    fn each_arc_takes_the_load_axis_of_its_own_output() {
+        let mut cell = source("ha_1_hv", HALF_ADDER);
+        cell.loads = [("S".to_string(), load_axis(&[0.1275]).unwrap()), ("CO".to_string(), load_axis(&[0.0855]).unwrap())]
+            .into_iter()
+            .collect();
+        let ports: Vec<String> = ["A", "B", "S", "CO", "VDD", "VSS"].iter().map(|port| port.to_string()).collect();
+        let batch = batches(&cell, &corner(), &ports);
+        let (first, count) = cell.instances(&batch.planned);
+        let lengths: Vec<usize> = batch.planned.iter().map(|arc| cell.axis(arc).len()).collect();
+        assert_eq!(count, lengths.iter().sum::<usize>());
+        assert!(lengths.contains(&12) && lengths.contains(&13), "{lengths:?}");
+        let deck = &batch.files[0].1;
+        for (a, arc) in batch.planned.iter().enumerate() {
+            let last = first[a] + cell.axis(arc).len() - 1;
+            let heaviest = if arc.output == "S" { "1.275000e-13" } else { "8.550000e-14" };
+            assert!(deck.contains(&format!("C{last} o{last} 0 {heaviest}\n")), "arc {a} into {}", arc.output);
+        }
+        assert!(!deck.contains(&format!("X{count} ")));
+
+        // an output with no axis is refused when the tables are read back
+        cell.loads.remove("CO");
+        let error = collect(&cell, &corner(), &batch.planned, Path::new("nowhere"), "").unwrap_err().to_string();
+        assert!(error.contains("no load axis for output CO"), "{error}");
     }
 
     #[test]

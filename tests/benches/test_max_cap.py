@@ -50,7 +50,7 @@ def liberty(limit="0.100000", fall_slews=SLEWS):
 
 
 SETTINGS = {"liberty": "{corner}/{cell}.lib", "least_share": 0.95, "step_pf": 0.0005, "first_pf": [0.01, 0.04],
-            "tolerance": 0.01, "passes": 8, "gap": 1.15}
+            "tolerance": 0.01, "passes": 8}
 
 
 class Files(unittest.TestCase):
@@ -80,7 +80,6 @@ class Description(Files):
             "no key": good.replace("least_share = 0.95\n", ""),
             "share past one": good.replace("least_share = 0.95", "least_share = 1.0"),
             "loads falling": good.replace("first_ff = [10.0, 40.0]", "first_ff = [40.0, 10.0]"),
-            "gap below one": good.replace("gap = 1.15", "gap = 0.9"),
             "no cells": good.replace('cells = ["inv_1_hv", "inv_4_hv", "buf_4_hv", "xx2_hv", "ha_1_hv", "fa18_hv"]',
                                      "cells = []"),
         }
@@ -167,11 +166,6 @@ class Search(unittest.TestCase):
     def test_rounding_down_keeps_a_step_exactly(self):
         self.assertAlmostEqual(max_cap.rounded_down(0.26849, 0.0005), 0.268)
         self.assertAlmostEqual(max_cap.rounded_down(0.2685, 0.0005), 0.2685)
-
-    def test_close_outputs_take_the_smaller_load_in_either_order(self):
-        for loads in ({"X": 0.048, "XN": 0.049}, {"X": 0.049, "XN": 0.048}):
-            self.assertEqual(set(max_cap.merged(loads, 1.15).values()), {0.048})
-        self.assertEqual(max_cap.merged({"S": 0.0485, "CO": 0.114}, 1.15), {"S": 0.0485, "CO": 0.114})
 
     def line(self, slope):
         """A stand-in for ngspice whose worst slew grows straight with the load."""
