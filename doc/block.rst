@@ -21,9 +21,9 @@ borrow. XN of the four XX2 cells is left open.
 ``SUB`` goes through one BUF_4 (``sub_buffer``) before it reaches its loads.
 The net ``sub_buffered`` behind it carries four XX2 B pins and the first CI,
 79.3 fF of pin capacitance for a rising edge at typ and 88.2 fF with the
-routed wires. That is more than twice INV_1's max_capacitance of 0.04 pF,
-and INV_1 is the cell that drives every input in our benches. The port
-itself now sees BUF_4's A pin of 6.7 fF and its wire.
+routed wires. INV_1, the cell that drives every input in our benches, would
+give that net a slow edge, so BUF_4 drives it and the port itself sees only
+BUF_4's A pin of 6.7 fF and its wire.
 
 The last carry leaves FA18 through a pass device, so INV_1 (``restore0``)
 restores it and INV_4 (``co_driver``) drives the port. The two inversions
@@ -391,13 +391,13 @@ A passing corner leaves ``limits_typ.pass`` or ``limits_slow.pass`` beside
 its report. The Liberty carries no max_transition yet, so the slew part
 reports nothing today.
 
-The limits of INV_4 and BUF_4 are provisional. Their Liberty was
-characterised with a max_capacitance of 0.04 pF on the outputs, the same as
-INV_1's, and the committed files will have larger limits, so the check must
-be run again with them. With the provisional files the check fails at both
-corners (run B10).
+Every output's limit is its ``max_capacitance`` from the committed Liberty,
+which follows the library's rule ("Cells", section "Load axes and
+max_capacitance"). With those files the check passes at both corners, with
+38 driver pins and no violation (run B18). The table gives the nets of the
+drivers and the tightest nets of the other cells.
 
-.. list-table:: Limit check of rca4 with the provisional INV_4 and BUF_4 Liberty (runs B10 and B12)
+.. list-table:: Limit check of rca4 (run B18, and B12 for the block before BUF_4 and INV_4)
    :header-rows: 1
 
    * - Net
@@ -414,62 +414,69 @@ corners (run B10).
      - 0.0400
      - -0.0483
      - -0.0469
-   * - ``CO`` before INV_4 (B12)
-     - ``restore1/Y``, INV_1
-     - 0.0120
-     - 0.0120
-     - 0.0400
-     - 0.0280
-     - 0.0280
    * - ``SUB``
      - port, INV_1
      - 0.0086
      - 0.0084
-     - 0.0400
-     - 0.0314
-     - 0.0316
+     - 0.2685
+     - 0.2599
+     - 0.2601
    * - ``sub_buffered``
      - ``sub_buffer/X``, BUF_4
      - 0.0882
-     - 0.0868
-     - 0.0400
-     - -0.0482
-     - -0.0468
+     - 0.0869
+     - 1.0715
+     - 0.9833
+     - 0.9846
    * - ``carry_n``
      - ``restore0/Y``, INV_1
      - 0.0270
      - 0.0259
-     - 0.0400
-     - 0.0130
-     - 0.0141
+     - 0.2685
+     - 0.2415
+     - 0.2426
    * - ``CO``
      - ``co_driver/Y``, INV_4
      - 0.0121
      - 0.0121
-     - 0.0400
-     - 0.0279
-     - 0.0279
-   * - ``A[0]`` to ``A[3]``
+     - 1.0690
+     - 1.0569
+     - 1.0569
+   * - ``A[2]``, the heaviest of A[0] to A[3]
      - port, INV_1
-     - 0.0628 to 0.0642
-     - 0.0617 to 0.0631
-     - 0.0400
-     - -0.0228 to -0.0242
-     - -0.0217 to -0.0231
+     - 0.0642
+     - 0.0631
+     - 0.2685
+     - 0.2043
+     - 0.2054
+   * - ``operand[0]``, the heaviest XX2 output
+     - ``xor0/X``, XX2
+     - 0.0321
+     - 0.0317
+     - 0.0480
+     - 0.0159
+     - 0.0163
+   * - ``inc_carry[1]`` to ``[3]``
+     - ``inc0/CO`` to ``inc2/CO``, HA_1
+     - 0.0217 to 0.0222
+     - 0.0213 to 0.0218
+     - 0.0855
+     - 0.0633 to 0.0638
+     - 0.0637 to 0.0642
 
-BUF_4 takes SUB's load off the port, and ``sub_buffered`` will pass once
-BUF_4's limit is at least 0.0882 pF. CO passes with either driver at the
-benches' load of 10 fF. Each of A[0] to A[3] fails as it did before BUF_4
-(0.0620 to 0.0633 pF at typ in run B12). The port drives FA18's A, 34.7 fF,
-and HA_1's A of the increment lane, 25.3 fF, which together exceed what
-INV_1 may drive. This is not changed by BUF_4 or INV_4, so the check stays
-red at both corners until A is buffered or INV_1's limit is raised above
-0.0642 pF. Every net that a cell of the block drives is otherwise
-within 0.04 pF.
+The tightest net is an XX2 output, which carries one FA18 B pin and its wire
+with 16 fF to spare. Under the old limit of 0.04 pF on every output (run
+B12, with the first Liberty of INV_4 and BUF_4), SUB failed at 88 fF before
+BUF_4, ``sub_buffered`` failed behind it, and so did each of A[0] to A[3],
+which drive FA18's A (34.7 fF) and HA_1's A of the increment lane
+(25.3 fF). Under the rule INV_1 may drive 268.5 fF, so the A ports pass
+without a buffer, and SUB would have passed as well. BUF_4 stays on SUB
+because it gives the four XX2 B pins and the first CI a sharp edge (section
+"The carry benches").
 
 Two parity3 cases of ``make block-test`` (section "Flow tests") show that
-the check fails as it should. One loads P with 50 fF, past INV_1's limit,
-and the other gives the slow corner a Liberty file that ends inside its
+the check fails as it should. One loads P with 0.27 pF, which with P's wire
+is just past INV_1's limit of 0.2685 pF, and the other gives the slow corner a Liberty file that ends inside its
 first cell.
 
 Warnings
@@ -565,7 +572,7 @@ the core.
      - core 14.28 um high
      - stopped, 1 fault
    * - ``parity3_over_limit``
-     - as ``parity3``, with 50 fF on P (``OUTPUT_LOAD_PF``)
+     - as ``parity3``, with 0.27 pF on P (``OUTPUT_LOAD_PF``)
      - routed, then stopped by the limit check at typ with one violation,
        P driven by ``restore1/Y``
    * - ``parity3_truncated_lib``
@@ -621,12 +628,12 @@ CI to the last CO. Its simulated paths start at ``sub_buffered``, and the
 OpenSTA path must pass ``SUB``, ``sub_buffer/A`` and ``sub_buffer/X`` of a
 ``buf_4_hv`` right before ``add0/CI``, or the bench fails. The CI edge thus
 comes from the same BUF_4 in both, and BUF_4's delay is in neither figure.
-Timing from SUB instead would have added BUF_4 to both sides, undereated in
-OpenSTA, and the provisional tables of BUF_4 end at 0.04 pF, so OpenSTA
-extrapolates them to SUB's 79.3 fF. At typ it gives BUF_4 254.3 ps on the
-rising edge, where the simulation takes 206.7 ps (``carry_rise_ps`` less
-``chain_rise_ps``), and those 48 ps would have counted as margin of the
-derate.
+Timing from SUB instead would put BUF_4's table delay on OpenSTA's side,
+undivided by any derate, and its error would count as margin of the derate.
+With the first tables of BUF_4, which ended at 0.04 pF, OpenSTA
+extrapolated them to the net's 79.3 fF and gave BUF_4 254.3 ps on the rising
+edge at typ, where the simulation took 206.7 ps (``carry_rise_ps`` less
+``chain_rise_ps``, run B14).
 
 signoff hands a command bench only the extracted netlists of the cells in
 its ``cell`` list, so the ``rca4_sta`` entry of ``signoff/hvadders.toml``
@@ -634,7 +641,7 @@ must name ``buf_4_hv`` and ``inv_4_hv`` as well. The bench compares the
 subcircuits that its deck instantiates with the netlist before ngspice runs,
 and stops with the missing names otherwise.
 
-.. list-table:: Rows of the carry benches before (run B13) and after (run B14) BUF_4 and INV_4
+.. list-table:: Rows of the carry benches before (run B13) and after (run B19) BUF_4 and INV_4
    :header-rows: 1
 
    * - Row (figure)
@@ -657,12 +664,15 @@ and stops with the missing names otherwise.
      - at least 95
    * - carry_sta_bound (``rca4_sta.derated_over_sim``)
      - 1.1117 (rise)
-     - 1.1488 (fall)
+     - 1.1476 (fall)
      - 1.1653 (fall)
-     - 1.1965 (fall)
+     - 1.1957 (fall)
      - at least 1
 
-All three rows are met at both corners before and after. The highest 0 at
+All three rows are met at both corners before and after. Run B14, with the
+first Liberty of INV_4 and BUF_4 (tables to 0.04 pF), gave the same simulated
+figures and OpenSTA's derated ones within 1.2 ps (``derated_over_sim`` 1.1488
+at typ and 1.1965 at slow). The highest 0 at
 typ still comes after every stage kills (``000011111 -> 000011110``). At
 slow it came where stage 0 stops generating (``111110000 -> 111100000``,
 1.10 %, now 0.71 %), and now comes after every stage kills (1.00 %, now
@@ -671,7 +681,7 @@ first CI, which BUF_4 holds at 0 more firmly than the INV_1 that also drove
 the four XX2. The lowest 1 at slow still comes where stage 0 starts to
 generate, and hardly moved.
 
-.. list-table:: Delays of the carry benches, in ps (runs B13 and B14)
+.. list-table:: Delays of the carry benches, in ps (runs B13 and B19)
    :header-rows: 1
 
    * - Figure
@@ -706,14 +716,14 @@ generate, and hardly moved.
      - 1158.8, 1019.2
    * - ``rca4_sta.sta_rise_ps``, ``sta_fall_ps`` (derated)
      - 1066.3, 756.0
-     - 998.4, 723.6
+     - 998.8, 722.8
      - 1850.8, 1290.5
-     - 1673.9, 1219.5
+     - 1675.1, 1218.7
    * - ``rca4_sta.rise_ratio``, ``fall_ratio``
      - 1.1117, 1.1147
-     - 1.3737, 1.1488
+     - 1.3743, 1.1476
      - 1.2138, 1.1653
-     - 1.4445, 1.1965
+     - 1.4455, 1.1957
 
 Before BUF_4, SUB was the first CI, so the two kinds of figure were one. The
 chain from the first CI became faster on both edges, most of all the rising
@@ -735,9 +745,11 @@ All runs were made on this machine on 2026-12-20, held to two cores with
 B1 and B2 were run again once the straps were placed from the core width.
 B3 ran with the earlier fixed straps. B8 and B9 ran with the increment lane,
 on all eight cores. B10 to B17 ran on three cores (``taskset -c 4-6``) with
-the provisional Liberty and Verilog of INV_4 and BUF_4 copied into ``lib/``
-and ``verilog/`` but not committed, and with the extracted netlists of
-``signoff extract``.
+a first Liberty and Verilog of INV_4 and BUF_4, whose tables ended at
+0.04 pF, copied into ``lib/`` and ``verilog/`` but not committed, and with
+the extracted netlists of ``signoff extract``. B18 ran on two cores
+(``taskset -c 2,3``) and B19 on four (``taskset -c 0-3``), with the committed
+Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -830,6 +842,16 @@ and ``verilog/`` but not committed, and with the extracted netlists of
      - FAIL, 29 of 34 items. carry_sta_bound gave no value at either
        corner, because the ``rca4_sta`` entry does not name ``buf_4_hv``
        and ``inv_4_hv``. The other rows as in B16.
+   * - B18
+     - ``make block``, with the committed Liberty of every cell (each
+       output's tables ending at its max_capacitance)
+     - routed with 0 violations, limit check passed at typ and slow, 38
+       driver pins and no violation at either corner
+   * - B19
+     - ``signoff run signoff/hvadders.toml -j 4`` on the same build, with
+       ``buf_4_hv`` and ``inv_4_hv`` in the ``cell`` list of ``rca4_sta``
+     - spec OPEN, 34 of 38 items, the four misses being the rows listed on
+       ``signoff/pending``; routed PASS, 10 of 10 items
 
 Not checked here: the block's timing against an SDC, antennas and density
 (signoff's routed check notes the same), the limit check with the committed

@@ -2795,13 +2795,24 @@ deck. The rows ``max_cap_within`` (the highest slew at most 2.5 ns) and
 ``max_cap_reached`` (the lowest at least 95 % of it) hold at the slow corner,
 where the rule is stated. The bench also prints how far the Liberty's own
 transition at that point is from its ngspice figure, which is a second
-simulation of those table entries. ``tests/benches/test_max_cap.py`` holds
+simulation of those table entries. In run M3 the highest share was INV_1's Y at 0.99994 and the lowest XX2's X at
+0.99193, and the Liberty's transitions at those points were within 0.05 %
+of the bench's ngspice figures. ``tests/benches/test_max_cap.py`` holds
 the cases just past both bounds, the highest and lowest picked in both
 orders, the worst arc of an output picked in both orders, the search on a
 straight line whose crossing is known, and a missing, zero or garbled
 ``max_capacitance``, tables on two slew axes, a load that is no column, a
 failed or garbled ngspice run and missing signoff variables, each of which
 must fail.
+
+The longer axes and window cost time. Both corners of all seven cells took
+about 1650 s on two cores (run M2), against 933.5 s for the five cells on
+the 14 by 9 tables (run L6). FA18 alone takes about 70 s a slew at each
+corner, with 192 instances in every transient. On the new axes the centre
+check (section "Between grid points") gave a worst share of 0.58 for
+INV_1's A to Y and 0.63 for XX2's B to XN under A, and INV_4 and BUF_4, whose
+named groups are A to Y and A to X, came to 0.53 and 0.32 (run M3). The rows
+of FA18 and HA_1 stayed missed as before, at 5.95 and 4.18.
 
 Carry chains
 ~~~~~~~~~~~~
@@ -2924,7 +2935,9 @@ Signoff runs the bench at typ and slow (``signoff/hvadders.toml``, rows
 ``liberty_centres_fa18``) on one timing group of each cell, named in
 ``benches/lib_centres.toml``: INV_1 A to Y, XX2 B to XN under A, and FA18 A
 to CO under B & !CI. These were the groups of each cell with the worst
-centres on the first tables. With ``--all`` the bench judges every group of
+centres on the first tables. HA_1's row came with HA_1, and INV_4 and BUF_4
+have ``liberty_centres_inv_4`` and ``liberty_centres_buf_4`` on their one
+group each. With ``--all`` the bench judges every group of
 every cell, which takes about 25 times as long. With ``--grid`` it simulates
 the grid points instead and compares the tables as they stand, which tests
 the bench against the characteriser. ``tests/benches/test_lib_centres.py``
@@ -3269,7 +3282,9 @@ added, H2 to H7 with HA_1 added and I1 with the increment lane, each on the
 sources of the commit that added its figures. D1 to D6 were made on
 2026-12-20 with INV_4 and BUF_4 as the newest cells, on the sources of the
 commit that added them, and K5 on the same day with the same cells, on the
-sources of the commit that added its figures.
+sources of the commit that added its figures. M1 to M3 were made on
+2026-12-20 with INV_4 and BUF_4 added, on the sources of the commit that
+added their figures.
 
 .. list-table::
    :header-rows: 1
@@ -3537,3 +3552,17 @@ sources of the commit that added its figures.
        ``python3 benches/kit_drivers.py``
      - extracted, ours and the kit's, plain ngspice, the kit's typical
        corner
+   * - M1
+     - ``signoff sim signoff/hvadders.toml max_cap --corner slow`` for the
+       header and netlists, then ``python3 benches/max_cap.py --study`` with
+       the ``SIGNOFF_`` variables pointing at them and ``--liberty`` naming
+       the first Liberty of INV_4 and BUF_4 for their timing groups
+     - extracted, slow
+   * - M2
+     - ``taskset -c 0,1 make lib`` from an empty ``build/char`` and
+       ``build/lib``, after ``make all``
+     - extracted, typ and slow
+   * - M3
+     - ``signoff run signoff/hvadders.toml -j 4`` on the views of M2
+       (run B19 of ``doc/block.rst``)
+     - extracted, typ and slow

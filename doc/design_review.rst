@@ -7,7 +7,7 @@ test or run that must show the fix holds, and says how much of that exists
 now. The library is built in stages, so most rows wait for a part that is not
 built yet. Those parts also stand on ``signoff/pending``.
 
-The state below is that of INV_1, TAP, TIE, XX2, HA_1 and FA18 and the block ``rca4`` with its increment lane,
+The state below is that of INV_1, INV_4, BUF_4, TAP, TIE, XX2, HA_1 and FA18 and the block ``rca4`` with its increment lane and drivers,
 from udgrid's cargo tests, the bench-script tests and the whole ``signoff
 run signoff/hvadders.toml`` in ``.ci/run`` on this machine (2026-12-20). That
 run ended SIGNOFF OPEN, with every check passed and spec open only through

@@ -1,7 +1,8 @@
 Results
 =======
 
-The library has INV_1, TAP, TIE, XX2, HA_1 and FA18 so far. The delay and
+The library has INV_1, INV_4, BUF_4, TAP, TIE, XX2, HA_1 and FA18 so far.
+INV_4 and BUF_4 are compared with the kit's drivers below. The delay and
 energy of XX2, FA18 and HA_1 on their swing benches are in ``doc/cells.rst``.
 The comparison with the kit's ``sg13g2_xor2_1`` and ``sg13g2_xnor2_1`` comes with the
 characterisation.
