@@ -20,9 +20,9 @@ CI runs `.ci/run`, which installs make, git and python3 with apt, stops if cargo
 
 ## State
 
-The library has INV_1, TAP, TIE, XX2, HA_1 and FA18. On an 8-core machine (2026-12-20), in `.ci/run` on a clean clone held to two cores, the whole `signoff run signoff/hvadders.toml` passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock, routed and faults on all six cells and the block `rca4` at typ and slow. It ended `SIGNOFF OPEN`, because four of the project's own rows are listed misses. `carry8_low` and `carry8_high` hold a chain of eight FA18 carries with no restoring cell, which FA18's rule of at most four carries between restoring cells forbids, and they stand on `signoff/pending` with their figures beside the restored chain's rows, which are met. `liberty_centres_fa18` and `liberty_centres_ha1` are the other two (below). `signoff/pending` also lists cells, benches, faults and cases of the plan that are not built or not met yet under the project's own `plan:` keys, so no release is cut.
+The library has INV_1, INV_4, BUF_4, TAP, TIE, XX2, HA_1 and FA18. On an 8-core machine (2026-12-20), the whole `signoff run signoff/hvadders.toml` passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock, routed and faults on all eight cells and the block `rca4` at typ and slow (run B19 of `doc/block.rst`). It ended `SIGNOFF OPEN`, because four of the project's own rows are listed misses. `carry8_low` and `carry8_high` hold a chain of eight FA18 carries with no restoring cell, which FA18's rule of at most four carries between restoring cells forbids, and they stand on `signoff/pending` with their figures beside the restored chain's rows, which are met. `liberty_centres_fa18` and `liberty_centres_ha1` are the other two (below). `signoff/pending` also lists cells, benches, faults and cases of the plan that are not built or not met yet under the project's own `plan:` keys, so no release is cut. In the block, BUF_4 drives SUB's four XX2 B pins and the first carry in, and INV_4 drives the CO port behind the INV_1 that restores the last carry. `make block` checks every net against its driver's `max_capacitance` with OpenSTA at typ and slow on the routed block and its SPEF.
 
-The carry chain benches are `rca4_carry`, which holds the four carries of the block to the swing limits and starts from node sets at its first vector, `rca4_sta`, which fails when OpenSTA, with the derates that FA18's Liberty states, times the block's carry faster than the simulated chain, and `carry8`, the chain of eight, plain and restored after the fourth adder. `xx2_path` holds three XX2 in series to the swing limits, which sets XX2's stated unrestored depth of three. `inc_carry` holds the block's increment lane (four HA_1 with the first B on TIE's HI) to the swing limits, and `tie_powerup` TIE's outputs after power-up. `lib_centres` has OpenSTA read one timing group of each cell at the centre of every table cell with `report_dcalc` and compares it with ngspice there, within 5 % or 2 ps. INV_1 and XX2 meet it. The rows of FA18 and HA_1 are listed misses, because in one state each of them lets CO follow A through a transmission gate until the select lines turn, so the 50 % delay of that edge jumps between two loads. `doc/cells.rst` describes the cells, their sizing, their benches and the characterisation.
+The carry chain benches are `rca4_carry`, which holds the four carries of the block to the swing limits and starts from node sets at its first vector, `rca4_sta`, which fails when OpenSTA, with the derates that FA18's Liberty states, times the block's carry faster than the simulated chain, and `carry8`, the chain of eight, plain and restored after the fourth adder. `xx2_path` holds three XX2 in series to the swing limits, which sets XX2's stated unrestored depth of three. `max_cap` holds every output's `max_capacitance` to the library's rule. `inc_carry` holds the block's increment lane (four HA_1 with the first B on TIE's HI) to the swing limits, and `tie_powerup` TIE's outputs after power-up. `lib_centres` has OpenSTA read one timing group of each cell at the centre of every table cell with `report_dcalc` and compares it with ngspice there, within 5 % or 2 ps. INV_1, INV_4, BUF_4 and XX2 meet it. The rows of FA18 and HA_1 are listed misses, because in one state each of them lets CO follow A through a transmission gate until the select lines turn, so the 50 % delay of that edge jumps between two loads. `doc/cells.rst` describes the cells, their sizing, their benches and the characterisation.
 
 `make lib` extracts INV_1, TIE, XX2, HA_1, FA18, INV_4 and BUF_4 with `signoff extract` and characterises them with `udgrid char` at typ and slow, two processes with one ngspice session each, into `build/lib/` and `build/verilog/`. Each output's tables end at its `max_capacitance`, which `cells/max_capacitance.toml` gives. That file is written by `python3 benches/max_cap.py --study` from the library's rule: at the slow corner, the output's worst arc, driven by the tables' smallest input slew, reaches the tables' largest input slew (2.5 ns) at that load. The `max_cap` bench checks the rule on the committed Liberty in signoff's spec check. `make views` copies the built Liberty and Verilog, with the LEFs, over the committed `lib/` and `verilog/`, and signoff's rebuilt check compares the two.
 
