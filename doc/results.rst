@@ -313,6 +313,17 @@ OPEN on four listed rows, with spec taking 356 s and arcs 197 s of it. That
 leaves less than 10 minutes below the 40 at which the architecture asks a
 stage to make CI faster before it adds cells, and INV_4 and BUF_4 come next.
 
+With INV_4 and BUF_4, every output's tables reaching its max_capacitance,
+the block's drivers and limit check, and the ``max_cap`` bench, the same run
+took 42 min 8 s pinned to two cores with ``taskset -c 0,1`` (2026-12-20, on
+commit b99b049), with the machine's other cores idle. Its whole ``signoff
+run`` ended SIGNOFF OPEN on the four listed rows, with spec taking 356 s
+and arcs 168 s. The characterisation of both corners took about 27 minutes
+of it (``doc/cells.rst``, run M2), against about 13 before. The run is past
+the 40 minutes at which the architecture asks a stage to make CI faster, so
+the next stage must make the characterisation cheaper before it adds cells
+(``plan:char:grid_cost`` on ``signoff/pending``).
+
 The two start cases of the carry bench ("Cells", section "Start") each run
 ``signoff sim`` on a resized copy of the project. They took 42 s and 44 s
 pinned to two cores with ``taskset -c 2,3`` (2026-12-20). With them,
