@@ -108,7 +108,7 @@ def table_at(arc, load):
 
 def simulate_at(arcs, loads, slew, ports, outputs, environment, settings, folder, tag):
     """The worst transition of each output, every arc into it at its output's load: {output: (ns, arc)}."""
-    corner, _, header, netlist, vdd = environment
+    _, _, header, netlist, vdd = environment
     worst = {}
     for output in sorted(loads):
         mine = [arc for arc in arcs if arc["output"] == output]
@@ -200,15 +200,16 @@ def check(cell, settings, environment, folder):
     arcs, outputs, limits = read_cell(settings, environment[0], cell)
     first, limit = slew_limit(arcs)
     ports = lib_centres.subckt_ports(environment[3], cell)
+    tabled = {}
     for arc in arcs:
-        table_at(arc, limits[arc["output"]])
+        value = max(table_at(arc, limits[arc["output"]]).values())
+        tabled[arc["output"]] = max(value, tabled.get(arc["output"], value))
     worst = simulate_at(arcs, limits, first, ports, outputs, environment, settings, folder, cell)
     records = []
     for output in outputs:
-        tabled = max(max(table_at(arc, limits[output]).values()) for arc in arcs if arc["output"] == output)
         value, where = worst[output]
         records.append({"cell": cell, "output": output, "max_pf": limits[output], "ngspice_ns": value,
-                        "liberty_ns": tabled, "limit_ns": limit, "share": value / limit, "arc": where})
+                        "liberty_ns": tabled[output], "limit_ns": limit, "share": value / limit, "arc": where})
     return records
 
 
