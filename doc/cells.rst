@@ -791,9 +791,8 @@ typ and 1.3e-17 A at slow (run P3). ``udgrid char`` writes 0 nW for any
 supply current below 1 fA, because such a residual can take either sign,
 and the least leakage of the logic cells is about 1e-13 A, so their Liberty
 files are unchanged (run P3). Signoff's logic check finds HI and LO within
-the swing limits at both corners (run P3), with the levels that
-``signoff/hvadders.toml`` holds for them until the locked specification
-takes them over. Its arcs check has no arc of TIE to simulate and does not
+the swing limits at both corners (run P3), with the specification's levels
+for them. Its arcs check has no arc of TIE to simulate and does not
 compare the leakage, so the bench's ``tie_standing`` row holds it.
 
 The power-up bench
@@ -1221,10 +1220,10 @@ from the wiring.
      - 281.0 / 224.4
 
 Behind one or more gates S after 00 -> 10 becomes the slowest output, and
-behind three gates at slow it also gives the lowest 1, 99.4 %. The rows
-``ha1_low``, ``ha1_high``, ``ha1_weak_low`` and ``ha1_weak_high`` of
-``signoff/hvadders.toml`` hold the plain copy and the copy behind three
-gates to the specification's 5 % and 95 %, at both corners. The
+behind three gates at slow it also gives the lowest 1, 99.4 %. The
+specification's rows ``ha1_low`` and ``ha1_high`` hold the plain copy, and
+the project's ``ha1_weak_low`` and ``ha1_weak_high`` the copy behind three
+gates, to 5 % and 95 % at both corners. The
 specification's own levels of S and CO are also held by signoff's logic
 check, which found both within 5 % of the rails on every input vector at
 both corners (run H7).
@@ -2352,8 +2351,8 @@ The vectors are written A0..A7 B0..B7 CI and change every 10 ns.
      - every stage kills
 
 The project's rows ``carry8_low`` and ``carry8_high`` hold the plain chain to
-the swing limits, and ``carry8_restored_low`` and ``carry8_restored_high``
-the restored one, at typ and slow. ``carry_rise_ps`` and ``carry_fall_ps``
+the swing limits, and the specification's ``carry8_restored_low`` and
+``carry8_restored_high`` the restored one, at typ and slow. ``carry_rise_ps`` and ``carry_fall_ps``
 run from CI to CO7 and ``carry4_rise_ps`` and ``carry4_fall_ps`` from CI to
 CO3, over the two ripples of each edge.
 
