@@ -24,7 +24,7 @@ BLOCK_VERILOG := block/rca4/rca4.v $(CHAR_CELLS:%=cells/%.v)
 CASES := split_column metal2_jumper split_cross via_on_landing zone_edge negotiation stepped_wide_narrow stepped_narrow_wide step_long_gate
 CASE_VIEWS := $(CASES:%=build/cases/%_hv.gds) $(CASES:%=build/cases/%_hv.lef)
 
-.PHONY: all lib views check test cases lef-read drc lvs budget block block-png block-sim block-test clean
+.PHONY: all lib views check test cases lef-read drc lvs budget block block-png block-sim block-test block-wire clean
 
 all: $(GDS) $(LEF)
 
@@ -78,11 +78,15 @@ test: $(UDGRID) $(EXTRACTED)
 lef-read: all
 	bash tests/lef_read.sh lef/site.lef $(CELLS:%=lef/%.lef)
 
-check: test cases lef-read lib block-sim block block-test
+check: test cases lef-read lib block-sim block block-test block-wire
 	signoff run $(SIGNOFF_CONFIG)
 
 block: all
 	$(BLOCK_FLOW) block
+
+# the inc_block benches lump each net's routed wire from benches/rca4_wire.toml, which must be this route's
+block-wire: block
+	python3 benches/rca4_wire.py build/block/rca4/6_final.spef --check benches/rca4_wire.toml
 
 # redraws the committed picture in doc/
 block-png: block

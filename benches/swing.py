@@ -80,6 +80,7 @@ class Bench:
             self.supply = str(settings["supply"])
             self.copies = [str(copy) for copy in settings.get("copies", [""])]
             every_transition = settings.get("every_transition", False)
+            self.delays = settings.get("delays", True)
             outputs = settings["outputs"]
             energy = settings.get("energy")
             self.plus = [(str(node), str(source)) for node, source in energy["plus"]] if energy is not None else []
@@ -102,6 +103,10 @@ class Bench:
                 raise SwingError(f"vector {after} repeats, so it makes no transition")
         if not isinstance(every_transition, bool):
             raise SwingError("every_transition must be true or false")
+        if not isinstance(self.delays, bool):
+            raise SwingError("delays must be true or false")
+        if not self.delays and paths:
+            raise SwingError("a bench without delays has no paths")
         if every_transition:
             try:
                 sequence.check(self.vectors)
@@ -431,7 +436,8 @@ def figures(bench, waves, copy, report=print):
     show("high_min_pct", [row for row in level_rows if row["expected"] == 1], "level_pct", min)
     if bench.plus:
         report(f"{prefix}energy_fj = {energy(bench, waves, copy)!r}")
-    delay_rows = delays(bench, waves, copy, settled)
+    # A bench of levels alone reads no crossing, so an output that never reaches 50 % still gets its level.
+    delay_rows = delays(bench, waves, copy, settled) if bench.delays else []
     show("delay_max_ps", delay_rows, "delay_ps", max)
     for name in bench.outputs:
         show(f"{name.lower()}_delay_max_ps", [row for row in delay_rows if row["output"] == name], "delay_ps", max)

@@ -61,8 +61,10 @@ class Description(unittest.TestCase):
 
 class Rows(unittest.TestCase):
     def test_rows_at_the_specification_levels(self):
-        with open(os.path.join(ROOT, "signoff", "hvadders.toml"), "rb") as handle:
-            rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+        rows = {}
+        for name in ("hvadders.toml", "hvadders.limits.toml"):
+            with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
+                rows.update({row["name"]: row for row in tomllib.load(handle)["spec"]})
         expected = {"ha1_low": ("ha1_swing.low_max_pct", "max", 5),
                     "ha1_high": ("ha1_swing.high_min_pct", "min", 95),
                     "ha1_weak_low": ("ha1_swing.tg3_low_max_pct", "max", 5),

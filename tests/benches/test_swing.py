@@ -338,6 +338,15 @@ class FullAdder(unittest.TestCase):
         with self.assertRaisesRegex(swing.SwingError, "true or false"):
             swing.Bench(dict(FA18, every_transition="yes"))
 
+    def test_delays_must_be_a_boolean(self):
+        with self.assertRaisesRegex(swing.SwingError, "delays must be true or false"):
+            swing.Bench(dict(FA18, delays="no"))
+
+    def test_a_path_without_delays_is_refused(self):
+        path = {"from": "a", "to": "s", "edge": "rise"}
+        with self.assertRaisesRegex(swing.SwingError, "without delays has no paths"):
+            swing.Bench(dict(FA18, delays=False, paths={"a_rise_ps": path}))
+
     def test_output_that_never_changes(self):
         with self.assertRaisesRegex(swing.SwingError, "co never changes"):
             swing.Bench(dict(FA18, outputs={"s": "a ^ b ^ ci", "co": "a ^ a"}))
@@ -381,6 +390,13 @@ class Failures(unittest.TestCase):
 
     def test_missing_output_crossing(self):
         self.assertFails(Run(self, levels={(1, "x"): 0.4}), "x has no rising 50 % crossing in 00 -> 01")
+
+    def test_levels_alone_without_a_crossing(self):
+        code, figures, err = Run(self, dict(XX2, delays=False), levels={(1, "x"): 0.4}).main()
+        self.assertEqual((code, err), (0, ""))
+        self.assertAlmostEqual(figures["high_min_pct"], 40.0, places=6)
+        self.assertNotIn("delay_max_ps", figures)
+        self.assertNotIn("x_delay_max_ps", figures)
 
     def test_missing_input_crossing(self):
         vectors = list(XX2["vectors"])
