@@ -247,41 +247,41 @@ CLINC3 inc3 0 10f
 CLINC_CO inc_co 0 10f
 
 * routed wire capacitance of each net, lumped on the net
-CWA0 a0 0 2.73231f
-CWA1 a1 0 3.92788f
-CWA2 a2 0 4.12089f
-CWA3 a3 0 2.81566f
-CWB0 b0 0 2.74673f
-CWB1 b1 0 3.35327f
-CWB2 b2 0 2.37316f
-CWB3 b3 0 1.12797f
-CWSUB sub 0 1.93925f
-CWS0 s0 0 2.37247f
-CWS1 s1 0 2.33758f
-CWS2 s2 0 2.52559f
-CWS3 s3 0 2.14371f
-CWCO co 0 2.10166f
-CWINC0 inc0 0 1.22134f
-CWINC1 inc1 0 1.81022f
-CWINC2 inc2 0 2.80177f
-CWINC3 inc3 0 1.18538f
-CWINC_CO inc_co 0 1.81375f
-CWSUB_BUFFERED sub_buffered 0 7.47729f
-CWOPERAND0 operand0 0 1.85002f
-CWOPERAND1 operand1 0 0.355852f
-CWOPERAND2 operand2 0 0.642087f
-CWOPERAND3 operand3 0 0.415892f
-CWCARRY1 carry1 0 2.2138f
-CWCARRY2 carry2 0 2.70844f
-CWCARRY3 carry3 0 1.93448f
-CWCARRY4 carry4 0 0.696224f
-CWCARRY_N carry_n 0 0.909047f
-CWTIE_HI tie_hi 0 1.27291f
-CWINC_CARRY1 inc_carry1 0 0.927214f
-CWINC_CARRY2 inc_carry2 0 1.35903f
-CWINC_CARRY3 inc_carry3 0 1.35605f
-CWINC_CARRY4 inc_carry4 0 0.955037f
-CWINC_CARRY_N inc_carry_n 0 0.176377f
+CWA0 a0 0 3.22589f
+CWA1 a1 0 2.18902f
+CWA2 a2 0 3.3661f
+CWA3 a3 0 2.43468f
+CWB0 b0 0 3.07615f
+CWB1 b1 0 2.70995f
+CWB2 b2 0 2.23293f
+CWB3 b3 0 4.54558f
+CWSUB sub 0 1.93826f
+CWS0 s0 0 2.23213f
+CWS1 s1 0 1.45515f
+CWS2 s2 0 3.0773f
+CWS3 s3 0 4.69223f
+CWCO co 0 3.28269f
+CWINC0 inc0 0 1.44409f
+CWINC1 inc1 0 1.02186f
+CWINC2 inc2 0 2.95054f
+CWINC3 inc3 0 5.50586f
+CWINC_CO inc_co 0 0.673902f
+CWSUB_BUFFERED sub_buffered 0 6.75801f
+CWOPERAND0 operand0 0 0.739934f
+CWOPERAND1 operand1 0 0.728981f
+CWOPERAND2 operand2 0 0.261969f
+CWOPERAND3 operand3 0 3.22537f
+CWCARRY1 carry1 0 0.548365f
+CWCARRY2 carry2 0 3.10453f
+CWCARRY3 carry3 0 1.3771f
+CWCARRY4 carry4 0 2.4482f
+CWCARRY_N carry_n 0 2.15477f
+CWTIE_HI tie_hi 0 0.498763f
+CWINC_CARRY1 inc_carry1 0 0.571675f
+CWINC_CARRY2 inc_carry2 0 2.75294f
+CWINC_CARRY3 inc_carry3 0 0.497724f
+CWINC_CARRY4 inc_carry4 0 1.22235f
+CWINC_CARRY_N inc_carry_n 0 1.02191f
 
 * start at the first vector
 .nodeset v(a0)=0 v(a1)=0 v(a2)=0 v(a3)=0 v(b0)=0 v(b1)=0

@@ -45,8 +45,8 @@ def record(values, line):
         values[match.group(1)] = float(match.group(2))
 
 
-def run(deck, bench_path, cell, text, corner, copies=("",), keep=None, label="run"):
-    """Figures of the bench's copies, with the cell's schematic replaced by text."""
+def run(deck, bench_path, cell, text, corner, copies=("",), keep=None, label="run", inverter=INV):
+    """Figures of the bench's copies, with the cell's netlist replaced by text and INV_1 taken from inverter."""
     section, vdd, temp = CORNERS[corner]
     if keep:
         folder = os.path.join(keep, f"{label}_{corner}")
@@ -60,7 +60,7 @@ def run(deck, bench_path, cell, text, corner, copies=("",), keep=None, label="ru
     with open(deck) as handle:
         title, rest = handle.read().split("\n", 1)
     header = [f".lib cornerMOShv.lib {section}", f".temp {temp}", f".param vdd={vdd}", ".options seed=1",
-              f".include {INV}", f".include {cell}.spice"]
+              f".include {inverter}", f".include {cell}.spice"]
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write("\n".join([title, *header, rest]))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,

@@ -20,8 +20,8 @@ borrow. XN of the four XX2 cells is left open.
 
 ``SUB`` goes through one BUF_4 (``sub_buffer``) before it reaches its loads.
 The net ``sub_buffered`` behind it carries four XX2 B pins and the first CI,
-79.3 fF of pin capacitance for a rising edge at typ and 88.2 fF with the
-routed wires. INV_1, the cell that drives every input in our benches, would
+79.3 fF of pin capacitance for a rising edge at typ and 87.5 fF with the
+routed wires (run B29). INV_1, the cell that drives every input in our benches, would
 give that net a slow edge, so BUF_4 drives it and the port itself sees only
 BUF_4's A pin of 6.7 fF and its wire.
 
@@ -34,11 +34,16 @@ The increment lane gives ``{INC_CO, INC} = A + 1`` from four HA_1 in a
 ripple, each CO into the next stage's B, with the first B tied high. The
 Verilog writes that constant as ``1'b1``. Yosys maps it onto the HI output of
 one ``tie_hv`` with ``hilomap``, because OpenROAD would turn a literal 1 into
-a power net that TritonRoute refuses. LO of the tie is left open. The lane's
-last carry also leaves through a pass device, so two more INV_1 restore it
-before ``INC_CO``. The ``inc_carry`` bench ("Cells", section "The increment
-lane bench") holds every carry and sum of the lane, with the extracted tie
-in it, to the swing limits at typ and slow.
+a power net that TritonRoute refuses. LO of the tie is left open. Each
+HA_1 drives its S and CO from inverters, and two more INV_1 take the lane's
+last carry to ``INC_CO``. The ``inc_carry`` bench holds every carry and sum
+of the lane, with the extracted tie in it, to the swing limits at typ and
+slow, and ``inc_block`` and ``inc_block_max`` do the same in the whole block,
+every port behind an INV_1 and every net with its routed wire, with 10 fF
+on every output and with every sum at HA_1 S's max_capacitance ("Cells",
+sections "The increment lane bench" and "The increment lane in the
+block"). ``make block-wire`` fails when the wire file of those benches,
+``benches/rca4_wire.toml``, differs from the route just made.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -220,7 +225,7 @@ sit on both track grids and every cell pin falls on a track crossing. With
 the core starting at y = 5.04 um, a cell's Metal1 pin track at 0.21 + 0.42 j
 lands at 5.25 + 0.42 j, which is again on the y grid of the tracks.
 
-.. list-table:: Floorplan and routing of rca4 (run B10)
+.. list-table:: Floorplan and routing of rca4 (run B29)
    :header-rows: 1
 
    * - Item
@@ -233,26 +238,26 @@ lands at 5.25 + 0.42 j, which is again on the y grid of the tracks.
      - 12 rows of 50 sites
    * - Cells
      - 4 ``xx2_hv``, 4 ``fa18_hv``, 4 ``ha_1_hv``, 3 ``inv_1_hv``, 1
-       ``inv_4_hv``, 1 ``buf_4_hv``, 1 ``tie_hv``, 599.96 um2 in 124 sites
+       ``inv_4_hv``, 1 ``buf_4_hv``, 1 ``tie_hv``, 677.38 um2 in 140 sites
    * - Taps
      - 45 ``tap_hv`` (24 end caps, 21 taps), 217.73 um2
    * - Utilisation
-     - 20.7 % with the cells alone, 28 % with taps and end caps
+     - 23.3 % with the cells alone, 30.8 % with taps and end caps
    * - Filler
-     - 431 ``tap_hv``, so every site is taken
+     - 415 ``tap_hv``, so every site is taken
    * - Pins
      - 19 signal pins on Metal2 and Metal3, VDD and VSS on Metal4
    * - Supply straps
      - VSS at x = 10.56 and 34.56 um, VDD at x = 22.56 and 46.56 um
    * - Global route
-     - 914 um estimated, no overflow
+     - 1058 um estimated, no overflow
    * - Wire length
-     - 642 um (Metal2 404 um, Metal3 204 um, Metal4 33 um), 126 vias
+     - 630 um (Metal2 221 um, Metal3 371 um, Metal4 37 um), 120 vias
    * - TritonRoute violations
-     - 0 (11 after the first pass, repaired in the fourth)
+     - 0 (2 after the first pass, repaired in the second)
 
-The eighteen cells take 124 of the 600 sites and the taps another 45. That
-leaves 431 sites for the FA28 lane and the flip-flops of the later stages.
+The eighteen cells take 140 of the 600 sites and the taps another 45. That
+leaves 415 sites for the FA28 lane and the flip-flops of the later stages.
 Before BUF_4 and INV_4 (run B8) the block had seventeen cells in 115 sites,
 two INV_1 in front of CO, and 589 um of wire.
 
@@ -394,10 +399,10 @@ reports nothing today.
 Every output's limit is its ``max_capacitance`` from the committed Liberty,
 which follows the library's rule ("Cells", section "Load axes and
 max_capacitance"). With those files the check passes at both corners, with
-38 driver pins and no violation (run B18). The table gives the nets of the
+38 driver pins and no violation (run B29). The table gives the nets of the
 drivers and the tightest nets of the other cells.
 
-.. list-table:: Limit check of rca4 (run B18, and B12 for the block before BUF_4 and INV_4)
+.. list-table:: Limit check of rca4 (run B29, and B12 for the block before BUF_4 and INV_4)
    :header-rows: 1
 
    * - Net
@@ -423,53 +428,53 @@ drivers and the tightest nets of the other cells.
      - 0.2601
    * - ``sub_buffered``
      - ``sub_buffer/X``, BUF_4
-     - 0.0882
-     - 0.0869
+     - 0.0875
+     - 0.0862
      - 1.0715
-     - 0.9833
-     - 0.9846
+     - 0.9840
+     - 0.9853
    * - ``carry_n``
      - ``restore0/Y``, INV_1
-     - 0.0270
-     - 0.0259
+     - 0.0283
+     - 0.0271
      - 0.2685
-     - 0.2415
-     - 0.2426
+     - 0.2402
+     - 0.2414
    * - ``CO``
      - ``co_driver/Y``, INV_4
-     - 0.0121
-     - 0.0121
+     - 0.0133
+     - 0.0133
      - 1.0690
-     - 1.0569
-     - 1.0569
+     - 1.0557
+     - 1.0557
    * - ``A[2]``, the heaviest of A[0] to A[3]
      - port, INV_1
-     - 0.0642
-     - 0.0631
+     - 0.0584
+     - 0.0575
      - 0.2685
-     - 0.2043
-     - 0.2054
-   * - ``operand[0]``, the heaviest XX2 output
-     - ``xor0/X``, XX2
-     - 0.0321
-     - 0.0317
+     - 0.2101
+     - 0.2110
+   * - ``operand[3]``, the heaviest XX2 output
+     - ``xor3/X``, XX2
+     - 0.0335
+     - 0.0331
      - 0.0480
-     - 0.0159
-     - 0.0163
+     - 0.0145
+     - 0.0149
    * - ``inc_carry[1]`` to ``[3]``
      - ``inc0/CO`` to ``inc2/CO``, HA_1
-     - 0.0217 to 0.0222
-     - 0.0213 to 0.0218
-     - 0.0855
-     - 0.0633 to 0.0638
-     - 0.0637 to 0.0642
+     - 0.0248 to 0.0271
+     - 0.0242 to 0.0264
+     - 0.2675
+     - 0.2404 to 0.2427
+     - 0.2411 to 0.2433
 
 The tightest net is an XX2 output, which carries one FA18 B pin and its wire
-with 16 fF to spare. Under the old limit of 0.04 pF on every output (run
+with 14.5 fF to spare. Under the old limit of 0.04 pF on every output (run
 B12, with the first Liberty of INV_4 and BUF_4), SUB failed at 88 fF before
 BUF_4, ``sub_buffered`` failed behind it, and so did each of A[0] to A[3],
 which drive FA18's A (34.7 fF) and HA_1's A of the increment lane
-(25.3 fF). Under the rule INV_1 may drive 268.5 fF, so the A ports pass
+(25.3 fF then, 22.8 fF now). Under the rule INV_1 may drive 268.5 fF, so the A ports pass
 without a buffer, and SUB would have passed as well. BUF_4 stays on SUB
 because it gives the four XX2 B pins and the first CI a sharp edge (section
 "The carry benches").
@@ -749,7 +754,8 @@ a first Liberty and Verilog of INV_4 and BUF_4, whose tables ended at
 0.04 pF, copied into ``lib/`` and ``verilog/`` but not committed, and with
 the extracted netlists of ``signoff extract``. B18 ran on two cores
 (``taskset -c 2,3``) and B19 on four (``taskset -c 0-3``), with the committed
-Liberty.
+Liberty. B29 and B30 were made on 2026-12-21 with HA_1's present circuit,
+B29 on all eight cores beside other runs and B30 in the closing ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -852,6 +858,16 @@ Liberty.
        ``buf_4_hv`` and ``inv_4_hv`` in the ``cell`` list of ``rca4_sta``
      - spec OPEN, 34 of 38 items, the four misses being the rows listed on
        ``signoff/pending``; routed PASS, 10 of 10 items
+   * - B29
+     - ``make block`` with HA_1 as now drawn and its committed Liberty, then
+       ``python3 benches/rca4_wire.py build/block/rca4/6_final.spef -o
+       benches/rca4_wire.toml``
+     - routed with 0 violations, limit check passed at typ and slow, 38
+       driver pins and no violation at either corner; a second ``make
+       block`` gave the same wire file
+   * - B30
+     - ``signoff run signoff/hvadders.toml`` in the closing ``.ci/run``
+     - ROUTEDB30
 
 Not checked here: the block's timing against an SDC, antennas and density
 (signoff's routed check notes the same), the limit check with the committed

@@ -891,9 +891,11 @@ a garbled source line fails the run.
 HA_1
 ----
 
-HA_1 (``ha_1_hv``) is a half adder of 13 thick-oxide devices. XX2's circuit
-gives S = A ^ B at its X output, and its XN stays inside the cell. Three more
-devices take the carry from A, with S and XN as select lines.
+HA_1 (``ha_1_hv``) is a half adder of 18 thick-oxide devices. XX2's circuit
+forms X = A ^ B and XN = !(A ^ B) inside the cell, an inverter drives S from
+XN, and a NAND of A and B followed by an inverter drives CO. Both outputs are
+therefore restoring stages, while A and B still feed the pass devices of the
+XX2 module.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -918,9 +920,11 @@ Circuit
 ~~~~~~~
 
 The XX2 module is XX2's ten-device circuit with XX2's device names and
-sizes, S in place of X. The carry devices are listed below.
+sizes. Its X and XN load only the loop, the sum inverter and each other, so
+no output load reaches the pass devices. The other eight devices are listed
+below.
 
-.. list-table:: Carry devices (W and L in um)
+.. list-table:: Output devices (W and L in um)
    :header-rows: 1
 
    * - Device
@@ -929,273 +933,255 @@ sizes, S in place of X. The carry devices are listed below.
      - Between
      - W / L
      - Role
-   * - XMNT, XMPT
+   * - XMNS, XMPS
      - NMOS, PMOS
-     - XN, S
-     - CO, A
-     - 0.3 / 0.45, 0.6 / 0.50
-     - transmission gate, passes A to CO when A = B
-   * - XMNP
+     - XN
+     - S and VSS, S and VDD
+     - 0.5 / 0.45, 1.1 / 0.50
+     - sum inverter
+   * - XMNG, XMNH
      - NMOS
-     - S
-     - CO, VSS
-     - 0.7 / 0.45
-     - pulls CO to VSS when A != B
+     - A, B
+     - VSS to cn in series, A at the rail
+     - 1.0 / 0.45
+     - NAND pull-down
+   * - XMPG, XMPH
+     - PMOS
+     - A, B
+     - cn and VDD, in parallel
+     - 1.0 / 0.50
+     - NAND pull-up
+   * - XMNO, XMPO
+     - NMOS, PMOS
+     - cn
+     - CO and VSS, CO and VDD
+     - 1.0 / 0.45, 2.2 / 0.50
+     - carry inverter, INV_1's sizes
 
-With A = B, CO follows A, which then equals A & B. With A != B the gate is
-off and XMNP holds CO at 0. Exactly one of the two paths conducts in each
-settled state, so no level depends on a width ratio, and the gate passes
-both levels whole.
-
-.. list-table:: What drives CO
-   :header-rows: 1
-
-   * - AB
-     - S, XN
-     - CO
-     - Driven by
-   * - 00
-     - 0, 1
-     - 0
-     - the gate passes A = 0, whole through XMNT
-   * - 01
-     - 1, 0
-     - 0
-     - XMNP
-   * - 10
-     - 1, 0
-     - 0
-     - XMNP
-   * - 11
-     - 0, 1
-     - 1
-     - the gate passes A = 1, whole through XMPT
-
-CO does not change cleanly on every transition. After 00 -> 10, A rises
-while the gate is still on, so CO follows A until S has risen, which turns
-the gate off and XMNP on. On the extracted cell CO rose there to 49 % of
-VDD at typ and 48 % at slow before it fell back, and to 70 % and 69 % with
-the inputs behind three transmission gates (run H4). The Liberty comment
-states this. After 00 -> 01 CO stays low, because the gate then passes A's 0.
+The first HA_1 passed A to CO through a transmission gate whose PMOS had
+its gate on S. In the block's increment lane each carry waited for the
+stage's loaded S to fall and was charged from the A port's INV_1, which
+also drives FA18's A pin, so the lane missed the swing limits at slow
+(section "The increment lane in the block"). The carry now comes from its
+own static gate, which draws nothing from A and B but gate charge, and the
+sum inverter keeps the user's load off the module. B sits next to cn in the
+NAND's stack because in a lane it is the later input.
 
 Sizes
 ~~~~~
 
-The carry devices load the module: XMPT and XMNP put their gates on S, XMNT
-its gate on XN, and the gate's diffusion sits on A. So we swept the three
-carry widths, the gate's NMOS (Wnt), its PMOS (Wpt) and the pull-down (Wnp),
-from 0.3 um, the loop devices' width, to the full zones (1.0 um NMOS,
-2.2 um PMOS), one at a time and together, and then in smaller steps around
-the best set. Five more sets moved the module's four groups of XX2 (Wp, Wns,
-Wn and Wps) to larger, full and smaller sizes, to see whether the new load
-gives a reason to change them. ``benches/ha1_sizing.py`` runs ``ha1_swing``
-on copies of the schematic in plain ngspice at typ and slow, as
-``xx2_sizing.py`` does for XX2, and the energy-delay product (EDP) is again
-the worst delay of either output times the energy per transition.
+``benches/ha1_sizing.py`` draws HA_1 at each set of widths in a copy of the
+project, extracts it with ``signoff extract`` and runs ``ha1_swing`` on the
+extracted cell in plain ngspice at typ and slow. The energy-delay product
+(EDP) is the worst delay of either output times the energy per transition,
+as for XX2 and FA18. Unlike those studies it works on the layout, because
+the 12-site cell carries about as much wiring as a gate's load, and small
+devices that won on the schematic lose on the layout. The last column is
+the lowest 1 of ``inc_block_max`` at slow, from a scratch script that ran
+the committed deck on each drawn size, with every sum at the size's own
+max_capacitance from ``benches/max_cap.py --study`` (run H9).
 
-.. list-table:: Sizes tried on the schematic (run H2)
+.. list-table:: Sizes tried on the extracted layout (runs H8 and H9)
    :header-rows: 1
 
    * - Wp / Wns / Wn / Wps (um)
-     - Wnt / Wpt / Wnp (um)
+     - S inverter, NAND, CO inverter, N / P (um)
      - Worst delay typ / slow (ps)
      - Energy typ / slow (fJ)
      - EDP typ / slow (fJ ns)
+     - ``inc_block_max`` lowest 1, slow (% of VDD)
    * - XX2's
-     - 0.3 / 0.3 / 0.3
-     - 396.8 / 624.1
-     - 177.7 / 145.3
-     - 70.5 / 90.7
+     - 0.5 / 1.1, 0.5 / 0.5, 0.5 / 1.1
+     - 323.3 / 510.5
+     - 261.3 / 212.8
+     - 84.5 / 108.6
+     - 94.40
+   * - 0.9 / 0.4 / 0.4 / 0.75
+     - 0.5 / 1.1, 0.5 / 0.5, 0.5 / 1.1
+     - 356.1 / 573.8
+     - 256.0 / 208.3
+     - 91.2 / 119.5
+     - not run
+   * - 0.6 / 0.3 / 0.3 / 0.5
+     - 0.5 / 1.1, 0.5 / 0.5, 0.5 / 1.1
+     - 420.7 / 692.9
+     - 246.4 / 200.1
+     - 103.7 / 138.7
+     - not run
+   * - 1.5 / 0.7 / 0.7 / 1.2
+     - 0.5 / 1.1, 0.5 / 0.5, 0.5 / 1.1
+     - 318.6 / 496.3
+     - 283.0 / 230.4
+     - 90.2 / 114.3
+     - not run
    * - XX2's
-     - 0.3 / 0.6 / 0.3
-     - 407.3 / 637.5
-     - 182.6 / 149.3
-     - 74.4 / 95.2
+     - 0.4 / 0.9, 0.4 / 0.4, 0.4 / 0.9
+     - 341.2 / 537.7
+     - 251.9 / 205.4
+     - 86.0 / 110.4
+     - not run
    * - XX2's
-     - 0.5 / 1.1 / 0.5
-     - 385.3 / 606.6
-     - 199.1 / 162.2
-     - 76.7 / 98.4
+     - 0.3 / 0.6, 0.3 / 0.3, 0.3 / 0.6
+     - 376.6 / 602.4
+     - 241.4 / 197.2
+     - 90.9 / 118.8
+     - not run
+   * - 0.9 / 0.4 / 0.4 / 0.75
+     - 0.3 / 0.6, 0.3 / 0.3, 0.3 / 0.6
+     - 384.6 / 597.6
+     - 236.1 / 192.8
+     - 90.8 / 115.2
+     - not run
+   * - 0.6 / 0.3 / 0.3 / 0.5
+     - 0.3 / 0.6, 0.3 / 0.3, 0.3 / 0.6
+     - 430.0 / 703.1
+     - 225.9 / 184.2
+     - 97.1 / 129.5
+     - not run
    * - XX2's
-     - 1.0 / 2.2 / 1.0
-     - 380.5 / 603.0
-     - 238.4 / 192.5
-     - 90.7 / 116.1
+     - 0.7 / 1.5, 0.7 / 0.7, 0.7 / 1.5
+     - 317.0 / 503.2
+     - 279.9 / 227.2
+     - 88.7 / 114.3
+     - 95.89
    * - XX2's
-     - 0.5 / 0.6 / 0.3
-     - 409.3 / 640.8
-     - 186.8 / 152.5
-     - 76.4 / 97.7
+     - 1.0 / 2.2, 1.0 / 1.0, 1.0 / 2.2
+     - 325.6 / 519.7
+     - 314.8 / 254.4
+     - 102.5 / 132.2
+     - 96.63
    * - XX2's
-     - 0.3 / 1.1 / 0.3
-     - 428.1 / 668.2
-     - 190.7 / 155.8
-     - 81.6 / 104.1
+     - 0.5 / 1.1, 0.5 / 0.3, 0.5 / 1.1
+     - 401.7 / 650.5
+     - 259.1 / 211.1
+     - 104.1 / 137.3
+     - not run
    * - XX2's
-     - 0.3 / 2.2 / 0.3
-     - 478.0 / 741.5
-     - 207.5 / 169.5
-     - 99.2 / 125.6
+     - 0.5 / 1.1, 0.5 / 0.7, 0.7 / 1.1
+     - 323.3 / 510.5
+     - 265.8 / 216.2
+     - 85.9 / 110.4
+     - 94.82
    * - XX2's
-     - 0.3 / 0.6 / 0.5
-     - 364.5 / 575.2
-     - 186.3 / 152.0
-     - 67.9 / 87.4
+     - 0.5 / 1.1, 0.5 / 1.0, 1.0 / 1.1
+     - 336.0 / 532.6
+     - 274.5 / 223.1
+     - 92.2 / 118.8
+     - 94.19
    * - XX2's
-     - 0.3 / 0.6 / 1.0
-     - 344.5 / 559.9
-     - 194.6 / 158.3
-     - 67.0 / 88.7
+     - 0.5 / 1.1, 0.7 / 0.7, 0.7 / 1.5
+     - 323.4 / 510.5
+     - 271.8 / 221.0
+     - 87.9 / 112.8
+     - 95.78
    * - XX2's
-     - 0.5 / 1.1 / 0.3
-     - 430.4 / 671.8
-     - 194.9 / 159.1
-     - 83.9 / 106.9
+     - 0.5 / 1.1, 0.7 / 0.7, 1.0 / 1.5
+     - 336.1 / 532.7
+     - 276.9 / 224.9
+     - 93.0 / 119.8
+     - 96.06
+   * - XX2's
+     - 0.5 / 1.1, 0.7 / 1.0, 1.0 / 1.5
+     - 336.0 / 532.5
+     - 280.7 / 227.9
+     - 94.3 / 121.4
+     - 95.91
+   * - XX2's
+     - 0.5 / 1.1, 1.0 / 1.0, 1.0 / 1.5
+     - 336.0 / 532.5
+     - 288.9 / 234.5
+     - 97.1 / 124.9
+     - 96.24
    * - **XX2's**
-     - **0.3 / 0.6 / 0.7**
-     - **338.3 / 538.4**
-     - **189.8 / 154.6**
-     - **64.2 / 83.3**
-   * - XX2's
-     - 0.3 / 0.75 / 0.7
-     - 343.7 / 545.9
-     - 192.3 / 156.7
-     - 66.1 / 85.5
-   * - XX2's
-     - 0.3 / 0.45 / 0.7
-     - 339.4 / 557.7
-     - 187.2 / 152.6
-     - 63.5 / 85.1
-   * - XX2's
-     - 0.3 / 0.6 / 0.85
-     - 337.3 / 549.3
-     - 192.2 / 156.5
-     - 64.8 / 86.0
-   * - 1.5 / 0.7 / 0.7 / 1.2
-     - 0.3 / 0.6 / 0.7
-     - 315.3 / 507.9
-     - 214.7 / 175.0
-     - 67.7 / 88.9
-   * - 0.9 / 0.4 / 0.4 / 0.75
-     - 0.3 / 0.6 / 0.7
-     - 360.9 / 575.7
-     - 178.2 / 145.1
-     - 64.3 / 83.6
-   * - XX2's
-     - 0.3 / 0.3 / 0.5
-     - 355.2 / 570.7
-     - 181.3 / 148.0
-     - 64.4 / 84.5
-   * - XX2's
-     - 0.3 / 0.3 / 0.7
-     - 353.4 / 585.7
-     - 184.7 / 150.6
-     - 65.3 / 88.2
-   * - XX2's
-     - 0.3 / 0.3 / 1.0
-     - 367.3 / 607.6
-     - 189.5 / 154.2
-     - 69.6 / 93.7
-   * - 1.5 / 0.7 / 0.7 / 1.2
-     - 0.3 / 0.6 / 0.3
-     - 380.0 / 591.9
-     - 207.8 / 169.9
-     - 79.0 / 100.5
-   * - 2.2 / 1.0 / 1.0 / 2.2
-     - 0.3 / 0.6 / 0.3
-     - 365.9 / 565.1
-     - 262.9 / 214.5
-     - 96.2 / 121.2
-   * - 0.9 / 0.4 / 0.4 / 0.75
-     - 0.3 / 0.6 / 0.3
-     - 431.5 / 679.0
-     - 170.9 / 139.6
-     - 73.7 / 94.8
+     - **0.5 / 1.1, 1.0 / 1.0, 1.0 / 2.2**
+     - **323.7 / 511.1**
+     - **291.8 / 236.9**
+     - **94.5 / 121.1**
+     - **96.51**
 
-CO was the slower output in every set. Its worst case is 11 -> 10 or
-10 -> 11, where B moves with A held at 1. After 11 -> 10, CO has to wait
-for S to rise before XMNP pulls it down, and XMPT, still partly on while S
-rises, passes A's 1 against XMNP. A wider pull-down shortens that case most,
-up to about 0.7 um. Beyond that its gate slows S, and a narrow gate PMOS makes
-CO's rise through the gate after 10 -> 11 the worst case instead. A wide
-gate PMOS costs twice, because it loads S and holds CO up longer.
+Half-size inverters and NAND on XX2's module have the least EDP at both
+corners, but they leave the increment lane short at max_capacitance. There
+the sum's inverter alone needs about 5.0 ns from a sharp edge on B to 95 %
+of VDD at slow (run H9), so the carry must ripple through three stages in
+under 2 ns. A larger sum inverter does not help, because its
+max_capacitance grows with it, and smaller outputs leave the wiring a
+larger share. Only a stronger carry stage shortens the ripple. Of the sets
+that meet the lane, the carry at 0.7 / 1.5 um has the least EDP, with
+0.78 % of VDD in hand. We took the full carry stage, a NAND of 1.0 um
+devices and an inverter of INV_1's sizes, in bold, for 1.51 % in hand at
+7.5 % more EDP, because the lane's margin moves with the block's route and
+wires. Every set met both swing rows of ``ha1_swing``, with the highest 0 at
+most 0.0004 % of VDD and the lowest 1 at 100.000 %, also behind three
+gates.
 
-We took 0.3 / 0.6 / 0.7 um, in bold. It has the least EDP at slow (83.3 fJ
-ns) and is within 1.1 % of the least at typ (63.5 fJ ns, with the gate's
-PMOS at 0.45 um, which is 2.2 % worse at slow). The module gave no reason to
-move from XX2's sizes. Larger devices cut the delay but cost more energy,
-5 % to 29 % more EDP than XX2's sizes with the same carry. Smaller ones came
-within 1 % of XX2's sizes with the same carry, and 0.2 % and 0.4 % above the
-chosen set at typ and slow. Keeping XX2's sizes also keeps its rows in the layout.
-Every set met both swing rows with a wide margin (the highest 0 was at most
-0.0007 % of VDD and the lowest 1 at least 99.99 %, and behind three gates at
-most 0.006 % and at least 99.5 %), so the rows did not constrain the choice.
+A scratch script (run H9) also drew a first arrangement of the same devices,
+with the NAND and the carry inverter between the sum inverter and the pass
+pairs. Its longer X and XN carried 16.7 fF of wiring against 14.3 fF, and
+with half-size outputs its worst delay was 19 % longer at typ than that of
+the committed arrangement.
 
 Layout
 ~~~~~~
 
-``cells/ha_1_hv.sym`` places the 13 devices in eight sites (7.68 x 5.04 um,
-38.71 um2), one site more than XX2.
+``cells/ha_1_hv.sym`` places the 18 devices in twelve sites (11.52 x 5.04 um,
+58.06 um2), five sites more than XX2.
 
 .. code-block:: text
 
-   nmos l=9  : B A/10 XN B/10 A XN/6 CO S/14 VSS B/10 nx A/10 S XN/6 VSS
-   pmos l=10 : B A/22 S B/22 A S/12 CO . VDD B/18 px A/18 XN S/6 VDD
+   nmos l=9  : S XN/10 VSS XN/6 X A/10 nx B/10 VSS . A B/10 XN A/10 B . CO cn/10 VSS A/10 ng B/10 cn
+   pmos l=10 : S XN/22 VDD X/6 XN A/18 px B/18 VDD . A B/22 X A/22 B . CO cn/22 VDD A/10 cn B/10 VDD
 
-The NMOS row is one run of XMNC, XMND, XMNT, XMNP, XMNB, XMNA and XMNL.
-The PMOS row holds two runs, XMPA, XMPB and XMPT, then XMPD, XMPC and XMPL. Column 8 carries the pull-down alone,
-below the break in the PMOS row. Columns 6 and 14 are split (XN on the NMOS,
-S on the PMOS), one for the gate and one for the loop, and every other gate
-column carries one net in both zones. The router took the first placement and
-pin choice, with five pieces of Metal2 (2.6 um2) and 12 Via1, so no other
-placement was tried. Signoff's drc, abutment, lvs, pex, lef and original
-checks pass on it (run H3). Its wiring is 12.5 fF (``ha_1_hv.wiring_fF``).
+The left run of each row holds the sum inverter, the loop device and the
+module's series pair, the middle run the module's pass pairs, and the right
+run the carry inverter and the NAND. Column 4 is split (XN on the NMOS, X on
+the PMOS). Each row needs two breaks, because the NMOS devices form three
+separate runs whatever the order. The router took the first pin choice,
+with 2.26 um2 of Metal2 in four pieces and 9 Via1. Signoff's drc, abutment,
+lvs, pex, lef and original checks pass on it (run W5). Its wiring is
+WIRING fF (``ha_1_hv.wiring_fF``).
 
 Results
 ~~~~~~~
 
 The figures below are from the extracted netlists of HA_1 and INV_1, as
-signoff's spec check simulates them (run H4).
+signoff's spec check simulates them (run H10).
 
-.. list-table:: ``ha1_swing`` on the extracted netlists (run H4)
+.. list-table:: ``ha1_swing`` on the extracted netlists (run H10)
    :header-rows: 1
 
    * - Figure
      - typ
      - slow
      - Limit
-   * - ``low_max_pct`` (CO after 01 -> 00)
-     - 0.000062
-     - 0.000060
+   * - ``low_max_pct``
+     - 0.000075 (S after 01 -> 00)
+     - 0.000081 (CO after 11 -> 01)
      - at most 5
-   * - ``high_min_pct`` (S)
-     - 99.999
-     - 99.998
+   * - ``high_min_pct``
+     - 99.99991 (CO after 10 -> 11)
+     - 99.99958 (CO after 00 -> 11)
      - at least 95
-   * - ``s_delay_max_ps`` (00 -> 10)
-     - 363.4
-     - 563.1
+   * - ``s_delay_max_ps`` (01 -> 00)
+     - 323.7
+     - 511.1
      -
-   * - ``co_delay_max_ps`` (typ 11 -> 10, slow 01 -> 11)
-     - 412.6
-     - 678.7
+   * - ``co_delay_max_ps`` (11 -> 01)
+     - 248.3
+     - 383.6
      -
    * - ``energy_fj``
-     - 238.2
-     - 193.4
+     - 291.8
+     - 236.9
      -
 
-The worst transition is CO's, 412.6 ps after 11 -> 10 at typ and 678.7 ps
-after 01 -> 11 at slow. At typ 01 -> 11 and 10 -> 11 follow within 1.7 ps,
-and at slow 10 -> 11 is 1.3 ps and 11 -> 10 is 20.5 ps behind, so the three
-cases where CO changes while S changes are all near the worst. S is slowest after 00 -> 10, XX2's own worst
-case, and comes within 3 % of XX2's extracted figures, although XN carries
-no 10 fF load here. The energy is 238.2 fJ per transition at typ and
-193.4 fJ at slow. The extracted cell is 22 % slower and 25 % more costly in
-energy than its schematic (338.3 ps and 189.8 fJ at typ, run H2), mostly
-from the wiring.
+S is slowest after 01 -> 00, where XN rises through the module's series
+PMOS pair and the sum inverter then pulls S down. CO is slowest after
+11 -> 01, a falling B through the NAND and the carry inverter, and no longer
+glitches when A rises with B at 0, because the NAND holds cn high while B is
+0. The energy is 291.8 fJ per transition at typ and 236.9 fJ at slow, 23 %
+more than the first HA_1 (238.2 fJ at typ), which had no output stages.
 
-.. list-table:: Inputs through transmission gates, extracted (run H4)
+.. list-table:: Inputs through transmission gates, extracted (run H10)
    :header-rows: 1
 
    * - Levels
@@ -1204,42 +1190,44 @@ from the wiring.
      - ``delay_max_ps`` typ / slow
      - ``energy_fj`` typ / slow
    * - 1
-     - 0.00026 / 0.00017
-     - 99.999 / 99.996
-     - 555.5 / 862.5
-     - 246.9 / 198.9
+     - 0.00014 / 0.00044
+     - 99.9998 / 99.99999
+     - 391.4 / 608.4
+     - 302.7 / 242.8
    * - 2
-     - 0.00016 / 0.00046
-     - 99.998 / 99.937
-     - 776.4 / 1198.3
-     - 261.5 / 209.9
+     - 0.00016 / 0.000072
+     - 99.9997 / 99.99999
+     - 503.0 / 781.5
+     - 324.4 / 257.5
    * - 3
-     - 0.000063 / 0.0034
-     - 99.986 / 99.402
-     - 1040.6 / 1602.1
-     - 281.0 / 224.4
+     - 0.00023 / 0.000032
+     - 99.9999 / 99.9999
+     - 648.9 / 1003.7
+     - 373.7 / 283.9
 
-Behind one or more gates S after 00 -> 10 becomes the slowest output, and
-behind three gates at slow it also gives the lowest 1, 99.4 %. The
-specification's rows ``ha1_low`` and ``ha1_high`` hold the plain copy, and
-the project's ``ha1_weak_low`` and ``ha1_weak_high`` the copy behind three
-gates, to 5 % and 95 % at both corners. The
-specification's own levels of S and CO are also held by signoff's logic
-check, which found both within 5 % of the rails on every input vector at
-both corners (run H7).
+Behind one or more gates S after 00 -> 01 becomes the slowest output. Its
+levels stay within 0.0005 % of the rails, because the sum inverter restores
+whatever the gates pass. The specification's rows ``ha1_low`` and
+``ha1_high`` hold the plain copy, and the project's ``ha1_weak_low`` and
+``ha1_weak_high`` the copy behind three gates, to 5 % and 95 % at both
+corners. Signoff's logic check holds the specification's levels of S and
+CO on every input vector at both corners (run W5).
 
 Characterisation
 ~~~~~~~~~~~~~~~~
 
 ``udgrid char`` characterises HA_1 as it does XX2, with arcs from A and B to
 S under each level of the other input, and to CO from A under B and from B
-under A (run H5). One corner took 3.1 to 3.4 minutes. The Liberty comment
-(``cells/ha_1_hv.notes``) says that both inputs reach the outputs through
-pass devices and gives CO's glitch. We have simulated HA_1 only with its
-inputs from an INV_1, directly or through transmission gates, and not behind
-the unrestored outputs of XX2, FA18 or another HA_1, so the comment asks for
-a restoring cell at A and B rather than stating a depth. Signoff's logic,
-liberty, arcs and rebuilt checks pass on HA_1 at both corners (run H7).
+under A (run H11). S's tables end at 136.0 fF and CO's at 267.5 fF, the
+max_capacitance that the library's rule gives them (section "Load axes and
+max_capacitance"). One corner took CHARTIME of CPU time, against
+498 s for the first HA_1 on the same grid, because the cell has five more
+devices and the carry's loads run to INV_1's. The Liberty comment
+(``cells/ha_1_hv.notes``) says that both outputs are driven from the
+supplies, that A and B still take charge for the module's inner nodes, and
+which benches held the cell and the increment lane to the swing limits.
+Signoff's logic, liberty, arcs and rebuilt checks pass on HA_1 at both
+corners (run W5).
 
 INV_4
 -----
@@ -1860,34 +1848,34 @@ Energy hand check
 ~~~~~~~~~~~~~~~~~
 
 ``benches/ha1_energy_check.py`` runs the count of ``xx2_energy_check.py`` on
-HA_1, with XN as an internal net of function !(A ^ B). CO rises three times
-over the sequence, at each entry into 11. Its glitch after 00 -> 10 is not
-counted, nor is the short-circuit current.
+HA_1. X, XN and the NAND's output cn are internal nets of functions A ^ B,
+!(A ^ B) and !(A & B), and nx, px and ng, between series devices, follow the
+switch-level rule. The short-circuit current is not counted.
 
-.. list-table:: Hand count at typ (run H6)
+.. list-table:: Hand count at typ (run H12)
    :header-rows: 1
 
    * - Node
      - C (fF)
      - Rises
    * - A, B
-     - 9.92, 9.43
+     - 12.30, 12.30
      - 4
-   * - S (10 fF load included)
-     - 16.14
+   * - S, CO (10 fF load included)
+     - 10.84, 10.84
+     - 4, 3
+   * - X, XN
+     - 2.39, 6.71
      - 4
-   * - CO (10 fF load included)
-     - 10.98
+   * - cn
+     - 5.39
      - 3
-   * - XN
-     - 3.01
-     - 4
-   * - nx, px
-     - 0.70, 0.81
+   * - nx, px, ng
+     - 0.70, 0.81, 0.70
      - 3
 
-The hand count gives 173.7 fJ per transition and the schematic's plain
-ngspice run 189.8 fJ, a ratio of 1.09 (run H6). The test
+The hand count gives 211.9 fJ per transition and the schematic's plain
+ngspice run 219.2 fJ, a ratio of 1.03 (run H12). The test
 ``tests/benches/test_ha1_energy.py`` fails past 30 %, and holds that limit
 just inside and just past it on both sides.
 
@@ -1907,37 +1895,135 @@ bench judges every carry, every sum and the restored carry out. The rows
 ``inc_carry_low`` and ``inc_carry_high`` of ``signoff/hvadders.toml`` hold
 them at 5 % and 95 % of VDD at typ and slow.
 
-.. list-table:: ``inc_carry`` (run I1)
+.. list-table:: ``inc_carry`` (run I3)
    :header-rows: 1
 
    * - Figure
      - typ
      - slow
    * - ``low_max_pct`` (highest 0, % of VDD)
-     - 0.0038
-     - 0.036
+     - 0.0086
+     - 0.014
    * - ``high_min_pct`` (lowest 1, % of VDD)
-     - 99.964
-     - 95.219
+     - 99.998
+     - 99.997
    * - ``carry_rise_ps``, ``carry_fall_ps`` (A0 to the restored carry out)
-     - 1964.9, 1896.6
-     - 3265.6, 2976.3
+     - 930.8, 1106.8
+     - 1424.4, 1666.9
 
-Both rows are met, but the lowest 1 at slow, S3 after A goes from 0111 to
-1110 (a0 first), has only 0.22 % of VDD in hand. The lane's carry reaches
-each next stage through B, which feeds pass devices of the XX2 module, so
-every stage adds a pass input to the path, and S3 settles within the 5 ns
-window only just. The rising carry takes 1.96 ns at typ from A0 to the
-restored carry out, against 0.96 ns from SUB to the fourth carry of the FA18
-chain in ``rca4_carry``, which has no restoring pair in its figure. A longer lane needs a
-restoring cell, and HA_1's Liberty comment says that this lane of four is the
-only unrestored chain of HA_1 that was simulated.
+Both rows are met with a wide margin, the lowest 1 at slow on CO3 after A
+goes from 1010 to 1111 (a0 first). Each stage's carry is a NAND and an
+inverter, so the ripple from A0 to the fourth carry is a chain of static
+gates, 0.31 to 0.41 ns a stage at slow, and the restoring pair adds the rest.
 
 ``tests/benches/test_inc_carry_deck.py`` holds the committed deck to the
 writer's output, the lane's wiring, the levels worked out for A = 0111 and
 A = 1111, the node sets, and the refusals of a wrong function, a missing
 output, reordered inputs, a second copy, a single stage and a missing
 description.
+
+The increment lane in the block
+-------------------------------
+
+``inc_block`` and ``inc_block_max`` hold the same lane as the block drives and
+loads it. ``benches/inc_block_deck.py`` writes both decks from
+``block/rca4/rca4.v``, so they hold the whole block: BUF_4 on SUB, the four
+XX2 and four FA18 of the adder-subtractor with its restoring INV_1 and INV_4,
+the lane with its TIE, and its restoring pair. Each of the nine input ports
+comes from an INV_1, as the block's limit check models a port, so the INV_1
+on each A drives both HA_1's A and FA18's A. Every net carries its routed
+wire capacitance, lumped on the net, from ``benches/rca4_wire.toml``, which
+``benches/rca4_wire.py`` writes from the SPEF of ``make block``. ``make
+block-wire``, part of ``make check``, fails when that file differs from the
+route just made, so the decks follow the block.
+
+A steps through all 240 ordered transitions of A. B holds 0000 and SUB
+changes at every step, so BUF_4, the XX2 and the adder switch with every step
+of the lane. SUB starts at 1 and so falls on 0111 -> 1110, the lane's
+slowest transition, because on the first HA_1 a falling SUB left the lane
+further from the rail than a rising one.
+
+.. list-table:: The two benches
+   :header-rows: 1
+
+   * - Bench
+     - Loads
+     - Read after the last input
+     - Period
+     - Rows
+   * - ``inc_block``
+     - 10 fF on every output port
+     - 5 ns
+     - 6 ns
+     - ``inc_block_low``, ``inc_block_high``
+   * - ``inc_block_max``
+     - every sum at HA_1 S's max_capacitance, 10 fF on the other ports
+     - 7 ns, the window that the characterisation gives an output at its
+       max_capacitance
+     - 8 ns
+     - ``inc_block_max_low``, ``inc_block_max_high``
+
+The rows hold every carry and sum of the lane and the restored carry out to
+5 % and 95 % of VDD at typ and slow. ``inc_block_max`` judges levels alone
+(``delays = false`` in its description), because a sum that misses 50 % in
+the window has no delay to read. Both decks take steps of at most 100 ps.
+Against 50 ps steps and a 10 ns period, on the first HA_1, the lowest 1 at
+slow moved from 88.32 % to 88.23 % and the run took about 0.4 of the CPU
+time. One run of ``inc_block`` took 223 to 245 CPU seconds a corner and one
+of ``inc_block_max`` 263 to 290 (runs R4 and R5, with other runs on the
+machine).
+
+.. list-table:: The lane in the block (runs R1, R2, R4 and R5)
+   :header-rows: 1
+
+   * - Figure (% of VDD)
+     - first HA_1, typ
+     - first HA_1, slow
+     - HA_1 now, typ
+     - HA_1 now, slow
+   * - ``inc_block`` lowest 1
+     - 99.79
+     - 88.23
+     - 99.965
+     - 99.980
+   * - ``inc_block`` highest 0
+     - 0.019
+     - 0.075
+     - 0.023
+     - 0.026
+   * - ``inc_block_max`` lowest 1
+     - 1.16
+     - -0.02
+     - 99.901
+     - 96.43
+   * - ``inc_block_max`` highest 0
+     - 100.04
+     - 101.11
+     - 0.020
+     - 0.249
+
+With the first HA_1, INC3 rose only to 88.2 % of VDD at slow 5 ns after A
+went from 0111 to 1110, and at 127.5 fF on every sum, that HA_1's S
+max_capacitance, the lane never settled within a step. With the present
+cell every row is met. At slow the lowest 1 of ``inc_block`` is on the
+fourth carry after A goes from 0110 to 1111, and that of ``inc_block_max``
+on INC3 after A goes from 1111 to 0111, where the carry falls through three
+stages and INC3's inverter then charges 136 fF. It leaves 1.43 % of VDD in
+hand. The restored carry out follows A0 within 1.54 ns rising and 1.83 ns
+falling at slow.
+
+``tests/benches/test_inc_block_deck.py`` holds the committed decks to the
+writer's output, every instance of the block once with the tie's LO open and
+a driver on every port, the loads of both decks, every net's wire, the
+levels of the block worked out for one vector, and the refusals of a wrong or
+missing lane output, reordered inputs, a sequence of A that misses a
+transition, a wire file that lacks a net or names one the block does not
+have, a cell the writer does not model, a missing Verilog file or
+max_capacitance, and a load that is no number. ``tests/benches/test_rca4_wire.py``
+holds the SPEF reader to a small fixture, with the tie's net, escaped names,
+ports by index and units, and refuses a missing or garbled SPEF, a net given
+twice or not in the name map, a negative or endless capacitance and a
+committed file that differs from the SPEF.
 
 The carry chain bench
 ---------------------
@@ -2676,8 +2762,8 @@ ngspice error, a missing waveform, a crossing that is not found or a line
 that does not parse stops ``udgrid char`` with a message, and no Liberty is
 written.
 
-Pass inputs shape two of the definitions. A and B of XX2 and HA_1, and A, B
-and CI of FA18, reach an output through a pass device in some states, so the charge
+Pass inputs shape two of the definitions. A and B of XX2, and A, B and CI of
+FA18, reach an output through a pass device in some states, so the charge
 at an input includes the output's load in those states. The lightest table
 load keeps that part small, as design review R4 asks. The supply also does
 not charge an output that a pass device takes from an input, so its CV2 is
@@ -2711,14 +2797,14 @@ own drive. With a slow input, a pass arc's output follows the input, and
 an arc that passes its input reaches 2.5 ns at no load at all.
 
 ``benches/max_cap.py --study`` finds each load with ngspice on the extracted
-cell at the slow corner (run M1). It simulates every arc into the output at
+cell at the slow corner (run M1, and M4 for HA_1 as now drawn). It simulates every arc into the output at
 10 and 40 fF, steps the load by the secant of the worst slew until it is
 within 1 % of 2.5 ns, rounds the load down to 0.5 fF, and steps down by
 0.5 fF until no arc is over 2.5 ns. The study writes ``cells/max_capacitance.toml``, which says in its
 first line that it is generated. TIE has no arc, so the rule has nothing to
 measure, and HI and LO keep the base axis's largest load, 0.04 pF.
 
-.. list-table:: max_capacitance at the slow corner (run M1)
+.. list-table:: max_capacitance at the slow corner (runs M1 and M4)
    :header-rows: 1
 
    * - Output
@@ -2752,15 +2838,15 @@ measure, and HI and LO keep the base axis's largest load, 0.04 pF.
      - 2.4839
      - 10
    * - HA_1 S
-     - 127.5
-     - B to S under A, S rising
-     - 2.4805
+     - 136.0
+     - B to S under !A, S rising
+     - 2.4993
      - 13
    * - HA_1 CO
-     - 85.5
+     - 267.5
      - A to CO under B, CO rising
-     - 2.4868
-     - 12
+     - 2.4966
+     - 15
    * - FA18 S
      - 48.5
      - CI to S under !A & B, S rising
@@ -2780,9 +2866,9 @@ a 0.1 fF grid. Every arc's tables take the axis of its own output, and
 0.01 pF, the Verilog's table entry, stays on every axis in the same column.
 The other outputs of an instance carry the same load as the timed one, as
 before. A first run with one axis for the whole cell, ending at its largest
-max_capacitance, stopped at both corners, because HA_1's CO at S's 127.5 fF
-and FA18's outputs at CO's 114 fF had not come within 5 % of the rail by the
-end of their windows. The heaviest loads need a longer
+max_capacitance, stopped at both corners, because outputs at another
+output's larger load, FA18's at CO's 114 fF among them, had not come within
+5 % of the rail by the end of their windows. The heaviest loads need a longer
 window, because a 2.5 ns slew comes within 5 % of its rail only about
 5.4 ns after it starts, so every ramp is now followed by 7 ns of settling
 (5 ns before).
@@ -2794,9 +2880,10 @@ deck. The rows ``max_cap_within`` (the highest slew at most 2.5 ns) and
 ``max_cap_reached`` (the lowest at least 95 % of it) hold at the slow corner,
 where the rule is stated. The bench also prints how far the Liberty's own
 transition at that point is from its ngspice figure, which is a second
-simulation of those table entries. In run M3 the highest share was INV_1's Y at 0.99994 and the lowest XX2's X at
-0.99193, and the Liberty's transitions at those points were within 0.05 %
-of the bench's ngspice figures. ``tests/benches/test_max_cap.py`` holds
+simulation of those table entries. In run M5 the highest share was INV_1's Y at 0.99994 and the lowest XX2's X at
+0.99193, as in run M3, with HA_1's S at 0.99970 and CO at 0.99864, and the
+Liberty's transitions at those points were within 0.0015 % of the bench's
+ngspice figures. ``tests/benches/test_max_cap.py`` holds
 the cases just past both bounds, the highest and lowest picked in both
 orders, the worst arc of an output picked in both orders, the search on a
 straight line whose crossing is known, and a missing, zero or garbled
@@ -2810,8 +2897,9 @@ the 14 by 9 tables (run L6). FA18 alone takes about 70 s a slew at each
 corner, with 192 instances in every transient. On the new axes the centre
 check (section "Between grid points") gave a worst share of 0.58 for
 INV_1's A to Y and 0.63 for XX2's B to XN under A, and INV_4 and BUF_4, whose
-named groups are A to Y and A to X, came to 0.53 and 0.32 (run M3). The rows
-of FA18 and HA_1 stayed missed as before, at 5.95 and 4.18.
+named groups are A to Y and A to X, came to 0.53 and 0.32 (run M3). FA18's
+row stayed missed, at 5.95, and HA_1's row is met on the present cell
+(run I4).
 
 Carry chains
 ~~~~~~~~~~~~
@@ -3014,14 +3102,11 @@ Only the mid-rail delay of this one edge is ill-conditioned, and its plateau
 is a property of module 3's hand-over, which a change of the circuit would
 have to remove.
 
-HA_1 came after the grid was chosen. Judged on every group at typ and slow
-(run I2), its tables meet the tolerance at every centre, with at most 0.47
-of it, except A to CO under B when A falls. That edge has FA18's fault: CO
-follows A through the transmission gate until S rises and hands CO to the
-pull-down, so its 50 % delay jumps between loads, and OpenSTA reads it up to
-74 ps (21 %) wrong at typ and 86 ps (12 %) at slow. The bench judges that
-group for HA_1 in CI, and ``liberty_centres_ha1`` stands on
-``signoff/pending`` as a listed miss beside FA18's.
+HA_1 came after the grid was chosen, and CI judges its group A to CO under
+B. On the cell as now drawn, whose CO comes from a NAND and an inverter, that
+group meets the tolerance at every centre, with at most 0.43 of it at typ and
+0.22 at slow (run I4). Its other groups were not judged on the present
+cell.
 
 ``udgrid char`` of both corners took 933.5 s on the 14 by 9 tables against
 157.4 s on the first tables, each held to two cores at the same time (run
@@ -3283,7 +3368,11 @@ sources of the commit that added its figures. D1 to D6 were made on
 commit that added them, and K5 on the same day with the same cells, on the
 sources of the commit that added its figures. M1 to M3 were made on
 2026-12-20 with INV_4 and BUF_4 added, on the sources of the commit that
-added their figures.
+added their figures. R1 to R3 were made on 2026-12-21 with the first HA_1
+and the benches of the lane in the block, and H8 to H12, I3, I4, M4, M5,
+R4 and R5 on the same day with HA_1 as now drawn, on the sources of the
+commit that added their figures, on this 8-core machine with other runs
+beside them.
 
 .. list-table::
    :header-rows: 1
@@ -3564,4 +3653,67 @@ added their figures.
    * - M3
      - ``signoff run signoff/hvadders.toml -j 4`` on the views of M2
        (run B19 of ``doc/block.rst``)
+     - extracted, typ and slow
+   * - R1
+     - ``signoff sim signoff/hvadders.toml inc_block --corner typ`` and
+       ``--corner slow``, with the first HA_1
+     - extracted, the routed block's wire
+   * - R2
+     - the same for ``inc_block_max``, with the first HA_1
+     - extracted, the routed block's wire
+   * - R3
+     - a scratch deck of the whole routed block from ``6_final.v`` and its
+       SPEF, every port behind INV_1, 10 fF on every output, one step from
+       A = 1110, B = 1110, SUB = 1 to A = 0111, B = 0000, SUB = 0 (written
+       most significant bit first), with and without the wire, and with
+       other levels of B and SUB; the script is not committed
+     - extracted, plain ngspice, typ and slow
+   * - H8
+     - ``python3 benches/ha1_sizing.py --jobs 5``, then ``--jobs 7`` with
+       the seven carry sizes named
+     - each size drawn and extracted in a copy of the project, plain
+       ngspice, typ and slow
+   * - H9
+     - a scratch script that drew sizes with ``ha1_sizing.drawn``, found
+       each one's max_capacitance with ``python3 benches/max_cap.py --study
+       --cell ha_1_hv --output FILE`` on a netlist file holding that HA_1,
+       and ran the committed ``inc_block_max`` deck at slow with every sum
+       at that load; it also drew the first arrangement of the devices, and
+       timed S at 136 fF after a sharp edge on B; the script is not
+       committed
+     - extracted, plain ngspice, slow (and typ for the arrangement)
+   * - H10
+     - ``signoff sim signoff/hvadders.toml ha1_swing --corner typ`` and
+       ``--corner slow``
+     - extracted
+   * - H11
+     - ``./target/release/udgrid char --corner typ ha_1_hv`` and ``--corner
+       slow``, side by side, and the first HA_1 at typ in a scratch copy
+     - extracted, typ and slow
+   * - H12
+     - ``python3 benches/ha1_energy_check.py``
+     - schematics, plain ngspice, typ
+   * - M4
+     - as M1, for every cell, with ``--liberty`` naming a first Liberty of
+       the present HA_1 for its timing groups
+     - extracted, slow
+   * - M5
+     - ``signoff sim signoff/hvadders.toml max_cap --corner slow``
+     - extracted, slow
+   * - I3
+     - ``signoff sim signoff/hvadders.toml inc_carry --corner typ`` and
+       ``--corner slow``
+     - extracted
+   * - I4
+     - ``signoff sim signoff/hvadders.toml lib_centres --corner typ`` and
+       ``--corner slow``
+     - extracted
+   * - R4
+     - as R1, with HA_1 as now drawn and the block routed with it
+     - extracted, the routed block's wire
+   * - R5
+     - as R2, with HA_1 as now drawn and the block routed with it
+     - extracted, the routed block's wire
+   * - W5
+     - ``signoff run signoff/hvadders.toml`` in the closing ``.ci/run``
      - extracted, typ and slow

@@ -9,11 +9,11 @@ built yet. Those parts also stand on ``signoff/pending``.
 
 The state below is that of INV_1, INV_4, BUF_4, TAP, TIE, XX2, HA_1 and FA18 and the block ``rca4`` with its increment lane and drivers,
 from udgrid's cargo tests, the bench-script tests and the whole ``signoff
-run signoff/hvadders.toml`` in ``.ci/run`` on this machine (2026-12-20). That
+run signoff/hvadders.toml`` in ``.ci/run`` on this machine (2026-12-21). That
 run ended SIGNOFF OPEN, with every check passed and spec open only through
 the two rows of the unrestored chain of eight FA18 (section "Review of the
-central stage", C1) and the table-centre rows of FA18 and HA_1 (C10), which
-stand on ``signoff/pending`` as listed misses.
+central stage", C1) and the table-centre row of FA18 (C10), which stand on
+``signoff/pending`` as listed misses.
 
 Findings
 --------
@@ -615,9 +615,9 @@ for B, ``doc/block.rst``.
        hands over, so the 50 % delay jumps between two loads and no grid
        serves it (up to 136 ps, 20 %, at typ). ``liberty_centres_fa18``
        stands on ``signoff/pending`` as a listed miss. HA_1, added later,
-       has the same fault on A to CO under B (``liberty_centres_ha1``, run
-       I2, also listed). The characterisation of both corners takes about
-       five times as long.
+       drives CO from a NAND and an inverter and meets
+       ``liberty_centres_ha1`` (run I4). The characterisation of both
+       corners takes about five times as long.
    * - C4
      - The block's synthesis wrote its netlist unmapped, so a constant of
        the increment lane would reach OpenROAD as a literal 1, which becomes
@@ -631,7 +631,7 @@ for B, ``doc/block.rst``.
        LVS matched (``doc/block.rst``, run B9), and the ``inc_carry`` bench
        with the extracted tie in it, whose rows ``inc_carry_low`` and
        ``inc_carry_high`` are met at typ and slow (``doc/cells.rst``, run
-       I1; the lowest 1 is 95.22 % at slow).
+       I3).
    * - C5
      - FA28 and DFFR_1 were planned to enter the library in one step and the
        block in a later one, but signoff's routed check fails on a listed
@@ -659,3 +659,8 @@ for B, ``doc/block.rst``.
        folder of OpenROAD-flow-scripts, with ``DONT_BUFFER_PORTS`` and
        ``set_dont_touch`` on the drivers, is not built yet
        (``plan:block:orfs_platform`` on ``signoff/pending``).
+   * - P1
+     - In the block, the increment lane's INC3 reached 88.2 % of VDD at
+       slow, and never settled with every sum at max_capacitance.
+     - HA_1's S and CO come from inverters, CO through a NAND.
+     - ``inc_block`` and ``inc_block_max``, typ and slow.

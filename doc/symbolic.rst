@@ -308,8 +308,8 @@ Metal2 in the cells
      - 4.5 um2 with 20 Via1. H and HN gate four split columns and reach
        both runs of both rows.
    * - ``ha_1_hv``
-     - 2.6 um2 in five pieces with 12 Via1. S and XN hold a drain on the
-       left of one row and on the right of the other, as X and XN do in XX2.
+     - 2.26 um2 in four pieces with 9 Via1, two at each of the breaks
+       between the cell's three runs.
    * - ``inv_4_hv``
      - One piece of 0.65 um2 with four Via1. It carries Y across A's
        Metal1 line on track 4 and the supply straps of column 5.

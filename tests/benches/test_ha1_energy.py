@@ -39,26 +39,26 @@ class HandCount(unittest.TestCase):
 
     def test_rises_over_the_committed_sequence(self):
         self.assertEqual(common.rises(self.bench, check.HA_1.internal),
-                         {"a": 4, "b": 4, "s": 4, "co": 3, "xn": 4})
+                         {"a": 4, "b": 4, "s": 4, "co": 3, "x": 4, "xn": 4, "cn": 3})
 
-    def test_inner_rises_as_in_xx2(self):
+    def test_inner_rises_of_the_series_nodes(self):
         found = common.devices(check.HA_1.schematic, "ha_1_hv")
         self.assertEqual(common.inner_rises(self.bench, found, check.HA_1.inner, check.HA_1.internal),
-                         {"nx": 3, "px": 3})
+                         {"nx": 3, "px": 3, "ng": 3})
 
     def test_committed_schematic_nodes(self):
         rows, energy = common.hand_count(self.bench, cell=check.HA_1)
-        self.assertEqual([row[0] for row in rows], ["a", "b", "co", "nx", "px", "s", "xn"])
+        self.assertEqual([row[0] for row in rows], ["a", "b", "cn", "co", "ng", "nx", "px", "s", "x", "xn"])
         self.assertGreater(energy, 0)
 
-    def test_carry_pull_down_on_s(self):
+    def test_outputs_come_from_inverters(self):
         found = {device["name"]: device for device in common.devices(check.HA_1.schematic, "ha_1_hv")}
-        self.assertEqual((found["XMNP"]["gate"], found["XMNP"]["drain"], found["XMNP"]["source"]), ("s", "co", "vss"))
-        self.assertEqual((found["XMNT"]["gate"], found["XMPT"]["gate"]), ("xn", "s"))
+        self.assertEqual({name: (found[name]["gate"], found[name]["drain"]) for name in ("XMNS", "XMPS", "XMNO", "XMPO")},
+                         {"XMNS": ("xn", "s"), "XMPS": ("xn", "s"), "XMNO": ("cn", "co"), "XMPO": ("cn", "co")})
 
     def test_internal_net_left_out(self):
-        cell = dataclasses.replace(check.HA_1, internal={})
-        with self.assertRaisesRegex(common.CheckError, "disagree on the nodes xn"):
+        cell = dataclasses.replace(check.HA_1, internal={"x": "a ^ b", "xn": "not (a ^ b)"})
+        with self.assertRaisesRegex(common.CheckError, "disagree on the nodes cn"):
             common.hand_count(self.bench, cell=cell)
 
     def test_missing_schematic(self):
