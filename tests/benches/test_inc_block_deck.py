@@ -215,7 +215,8 @@ class Refusals(unittest.TestCase):
         self.refused(pointed(self, "inc_block.toml", "block", "block/rca4/rca4.v", verilog), "cannot read")
 
     def test_a_missing_max_capacitance_is_refused(self):
-        table = edited(self, MAX_CAPACITANCE, "ha_1_hv = {CO = 0.0855, S = 0.1275}", "ha_1_hv = {CO = 0.0855}")
+        line = next(line for line in read(MAX_CAPACITANCE).splitlines() if line.startswith("ha_1_hv = "))
+        table = edited(self, MAX_CAPACITANCE, line, re.sub(r",? S = [0-9.]+", "", line))
         path = pointed(self, "inc_block_max.toml", "max_capacitance", "cells/max_capacitance.toml", table)
         self.refused(path, "no max_capacitance of ha_1_hv S")
 
