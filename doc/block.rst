@@ -348,6 +348,9 @@ merged GDS against the netlist of the cells' schematics (run B2).
      - pass, 176 devices match
      - pass, 192 devices match
 
+With HA_1 as now drawn the check passes with 212 devices matched and no
+DRC violation (run B30).
+
 To show that the check sees R1 of the design review, we ran the same flow
 once more without ``filler_placement`` in a scratch copy and judged it with
 the routed check in a scratch configuration (run B3). The check failed. The
@@ -866,8 +869,11 @@ B29 on all eight cores beside other runs and B30 in the closing ``.ci/run``.
        driver pins and no violation at either corner; a second ``make
        block`` gave the same wire file
    * - B30
-     - ``signoff run signoff/hvadders.toml`` in the closing ``.ci/run``
-     - ROUTEDB30
+     - ``signoff run signoff/hvadders.toml`` in ``.ci/run`` on a clean clone
+       of d8ffa80, on all eight cores
+     - routed PASS, 10 of 10 items, 212 devices match and no DRC violation;
+       the whole run ended SIGNOFF OPEN on the three rows listed on
+       ``signoff/pending``
 
 Not checked here: the block's timing against an SDC, antennas and density
 (signoff's routed check notes the same), the limit check with the committed

@@ -958,14 +958,11 @@ below.
      - 1.0 / 0.45, 2.2 / 0.50
      - carry inverter, INV_1's sizes
 
-The first HA_1 passed A to CO through a transmission gate whose PMOS had
-its gate on S. In the block's increment lane each carry waited for the
-stage's loaded S to fall and was charged from the A port's INV_1, which
-also drives FA18's A pin, so the lane missed the swing limits at slow
-(section "The increment lane in the block"). The carry now comes from its
-own static gate, which draws nothing from A and B but gate charge, and the
-sum inverter keeps the user's load off the module. B sits next to cn in the
-NAND's stack because in a lane it is the later input.
+The carry comes from its own static gate, so in an increment lane each
+carry settles from the supplies, takes nothing from A and B but gate charge,
+and does not wait for the stage's S. The sum inverter keeps the user's load
+off the module. B sits next to cn in the NAND's stack because in a lane it
+is the later input.
 
 Sizes
 ~~~~~
@@ -1114,12 +1111,6 @@ wires. Every set met both swing rows of ``ha1_swing``, with the highest 0 at
 most 0.0004 % of VDD and the lowest 1 at 100.000 %, also behind three
 gates.
 
-A scratch script (run H9) also drew a first arrangement of the same devices,
-with the NAND and the carry inverter between the sum inverter and the pass
-pairs. Its longer X and XN carried 16.7 fF of wiring against 14.3 fF, and
-with half-size outputs its worst delay was 19 % longer at typ than that of
-the committed arrangement.
-
 Layout
 ~~~~~~
 
@@ -1133,12 +1124,15 @@ Layout
 
 The left run of each row holds the sum inverter, the loop device and the
 module's series pair, the middle run the module's pass pairs, and the right
-run the carry inverter and the NAND. Column 4 is split (XN on the NMOS, X on
+run the carry inverter and the NAND. Keeping the carry at the right end
+keeps X and XN short. With it between the sum inverter and the pass pairs,
+X and XN carried 16.7 fF of wiring against 14.3 fF, and the worst delay at
+typ was 19 % longer, with half-size outputs (run H9). Column 4 is split (XN on the NMOS, X on
 the PMOS). Each row needs two breaks, because the NMOS devices form three
 separate runs whatever the order. The router took the first pin choice,
 with 2.26 um2 of Metal2 in four pieces and 9 Via1. Signoff's drc, abutment,
 lvs, pex, lef and original checks pass on it (run W5). Its wiring is
-WIRING fF (``ha_1_hv.wiring_fF``).
+14.5 fF (``ha_1_hv.wiring_fF``).
 
 Results
 ~~~~~~~
@@ -1178,8 +1172,7 @@ S is slowest after 01 -> 00, where XN rises through the module's series
 PMOS pair and the sum inverter then pulls S down. CO is slowest after
 11 -> 01, a falling B through the NAND and the carry inverter, and no longer
 glitches when A rises with B at 0, because the NAND holds cn high while B is
-0. The energy is 291.8 fJ per transition at typ and 236.9 fJ at slow, 23 %
-more than the first HA_1 (238.2 fJ at typ), which had no output stages.
+0. The energy is 291.8 fJ per transition at typ and 236.9 fJ at slow.
 
 .. list-table:: Inputs through transmission gates, extracted (run H10)
    :header-rows: 1
@@ -1220,9 +1213,7 @@ Characterisation
 S under each level of the other input, and to CO from A under B and from B
 under A (run H11). S's tables end at 136.0 fF and CO's at 267.5 fF, the
 max_capacitance that the library's rule gives them (section "Load axes and
-max_capacitance"). One corner took CHARTIME of CPU time, against
-498 s for the first HA_1 on the same grid, because the cell has five more
-devices and the carry's loads run to INV_1's. The Liberty comment
+max_capacitance"). One corner took 814 to 876 s of CPU time (run H11). The Liberty comment
 (``cells/ha_1_hv.notes``) says that both outputs are driven from the
 supplies, that A and B still take charge for the module's inner nodes, and
 which benches held the cell and the increment lane to the swing limits.
@@ -1969,48 +1960,35 @@ The rows hold every carry and sum of the lane and the restored carry out to
 the window has no delay to read. Both decks take steps of at most 100 ps.
 Against 50 ps steps and a 10 ns period, on the first HA_1, the lowest 1 at
 slow moved from 88.32 % to 88.23 % and the run took about 0.4 of the CPU
-time. One run of ``inc_block`` took 223 to 245 CPU seconds a corner and one
+time (runs R1 and R3). One run of ``inc_block`` took 223 to 245 CPU seconds a corner and one
 of ``inc_block_max`` 263 to 290 (runs R4 and R5, with other runs on the
 machine).
 
-.. list-table:: The lane in the block (runs R1, R2, R4 and R5)
+.. list-table:: The lane in the block (runs R4 and R5)
    :header-rows: 1
 
    * - Figure (% of VDD)
-     - first HA_1, typ
-     - first HA_1, slow
-     - HA_1 now, typ
-     - HA_1 now, slow
+     - typ
+     - slow
    * - ``inc_block`` lowest 1
-     - 99.79
-     - 88.23
      - 99.965
      - 99.980
    * - ``inc_block`` highest 0
-     - 0.019
-     - 0.075
      - 0.023
      - 0.026
    * - ``inc_block_max`` lowest 1
-     - 1.16
-     - -0.02
      - 99.901
      - 96.43
    * - ``inc_block_max`` highest 0
-     - 100.04
-     - 101.11
      - 0.020
      - 0.249
 
-With the first HA_1, INC3 rose only to 88.2 % of VDD at slow 5 ns after A
-went from 0111 to 1110, and at 127.5 fF on every sum, that HA_1's S
-max_capacitance, the lane never settled within a step. With the present
-cell every row is met. At slow the lowest 1 of ``inc_block`` is on the
-fourth carry after A goes from 0110 to 1111, and that of ``inc_block_max``
-on INC3 after A goes from 1111 to 0111, where the carry falls through three
-stages and INC3's inverter then charges 136 fF. It leaves 1.43 % of VDD in
-hand. The restored carry out follows A0 within 1.54 ns rising and 1.83 ns
-falling at slow.
+Every row is met. At slow the lowest 1 of ``inc_block`` is on the fourth
+carry after A goes from 0110 to 1111, and that of ``inc_block_max`` on INC3
+after A goes from 1111 to 0111, where the carry falls through three stages
+and INC3's inverter then charges 136 fF. It leaves 1.43 % of VDD in hand.
+The restored carry out follows A0 within 1.54 ns rising and 1.83 ns falling
+at slow.
 
 ``tests/benches/test_inc_block_deck.py`` holds the committed decks to the
 writer's output, every instance of the block once with the tie's LO open and
@@ -3666,7 +3644,9 @@ beside them.
        SPEF, every port behind INV_1, 10 fF on every output, one step from
        A = 1110, B = 1110, SUB = 1 to A = 0111, B = 0000, SUB = 0 (written
        most significant bit first), with and without the wire, and with
-       other levels of B and SUB; the script is not committed
+       other levels of B and SUB; the script is not committed. Also the
+       ``inc_block`` deck of R1 in plain ngspice with steps of at most 50 ps
+       and a 10 ns period
      - extracted, plain ngspice, typ and slow
    * - H8
      - ``python3 benches/ha1_sizing.py --jobs 5``, then ``--jobs 7`` with

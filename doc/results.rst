@@ -15,7 +15,7 @@ Area
 Areas are those of signoff's lvs check (``signoff run
 signoff/hvadders.toml`` on this machine, 2026-12-19, for TIE ``signoff
 run signoff/hvadders.toml --only drc,abutment,lvs,lef,original`` on
-2026-12-20, and for HA_1 run H3 of "Cells", section "Runs").
+2026-12-20, and for HA_1 run W5 of "Cells", section "Runs").
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +39,8 @@ run signoff/hvadders.toml --only drc,abutment,lvs,lef,original`` on
      - 2.88 x 5.04
      - 14.515
    * - ``ha_1_hv``
-     - 7.68 x 5.04
-     - 38.707
+     - 11.52 x 5.04
+     - 58.061
 
 Carry chain delay
 -----------------
@@ -322,6 +322,24 @@ and arcs 168 s. The characterisation of both corners took about 27 minutes
 of it (``doc/cells.rst``, run M2), against about 13 before. The run is past
 the 40 minutes at which the architecture asks a stage to make CI faster, so
 the next stage must make the characterisation cheaper before it adds cells
+(``plan:char:grid_cost`` on ``signoff/pending``).
+
+With HA_1's output stages and the two benches of the increment lane in the
+whole block, ``.ci/run`` on a clean clone of d8ffa80 with an empty HOME took
+81 min 49 s on all eight cores (2026-12-21), against 35 min 6 s for the
+run on 9bda227 before it. The machine ran about half as fast that day as on
+2026-12-20: ``signoff sim`` of ``ha1_swing`` on the first HA_1 took 18.4 s a
+corner against the 8 s of run H4, and FA18's characterisation about 144 s a
+slew against about 70 s. The characterisation took about 60 minutes of the
+run, about 35 for FA18 and 15 for HA_1 at each corner (run H11 gives 814 to
+876 s of CPU for HA_1 alone, against 498 s for the first HA_1), and
+signoff's spec check 670 s, of which the two new benches take about 1000 s
+of CPU time over both corners (runs R4 and R5). The whole ``signoff run``
+ended SIGNOFF OPEN on the three listed rows. No run held to two cores was
+made of this state. At the day's speed the characterisation alone takes
+about an hour on two cores, so ``.ci/run`` is past the 60 minutes of the
+budget there. By our estimate from the parts above, the cells before this
+change would also have passed 60 minutes on two cores at that speed
 (``plan:char:grid_cost`` on ``signoff/pending``).
 
 The two start cases of the carry bench ("Cells", section "Start") each run
