@@ -3644,9 +3644,10 @@ beside them.
        SPEF, every port behind INV_1, 10 fF on every output, one step from
        A = 1110, B = 1110, SUB = 1 to A = 0111, B = 0000, SUB = 0 (written
        most significant bit first), with and without the wire, and with
-       other levels of B and SUB; the script is not committed. Also the
-       ``inc_block`` deck of R1 in plain ngspice with steps of at most 50 ps
-       and a 10 ns period
+       other levels of B and SUB; the script is not committed. Also
+       ``signoff sim`` of a first ``inc_block`` deck with steps of at most
+       50 ps and a 10 ns period, and plain ngspice on that deck at 6 ns with
+       50, 100, 200 and 500 ps steps
      - extracted, plain ngspice, typ and slow
    * - H8
      - ``python3 benches/ha1_sizing.py --jobs 5``, then ``--jobs 7`` with
