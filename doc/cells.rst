@@ -3646,8 +3646,8 @@ beside them.
        most significant bit first), with and without the wire, and with
        other levels of B and SUB; the script is not committed. Also
        ``signoff sim`` of a first ``inc_block`` deck with steps of at most
-       50 ps and a 10 ns period, and plain ngspice on that deck at 6 ns with
-       50, 100, 200 and 500 ps steps
+       50 ps and a 10 ns period, and plain ngspice on that deck with 200 and
+       500 ps steps, and at a 6 ns period with 50 and 100 ps steps
      - extracted, plain ngspice, typ and slow
    * - H8
      - ``python3 benches/ha1_sizing.py --jobs 5``, then ``--jobs 7`` with
