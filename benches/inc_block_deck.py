@@ -128,33 +128,29 @@ def positive(name, value, zero=False):
     return float(value)
 
 
-def read_wire(path):
+def read_table(path, read, missing):
+    """What read makes of a TOML file; a missing key gives the message missing."""
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)["wire_ff"]
-        return {str(net): positive(f"the wire of {net}", value, zero=True) for net, value in table.items()}
+            return read(tomllib.load(handle))
     except OSError as error:
         raise swing.SwingError(f"cannot read {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise swing.SwingError(f"{path}: {error}") from None
     except KeyError:
-        raise swing.SwingError(f"{path} has no [wire_ff] table") from None
-    except (TypeError, ValueError) as error:
+        raise swing.SwingError(f"{path} {missing}") from None
+    except (TypeError, ValueError, AttributeError) as error:
         raise swing.SwingError(f"{path} is malformed: {error}") from None
+
+
+def read_wire(path):
+    return read_table(path, lambda data: {str(net): positive(f"the wire of {net}", value, zero=True)
+                                          for net, value in data["wire_ff"].items()}, "has no [wire_ff] table")
 
 
 def read_max_capacitance(path, cell, pin):
-    try:
-        with open(path, "rb") as handle:
-            return 1e3 * float(tomllib.load(handle)["max_capacitance"][cell][pin])
-    except OSError as error:
-        raise swing.SwingError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise swing.SwingError(f"{path}: {error}") from None
-    except KeyError:
-        raise swing.SwingError(f"{path} gives no max_capacitance of {cell} {pin}") from None
-    except (TypeError, ValueError) as error:
-        raise swing.SwingError(f"{path} is malformed: {error}") from None
+    return read_table(path, lambda data: 1e3 * float(data["max_capacitance"][cell][pin]),
+                      f"gives no max_capacitance of {cell} {pin}")
 
 
 # checks of the description against the block
