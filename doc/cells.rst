@@ -674,6 +674,17 @@ A driver that passes its level through NMOS or PMOS devices alone is not
 supported, because with both inputs behind two or three NMOS levels the
 second review found XX2's loop latching the wrong state on schematics.
 
+The tables of XX2, HA_1 and FA18 hold for a ramp at each input, the driver
+that they were taken with. A path in which a library cell drives A, B or CI
+is slower than OpenSTA gives from them, by more than their 5 % or 2 ps. In
+XX2 and FA18 the driving cell charges the output's load through the pass
+devices, which the pin capacitance, taken at the lightest load (design review
+R4), does not show, so the driver is slower than its own table. The driver's
+resistance also lies in series with the pass devices, which the ramp of the
+tables does not have, so the cell's own arc is longer than its table. Such a
+path needs a timing margin of its own. Each of the three Liberty comments
+says so.
+
 TIE
 ---
 
@@ -1215,8 +1226,10 @@ under A (run H11). S's tables end at 136.0 fF and CO's at 267.5 fF, the
 max_capacitance that the library's rule gives them (section "Load axes and
 max_capacitance"). One corner took 814 to 876 s of CPU time (run H11). The Liberty comment
 (``cells/ha_1_hv.notes``) says that both outputs are driven from the
-supplies, that A and B still take charge for the module's inner nodes, and
-which benches held the cell and the increment lane to the swing limits.
+supplies, that A and B still take charge for the module's inner nodes,
+which benches held the cell and the increment lane to the swing limits,
+and that a path with a library cell on A or B, and an increment lane, are
+slower than OpenSTA gives from the tables.
 Signoff's logic, liberty, arcs and rebuilt checks pass on HA_1 at both
 corners (run W5).
 
@@ -1906,6 +1919,10 @@ Both rows are met with a wide margin, the lowest 1 at slow on CO3 after A
 goes from 1010 to 1111 (a0 first). Each stage's carry is a NAND and an
 inverter, so the ripple from A0 to the fourth carry is a chain of static
 gates, 0.31 to 0.41 ns a stage at slow, and the restoring pair adds the rest.
+
+OpenSTA's sum of HA_1's table delays is short of a lane's delay and no
+derate is stated, so a lane is not timed by HA_1's tables. HA_1's Liberty
+comment says so.
 
 ``tests/benches/test_inc_carry_deck.py`` holds the committed deck to the
 writer's output, the lane's wiring, the levels worked out for A = 0111 and
@@ -2677,7 +2694,8 @@ three, because X held the swing limits with three XX2 in series between
 restoring cells, through either pin, at typ and slow in this bench. A fourth
 stage was not benched, so a longer series must be restored by a library
 cell. The comment also says that the delay of such a series was not
-compared with the sum of XX2's table delays. For FA18's carry chain that sum
+compared with the sum of XX2's table delays, and that a path in which a
+library cell drives A or B is slower than OpenSTA gives from the tables. For FA18's carry chain that sum
 fell short of the simulated delay (section "Carry chains").
 
 Characterisation
@@ -2884,8 +2902,8 @@ Carry chains
 
 CI reaches CO through module 3's transmission gate with no restoring stage,
 so a rippling chain slows with the square of its length, while OpenSTA adds
-the stages' table delays (second review, S1). FA18's tables hold for at most
-two carries in a row. A chain of up to four stages is timed with
+the stages' table delays (second review, S1). With a ramp at each input, FA18's
+tables hold for at most two carries in a row. A chain of up to four stages is timed with
 
 .. code-block:: tcl
 
@@ -2894,6 +2912,8 @@ two carries in a row. A chain of up to four stages is timed with
 
 on its FA18 instances. The same words stand in a comment of FA18's Liberty
 files (``cells/fa18_hv.notes``). OpenSTA warns of a derate above 2.0 and applies it all the same.
+The derates bound the carry chain from CI to CO, not an A or B arc driven
+by a library cell (section "Driving XX2 and FA18").
 
 A longer chain must be broken by a restoring cell, two INV_1 in series for
 now, after at most four FA18. Eight unrestored stages take about 3.3 times
