@@ -234,7 +234,7 @@ XINC_RESTORE0 inc_carry4 inc_carry_n vdd_cell vss inv_1_hv
 XINC_RESTORE1 inc_carry_n inc_co vdd_cell vss inv_1_hv
 XTIE tie_hi tie_lo_open vdd_cell vss tie_hv
 
-* output ports, the lane's sums at 10 fF
+* output ports, the sums of the lane of ha_1_hv at 10 fF
 CLS0 s0 0 10f
 CLS1 s1 0 10f
 CLS2 s2 0 10f

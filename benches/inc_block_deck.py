@@ -1,5 +1,7 @@
-"""Writes the ngspice deck of an inc_block bench: the whole rca4 block from its Verilog, every port behind an
-INV_1, the routed wire capacitance lumped on each net, and the increment lane judged by benches/swing.py."""
+"""Writes the ngspice deck of a bench of the whole rca4 block: the block from its Verilog, every port behind an
+INV_1 and the routed wire capacitance lumped on each net. benches/swing.py judges one lane of it, the nets of
+one kind of cell and the output ports that follow them alone: the increment lane of HA_1 in inc_block and
+inc_block_max, the adder of FA18 in add_block."""
 
 import math
 import os
@@ -155,16 +157,18 @@ def read_max_capacitance(path, cell, pin):
 
 # checks of the description against the block
 
-def check_description(path, bench, block, lane, wire):
+def check_description(path, bench, block, lane, wire, every_lane_transition=True):
     inputs = [node(net) for net in block.inputs]
     if bench.inputs != inputs:
         raise swing.SwingError(f"{path}: the inputs must be the block's ports {', '.join(inputs)}")
-    lane_inputs = [name for name in bench.inputs if any(node(net) == name for net in lane["inputs"])]
-    columns = [bench.inputs.index(name) for name in lane_inputs]
-    try:
-        sequence.check(["".join(vector[column] for column in columns) for vector in bench.vectors])
-    except sequence.SequenceError as error:
-        raise swing.SwingError(f"{path}: the lane's inputs do not make every transition once: {error}") from None
+    if every_lane_transition:
+        lane_inputs = [name for name in bench.inputs if any(node(net) == name for net in lane["inputs"])]
+        columns = [bench.inputs.index(name) for name in lane_inputs]
+        try:
+            sequence.check(["".join(vector[column] for column in columns) for vector in bench.vectors])
+        except sequence.SequenceError as error:
+            raise swing.SwingError(f"{path}: the lane's inputs do not make every transition once: {error}") \
+                from None
 
     wanted = sorted(node(net) for net in lane["outputs"])
     if sorted(bench.outputs) != wanted:
@@ -195,11 +199,16 @@ def deck_options(options):
     sum_load = options["sum_load_ff"]
     if sum_load != "max_capacitance":
         sum_load = positive("sum_load_ff", sum_load)
+    # The increment lane's benches walk every transition of its inputs; a bench that picks its vectors says so.
+    every_lane_transition = options.get("every_lane_transition", True)
+    if not isinstance(every_lane_transition, bool):
+        raise ValueError(f"every_lane_transition is {every_lane_transition!r}, neither true nor false")
     return {"title": str(options["title"]), "block": str(options["block"]), "wire": str(options["wire"]),
             "max_capacitance": str(options["max_capacitance"]), "lane_cell": str(options["lane_cell"]),
             "sum_pin": str(options["sum_pin"]), "sum_load": sum_load,
             "out_load_ff": positive("out_load_ff", options["out_load_ff"]),
-            "edge_ps": positive("edge_ps", options["edge_ps"]), "step_ps": positive("step_ps", options["step_ps"])}
+            "edge_ps": positive("edge_ps", options["edge_ps"]), "step_ps": positive("step_ps", options["step_ps"]),
+            "every_lane_transition": every_lane_transition}
 
 
 def lane_nets(block, cell, sum_pin):
@@ -227,7 +236,7 @@ def deck(path, command):
     block = Block(os.path.join(ROOT, options["block"]))
     wire = read_wire(os.path.join(ROOT, options["wire"]))
     lane = lane_nets(block, options["lane_cell"], options["sum_pin"])
-    check_description(path, bench, block, lane, wire)
+    check_description(path, bench, block, lane, wire, options["every_lane_transition"])
     if options["sum_load"] == "max_capacitance":
         sum_load_ff = read_max_capacitance(os.path.join(ROOT, options["max_capacitance"]), options["lane_cell"],
                                            options["sum_pin"])
@@ -256,7 +265,7 @@ def deck(path, command):
                 nodes.append(f"{name.lower()}_{pin.lower()}_open")
         lines.append(f"X{name.upper()} {' '.join(nodes)} {cell}")
 
-    lines += ["", f"* output ports, the lane's sums at {sum_label}"]
+    lines += ["", f"* output ports, the sums of the lane of {options['lane_cell']} at {sum_label}"]
     for net in block.outputs:
         load = sum_load_ff if net in lane["sums"] else options["out_load_ff"]
         lines.append(f"CL{node(net).upper()} {node(net)} 0 {swing_deck.number(load)}f")

@@ -66,7 +66,7 @@ def pointed(test, name, key, committed, path):
 
 class Committed(unittest.TestCase):
     def test_the_decks_are_the_writer_output(self):
-        for name in ("inc_block", "inc_block_max"):
+        for name in ("inc_block", "inc_block_max", "add_block"):
             with self.subTest(name=name):
                 self.assertEqual(deck(f"{name}.toml"), read(description(f"{name}.sp")))
 
@@ -113,6 +113,9 @@ def port_loads(text):
 class Loads(unittest.TestCase):
     def test_every_output_carries_10_ff_in_inc_block(self):
         self.assertEqual(port_loads(deck("inc_block.toml")), {node: 10.0 for node in OUTPUTS})
+
+    def test_every_output_carries_10_ff_in_add_block(self):
+        self.assertEqual(port_loads(deck("add_block.toml")), {node: 10.0 for node in OUTPUTS})
 
     def test_the_sums_carry_their_max_capacitance_in_inc_block_max(self):
         with open(MAX_CAPACITANCE, "rb") as handle:
@@ -219,6 +222,32 @@ class Refusals(unittest.TestCase):
         table = edited(self, MAX_CAPACITANCE, line, re.sub(r",? S = [0-9.]+", "", line))
         path = pointed(self, "inc_block_max.toml", "max_capacitance", "cells/max_capacitance.toml", table)
         self.refused(path, "no max_capacitance of ha_1_hv S")
+
+    def test_the_adder_is_judged_in_add_block(self):
+        with open(description("add_block.toml"), "rb") as handle:
+            outputs = tomllib.load(handle)["outputs"]
+        self.assertEqual(sorted(outputs), ["carry1", "carry2", "carry3", "carry4", "co", "s0", "s1", "s2", "s3"])
+
+    def test_a_wrong_adder_function_is_refused(self):
+        path = edited(self, description("add_block.toml"), 's3 = "a3 ^ (b3 ^ sub) ^ carry3"',
+                      's3 = "a3 ^ b3 ^ carry3"')
+        self.refused(path, "where the block gives")
+
+    def test_a_missing_adder_output_is_refused(self):
+        self.refused(edited(self, description("add_block.toml"), 'co = "carry4"\n', ""), "the outputs must be")
+
+    # add_block picks its vectors, so A alone does not walk every transition
+    def test_add_block_with_every_lane_transition_is_refused(self):
+        path = edited(self, description("add_block.toml"), "every_lane_transition = false",
+                      "every_lane_transition = true")
+        self.refused(path, "every transition once")
+
+    def test_an_every_lane_transition_that_is_no_truth_value_is_refused(self):
+        for value in ('"false"', "0", "[]"):
+            with self.subTest(value=value):
+                path = edited(self, description("add_block.toml"), "every_lane_transition = false",
+                              f"every_lane_transition = {value}")
+                self.refused(path, "every_lane_transition")
 
     def test_a_sum_load_that_is_no_number_is_refused(self):
         for value in ('"ten"', '"10"', "true"):
