@@ -84,7 +84,7 @@ check: test cases lef-read lib block-sim block block-test block-wire
 block: all
 	$(BLOCK_FLOW) block
 
-# the inc_block benches lump each net's routed wire from benches/rca4_wire.toml, which must be this route's
+# the inc_block and add_block benches lump each net's routed wire from benches/rca4_wire.toml, which must be this route's
 block-wire: block
 	python3 benches/rca4_wire.py build/block/rca4/6_final.spef --check benches/rca4_wire.toml
 

@@ -92,10 +92,18 @@ XXOR0 b0 sub_buffered operand0 operand_n0 vdd_cell vss xx2_hv
 XXOR1 b1 sub_buffered operand1 operand_n1 vdd_cell vss xx2_hv
 XXOR2 b2 sub_buffered operand2 operand_n2 vdd_cell vss xx2_hv
 XXOR3 b3 sub_buffered operand3 operand_n3 vdd_cell vss xx2_hv
-XADD0 a0 operand0 sub_buffered s0 carry1 vdd_cell vss fa18_hv
-XADD1 a1 operand1 carry1 s1 carry2 vdd_cell vss fa18_hv
-XADD2 a2 operand2 carry2 s2 carry3 vdd_cell vss fa18_hv
-XADD3 a3 operand3 carry3 s3 carry4 vdd_cell vss fa18_hv
+XADD0 a0 operand0 sub_buffered sum0 carry1 vdd_cell vss fa18_hv
+XADD1 a1 operand1 carry1 sum1 carry2 vdd_cell vss fa18_hv
+XADD2 a2 operand2 carry2 sum2 carry3 vdd_cell vss fa18_hv
+XADD3 a3 operand3 carry3 sum3 carry4 vdd_cell vss fa18_hv
+XSUM_RESTORE0 sum0 sum_n0 vdd_cell vss inv_1_hv
+XSUM_RESTORE1 sum1 sum_n1 vdd_cell vss inv_1_hv
+XSUM_RESTORE2 sum2 sum_n2 vdd_cell vss inv_1_hv
+XSUM_RESTORE3 sum3 sum_n3 vdd_cell vss inv_1_hv
+XSUM_DRIVER0 sum_n0 s0 vdd_cell vss inv_1_hv
+XSUM_DRIVER1 sum_n1 s1 vdd_cell vss inv_1_hv
+XSUM_DRIVER2 sum_n2 s2 vdd_cell vss inv_1_hv
+XSUM_DRIVER3 sum_n3 s3 vdd_cell vss inv_1_hv
 XRESTORE0 carry4 carry_n vdd_cell vss inv_1_hv
 XCO_DRIVER carry_n co vdd_cell vss inv_4_hv
 XINC0 a0 tie_hi inc0 inc_carry1 vdd_cell vss ha_1_hv
@@ -119,50 +127,59 @@ CLINC3 inc3 0 10f
 CLINC_CO inc_co 0 10f
 
 * routed wire capacitance of each net, lumped on the net
-CWA0 a0 0 3.22589f
-CWA1 a1 0 2.18902f
-CWA2 a2 0 3.3661f
-CWA3 a3 0 2.43468f
-CWB0 b0 0 3.07615f
-CWB1 b1 0 2.70995f
-CWB2 b2 0 2.23293f
-CWB3 b3 0 4.54558f
-CWSUB sub 0 1.93826f
-CWS0 s0 0 2.23213f
-CWS1 s1 0 1.45515f
-CWS2 s2 0 3.0773f
-CWS3 s3 0 4.69223f
-CWCO co 0 3.28269f
-CWINC0 inc0 0 1.44409f
-CWINC1 inc1 0 1.02186f
-CWINC2 inc2 0 2.95054f
-CWINC3 inc3 0 5.50586f
-CWINC_CO inc_co 0 0.673902f
-CWSUB_BUFFERED sub_buffered 0 6.75801f
-CWOPERAND0 operand0 0 0.739934f
-CWOPERAND1 operand1 0 0.728981f
-CWOPERAND2 operand2 0 0.261969f
-CWOPERAND3 operand3 0 3.22537f
-CWCARRY1 carry1 0 0.548365f
-CWCARRY2 carry2 0 3.10453f
-CWCARRY3 carry3 0 1.3771f
-CWCARRY4 carry4 0 2.4482f
-CWCARRY_N carry_n 0 2.15477f
-CWTIE_HI tie_hi 0 0.498763f
-CWINC_CARRY1 inc_carry1 0 0.571675f
-CWINC_CARRY2 inc_carry2 0 2.75294f
-CWINC_CARRY3 inc_carry3 0 0.497724f
-CWINC_CARRY4 inc_carry4 0 1.22235f
-CWINC_CARRY_N inc_carry_n 0 1.02191f
+CWA0 a0 0 3.63169f
+CWA1 a1 0 4.84524f
+CWA2 a2 0 2.09711f
+CWA3 a3 0 2.78232f
+CWB0 b0 0 2.71854f
+CWB1 b1 0 1.67838f
+CWB2 b2 0 1.37192f
+CWB3 b3 0 5.04048f
+CWSUB sub 0 1.69768f
+CWS0 s0 0 1.00219f
+CWS1 s1 0 1.53103f
+CWS2 s2 0 1.73346f
+CWS3 s3 0 0.654928f
+CWCO co 0 1.16169f
+CWINC0 inc0 0 1.10285f
+CWINC1 inc1 0 0.816767f
+CWINC2 inc2 0 3.56839f
+CWINC3 inc3 0 2.84671f
+CWINC_CO inc_co 0 1.8172f
+CWSUB_BUFFERED sub_buffered 0 6.05948f
+CWOPERAND0 operand0 0 0.967405f
+CWOPERAND1 operand1 0 0.609075f
+CWOPERAND2 operand2 0 0.259964f
+CWOPERAND3 operand3 0 2.83966f
+CWSUM0 sum0 0 1.19619f
+CWCARRY1 carry1 0 0.476631f
+CWSUM1 sum1 0 0.611273f
+CWCARRY2 carry2 0 2.56005f
+CWSUM2 sum2 0 1.11887f
+CWCARRY3 carry3 0 2.24352f
+CWSUM3 sum3 0 0.625721f
+CWCARRY4 carry4 0 0.337163f
+CWSUM_N0 sum_n0 0 0.276616f
+CWSUM_N1 sum_n1 0 0.175006f
+CWSUM_N2 sum_n2 0 0.66154f
+CWSUM_N3 sum_n3 0 2.47386f
+CWCARRY_N carry_n 0 0.252251f
+CWTIE_HI tie_hi 0 0.955595f
+CWINC_CARRY1 inc_carry1 0 0.694509f
+CWINC_CARRY2 inc_carry2 0 4.40685f
+CWINC_CARRY3 inc_carry3 0 0.486001f
+CWINC_CARRY4 inc_carry4 0 1.2891f
+CWINC_CARRY_N inc_carry_n 0 0.674772f
 
 * start at the first vector
 .nodeset v(a0)=0 v(a1)=0 v(a2)=0 v(a3)=0 v(b0)=0 v(b1)=0
 + v(b2)=0 v(b3)=0 v(sub)=0 v(sub_buffered)=0 v(operand0)=0 v(operand_n0)={vdd}
 + v(operand1)=0 v(operand_n1)={vdd} v(operand2)=0 v(operand_n2)={vdd} v(operand3)=0 v(operand_n3)={vdd}
-+ v(s0)=0 v(carry1)=0 v(s1)=0 v(carry2)=0 v(s2)=0 v(carry3)=0
-+ v(s3)=0 v(carry4)=0 v(carry_n)={vdd} v(co)=0 v(tie_hi)={vdd} v(inc0)={vdd}
-+ v(inc_carry1)=0 v(inc1)=0 v(inc_carry2)=0 v(inc2)=0 v(inc_carry3)=0 v(inc3)=0
-+ v(inc_carry4)=0 v(inc_carry_n)={vdd} v(inc_co)=0
++ v(sum0)=0 v(carry1)=0 v(sum1)=0 v(carry2)=0 v(sum2)=0 v(carry3)=0
++ v(sum3)=0 v(carry4)=0 v(sum_n0)={vdd} v(sum_n1)={vdd} v(sum_n2)={vdd} v(sum_n3)={vdd}
++ v(s0)=0 v(s1)=0 v(s2)=0 v(s3)=0 v(carry_n)={vdd} v(co)=0
++ v(tie_hi)={vdd} v(inc0)={vdd} v(inc_carry1)=0 v(inc1)=0 v(inc_carry2)=0 v(inc2)=0
++ v(inc_carry3)=0 v(inc3)=0 v(inc_carry4)=0 v(inc_carry_n)={vdd} v(inc_co)=0
 
 .options num_threads=1
 
@@ -174,7 +191,7 @@ CWINC_CARRY_N inc_carry_n 0 1.02191f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata add_block.txt v(a0) v(a1) v(a2) v(a3) v(b0) v(b1) v(b2) v(b3) v(sub) v(carry1) v(carry2) v(carry3) v(carry4) v(s0) v(s1) v(s2) v(s3) v(co) v(vdd_cell)
+wrdata add_block.txt v(a0) v(a1) v(a2) v(a3) v(b0) v(b1) v(b2) v(b3) v(sub) v(carry1) v(carry2) v(carry3) v(carry4) v(s0) v(s1) v(s2) v(s3) v(co) v(sum0) v(sum1) v(sum2) v(sum3) v(vdd_cell)
 quit
 .endc
 .end

@@ -50,16 +50,24 @@ XDSUB ssub sub vdd_drive vss inv_1_hv
 XBSUB sub sub_buffered vdd_cell vss buf_4_hv
 XOR0 b0 sub_buffered bx0 bxn0 vdd_cell vss xx2_hv
 XFA0 a0 bx0 sub_buffered s0 co0 vdd_cell vss fa18_hv
-CS0 s0 0 10f
+XSR0 s0 sn0 vdd_cell vss inv_1_hv
+XSD0 sn0 so0 vdd_cell vss inv_1_hv
+CS0 so0 0 10f
 XOR1 b1 sub_buffered bx1 bxn1 vdd_cell vss xx2_hv
 XFA1 a1 bx1 co0 s1 co1 vdd_cell vss fa18_hv
-CS1 s1 0 10f
+XSR1 s1 sn1 vdd_cell vss inv_1_hv
+XSD1 sn1 so1 vdd_cell vss inv_1_hv
+CS1 so1 0 10f
 XOR2 b2 sub_buffered bx2 bxn2 vdd_cell vss xx2_hv
 XFA2 a2 bx2 co1 s2 co2 vdd_cell vss fa18_hv
-CS2 s2 0 10f
+XSR2 s2 sn2 vdd_cell vss inv_1_hv
+XSD2 sn2 so2 vdd_cell vss inv_1_hv
+CS2 so2 0 10f
 XOR3 b3 sub_buffered bx3 bxn3 vdd_cell vss xx2_hv
 XFA3 a3 bx3 co2 s3 co3 vdd_cell vss fa18_hv
-CS3 s3 0 10f
+XSR3 s3 sn3 vdd_cell vss inv_1_hv
+XSD3 sn3 so3 vdd_cell vss inv_1_hv
+CS3 so3 0 10f
 XR0 co3 cout_n vdd_cell vss inv_1_hv
 XR1 cout_n cout vdd_cell vss inv_4_hv
 CCOUT cout 0 10f
@@ -67,9 +75,10 @@ CCOUT cout 0 10f
 * start at the first vector
 .nodeset v(a0)=0 v(a1)=0 v(a2)=0 v(a3)=0 v(b0)={vdd} v(b1)={vdd}
 + v(b2)={vdd} v(b3)={vdd} v(sub)=0 v(co0)=0 v(co1)=0 v(co2)=0
-+ v(co3)=0 v(sub_buffered)=0 v(bx0)={vdd} v(bxn0)=0 v(s0)={vdd} v(bx1)={vdd}
-+ v(bxn1)=0 v(s1)={vdd} v(bx2)={vdd} v(bxn2)=0 v(s2)={vdd} v(bx3)={vdd}
-+ v(bxn3)=0 v(s3)={vdd} v(cout_n)={vdd} v(cout)=0
++ v(co3)=0 v(sub_buffered)=0 v(bx0)={vdd} v(bxn0)=0 v(s0)={vdd} v(sn0)=0
++ v(so0)={vdd} v(bx1)={vdd} v(bxn1)=0 v(s1)={vdd} v(sn1)=0 v(so1)={vdd}
++ v(bx2)={vdd} v(bxn2)=0 v(s2)={vdd} v(sn2)=0 v(so2)={vdd} v(bx3)={vdd}
++ v(bxn3)=0 v(s3)={vdd} v(sn3)=0 v(so3)={vdd} v(cout_n)={vdd} v(cout)=0
 
 * block drive, A and B behind 3 transmission gate levels
 Vcell_tg3 vdd_cell_tg3 0 {vdd}
@@ -110,16 +119,24 @@ XDSUB_tg3 ssub sub_tg3 vdd_drive_tg3 vss inv_1_hv
 XBSUB_tg3 sub_tg3 sub_buffered_tg3 vdd_cell_tg3 vss buf_4_hv
 XOR0_tg3 b0_tg3 sub_buffered_tg3 bx0_tg3 bxn0_tg3 vdd_cell_tg3 vss xx2_hv
 XFA0_tg3 a0_tg3 bx0_tg3 sub_buffered_tg3 s0_tg3 co0_tg3 vdd_cell_tg3 vss fa18_hv
-CS0_tg3 s0_tg3 0 10f
+XSR0_tg3 s0_tg3 sn0_tg3 vdd_cell_tg3 vss inv_1_hv
+XSD0_tg3 sn0_tg3 so0_tg3 vdd_cell_tg3 vss inv_1_hv
+CS0_tg3 so0_tg3 0 10f
 XOR1_tg3 b1_tg3 sub_buffered_tg3 bx1_tg3 bxn1_tg3 vdd_cell_tg3 vss xx2_hv
 XFA1_tg3 a1_tg3 bx1_tg3 co0_tg3 s1_tg3 co1_tg3 vdd_cell_tg3 vss fa18_hv
-CS1_tg3 s1_tg3 0 10f
+XSR1_tg3 s1_tg3 sn1_tg3 vdd_cell_tg3 vss inv_1_hv
+XSD1_tg3 sn1_tg3 so1_tg3 vdd_cell_tg3 vss inv_1_hv
+CS1_tg3 so1_tg3 0 10f
 XOR2_tg3 b2_tg3 sub_buffered_tg3 bx2_tg3 bxn2_tg3 vdd_cell_tg3 vss xx2_hv
 XFA2_tg3 a2_tg3 bx2_tg3 co1_tg3 s2_tg3 co2_tg3 vdd_cell_tg3 vss fa18_hv
-CS2_tg3 s2_tg3 0 10f
+XSR2_tg3 s2_tg3 sn2_tg3 vdd_cell_tg3 vss inv_1_hv
+XSD2_tg3 sn2_tg3 so2_tg3 vdd_cell_tg3 vss inv_1_hv
+CS2_tg3 so2_tg3 0 10f
 XOR3_tg3 b3_tg3 sub_buffered_tg3 bx3_tg3 bxn3_tg3 vdd_cell_tg3 vss xx2_hv
 XFA3_tg3 a3_tg3 bx3_tg3 co2_tg3 s3_tg3 co3_tg3 vdd_cell_tg3 vss fa18_hv
-CS3_tg3 s3_tg3 0 10f
+XSR3_tg3 s3_tg3 sn3_tg3 vdd_cell_tg3 vss inv_1_hv
+XSD3_tg3 sn3_tg3 so3_tg3 vdd_cell_tg3 vss inv_1_hv
+CS3_tg3 so3_tg3 0 10f
 XR0_tg3 co3_tg3 cout_n_tg3 vdd_cell_tg3 vss inv_1_hv
 XR1_tg3 cout_n_tg3 cout_tg3 vdd_cell_tg3 vss inv_4_hv
 CCOUT_tg3 cout_tg3 0 10f
@@ -131,9 +148,10 @@ CCOUT_tg3 cout_tg3 0 10f
 + v(b0_tg3_2)={vdd} v(b0_tg3)={vdd} v(b1_tg3_0)={vdd} v(b1_tg3_1)={vdd} v(b1_tg3_2)={vdd} v(b1_tg3)={vdd}
 + v(b2_tg3_0)={vdd} v(b2_tg3_1)={vdd} v(b2_tg3_2)={vdd} v(b2_tg3)={vdd} v(b3_tg3_0)={vdd} v(b3_tg3_1)={vdd}
 + v(b3_tg3_2)={vdd} v(b3_tg3)={vdd} v(sub_tg3)=0 v(co0_tg3)=0 v(co1_tg3)=0 v(co2_tg3)=0
-+ v(co3_tg3)=0 v(sub_buffered_tg3)=0 v(bx0_tg3)={vdd} v(bxn0_tg3)=0 v(s0_tg3)={vdd} v(bx1_tg3)={vdd}
-+ v(bxn1_tg3)=0 v(s1_tg3)={vdd} v(bx2_tg3)={vdd} v(bxn2_tg3)=0 v(s2_tg3)={vdd} v(bx3_tg3)={vdd}
-+ v(bxn3_tg3)=0 v(s3_tg3)={vdd} v(cout_n_tg3)={vdd} v(cout_tg3)=0
++ v(co3_tg3)=0 v(sub_buffered_tg3)=0 v(bx0_tg3)={vdd} v(bxn0_tg3)=0 v(s0_tg3)={vdd} v(sn0_tg3)=0
++ v(so0_tg3)={vdd} v(bx1_tg3)={vdd} v(bxn1_tg3)=0 v(s1_tg3)={vdd} v(sn1_tg3)=0 v(so1_tg3)={vdd}
++ v(bx2_tg3)={vdd} v(bxn2_tg3)=0 v(s2_tg3)={vdd} v(sn2_tg3)=0 v(so2_tg3)={vdd} v(bx3_tg3)={vdd}
++ v(bxn3_tg3)=0 v(s3_tg3)={vdd} v(sn3_tg3)=0 v(so3_tg3)={vdd} v(cout_n_tg3)={vdd} v(cout_tg3)=0
 
 .options num_threads=1
 

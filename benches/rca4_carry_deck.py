@@ -12,6 +12,9 @@ SUPPLIES = ("cell", "drive")
 # the block's drivers of SUB's loads and of the carry out port
 SUB_BUFFER = "buf_4_hv"
 CARRY_OUT_DRIVER = "inv_4_hv"
+# the block's restoring inverter of each sum and the inverter that drives its port
+SUM_RESTORE = "inv_1_hv"
+SUM_DRIVER = "inv_1_hv"
 
 
 def driver_lines(bench, name, copy, count):
@@ -26,7 +29,7 @@ def driver_lines(bench, name, copy, count):
 
 def start_levels(bench, stages):
     """Every named node of a chain at the first vector. The inputs and carries come from the description, the
-    buffered SUB, XX2 outputs, sums and the restored carry out follow from them."""
+    buffered SUB, XX2 outputs, sums, the sums' inverters and the restored carry out follow from them."""
     levels = swing_deck.first_levels(bench)
     levels["sub_buffered"] = levels["sub"]
     for stage in range(stages):
@@ -34,6 +37,7 @@ def start_levels(bench, stages):
         levels[f"bx{stage}"] = levels[f"b{stage}"] ^ levels["sub"]
         levels[f"bxn{stage}"] = 1 - levels[f"bx{stage}"]
         levels[f"s{stage}"] = levels[f"a{stage}"] ^ levels[f"bx{stage}"] ^ carry_in
+        levels[f"sn{stage}"], levels[f"so{stage}"] = 1 - levels[f"s{stage}"], levels[f"s{stage}"]
     last = levels[f"co{stages - 1}"]
     levels["cout_n"], levels["cout"] = 1 - last, last
     return levels
@@ -48,7 +52,7 @@ def start_lines(bench, stages, copy):
 
 def copy_lines(bench, stages, sum_load_ff, out_load_ff, copy):
     """One chain as the block builds it: BUF_4 takes SUB to the four XX2, which form B ^ SUB, and to the first
-    carry in, and INV_1 and INV_4 restore the carry out."""
+    carry in, two INV_1 restore each sum and drive its port load, and INV_1 and INV_4 restore the carry out."""
     suffix = f"_{copy}" if copy else ""
     count = swing_deck.levels(copy)
     node = lambda name: bench.node(name, copy)  # noqa: E731
@@ -67,7 +71,9 @@ def copy_lines(bench, stages, sum_load_ff, out_load_ff, copy):
                      f"{node(f'bxn{stage}')} {cell} xx2_hv")
         lines.append(f"XFA{stage}{suffix} {node(f'a{stage}')} {node(f'bx{stage}')} {carry_in} {node(f's{stage}')} "
                      f"{node(f'co{stage}')} {cell} fa18_hv")
-        lines.append(f"CS{stage}{suffix} {node(f's{stage}')} 0 {swing_deck.number(sum_load_ff)}f")
+        lines.append(f"XSR{stage}{suffix} {node(f's{stage}')} {node(f'sn{stage}')} {cell} {SUM_RESTORE}")
+        lines.append(f"XSD{stage}{suffix} {node(f'sn{stage}')} {node(f'so{stage}')} {cell} {SUM_DRIVER}")
+        lines.append(f"CS{stage}{suffix} {node(f'so{stage}')} 0 {swing_deck.number(sum_load_ff)}f")
     last = node(f"co{stages - 1}")
     lines += [f"XR0{suffix} {last} {node('cout_n')} {cell} inv_1_hv",
               f"XR1{suffix} {node('cout_n')} {node('cout')} {cell} {CARRY_OUT_DRIVER}",

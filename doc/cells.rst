@@ -1936,8 +1936,9 @@ The increment lane in the block
 ``inc_block`` and ``inc_block_max`` hold the same lane as the block drives and
 loads it. ``benches/inc_block_deck.py`` writes both decks from
 ``block/rca4/rca4.v``, so they hold the whole block: BUF_4 on SUB, the four
-XX2 and four FA18 of the adder-subtractor with its restoring INV_1 and INV_4,
-the lane with its TIE, and its restoring pair. Each of the nine input ports
+XX2 and four FA18 of the adder-subtractor with the two INV_1 of each sum and
+the INV_1 and INV_4 of its carry out, the lane with its TIE, and its
+restoring pair. Each of the nine input ports
 comes from an INV_1, as the block's limit check models a port, so the INV_1
 on each A drives both HA_1's A and FA18's A. Every net carries its routed
 wire capacitance, lumped on the net, from ``benches/rca4_wire.toml``, which
@@ -1981,30 +1982,30 @@ time (runs R1 and R3). One run of ``inc_block`` took 223 to 245 CPU seconds a co
 of ``inc_block_max`` 263 to 290 (runs R4 and R5, with other runs on the
 machine).
 
-.. list-table:: The lane in the block (runs R4 and R5)
+.. list-table:: The lane in the block (runs R6 and R7)
    :header-rows: 1
 
    * - Figure (% of VDD)
      - typ
      - slow
    * - ``inc_block`` lowest 1
-     - 99.965
-     - 99.980
+     - 99.993
+     - 99.976
    * - ``inc_block`` highest 0
-     - 0.023
-     - 0.026
-   * - ``inc_block_max`` lowest 1
-     - 99.901
-     - 96.43
-   * - ``inc_block_max`` highest 0
      - 0.020
-     - 0.249
+     - 0.018
+   * - ``inc_block_max`` lowest 1
+     - 99.915
+     - 96.69
+   * - ``inc_block_max`` highest 0
+     - 0.010
+     - 0.215
 
 Every row is met. At slow the lowest 1 of ``inc_block`` is on the fourth
-carry after A goes from 0110 to 1111, and that of ``inc_block_max`` on INC3
+carry after A goes from 0000 to 1111, and that of ``inc_block_max`` on INC3
 after A goes from 1111 to 0111, where the carry falls through three stages
-and INC3's inverter then charges 136 fF. It leaves 1.43 % of VDD in hand.
-The restored carry out follows A0 within 1.54 ns rising and 1.83 ns falling
+and INC3's inverter then charges 136 fF. It leaves 1.69 % of VDD in hand.
+The restored carry out follows A0 within 1.57 ns rising and 1.84 ns falling
 at slow.
 
 ``tests/benches/test_inc_block_deck.py`` holds the committed decks to the
@@ -2014,19 +2015,74 @@ levels of the block worked out for one vector, and the refusals of a wrong or
 missing lane output, reordered inputs, a sequence of A that misses a
 transition, a wire file that lacks a net or names one the block does not
 have, a cell the writer does not model, a missing Verilog file or
-max_capacitance, and a load that is no number. ``tests/benches/test_rca4_wire.py``
+max_capacitance, a load that is no number, and an ``every_lane_transition``
+that is neither true nor false. ``tests/benches/test_rca4_wire.py``
 holds the SPEF reader to a small fixture, with the tie's net, escaped names,
 ports by index and units, and refuses a missing or garbled SPEF, a net given
 twice or not in the name map, a negative or endless capacitance and a
 committed file that differs from the SPEF.
+
+The adder in the block
+----------------------
+
+``add_block`` holds the adder-subtractor of the block as ``inc_block`` holds
+the lane. ``benches/inc_block_deck.py`` writes its deck from
+``block/rca4/rca4.v`` and ``benches/rca4_wire.toml``, with every input port
+behind an INV_1, every net with its routed wire and 10 fF on every output
+port. The bench judges the four carries, each sum at FA18's S and at its port
+behind the sum's two INV_1, and CO, 5 ns after the last input, at typ and
+slow (rows ``add_block_low`` and ``add_block_high``). It judges levels alone
+(``delays = false``), as ``inc_block_max`` does.
+
+The vectors are written A0 A1 A2 A3 B0 B1 B2 B3 SUB. They are every change of
+one input port that changes all four carries, the longest ripples of the
+chain, each both ways. ``benches/ripple_vectors.py`` finds them from the
+block's Verilog, with every net's level worked out from the cells'
+functions, and writes each pair as first, second, first, in the order of
+their first vectors, so the change from one pair to the next is judged as
+well: 48 pairs in 143 vectors, one every 6 ns. Among them are
+``111010010 -> 011010010``, where A0 falls with B0 = 1 and SUB = 0 and the
+carry dies through three propagating stages before S[3] rises, and
+``011101111 -> 011111111``, where B0 rises with SUB = 1.
+
+.. list-table:: The adder in the block (run F1)
+   :header-rows: 1
+
+   * - Figure (% of VDD)
+     - typ
+     - slow
+   * - lowest 1
+     - 99.938
+     - 97.52
+   * - highest 0
+     - 0.044
+     - 2.30
+
+Both rows are met. At slow the lowest 1 and the highest 0 are on the fourth
+carry, after ``111100000 -> 111110000`` (B0 rises, stage 0 starts to
+generate) and ``111100001 -> 111100000`` (SUB falls). The lowest sum is S3 at
+FA18's S, 97.95 % after ``100011110 -> 100001110``, where B0 falls through its
+XX2 and the carry dies through three stages. The port S[3] is at the rail
+there: it crosses 50 % 3.48 ns after B0 and 95 % 3.66 ns after it.
+
+``tests/benches/test_ripple_vectors.py`` holds the pairs to those of integer
+arithmetic, the carries of A + (B ^ SUB) + SUB from sums of the low bits,
+which give 48 pairs. It checks that every pair is judged both ways, that the
+two changes above are in the sequence, and that the committed vectors are
+the generator's, and it refuses swapped or missing vectors, a missing or
+garbled description, a chain of adders broken in two and a block without
+FA18. ``tests/benches/test_inc_block_deck.py`` holds the committed deck to the
+writer's output, with the two INV_1 of each sum and 10 fF on every port, and
+refuses a wrong or missing adder output and ``every_lane_transition = true``,
+since A alone does not walk every transition here.
 
 The carry chain bench
 ---------------------
 
 ``rca4_carry`` (``benches/rca4_carry.sp``) holds the four FA18 cells of the
 ``rca4`` block's carry chain, built and driven as the block builds and drives
-them. Signoff runs it at typ and slow on the extracted netlists of FA18, XX2
-and INV_1.
+them. Signoff runs it at typ and slow on the extracted netlists of FA18, XX2,
+INV_1, INV_4 and BUF_4.
 
 .. list-table:: What the chain is made of
    :header-rows: 1
@@ -2039,20 +2095,22 @@ and INV_1.
      - each from its own INV_1 into XX2's A, with SUB on XX2's B, and XX2's X
        into FA18's B (XN is left open, as in the block)
    * - SUB
-     - one INV_1, driving the four XX2 inputs and the first FA18's CI
+     - one INV_1 into a BUF_4, which drives the four XX2 inputs and the
+       first FA18's CI
    * - carries
      - CO of each stage into CI of the next
    * - carry out
-     - the last CO into an INV_1 and a second INV_1, with 10 fF on its
-       output, as the block restores it before the port
+     - the last CO into an INV_1 and an INV_4, with 10 fF on its output, as
+       the block restores it before the port
    * - sums
-     - 10 fF on each S, the load of the swing benches
+     - each S into an INV_1 and a second INV_1, with 10 fF on its output, as
+       the block restores each sum before its port
 
 The input INV_1 cells have a supply of their own, fed by ideal sources at the
 complement of each input's level with 100 ps edges, as in the swing benches.
 We add no wiring between the cells. Each cell brings the wiring of its own
-layout in its extracted netlist, and the block's routing is not extracted
-yet, so the chain is a little faster here than in the block.
+layout in its extracted netlist. ``add_block`` holds the same chain with the
+block's routed wire (section "The adder in the block").
 
 The carry nodes are the four COs. ``benches/swing.py`` reads the waveforms,
 so ``low_max_pct`` and ``high_min_pct`` have the meaning of the swing
@@ -2129,6 +2187,10 @@ bench has none.
 
 Results
 ~~~~~~~
+
+Run Q4 was made before BUF_4, INV_4 and the sums' INV_1 pairs joined the
+chain. The bench's present figures are in the block document, section "The
+carry benches" (run B33).
 
 .. list-table:: ``rca4_carry`` on the extracted netlists (run Q4)
    :header-rows: 1
@@ -3370,7 +3432,10 @@ added their figures. R1 to R3 were made on 2026-12-21 with the first HA_1
 and the benches of the lane in the block, and H8 to H12, I3, I4, M4, M5,
 R4 and R5 on the same day with HA_1 as now drawn, on the sources of the
 commit that added their figures, on this 8-core machine with other runs
-beside them.
+beside them. R6, R7 and F1 were made on 2026-12-21 with the sums' INV_1 pairs
+in the block and the block routed with them, on the sources of the commit
+that added their figures, each run in its own folder, with the others of
+them beside it on the 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -3718,3 +3783,15 @@ beside them.
    * - W5
      - ``signoff run signoff/hvadders.toml`` in the closing ``.ci/run``
      - extracted, typ and slow
+   * - R6
+     - ``signoff sim signoff/hvadders.toml inc_block --corner typ`` and
+       ``--corner slow``
+     - extracted, the routed block's wire
+   * - R7
+     - ``signoff sim signoff/hvadders.toml inc_block_max --corner typ`` and
+       ``--corner slow``
+     - extracted, the routed block's wire
+   * - F1
+     - ``signoff sim signoff/hvadders.toml add_block --corner typ`` and
+       ``--corner slow``
+     - extracted, the routed block's wire

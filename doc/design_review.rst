@@ -664,3 +664,8 @@ for B, ``doc/block.rst``.
        slow, and never settled with every sum at max_capacitance.
      - HA_1's S and CO come from inverters, CO through a NAND.
      - ``inc_block`` and ``inc_block_max``, typ and slow.
+   * - P2
+     - In the block, S[3] reached 88.4 % of VDD at slow after a full
+       ripple, charging its port and wire through FA18's pass devices.
+     - Two INV_1 restore each sum before its port.
+     - ``add_block``, typ and slow.

@@ -12,6 +12,8 @@ module rca4 (
     wire       sub_buffered;
     wire [3:0] operand;
     wire [3:0] operand_n;
+    wire [3:0] sum;
+    wire [3:0] sum_n;
     wire [4:1] carry;
     wire       carry_n;
     wire [4:1] inc_carry;
@@ -27,10 +29,20 @@ module rca4 (
     xx2_hv xor3 (.A(B[3]), .B(sub_buffered), .X(operand[3]), .XN(operand_n[3]));
 
     // carry chain, with the buffered SUB as the first carry in
-    fa18_hv add0 (.A(A[0]), .B(operand[0]), .CI(sub_buffered), .S(S[0]), .CO(carry[1]));
-    fa18_hv add1 (.A(A[1]), .B(operand[1]), .CI(carry[1]), .S(S[1]), .CO(carry[2]));
-    fa18_hv add2 (.A(A[2]), .B(operand[2]), .CI(carry[2]), .S(S[2]), .CO(carry[3]));
-    fa18_hv add3 (.A(A[3]), .B(operand[3]), .CI(carry[3]), .S(S[3]), .CO(carry[4]));
+    fa18_hv add0 (.A(A[0]), .B(operand[0]), .CI(sub_buffered), .S(sum[0]), .CO(carry[1]));
+    fa18_hv add1 (.A(A[1]), .B(operand[1]), .CI(carry[1]), .S(sum[1]), .CO(carry[2]));
+    fa18_hv add2 (.A(A[2]), .B(operand[2]), .CI(carry[2]), .S(sum[2]), .CO(carry[3]));
+    fa18_hv add3 (.A(A[3]), .B(operand[3]), .CI(carry[3]), .S(sum[3]), .CO(carry[4]));
+
+    // Each sum leaves FA18 through pass devices, so INV_1 restores it and a second INV_1 drives the port.
+    inv_1_hv sum_restore0 (.A(sum[0]), .Y(sum_n[0]));
+    inv_1_hv sum_restore1 (.A(sum[1]), .Y(sum_n[1]));
+    inv_1_hv sum_restore2 (.A(sum[2]), .Y(sum_n[2]));
+    inv_1_hv sum_restore3 (.A(sum[3]), .Y(sum_n[3]));
+    inv_1_hv sum_driver0 (.A(sum_n[0]), .Y(S[0]));
+    inv_1_hv sum_driver1 (.A(sum_n[1]), .Y(S[1]));
+    inv_1_hv sum_driver2 (.A(sum_n[2]), .Y(S[2]));
+    inv_1_hv sum_driver3 (.A(sum_n[3]), .Y(S[3]));
 
     // The last carry leaves through a pass device, so INV_1 restores it and INV_4 drives the port.
     inv_1_hv restore0 (.A(carry[4]), .Y(carry_n));

@@ -53,7 +53,8 @@ def description_with(old, new):
 
 
 def ripple(vector):
-    """Every named node of one chain at a vector, added up stage by stage as the block does."""
+    """Every named node of one chain at a vector, added up stage by stage as the block does; each sum is
+    inverted once by its restoring INV_1 and again by its port's."""
     bits = [int(bit) for bit in vector]
     a, b, sub = bits[0:STAGES], bits[STAGES:2 * STAGES], bits[2 * STAGES]
     levels = {f"a{stage}": a[stage] for stage in range(STAGES)}
@@ -64,7 +65,8 @@ def ripple(vector):
         total = a[stage] + flipped + carry
         carry = total // 2
         levels.update({f"bx{stage}": flipped, f"bxn{stage}": 1 - flipped,
-                       f"s{stage}": total % 2, f"co{stage}": carry})
+                       f"s{stage}": total % 2, f"sn{stage}": 1 - total % 2, f"so{stage}": total % 2,
+                       f"co{stage}": carry})
     levels.update(cout=carry, cout_n=1 - carry)
     return levels
 

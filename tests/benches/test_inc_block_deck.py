@@ -81,7 +81,7 @@ class Wiring(unittest.TestCase):
     def test_every_instance_of_the_verilog_is_placed_once(self):
         source = re.sub(r"//[^\n]*", "", read(VERILOG))
         instances = re.findall(r"^\s*(\w+_hv)\s+(\w+)\s*\(", source, re.M)
-        self.assertEqual(len(instances), 17)
+        self.assertEqual(len(instances), 25)
         placed = [(line.split()[0], line.split()[-1]) for line in self.lines
                   if line.startswith("X") and line.split()[0] not in self.drivers]
         wanted = [(f"X{name.upper()}", cell) for cell, name in instances] + [("XTIE", "tie_hv")]
@@ -226,7 +226,15 @@ class Refusals(unittest.TestCase):
     def test_the_adder_is_judged_in_add_block(self):
         with open(description("add_block.toml"), "rb") as handle:
             outputs = tomllib.load(handle)["outputs"]
-        self.assertEqual(sorted(outputs), ["carry1", "carry2", "carry3", "carry4", "co", "s0", "s1", "s2", "s3"])
+        self.assertEqual(sorted(outputs), ["carry1", "carry2", "carry3", "carry4", "co", "s0", "s1", "s2", "s3",
+                                           "sum0", "sum1", "sum2", "sum3"])
+
+    def test_each_sum_goes_through_two_inv_1_to_its_port(self):
+        lines = elements(deck("add_block.toml"))
+        for bit in range(4):
+            with self.subTest(bit=bit):
+                self.assertIn(f"XSUM_RESTORE{bit} sum{bit} sum_n{bit} vdd_cell vss inv_1_hv", lines)
+                self.assertIn(f"XSUM_DRIVER{bit} sum_n{bit} s{bit} vdd_cell vss inv_1_hv", lines)
 
     def test_a_wrong_adder_function_is_refused(self):
         path = edited(self, description("add_block.toml"), 's3 = "a3 ^ (b3 ^ sub) ^ carry3"',

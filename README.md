@@ -20,15 +20,15 @@ CI runs `.ci/run`, which installs make, git and python3 with apt, stops if cargo
 
 ## State
 
-The library has INV_1, INV_4, BUF_4, TAP, TIE, XX2, HA_1 and FA18. On an 8-core machine (2026-12-21), the whole `signoff run signoff/hvadders.toml` in `.ci/run` passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock, routed and faults on all eight cells and the block `rca4` at typ and slow (run B30 of `doc/block.rst`). It ended `SIGNOFF OPEN`, because three of the project's own rows are listed misses. `carry8_low` and `carry8_high` hold a chain of eight FA18 carries with no restoring cell, which FA18's rule of at most four carries between restoring cells forbids, and they stand on `signoff/pending` with their figures beside the restored chain's rows, which are met. `liberty_centres_fa18` is the third (below). `signoff/pending` also lists cells, benches, faults and cases of the plan that are not built or not met yet under the project's own `plan:` keys, so no release is cut. In the block, BUF_4 drives SUB's four XX2 B pins and the first carry in, and INV_4 drives the CO port behind the INV_1 that restores the last carry. `make block` checks every net against its driver's `max_capacitance` with OpenSTA at typ and slow on the routed block and its SPEF.
+The library has INV_1, INV_4, BUF_4, TAP, TIE, XX2, HA_1 and FA18. On an 8-core machine (2026-12-21), the whole `signoff run signoff/hvadders.toml` in `.ci/run` passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock, routed and faults on all eight cells and the block `rca4` at typ and slow (run B30 of `doc/block.rst`). It ended `SIGNOFF OPEN`, because three of the project's own rows are listed misses. `carry8_low` and `carry8_high` hold a chain of eight FA18 carries with no restoring cell, which FA18's rule of at most four carries between restoring cells forbids, and they stand on `signoff/pending` with their figures beside the restored chain's rows, which are met. `liberty_centres_fa18` is the third (below). `signoff/pending` also lists cells, benches, faults and cases of the plan that are not built or not met yet under the project's own `plan:` keys, so no release is cut. In the block, BUF_4 drives SUB's four XX2 B pins and the first carry in, INV_4 drives the CO port behind the INV_1 that restores the last carry, and each sum reaches its port through two INV_1, the first of which restores it. `make block` checks every net against its driver's `max_capacitance` with OpenSTA at typ and slow on the routed block and its SPEF.
 
-The carry chain benches are `rca4_carry`, which holds the four carries of the block to the swing limits and starts from node sets at its first vector, `rca4_sta`, which fails when OpenSTA, with the derates that FA18's Liberty states, times the block's carry faster than the simulated chain, and `carry8`, the chain of eight, plain and restored after the fourth adder. `xx2_path` holds three XX2 in series to the swing limits, which sets XX2's stated unrestored depth of three. `max_cap` holds every output's `max_capacitance` to the library's rule. `inc_carry` holds the block's increment lane (four HA_1 with the first B on TIE's HI) to the swing limits, and `inc_block` and `inc_block_max` hold the same lane in the whole routed block, every input port behind an INV_1 and every net with its routed wire from `benches/rca4_wire.toml`, with 10 fF on every output and with every sum at HA_1 S's `max_capacitance`. `make block-wire`, part of `make check`, fails when that wire file differs from the route just made. `tie_powerup` holds TIE's outputs after power-up. `lib_centres` has OpenSTA read one timing group of each cell at the centre of every table cell with `report_dcalc` and compares it with ngspice there, within 5 % or 2 ps. INV_1, INV_4, BUF_4, XX2 and HA_1 meet it. The row of FA18 is a listed miss, because in one state module 3 lets CO follow A through a transmission gate until the select lines turn, so the 50 % delay of that edge jumps between two loads. `doc/cells.rst` describes the cells, their sizing, their benches and the characterisation.
+The carry chain benches are `rca4_carry`, which holds the four carries of the block to the swing limits and starts from node sets at its first vector, `rca4_sta`, which fails when OpenSTA, with the derates that FA18's Liberty states, times the block's carry faster than the simulated chain, and `carry8`, the chain of eight, plain and restored after the fourth adder. `xx2_path` holds three XX2 in series to the swing limits, which sets XX2's stated unrestored depth of three. `max_cap` holds every output's `max_capacitance` to the library's rule. `inc_carry` holds the block's increment lane (four HA_1 with the first B on TIE's HI) to the swing limits, and `inc_block` and `inc_block_max` hold the same lane in the whole routed block, every input port behind an INV_1 and every net with its routed wire from `benches/rca4_wire.toml`, with 10 fF on every output and with every sum at HA_1 S's `max_capacitance`. `add_block` holds the adder's carries, sums and CO in the same whole block over every one-input change that ripples through all four carries, both ways. `make block-wire`, part of `make check`, fails when that wire file differs from the route just made. `tie_powerup` holds TIE's outputs after power-up. `lib_centres` has OpenSTA read one timing group of each cell at the centre of every table cell with `report_dcalc` and compares it with ngspice there, within 5 % or 2 ps. INV_1, INV_4, BUF_4, XX2 and HA_1 meet it. The row of FA18 is a listed miss, because in one state module 3 lets CO follow A through a transmission gate until the select lines turn, so the 50 % delay of that edge jumps between two loads. `doc/cells.rst` describes the cells, their sizing, their benches and the characterisation.
 
 `make lib` extracts INV_1, TIE, XX2, HA_1, FA18, INV_4 and BUF_4 with `signoff extract` and characterises them with `udgrid char` at typ and slow, two processes with one ngspice session each, into `build/lib/` and `build/verilog/`. Each output's tables end at its `max_capacitance`, which `cells/max_capacitance.toml` gives. That file is written by `python3 benches/max_cap.py --study` from the library's rule: at the slow corner, the output's worst arc, driven by the tables' smallest input slew, reaches the tables' largest input slew (2.5 ns) at that load. The `max_cap` bench checks the rule on the committed Liberty in signoff's spec check. `make views` copies the built Liberty and Verilog, with the LEFs, over the committed `lib/` and `verilog/`, and signoff's rebuilt check compares the two.
 
 The Liberty and Verilog writers of `udgrid char` (`src/char/liberty.rs`, `src/char/verilog.rs`) are tested in `cargo test` on hand-made models of INV_1, XX2 and TAP. Those tests also write the views to a temporary folder and run `tests/liberty_read.sh` on them, which has OpenSTA and Yosys read each Liberty file and Icarus and Yosys each Verilog model, and fails on any warning, so `cargo test` needs `sta`, `yosys`, `iverilog` and `vvp`. The same script can be run on built views, for example `bash tests/liberty_read.sh lib/typ/*.lib verilog/*.v`.
 
-The bench scripts under `benches/` (`swing.py`, `sequence.py`, the deck writers `swing_deck.py`, `rca4_carry_deck.py`, `carry_chain_deck.py`, `xx2_path_deck.py` and `inc_block_deck.py`, the wire reader `rca4_wire.py`, `sizing.py` and the cells' sizing and energy-check scripts, `xor3t_hand.py`, `char_hand.py`, the centre check `lib_centres.py` and the grid study `grid_study.py`) use the Python 3 standard library only, and their tests in `tests/benches/` run in `make test`. The carry bench's start cases copy the project's tracked files to `build/carry_start/`, resize one PMOS of XX2 there, draw the cells with `target/release/udgrid` and run `signoff sim` on `rca4_carry` at typ, so `make test` builds udgrid first and needs signoff and git. `benches/ha1_sizing.py` likewise draws and extracts each size of HA_1 in a copy of the project under `build/ha1_sizing/`.
+The bench scripts under `benches/` (`swing.py`, `sequence.py`, the deck writers `swing_deck.py`, `rca4_carry_deck.py`, `carry_chain_deck.py`, `xx2_path_deck.py` and `inc_block_deck.py`, the vector writer `ripple_vectors.py`, the wire reader `rca4_wire.py`, `sizing.py` and the cells' sizing and energy-check scripts, `xor3t_hand.py`, `char_hand.py`, the centre check `lib_centres.py` and the grid study `grid_study.py`) use the Python 3 standard library only, and their tests in `tests/benches/` run in `make test`. The carry bench's start cases copy the project's tracked files to `build/carry_start/`, resize one PMOS of XX2 there, draw the cells with `target/release/udgrid` and run `signoff sim` on `rca4_carry` at typ, so `make test` builds udgrid first and needs signoff and git. `benches/ha1_sizing.py` likewise draws and extracts each size of HA_1 in a copy of the project under `build/ha1_sizing/`.
 
 ## Layout of the repository
 
@@ -38,7 +38,7 @@ The bench scripts under `benches/` (`swing.py`, `sequence.py`, the deck writers 
 | `rules/hv.toml` | the row template, each value with the kit rule it was read from |
 | `src/` | the `udgrid` tool (symbolic reader, placer, router, GDS and LEF writers in `src/layout/`, the characterisation model and the Liberty and Verilog writers in `src/char/`) |
 | `tests/` | Rust tests, with their symbolic inputs in `tests/cases/`; the bench scripts' tests in `tests/benches/`; planted faults in `tests/faults/`; the flow tests `block_flow_test.sh` with their floorplans in `tests/block/` |
-| `benches/` | ngspice decks that signoff runs as benches (`xor3t.sp`, `xx2_swing.sp`, `fa18_swing.sp`, `ha1_swing.sp`, `rca4_carry.sp`, `carry8.sp`, `xx2_path.sp`, `tie_powerup.sp`, `inc_carry.sp`, `inc_block.sp`, `inc_block_max.sp`), the command benches `rca4_sta.py`, `lib_centres.py` and `max_cap.py`, their scripts, the drivers' comparison with the kit `kit_drivers.py`, and the CI budget script (`make budget`) |
+| `benches/` | ngspice decks that signoff runs as benches (`xor3t.sp`, `xx2_swing.sp`, `fa18_swing.sp`, `ha1_swing.sp`, `rca4_carry.sp`, `carry8.sp`, `xx2_path.sp`, `tie_powerup.sp`, `inc_carry.sp`, `inc_block.sp`, `inc_block_max.sp`, `add_block.sp`), the command benches `rca4_sta.py`, `lib_centres.py` and `max_cap.py`, their scripts, the drivers' comparison with the kit `kit_drivers.py`, and the CI budget script (`make budget`) |
 | `lef/` | committed LEFs, generated by `udgrid lef` and `udgrid site` |
 | `lib/`, `verilog/` | committed Liberty at typ and slow and Verilog models with path delays, generated by `udgrid char` |
 | `block/` | the block `rca4` (`rca4/`: structural Verilog, testbench, floorplan in `config.mk`), the small block `parity3` of the flow tests (`parity3/`), the platform files (`platform/`) and the flow scripts (`flow/`) |
