@@ -12,7 +12,6 @@ as well. Vectors give the block's input ports in the order of the Verilog, one b
 import argparse
 import os
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import inc_block_deck  # noqa: E402
@@ -82,15 +81,7 @@ def main(arguments=None):
     try:
         sequence = vectors(inc_block_deck.Block(options.verilog))
         if options.check:
-            try:
-                with open(options.check, "rb") as handle:
-                    given = tomllib.load(handle)["vectors"]
-            except OSError as error:
-                raise swing.SwingError(f"cannot read {options.check}: {error.strerror}") from None
-            except tomllib.TOMLDecodeError as error:
-                raise swing.SwingError(f"{options.check}: {error}") from None
-            except KeyError:
-                raise swing.SwingError(f"{options.check} has no vectors") from None
+            given = inc_block_deck.read_table(options.check, lambda data: data["vectors"], "has no vectors")
             if given != sequence:
                 raise swing.SwingError(f"the vectors of {options.check} are not those of {options.verilog}; "
                                        f"write them again with python3 benches/ripple_vectors.py {options.verilog}")
