@@ -821,7 +821,7 @@ Liberty. B29 and B30 were made on 2026-12-21 with HA_1's present circuit,
 B29 on all eight cores beside other runs and B30 in the closing ``.ci/run``.
 B31 to B33 were made on 2026-12-21 with the sums' INV_1 pairs in the block,
 on all eight cores beside other runs, on the sources of the commit that added
-them.
+them, and B34 in the closing ``.ci/run`` runs of the same day.
 
 .. list-table::
    :header-rows: 1
@@ -951,6 +951,13 @@ them.
        ``--corner slow``, and the same for ``rca4_sta``, each run in its
        own folder, on B31's block
      - carry_low, carry_high and carry_sta_bound met at both corners
+   * - B34
+     - ``signoff run signoff/hvadders.toml`` in ``.ci/run`` on a clean clone
+       of 52987f6 held to six cores (``taskset -c 2-7``), and on one of
+       12b9a26 held to two (``taskset -c 0,1``)
+     - routed PASS, 10 of 10 items, 228 devices match and no DRC violation,
+       in both; each whole run ended SIGNOFF OPEN on the three rows listed
+       on ``signoff/pending``
 
 Not checked here: the block's timing against an SDC, antennas and density
 (signoff's routed check notes the same). parity3 has no testbench and is not

@@ -342,6 +342,18 @@ budget there. By our estimate from the parts above, the cells before this
 change would also have passed 60 minutes on two cores at that speed
 (``plan:char:grid_cost`` on ``signoff/pending``).
 
+With the adder's bench ``add_block`` and the sums' INV_1 pairs in the
+block, ``.ci/run`` on a clean clone of 12b9a26 with an empty HOME took
+56 min 31 s pinned to two cores with ``taskset -c 0,1`` (2026-12-21, later
+that day), with signoff's spec check at 881 s, while a run on a clean clone
+of the next commit, 52987f6, held to the other six cores with ``taskset -c
+2-7``, took 47 min 27 s beside it, with the spec check at 391 s. Both ended
+SIGNOFF OPEN on the three listed rows. The run on two cores is inside the 60
+minutes of the budget by less than four minutes, and past the 40 minutes at
+which the architecture asks a stage to make CI faster. How much of the
+difference from the run of d8ffa80 above comes from the machine's speed
+was not measured.
+
 The two start cases of the carry bench ("Cells", section "Start") each run
 ``signoff sim`` on a resized copy of the project. They took 42 s and 44 s
 pinned to two cores with ``taskset -c 2,3`` (2026-12-20). With them,

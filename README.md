@@ -20,7 +20,7 @@ CI runs `.ci/run`, which installs make, git and python3 with apt, stops if cargo
 
 ## State
 
-The library has INV_1, INV_4, BUF_4, TAP, TIE, XX2, HA_1 and FA18. On an 8-core machine (2026-12-21), the whole `signoff run signoff/hvadders.toml` in `.ci/run` passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock, routed and faults on all eight cells and the block `rca4` at typ and slow (run B30 of `doc/block.rst`). It ended `SIGNOFF OPEN`, because three of the project's own rows are listed misses. `carry8_low` and `carry8_high` hold a chain of eight FA18 carries with no restoring cell, which FA18's rule of at most four carries between restoring cells forbids, and they stand on `signoff/pending` with their figures beside the restored chain's rows, which are met. `liberty_centres_fa18` is the third (below). `signoff/pending` also lists cells, benches, faults and cases of the plan that are not built or not met yet under the project's own `plan:` keys, so no release is cut. In the block, BUF_4 drives SUB's four XX2 B pins and the first carry in, INV_4 drives the CO port behind the INV_1 that restores the last carry, and each sum reaches its port through two INV_1, the first of which restores it. `make block` checks every net against its driver's `max_capacitance` with OpenSTA at typ and slow on the routed block and its SPEF.
+The library has INV_1, INV_4, BUF_4, TAP, TIE, XX2, HA_1 and FA18. On an 8-core machine (2026-12-21), the whole `signoff run signoff/hvadders.toml` in `.ci/run`, held to six cores and in a second run to two, passed drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock, routed and faults on all eight cells and the block `rca4` at typ and slow (run B34 of `doc/block.rst`). It ended `SIGNOFF OPEN`, because three of the project's own rows are listed misses. `carry8_low` and `carry8_high` hold a chain of eight FA18 carries with no restoring cell, which FA18's rule of at most four carries between restoring cells forbids, and they stand on `signoff/pending` with their figures beside the restored chain's rows, which are met. `liberty_centres_fa18` is the third (below). `signoff/pending` also lists cells, benches, faults and cases of the plan that are not built or not met yet under the project's own `plan:` keys, so no release is cut. In the block, BUF_4 drives SUB's four XX2 B pins and the first carry in, INV_4 drives the CO port behind the INV_1 that restores the last carry, and each sum reaches its port through two INV_1, the first of which restores it. `make block` checks every net against its driver's `max_capacitance` with OpenSTA at typ and slow on the routed block and its SPEF.
 
 The carry chain benches are `rca4_carry`, which holds the four carries of the block to the swing limits and starts from node sets at its first vector, `rca4_sta`, which fails when OpenSTA, with the derates that FA18's Liberty states, times the block's carry faster than the simulated chain, and `carry8`, the chain of eight, plain and restored after the fourth adder. `xx2_path` holds three XX2 in series to the swing limits, which sets XX2's stated unrestored depth of three. `max_cap` holds every output's `max_capacitance` to the library's rule. `inc_carry` holds the block's increment lane (four HA_1 with the first B on TIE's HI) to the swing limits, and `inc_block` and `inc_block_max` hold the same lane in the whole routed block, every input port behind an INV_1 and every net with its routed wire from `benches/rca4_wire.toml`, with 10 fF on every output and with every sum at HA_1 S's `max_capacitance`. `add_block` holds the adder's carries, sums and CO in the same whole block over every one-input change that ripples through all four carries, both ways. `make block-wire`, part of `make check`, fails when that wire file differs from the route just made. `tie_powerup` holds TIE's outputs after power-up. `lib_centres` has OpenSTA read one timing group of each cell at the centre of every table cell with `report_dcalc` and compares it with ngspice there, within 5 % or 2 ps. INV_1, INV_4, BUF_4, XX2 and HA_1 meet it. The row of FA18 is a listed miss, because in one state module 3 lets CO follow A through a transmission gate until the select lines turn, so the 50 % delay of that edge jumps between two loads. `doc/cells.rst` describes the cells, their sizing, their benches and the characterisation.
 
